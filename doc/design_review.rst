@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. Their cases were worked with the kit's rules and with small ngspice runs on sg13_hv test latches, not on our cells, so each figure is a first-order estimate that our own runs replace. Rows R1 to R10 come from that review. Rows R11 to R16 come from a second reading of the plan and the specification, in which nothing was simulated.
+
+A row whose covering part is not built yet names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The controller runs on the supply that it lowers. An sg13_hv inverter stage at tt takes about 0.1 ns at 3.3 V and about 70 us at 0.3 V, and Liberty only spans 3.0 to 3.6 V, so a timing sign-off would pass a loop that cannot close in the dip.
+     - blocks the second ring
+     - All clocked work happens at full supply: preload the banks, stop the clocks, dip, restore, then read and decode. The ports are standby, target, level and notch.
+     - Dip bench of the extracted banks with the controller RTL at tt (pending: bench:dip, review:R1).
+   * - R2
+     - Reading Q after the ramp back returns the latch's power-up preference. On the test latch at tt a held 0 lost at 0.03 V still reads 0, so its bracket never flips, and a held 1 kept at 0.09 V reads lost with a 1 us ramp.
+     - blocks the library
+     - Two verdicts, the storage nodes at the end of the hold and Q after the ramp back. A state is kept only when both agree, and every disagreement is listed as a miss. The core flip-flop is bisected for each held value.
+     - Unit cases for both verdicts and the retention bench's list of disagreements (pending: bench:retention, review:R2).
+   * - R3
+     - One time step sized for the 0.1 s hold leaves the latch at its metastable point after the ramp. With a 50 us step Q reads 1.31 V for both held values, and the held 1 bisects to about three times its true DRV.
+     - wrong result
+     - The ramp back and read run as a second transient from the end-of-hold voltages, with a step of at most a hundredth of the ramp. A Q within 10% of neither rail is an error.
+     - Unit case of a held 1 at 0.12 V on the test latch, which must read kept (pending: bench:retention, review:R3).
+   * - R4
+     - An upward leakage sweep starts below the canaries' DRV and loses the .nodeset state, so a skewed latch holding 1 reports the held-0 current, 4 to 10 times off. The .op cross-check shares the nodeset and cannot disagree.
+     - wrong result
+     - Sweep down from VDD and end each state's curve where it is lost. The cross-check writes the state through the pins in a transient and reads the settled current at 0.5 V, 1.6 V, VDD and just above the DRV, and one point is compared with a sum of single-device off currents.
+     - leakage_agreement row, at most 2%, and a unit case with a DRV above 0.1 V (pending: bench:leakage, review:R4).
+   * - R5
+     - An NWell that stops at the top edge fails NW.c1 on a cell checked alone, and the tap's ties fail NW.e1 at the end of a row. The maximal deck reports NW.c1 on a slice whose P strip is 0.44 um below the edge.
+     - blocks the library
+     - The template lists every rule that meets an exposed edge and sets the clearances and the NWell overhang from them. Inside DigiBnd (R6) the strips and ties already clear NW.c1 and NW.e1, so the computed overhang is zero, and the tap's ties keep 0.27 um from every edge.
+     - signoff drc and abutment of qu_hv_tap, passing in CI; each later cell adds its own.
+   * - R6
+     - The plan used the analog NWell rules, but section 8.1 of the SG13G2 Layout Rules relaxes NW.c1 and NW.d1 to 0.31 um and NW.e1 to 0.24 um inside DigiBnd. The N to P floor falls from 1.24 um to 0.80 um (pSD.i1 + pSD.j1).
+     - costs area
+     - Every cell draws DigiBnd over its outline. The rule loader reads the DigiBnd values from the kit's maximal deck where the JSON lacks them, and stops when two sources disagree.
+     - Rule-loader tests (a value equals the kit's; two sources that disagree stop the build) and the height search in doc/template.md.
+   * - R7
+     - Yosys maps the controller's inferred registers onto a canary with the same pins, even when the canary is larger.
+     - wrong result, silently
+     - Canaries, synchronisers and the reset synchroniser carry dont_use in Liberty and are listed in the platform's DONT_USE_CELLS.
+     - Test that every inferred register is qu_hv_dfrbp_1 and every named instance keeps its master (pending: block:dont_use_test, review:R7).
+   * - R8
+     - At 0.025 s of CPU per flip-flop instance per simulated ns, 60 ns transients and 3 x 3 constraint tables for 23 sequential cells need about 213 minutes on 2 cores.
+     - blocks CI
+     - Canaries get 3 x 3 delay tables and scalar constraints, transients last only as long as needed, constraint points bisect together from a bracket set by the delay, and CI prints each stage's minutes.
+     - Stage minutes of .ci/run, and the characteriser's own count of runs and instance-ns (pending: library:characteriser, review:R8).
+   * - R9
+     - L alone spans about 148 mV of DRV on a bare latch at tt, short of the 150 mV that ten 15 mV steps need. PMOS narrower than 0.3 um and NMOS L between 1 and 2 um move the DRV the wrong way, and grading by L alone would let the W-swap fault pass.
+     - wrong result
+     - W and L both rise or fall with the grade, PMOS W stays at 0.3 um or more, no NMOS L step crosses 1 to 2 um, L may reach 16 um or become a stack, and the table is scanned on the schematic at tt and ss first.
+     - canary_h1_order and canary_h0_order rows, and the grade-swap fault on canary_h1_order (pending: library:sizing_table, fault:grade_swap, review:R9).
+   * - R10
+     - Tau fitted in picosecond windows understates it. On a test flip-flop the decade windows from 0.1 ps to 100 ps gave 73, 57 and 28 ps against 84 and 81 ps in the femtosecond windows.
+     - wrong result
+     - The windows are fixed at 1 to 10 fs and 10 to 100 fs, and the balance point is bisected to under 0.1 fs.
+     - tau_agreement row, at most 10%, and a unit test of the fit on synthetic delays with a known tau (pending: bench:tau, review:R10).
+   * - R11
+     - Short sleeps walk the target down. A 1 ms dip ends before any canary decays, so no grade fails and the target drops one code. After enough short or aborted sleeps the target lies below the core DRV, and the next long sleep loses the core and the controller's own target register. Every retention row still passes, because each uses the 0.1 s hold.
+     - wrong result, silently
+     - The target is lowered only after a dip that the regulator reports, by an input valid after wake-up, as held at the target for at least the bench's hold time. Any other wake-up keeps or raises it (doc/controller.md).
+     - Dip bench with a short and an aborted dip (pending: block:controller, bench:dip, review:R11).
+   * - R12
+     - The regulator reads standby and target from the dipping supply. At a 0.3 V target, a 3.3 V input stage sees standby fall near 1.5 V, restores the supply, sees standby rise again, and oscillates without reaching the target. The target bits read as 0 in the dip. An RTL bench with ideal levels passes.
+     - blocks the second ring
+     - The regulator latches standby and target at full supply before it ramps, and ends the dip only on a wake request from a supply that does not dip. The dip bench models the output levels of the dipping supply (doc/controller.md).
+     - Dip bench with supply-following output levels (pending: bench:dip, review:R12).
+   * - R13
+     - A notch freezes the target even when grade 1 has failed. With grades 1 to 9 failed and 10 held, step 4 both raises (grade 1 failed) and freezes (notch). If the freeze wins, every later dip repeats the same pattern at the same voltage. The level output, counted from grade 10 down, reads 0 and hides it.
+     - wrong result, silently
+     - A notch only blocks lowering. The target rises whenever grade 1 of either bank fails or the worse bank has more failed grades than the chosen number, counting every failed grade. level counts every failed grade (doc/controller.md).
+     - Unit cases of notched patterns in the controller's RTL bench (pending: block:controller, review:R13).
+   * - R14
+     - The target code has no voltage step, direction or reset value. A mapping of 5 bits over 0.2 to 3.3 V gives 100 mV per code, the whole guaranteed ladder from the core DRV to grade 10, so one step can cross the core DRV. A reset value of 0 that means the lowest voltage loses everything on the first sleep.
+     - wrong result
+     - The code is specified in volts per step, with its direction and a reset value at the highest voltage. One step is at most 10 mV, and target is widened if the range needs it. The dip bench uses this mapping (doc/controller.md).
+     - Dip bench with the specified mapping (pending: block:controller, bench:dip, review:R14).
+   * - R15
+     - qu_hv_rstsync_1 must hold its 1 through the dip, but no row bounds its DRV. If its DRV is 60 mV above the core's, the controller may settle where it is lost, and the reset that follows clears target and every flip-flop it drives, while all four ladder rows pass.
+     - wrong result, silently
+     - qu_hv_rstsync_1 and qu_hv_sync2_1 are bisected for both held values, and the core DRV of the above-core figures is the largest DRV of every non-canary sequential cell (doc/retention.md).
+     - canary_h1_above_core and canary_h0_above_core rows with the widened core DRV (pending: bench:retention, review:R15).
+   * - R16
+     - The two-verdict rule is cautious for the core but optimistic for a canary, which must fail visibly. An h1 canary whose high node droops to 0.4 Vhold has lost by the node verdict, yet Q reads 1 after the ramp, so the controller sees no failure while the bench records a DRV above the core.
+     - wrong result, silently
+     - For a canary a loss counts only when Q reads the flipped value after the supply returns, and the ladder figures use that DRV. The core flip-flop keeps the two-verdict rule (doc/retention.md).
+     - Retention bench with a unit case of a drooped but recovering canary (pending: bench:retention, review:R16).

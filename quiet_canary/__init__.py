@@ -1,0 +1,1 @@
+"""Layout synthesiser and views of the qu_hv thick-oxide cell library."""

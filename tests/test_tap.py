@@ -1,0 +1,90 @@
+import klayout.db as db
+import pytest
+
+from quiet_canary import lef, tap, template
+from quiet_canary.rules import RuleError
+
+
+@pytest.fixture(scope="module")
+def row(kit_rules):
+    return template.compute(kit_rules, template.load_inputs())
+
+
+def test_two_builds_give_the_same_bytes(tmp_path, kit_rules, row):
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    tap.draw(kit_rules, row).write(first)
+    tap.draw(kit_rules, row).write(second)
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_ties_keep_clear_of_every_edge(row):
+    for tie in (row.ptie, row.ntie):
+        assert tie.x0 >= row.tie_clearance and row.tap_width - tie.x1 >= row.tie_clearance
+        assert tie.y0 >= row.tie_clearance and row.height - tie.y1 >= row.tie_clearance - 1e-9
+
+
+def test_substrate_tie_psd(kit_rules, row):
+    box = row.ptie_psd
+    assert box.width * box.height >= kit_rules["psd_area"] - 1e-9
+    assert min(box.width, box.height) >= kit_rules["psd_width"]
+    assert box.x0 <= row.ptie.x0 - kit_rules["psd_enclose_pactiv_pwell"]
+
+
+def test_shapes_on_grid(kit_rules, row):
+    canvas = tap.draw(kit_rules, row)
+    step = round(kit_rules.grid / canvas.layout.dbu)
+    for index in canvas.layout.layer_indexes():
+        for shape in canvas.cell.shapes(index).each():
+            if shape.is_box():
+                box = shape.box
+                assert all(v % step == 0 for v in (box.left, box.bottom, box.right, box.top))
+
+
+def test_lef_of_tap(tmp_path, kit_rules, row):
+    gds = tmp_path / "tap.gds"
+    tap.draw(kit_rules, row).write(gds)
+    text = lef.abstract(gds, kit_rules, tap.NAME, "CORE WELLTAP", {}, template.SITE)
+    assert f"SIZE 1.44 BY {row.height:g} ;" in text
+    assert text.count("SHAPE ABUTMENT ;") == 2
+    assert "USE POWER ;" in text and "USE GROUND ;" in text
+    assert "OBS" not in text
+
+
+def test_lef_missing_layout(tmp_path, kit_rules):
+    with pytest.raises(RuleError, match="layout .* not found"):
+        lef.abstract(tmp_path / "absent.gds", kit_rules, tap.NAME, "CORE", {}, template.SITE)
+
+
+def test_lef_label_off_metal(tmp_path, kit_rules, row):
+    canvas = tap.draw(kit_rules, row)
+    canvas.label("metal1_text", "A", 0.7, 2.9)
+    gds = tmp_path / "tap.gds"
+    canvas.write(gds)
+    with pytest.raises(RuleError, match="label A lies on no Metal1"):
+        lef.abstract(gds, kit_rules, tap.NAME, "CORE", {"A": "input"}, template.SITE)
+
+
+def test_lef_missing_pin_label(tmp_path, kit_rules, row):
+    gds = tmp_path / "tap.gds"
+    tap.draw(kit_rules, row).write(gds)
+    with pytest.raises(RuleError, match="pin A has no label"):
+        lef.abstract(gds, kit_rules, tap.NAME, "CORE", {"A": "input"}, template.SITE)
+
+
+def test_lef_unknown_label(tmp_path, kit_rules, row):
+    canvas = tap.draw(kit_rules, row)
+    canvas.box("metal1", 0.5, 2.8, 0.9, 3.0)
+    canvas.label("metal1_text", "Z", 0.7, 2.9)
+    gds = tmp_path / "tap.gds"
+    canvas.write(gds)
+    with pytest.raises(RuleError, match="label Z is not a port"):
+        lef.abstract(gds, kit_rules, tap.NAME, "CORE", {}, template.SITE)
+
+
+def test_lef_obstruction(tmp_path, kit_rules, row):
+    canvas = tap.draw(kit_rules, row)
+    canvas.box("metal1", 0.5, 2.8, 0.9, 3.0)
+    gds = tmp_path / "tap.gds"
+    canvas.write(gds)
+    text = lef.abstract(gds, kit_rules, tap.NAME, "CORE", {}, template.SITE)
+    assert "OBS\n    LAYER Metal1 ;\n      RECT 0.5 2.8 0.9 3 ;" in text
