@@ -210,8 +210,11 @@ def compute(rules, inputs):
                       rules["nwell_enclose_ntie"] - tie_clearance))
 
     # TAP PITCH
-    reach_n = max(0.0, nmos_top - ptie.y1, ptie.y0 - nmos_bottom)
-    reach_p = max(0.0, ntie.y0 - pmos_bottom, pmos_top - ntie.y1) if pmos_top > ntie.y1 else max(0.0, ntie.y0 - pmos_bottom)
+    def rise(low, high, tie):
+        return max(0.0, high - tie.y1, tie.y0 - low)
+
+    reach_n = rise(nmos_bottom, nmos_top, ptie)
+    reach_p = rise(pmos_bottom, pmos_top, ntie)
     latchup = min(rules["latchup_ntie"], rules["latchup_ptie"])
     rise = max(reach_n, reach_p)
     reach = math.sqrt(latchup ** 2 - rise ** 2)
