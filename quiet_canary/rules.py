@@ -81,9 +81,7 @@ def _read(path, key, table):
 
 
 def _number(value, key, path):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise RuleError(f"{key}: value {value!r} in {path} is not a number")
-    if not math.isfinite(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise RuleError(f"{key}: value {value!r} in {path} is not a number")
     return float(value)
 

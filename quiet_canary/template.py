@@ -66,6 +66,7 @@ class Template:
     ptie: Box
     ntie: Box
     ptie_psd: Box
+    ntie_hole: Box
     tap_pitch_sites: int
     tap_pitch: float
     tap_reach: float
@@ -170,9 +171,9 @@ def compute(rules, inputs):
 
     # STRIP ENDS AT THE SIDE EDGES
     nmos_end = up(rules["activ_space"] / 2)
-    pmos_end = up(max(rules["activ_space"] / 2, rules["psd_enclose_pactiv_nwell"]))
+    pmos_end = up(rules["activ_space"] / 2)
     nmos_gate_end = up(nmos_end + rules["activ_extension"])
-    pmos_gate_end = up(max(pmos_end + rules["activ_extension"], rules["psd_enclose_pgate"]))
+    pmos_gate_end = up(pmos_end + rules["activ_extension"])
 
     # TAP
     contacts = int(inputs["tie_contacts"])
@@ -190,13 +191,28 @@ def compute(rules, inputs):
     if psd_width * psd_height + EPS < rules["psd_area"]:
         psd_height = up(rules["psd_area"] / psd_width)
     psd_inset = up(max(rules["psd_space_nactiv_pwell"] - nmos_end, rules["psd_space_ngate"] - nmos_gate_end, 0))
-    margin = max(tie_clearance, psd_inset + psd_below)
+
+    # The NWell tie sits in a hole of the tap's pSD, closed on every side, so that pSD
+    # runs on across the tap and no offset of taps in flipped rows leaves a pSD corner.
+    hole_margin = up(max(rules["psd_space_nactiv_nwell"],
+                         rules["psd_space_ncont"] - rules["activ_enclose_cont"]))
+    hole_width = round(tie_width + 2 * hole_margin, 6)
+    hole_height = up(max(tie_height + 2 * hole_margin, rules["psd_space"], rules["psd_hole_area"] / hole_width))
+    margin = max(tie_clearance, psd_inset + psd_below, rules["psd_width"] + hole_margin)
     tap_sites = math.ceil((tie_width + 2 * margin) / column_pitch - EPS)
     tap_width = round(tap_sites * column_pitch, 6)
     tie_x0 = down((tap_width - tie_width) / 2)
     ptie = Box(tie_x0, tie_clearance, round(tie_x0 + tie_width, 6), round(tie_clearance + tie_height, 6))
-    ntie = Box(tie_x0, round(height - tie_clearance - tie_height, 6), round(tie_x0 + tie_width, 6),
-               round(height - tie_clearance, 6))
+    hole_top = round(height - rules["psd_width"], 6)
+    ntie_hole = Box(round(tie_x0 - hole_margin, 6), round(hole_top - hole_height, 6),
+                    round(tie_x0 - hole_margin + hole_width, 6), hole_top)
+    ntie = Box(tie_x0, round(hole_top - hole_margin - tie_height, 6), round(tie_x0 + tie_width, 6),
+               round(hole_top - hole_margin, 6))
+    if height - ntie.y1 + EPS < tie_clearance:
+        raise RuleError("template: the NWell tie comes within the tie clearance of the top edge")
+    if ntie_hole.x0 + pmos_end + EPS < rules["psd_enclose_pactiv_nwell"] or \
+            ntie_hole.x0 + pmos_gate_end + EPS < rules["psd_enclose_pgate"]:
+        raise RuleError("template: the tap's pSD hole comes too close to a neighbour's P strip")
     ptie_psd = Box(round(ptie.x0 - psd_below, 6), round(ptie.y0 - psd_below, 6),
                    round(ptie.x0 - psd_below + psd_width, 6), round(ptie.y0 - psd_below + psd_height, 6))
     if ptie_psd.y0 + EPS < rules["psd_space"] / 2:
@@ -207,7 +223,7 @@ def compute(rules, inputs):
     # NWELL OVERHANG
     overhang = up(max(0.0,
                       rules["nwell_enclose_pactiv"] - nmos_bottom,
-                      rules["nwell_enclose_ntie"] - tie_clearance))
+                      rules["nwell_enclose_ntie"] - min(height - ntie.y1, ntie.x0)))
 
     # TAP PITCH
     def rise(low, high, tie):
@@ -228,7 +244,7 @@ def compute(rules, inputs):
         ("TGO.c", rules["tgo_over_gate"], "gates at the top and bottom edges", nmos_bottom),
         ("NW.c1", rules["nwell_enclose_pactiv"], "P strip below the top edge", round(nmos_bottom + overhang, 6)),
         ("NW.e1", rules["nwell_enclose_ntie"], "NWell tie below the top edge and inside the row-end edge",
-         round(tie_clearance + overhang, 6)),
+         round(min(height - ntie.y1 + overhang, ntie.x0), 6)),
         ("NW.f1", rules["nwell_space_ptie"], "substrate tie to the nearest NWell, its own row's", round(middle - ptie.y1, 6)),
     ]
 
@@ -242,7 +258,7 @@ def compute(rules, inputs):
         gap=gap, gap_min=gap_min, psd_edge=middle, nwell_edge=middle, nwell_overhang=overhang,
         nmos_end=nmos_end, pmos_end=pmos_end, nmos_gate_end=nmos_gate_end, pmos_gate_end=pmos_gate_end,
         tie_clearance=tie_clearance, tie_contacts=contacts, tap_sites=tap_sites, tap_width=tap_width,
-        ptie=ptie, ntie=ntie, ptie_psd=ptie_psd,
+        ptie=ptie, ntie=ntie, ptie_psd=ptie_psd, ntie_hole=ntie_hole,
         tap_pitch_sites=pitch_sites, tap_pitch=tap_pitch, tap_reach=round(reach, 3),
         reasons=reasons, exposed=exposed, search=search)
 
@@ -362,9 +378,9 @@ def doc_section(t):
         f"| channel | tracks {t.channel[0]} to {t.channel[-1]}, gap {_f(t.gap)} um | M1.b from strip Metal1 ({_f(t.track_clearance)} um to a track centre); least gap {_f(t.gap_min)} um from pSD.i1 + pSD.j1 |",
         f"| pSD edge | {_f(t.psd_edge)} um | pSD.j1 and pSD.i1 ({_f(r['psd_space_ngate'])} um) inside the gap |",
         f"| NWell edge | {_f(t.nwell_edge)} um, overhang {_f(t.nwell_overhang)} um past the top edge | NW.d1 and NW.c1 inside DigiBnd ({_f(r['nwell_space_nactiv'])} um) |",
-        f"| strip ends | N {_f(t.nmos_end)} um, P {_f(t.pmos_end)} um from a side edge | Act.b across abutment; pSD.c, because qu_hv_tap has no pSD beside its NWell tie |",
-        f"| gate ends | N {_f(t.nmos_gate_end)} um, P {_f(t.pmos_gate_end)} um from a side edge | strip end plus Act.c; pSD.i1 |",
-        f"| qu_hv_tap | {t.tap_sites} sites, {_f(t.tap_width)} um | ties of {t.tie_contacts} contacts kept {_f(t.tie_clearance)} um from every exposed edge |",
+        f"| strip ends | {_f(t.nmos_end)} um from a side edge | Act.b across abutment |",
+        f"| gate ends | {_f(t.nmos_gate_end)} um from a side edge | strip end plus Act.c |",
+        f"| qu_hv_tap | {t.tap_sites} sites, {_f(t.tap_width)} um | ties of {t.tie_contacts} contacts kept {_f(t.tie_clearance)} um from every exposed edge; NWell tie in a closed pSD hole |",
         f"| tap pitch | {t.tap_pitch_sites} sites, {_f(t.tap_pitch)} um | LU.a and LU.b ({_f(min(r['latchup_ntie'], r['latchup_ptie']))} um), each strip within {_f(t.tap_reach)} um of a tie along the row |",
         "",
         "Rules that meet an exposed edge when a cell is checked alone between two taps:",

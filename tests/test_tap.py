@@ -88,3 +88,14 @@ def test_lef_obstruction(tmp_path, kit_rules, row):
     canvas.write(gds)
     text = lef.abstract(gds, kit_rules, tap.NAME, "CORE", {}, template.SITE)
     assert "OBS\n    LAYER Metal1 ;\n      RECT 0.5 2.8 0.9 3 ;" in text
+
+
+def test_psd_hole_closed(kit_rules, row):
+    canvas = tap.draw(kit_rules, row)
+    upper = db.Region(db.DBox(0, row.psd_edge, row.tap_width, row.height).to_itype(canvas.layout.dbu))
+    free = upper - canvas.region("psd")
+    assert free.count() == 1
+    inner = upper.sized(-round(kit_rules["psd_width"] / canvas.layout.dbu))
+    assert (free - inner).is_empty()
+    ntie = db.Region(db.DBox(row.ntie.x0, row.ntie.y0, row.ntie.x1, row.ntie.y1).to_itype(canvas.layout.dbu))
+    assert (ntie - free).is_empty()

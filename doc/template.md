@@ -26,13 +26,15 @@ Metal1 tracks lie at 0.21 um + k x 0.42 um, so the rails are centred on tracks 0
 
 ## Side edges
 
-Logic cells are tapless, and a row always ends in qu_hv_tap, so the side edges of a logic cell meet either another logic cell or a tap. An N strip ends 0.105 um from a side edge, half of Act.b. A P strip ends 0.18 um from a side edge, because the tap has no pSD beside its NWell tie and pSD.c then needs that much of the logic cell's own pSD. P gates keep pSD.i1 (0.40 um) from a side edge for the same reason.
+Logic cells are tapless, and a row always ends in qu_hv_tap, so the side edges of a logic cell meet either another logic cell or a tap. A strip ends 0.105 um from a side edge, half of Act.b, and its last gate is then Act.c further in. pSD runs on across every cell and tap above the pSD edge, so the P strips need no extra room at the sides.
 
 ## Tap
 
-qu_hv_tap is 3 sites (1.44 um) wide. It holds a substrate tie to VSS above the VSS rail and an NWell tie to VDD below the VDD rail, each of two contacts (0.60 x 0.26 um, above Act.d) joined to its rail by a Metal1 tab. The ties keep 0.27 um from every edge, which is the largest of TGO.a, NW.e1 and NW.f1 inside DigiBnd, because any edge of a tap may be exposed at the end of a row or of a block.
+qu_hv_tap is 3 sites (1.44 um) wide. It holds a substrate tie to VSS above the VSS rail and an NWell tie to VDD below the VDD rail, each of two contacts (0.60 x 0.26 um, above Act.d) joined to its rail by a Metal1 tab. The ties keep at least 0.27 um from every edge, which is the largest of TGO.a, NW.e1 and NW.f1 inside DigiBnd, because any edge of a tap may be exposed at the end of a row or of a block.
 
-The substrate tie sits in its own pSD box, which meets pSD.c1, Cnt.g2, pSD.a and pSD.k and stays more than half of pSD.b above the bottom edge, so boxes of taps in flipped rows never come closer than pSD.b. The box is 0.38 um in from the tap's sides, more than pSD.d and pSD.j1 need towards the N strips of its neighbours. The NWell tie has no pSD near it, which is why the logic cells' P strips keep pSD.c from their sides.
+The substrate tie sits in its own pSD box, which meets pSD.c1, Cnt.g2, pSD.a and pSD.k. The box stays more than half of pSD.b above the bottom edge, so boxes of taps in flipped rows never come closer than pSD.b, and it is 0.38 um in from the tap's sides, more than pSD.d and pSD.j1 need towards the N strips of its neighbours.
+
+The NWell tie sits in a hole of the tap's pSD. The hole keeps pSD.d1 and Cnt.g1 from the tie, is large enough for pSD.l, and is closed by at least pSD.a of pSD on every side, so the tie lies 0.35 um below the top edge. pSD therefore runs on across the tap. A tap whose upper half has no pSD at all would leave the pSD of its neighbours meeting corner to corner when taps in flipped rows are offset by exactly one tap width, which breaks pSD.a and pSD.b.
 
 Latch-up rules LU.a and LU.b allow 20 um from any diffusion to a tie of the right kind. Taking the height between a strip and its tie into account, a strip may lie 19.97 um from a tie along the row. We place a tap at both ends of every row and at most every 84 sites (40.32 um), tie to tie, between them.
 
@@ -52,10 +54,10 @@ Latch-up rules LU.a and LU.b allow 20 um from any diffusion to a tie of the righ
 | channel | tracks 3 to 9, gap 3.04 um | M1.b from strip Metal1 (0.26 um to a track centre); least gap 0.8 um from pSD.i1 + pSD.j1 |
 | pSD edge | 2.73 um | pSD.j1 and pSD.i1 (0.4 um) inside the gap |
 | NWell edge | 2.73 um, overhang 0 um past the top edge | NW.d1 and NW.c1 inside DigiBnd (0.31 um) |
-| strip ends | N 0.105 um, P 0.18 um from a side edge | Act.b across abutment; pSD.c, because qu_hv_tap has no pSD beside its NWell tie |
-| gate ends | N 0.335 um, P 0.41 um from a side edge | strip end plus Act.c; pSD.i1 |
-| qu_hv_tap | 3 sites, 1.44 um | ties of 2 contacts kept 0.27 um from every exposed edge |
-| tap pitch | 84 sites, 40.32 um | LU.a and LU.b (20 um), each strip within 19.97 um of a tie along the row |
+| strip ends | 0.105 um from a side edge | Act.b across abutment |
+| gate ends | 0.335 um from a side edge | strip end plus Act.c |
+| qu_hv_tap | 3 sites, 1.44 um | ties of 2 contacts kept 0.27 um from every exposed edge; NWell tie in a closed pSD hole |
+| tap pitch | 84 sites, 40.32 um | LU.a and LU.b (20 um), each strip within 19.974 um of a tie along the row |
 
 Rules that meet an exposed edge when a cell is checked alone between two taps:
 
@@ -65,7 +67,7 @@ Rules that meet an exposed edge when a cell is checked alone between two taps:
 | TGO.a | 0.27 um | ties of qu_hv_tap at every edge | 0.27 um |
 | TGO.c | 0.34 um | gates at the top and bottom edges | 0.44 um |
 | NW.c1 | 0.31 um | P strip below the top edge | 0.44 um |
-| NW.e1 | 0.24 um | NWell tie below the top edge and inside the row-end edge | 0.27 um |
+| NW.e1 | 0.24 um | NWell tie below the top edge and inside the row-end edge | 0.35 um |
 | NW.f1 | 0.24 um | substrate tie to the nearest NWell, its own row's | 2.2 um |
 
 Row height search:
