@@ -232,8 +232,7 @@ def compute(rules, inputs):
     reach_n = rise(nmos_bottom, nmos_top, ptie)
     reach_p = rise(pmos_bottom, pmos_top, ntie)
     latchup = min(rules["latchup_ntie"], rules["latchup_ptie"])
-    rise = max(reach_n, reach_p)
-    reach = math.sqrt(latchup ** 2 - rise ** 2)
+    reach = math.sqrt(latchup ** 2 - max(reach_n, reach_p) ** 2)
     pitch_sites = math.floor((2 * reach + tie_width) / column_pitch + EPS)
     tap_pitch = round(pitch_sites * column_pitch, 6)
 
