@@ -55,10 +55,8 @@ class Template:
     psd_edge: float
     nwell_edge: float
     nwell_overhang: float
-    nmos_end: float
-    pmos_end: float
-    nmos_gate_end: float
-    pmos_gate_end: float
+    strip_end: float
+    gate_end: float
     tie_clearance: float
     tie_contacts: int
     tap_sites: int
@@ -170,10 +168,8 @@ def compute(rules, inputs):
         raise RuleError("template: no common pSD and NWell edge in the N to P gap")
 
     # STRIP ENDS AT THE SIDE EDGES
-    nmos_end = up(rules["activ_space"] / 2)
-    pmos_end = up(rules["activ_space"] / 2)
-    nmos_gate_end = up(nmos_end + rules["activ_extension"])
-    pmos_gate_end = up(pmos_end + rules["activ_extension"])
+    strip_end = up(rules["activ_space"] / 2)
+    gate_end = up(strip_end + rules["activ_extension"])
 
     # TAP
     contacts = int(inputs["tie_contacts"])
@@ -190,7 +186,7 @@ def compute(rules, inputs):
     psd_width = up(max(tie_width + 2 * psd_below, rules["psd_width"]))
     if psd_width * psd_height + EPS < rules["psd_area"]:
         psd_height = up(rules["psd_area"] / psd_width)
-    psd_inset = up(max(rules["psd_space_nactiv_pwell"] - nmos_end, rules["psd_space_ngate"] - nmos_gate_end, 0))
+    psd_inset = up(max(rules["psd_space_nactiv_pwell"] - strip_end, rules["psd_space_ngate"] - gate_end, 0))
 
     # The NWell tie sits in a hole of the tap's pSD, closed on every side, so that pSD
     # runs on across the tap and no offset of taps in flipped rows leaves a pSD corner.
@@ -210,8 +206,8 @@ def compute(rules, inputs):
                round(hole_top - hole_margin, 6))
     if height - ntie.y1 + EPS < tie_clearance:
         raise RuleError("template: the NWell tie comes within the tie clearance of the top edge")
-    if ntie_hole.x0 + pmos_end + EPS < rules["psd_enclose_pactiv_nwell"] or \
-            ntie_hole.x0 + pmos_gate_end + EPS < rules["psd_enclose_pgate"]:
+    if ntie_hole.x0 + strip_end + EPS < rules["psd_enclose_pactiv_nwell"] or \
+            ntie_hole.x0 + gate_end + EPS < rules["psd_enclose_pgate"]:
         raise RuleError("template: the tap's pSD hole comes too close to a neighbour's P strip")
     ptie_psd = Box(round(ptie.x0 - psd_below, 6), round(ptie.y0 - psd_below, 6),
                    round(ptie.x0 - psd_below + psd_width, 6), round(ptie.y0 - psd_below + psd_height, 6))
@@ -255,7 +251,7 @@ def compute(rules, inputs):
         nmos_bottom=nmos_bottom, nmos_max=nmos_max, pmos_top=pmos_top, pmos_max=pmos_max,
         channel=list(range(first, last + 1)), track_clearance=track_clearance,
         gap=gap, gap_min=gap_min, psd_edge=middle, nwell_edge=middle, nwell_overhang=overhang,
-        nmos_end=nmos_end, pmos_end=pmos_end, nmos_gate_end=nmos_gate_end, pmos_gate_end=pmos_gate_end,
+        strip_end=strip_end, gate_end=gate_end,
         tie_clearance=tie_clearance, tie_contacts=contacts, tap_sites=tap_sites, tap_width=tap_width,
         ptie=ptie, ntie=ntie, ptie_psd=ptie_psd, ntie_hole=ntie_hole,
         tap_pitch_sites=pitch_sites, tap_pitch=tap_pitch, tap_reach=round(reach, 3),
@@ -301,10 +297,8 @@ def template_toml(t):
         f"pmos_top = {_f(t.pmos_top)}",
         f"pmos_max_width = {_f(t.pmos_max)}",
         f"gap = {_f(t.gap)}",
-        f"nmos_end_clearance = {_f(t.nmos_end)}",
-        f"pmos_end_clearance = {_f(t.pmos_end)}",
-        f"nmos_gate_end_clearance = {_f(t.nmos_gate_end)}",
-        f"pmos_gate_end_clearance = {_f(t.pmos_gate_end)}",
+        f"end_clearance = {_f(t.strip_end)}",
+        f"gate_end_clearance = {_f(t.gate_end)}",
         "",
         "[wells]",
         f"nwell_edge = {_f(t.nwell_edge)}",
@@ -377,8 +371,8 @@ def doc_section(t):
         f"| channel | tracks {t.channel[0]} to {t.channel[-1]}, gap {_f(t.gap)} um | M1.b from strip Metal1 ({_f(t.track_clearance)} um to a track centre); least gap {_f(t.gap_min)} um from pSD.i1 + pSD.j1 |",
         f"| pSD edge | {_f(t.psd_edge)} um | pSD.j1 and pSD.i1 ({_f(r['psd_space_ngate'])} um) inside the gap |",
         f"| NWell edge | {_f(t.nwell_edge)} um, overhang {_f(t.nwell_overhang)} um past the top edge | NW.d1 and NW.c1 inside DigiBnd ({_f(r['nwell_space_nactiv'])} um) |",
-        f"| strip ends | {_f(t.nmos_end)} um from a side edge | Act.b across abutment |",
-        f"| gate ends | {_f(t.nmos_gate_end)} um from a side edge | strip end plus Act.c |",
+        f"| strip ends | {_f(t.strip_end)} um from a side edge | Act.b across abutment |",
+        f"| gate ends | {_f(t.gate_end)} um from a side edge | strip end plus Act.c |",
         f"| qu_hv_tap | {t.tap_sites} sites, {_f(t.tap_width)} um | ties of {t.tie_contacts} contacts kept {_f(t.tie_clearance)} um from every exposed edge; NWell tie in a closed pSD hole |",
         f"| tap pitch | {t.tap_pitch_sites} sites, {_f(t.tap_pitch)} um | LU.a and LU.b ({_f(min(r['latchup_ntie'], r['latchup_ptie']))} um), each strip within {_f(t.tap_reach)} um of a tie along the row |",
         "",

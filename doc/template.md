@@ -36,7 +36,7 @@ The substrate tie sits in its own pSD box, which meets pSD.c1, Cnt.g2, pSD.a and
 
 The NWell tie sits in a hole of the tap's pSD. The hole keeps pSD.d1 and Cnt.g1 from the tie, is large enough for pSD.l, and is closed by at least pSD.a of pSD on every side, so the tie lies 0.35 um below the top edge. pSD therefore runs on across the tap. A tap whose upper half has no pSD at all would leave the pSD of its neighbours meeting corner to corner when taps in flipped rows are offset by exactly one tap width, which breaks pSD.a and pSD.b.
 
-Latch-up rules LU.a and LU.b allow 20 um from any diffusion to a tie of the right kind. Taking the height between a strip and its tie into account, a strip may lie 19.97 um from a tie along the row. We place a tap at both ends of every row and at most every 84 sites (40.32 um), tie to tie, between them.
+Latch-up rules LU.a and LU.b allow 20 um from any diffusion to a tie of the right kind. Taking the height between a strip and its tie into account, a strip may lie 19.974 um from a tie along the row. We place a tap at both ends of every row and at most every 84 sites (40.32 um), tie to tie, between them.
 
 ## Generated values
 
