@@ -6,8 +6,14 @@ class CellSpec:
     name: str
     lef_class: str
     directions: dict = field(default_factory=dict)
+    function: dict = field(default_factory=dict)
+
+    @property
+    def drawn_by_synthesiser(self):
+        return bool(self.directions)
 
 
 CELLS = [
     CellSpec("qu_hv_tap", "CORE WELLTAP"),
+    CellSpec("qu_hv_inv_1", "CORE", {"A": "input", "Y": "output"}, {"Y": "!A"}),
 ]

@@ -2,7 +2,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import lef, tap, template, verilog
+from . import lef, netlist, stick, synth, tap, template, verilog
 from .cells import CELLS
 from .rules import PROJECT
 
@@ -10,17 +10,32 @@ GENERATOR = "python -m quiet_canary.library"
 DRAWN = {"qu_hv_tap": tap.draw}
 
 
-def build(out):
+def draw(spec, t, out):
+    """Layout of one cell; transistor cells go through their stick file."""
+    if spec.name in DRAWN:
+        return DRAWN[spec.name](t.rules, t)
+    cdl = out / "cdl" / f"{spec.name}.cdl"
+    path = out / "sticks" / f"{spec.name}.stick"
+    text = stick.write(synth.stick_of(netlist.read(cdl, spec.name), t, spec.directions),
+                       f"{GENERATOR} from cdl/{spec.name}.cdl")
+    path.write_text(text)
+    _, canvas = synth.layout_of(stick.read(path), t)
+    return canvas
+
+
+def build(out, cells=None):
     out = Path(out)
-    for sub in ("gds", "lef", "verilog"):
+    for sub in ("gds", "lef", "verilog", "sticks"):
         (out / sub).mkdir(parents=True, exist_ok=True)
     t = template.build()
     template.write(t, out)
 
     times = {}
     for spec in CELLS:
+        if cells and spec.name not in cells:
+            continue
         start = time.process_time()
-        canvas = DRAWN[spec.name](t.rules, t)
+        canvas = draw(spec, t, out)
         gds = out / "gds" / f"{spec.name}.gds"
         canvas.write(gds)
         macro = lef.abstract(gds, t.rules, spec.name, spec.lef_class, spec.directions, template.SITE)

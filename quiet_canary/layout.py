@@ -1,0 +1,349 @@
+import math
+from dataclasses import dataclass, field
+
+from . import row
+from .compact import ORIGIN, Graph, nm
+from .netlist import SynthError
+from .stick import SUPPLIES
+
+RIGHT = "right"
+ALIGN_PASSES = 50
+
+
+@dataclass
+class Wire:
+    """A Metal1 shape whose x comes from the graph: node plus offset at each side."""
+    net: str
+    left: tuple
+    right: tuple
+    y0: int
+    y1: int
+    span: tuple
+    name: str
+
+    def x(self, position):
+        return position[self.left[0]] + self.left[1], position[self.right[0]] + self.right[1]
+
+
+@dataclass
+class Plan:
+    stick: object
+    graph: Graph
+    wires: list
+    bars: dict
+    position: dict = field(default_factory=dict)
+    width: int = 0
+    sites: int = 0
+    contacts: dict = field(default_factory=dict)
+    actives: dict = field(default_factory=dict)
+    gates: dict = field(default_factory=dict)
+
+
+def _strip(t, side, width):
+    """Active y range of a device of this width on one strip, in nm."""
+    if side == "n":
+        return nm(t.nmos_bottom), nm(t.nmos_bottom + width)
+    return nm(t.pmos_top - width), nm(t.pmos_top)
+
+
+def _stack(rules, low, high):
+    """Contacts that fit between low and high, centred, as a list of y0 in nm."""
+    size, space, enclose = nm(rules["cont_size"]), nm(rules["cont_space"]), nm(rules["activ_enclose_cont"])
+    count = max(1, (high - low - 2 * enclose + space) // (size + space))
+    span = count * size + (count - 1) * space
+    grid = nm(rules.grid)
+    start = low + ((high - low - span) // 2) // grid * grid
+    if start < low + enclose:
+        raise SynthError(f"active of {(high - low) / 1000} um holds no contact")
+    return [start + k * (size + space) for k in range(count)]
+
+
+def rules_down(rules, value_nm):
+    grid = nm(rules.grid)
+    return int(value_nm // grid * grid)
+
+
+def track_y(t, track):
+    return nm(t.track_y(track))
+
+
+def bar_height(rules, is_pin):
+    """Pins take a Via1 with V1.c above and below; other wires are M1.a wide."""
+    if is_pin:
+        return nm(rules["via1_size"] + 2 * rules["m1_enclose_via1"])
+    return nm(rules["m1_width"])
+
+
+def plan(stick, t):
+    rules = t.rules
+    graph = Graph(nm(rules.grid), stick.cell)
+    cont, cont_space_gate = nm(rules["cont_size"]), nm(rules["cont_space_gate"])
+    enclose = nm(rules["activ_enclose_cont"])
+    endcap = nm(rules["m1_endcap_cont"])
+    result = Plan(stick, graph, [], {})
+    columns = stick.columns
+    graph.node(RIGHT)
+    for index in range(len(columns)):
+        graph.node(f"c{index}")
+
+    def width_at(index, side):
+        """Widest finger beside a diffusion column on one strip."""
+        widths = [stick.fingers[getattr(columns[j], side)].width
+                  for j in (index - 1, index + 1)
+                  if 0 <= j < len(columns) and columns[j].kind == "gate" and getattr(columns[j], side)]
+        return max(widths) if widths else None
+
+    # STRIPS
+    for side in ("p", "n"):
+        before = None
+        for index, column in enumerate(columns):
+            here = f"c{index}"
+            item = getattr(column, side)
+            if column.kind == "break" or item is None:
+                if before and before[0] in ("gate", "open"):
+                    raise SynthError(f"{stick.cell}: the {side.upper()} strip ends without a contact at column {index}")
+                if before and before[0] == "cont":
+                    before = ("end", before[1])
+                continue
+            if column.kind == "gate":
+                length = nm(stick.fingers[item].length)
+                if before is None or before[0] == "end":
+                    raise SynthError(f"{stick.cell}: device {item} in column {index} has no diffusion before it")
+                if before[0] == "cont":
+                    graph.at_least(f"c{before[1]}", here, cont + cont_space_gate, "Cnt.f")
+                else:
+                    graph.at_least(f"c{before[2]}", here, before[3] + nm(rules["gate_space"]), "Gat.b1")
+                    graph.at_least(f"c{before[1]}", here, 0, "order")
+                result.gates[(index, side)] = length
+                before = ("gate", index, length)
+                continue
+            width = width_at(index, side)
+            if width is None:
+                raise SynthError(f"{stick.cell}: diffusion {item} in column {index} has no gate beside it")
+            low, high = _strip(t, side, width)
+            if stick.contacted(item):
+                result.contacts[(index, side)] = _stack(rules, low, high)
+                if before is None:
+                    graph.at_least(ORIGIN, here, nm(t.strip_end) + enclose, "strip end")
+                elif before[0] == "gate":
+                    graph.at_least(f"c{before[1]}", here, before[2] + cont_space_gate, "Cnt.f")
+                else:
+                    graph.at_least(f"c{before[1]}", here, cont + 2 * enclose + nm(rules["activ_space"]), "Act.b")
+                result.actives[(index, side)] = (-enclose, cont + enclose, low, high)
+                before = ("cont", index)
+            else:
+                if before is None or before[0] != "gate":
+                    raise SynthError(f"{stick.cell}: uncontacted diffusion {item} in column {index} ends a strip")
+                graph.at_least(f"c{before[1]}", here, before[2], "order")
+                result.actives[(index, side)] = (0, 0, low, high)
+                before = ("open", index, before[1], before[2])
+        if before and before[0] == "cont":
+            graph.at_least(f"c{before[1]}", RIGHT, cont + enclose + nm(t.strip_end), "strip end")
+        elif before and before[0] != "end":
+            raise SynthError(f"{stick.cell}: the {side.upper()} strip ends without a contact")
+
+    # METAL1 STRAPS
+    tracks = stick.tracks
+    pins = {net for net, direction in stick.ports.items() if direction in ("input", "output")}
+    for net in pins:
+        if net not in tracks:
+            raise SynthError(f"{stick.cell}: pin {net} has no channel track")
+    heights = {net: bar_height(rules, net in pins) for net in tracks}
+    for (index, side), stack in sorted(result.contacts.items()):
+        net = getattr(columns[index], side)
+        bottom, top = stack[0] - endcap, stack[-1] + cont + endcap
+        if net == "VSS" and side == "n":
+            bottom = 0
+        elif net == "VDD" and side == "p":
+            top = nm(t.height)
+        elif net in SUPPLIES:
+            raise SynthError(f"{stick.cell}: {net} on the wrong strip in column {index}")
+        elif net in tracks:
+            middle = track_y(t, tracks[net])
+            half = heights[net] // 2
+            bottom, top = min(bottom, middle - half), max(top, middle + half)
+            other = "p" if side == "n" else "n"
+            if getattr(columns[index], other) == net and (index, other) in result.contacts:
+                far = result.contacts[(index, other)]
+                bottom, top = min(bottom, far[0] - endcap), max(top, far[-1] + cont + endcap)
+        else:
+            other = "p" if side == "n" else "n"
+            far = result.contacts.get((index, other))
+            if getattr(columns[index], other) != net or far is None:
+                raise SynthError(f"{stick.cell}: net {net} in column {index} reaches neither a track nor a rail")
+            bottom, top = min(bottom, far[0] - endcap), max(top, far[-1] + cont + endcap)
+        result.wires.append(Wire(net, (f"c{index}", 0), (f"c{index}", cont), bottom, top, (index, index),
+                                 f"strap {net} c{index}{side}"))
+    merged = {}
+    for wire in result.wires:
+        key = (wire.net, wire.span)
+        if key in merged:
+            old = merged[key]
+            old.y0, old.y1 = min(old.y0, wire.y0), max(old.y1, wire.y1)
+        else:
+            merged[key] = wire
+    result.wires = list(merged.values())
+
+    # CHANNEL BARS
+    places = stick.nets()
+    pitch = nm(t.column_pitch)
+    access = nm(rules["via1_size"]) // 2 + nm(rules["m1_endcap_via1"])
+    for net, track in sorted(tracks.items()):
+        middle, half = track_y(t, track), heights[net] // 2
+        low, high = min(places[net]), max(places[net])
+        left, right = f"{net}.left", f"{net}.right"
+        bar = Wire(net, (left, 0), (right, 0), middle - half, middle + half, (low, high), f"bar {net}")
+        result.bars[net] = bar
+        least = nm(rules.up(rules["m1_area"] / (heights[net] / 1000)))
+        if net in pins:
+            least = max(least, pitch + 2 * access)
+        graph.at_least(left, right, least, "M1.d" if net not in pins else "pin access")
+        for index in sorted(places[net]):
+            column = columns[index]
+            if column.kind == "gate":
+                length = min(nm(stick.fingers[f].length) for f in (column.p, column.n) if f)
+                offset = rules_down(rules, (length - cont) / 2)
+                graph.at_least(left, f"c{index}", endcap - offset, "M1.c1")
+                graph.at_least(f"c{index}", right, offset + cont + endcap, "M1.c1")
+            else:
+                graph.at_least(left, f"c{index}", 0, "strap")
+                graph.at_least(f"c{index}", right, cont, "strap")
+        result.wires.append(bar)
+
+    # METAL1 SPACING
+    space = nm(rules["m1_space"])
+    for a_index, a in enumerate(result.wires):
+        for b in result.wires[a_index + 1:]:
+            if a.net == b.net:
+                continue
+            gap = max(a.y0 - b.y1, b.y0 - a.y1)
+            if gap >= space:
+                continue
+            need = space if gap <= 0 else math.sqrt(space ** 2 - gap ** 2)
+            if a.span[1] < b.span[0]:
+                graph.at_least(a.right[0], b.left[0], a.right[1] + need - b.left[1], "M1.b")
+            elif b.span[1] < a.span[0]:
+                graph.at_least(b.right[0], a.left[0], b.right[1] + need - a.left[1], "M1.b")
+            else:
+                raise SynthError(f"{stick.cell}: {a.name} and {b.name} cross in the channel")
+
+    # CELL EDGES
+    margin = nm(rules["m1_space"]) / 2
+    for wire in result.wires:
+        graph.at_least(ORIGIN, wire.left[0], margin - wire.left[1], "M1.b at the edge")
+        graph.at_least(wire.right[0], RIGHT, wire.right[1] + margin, "M1.b at the edge")
+
+    # PIN ACCESS
+    first = nm(t.column_offset)
+    for _ in range(ALIGN_PASSES):
+        position = graph.solve()
+        moved = False
+        for net in sorted(pins):
+            left = position[f"{net}.left"]
+            track = max(0, math.ceil((left + access - first) / pitch))
+            wanted = first + track * pitch - access
+            if wanted > left:
+                graph.at_least(ORIGIN, f"{net}.left", wanted, "pin on the Metal2 grid")
+                moved = True
+        if not moved:
+            break
+    else:
+        raise SynthError(f"{stick.cell}: pins did not settle on the Metal2 grid in {ALIGN_PASSES} passes")
+
+    site = nm(t.site_width)
+    result.position = position
+    result.sites = max(1, math.ceil(position[RIGHT] / site))
+    result.width = result.sites * site
+    return result
+
+
+# DRAWING
+def um(value):
+    return value / 1000
+
+
+def draw(plan_, t):
+    stick, rules, position = plan_.stick, t.rules, plan_.position
+    width = um(plan_.width)
+    canvas = row.frame(rules, t, stick.cell, width)
+    cont = nm(rules["cont_size"])
+    columns = stick.columns
+
+    # ACTIVE
+    for side in ("p", "n"):
+        segment = []
+        for index, column in enumerate(columns + [None]):
+            if column is not None and column.kind == "gate" and getattr(column, side):
+                continue
+            if column is not None and (index, side) in plan_.actives:
+                segment.append(index)
+                continue
+            for a, b in zip(segment, segment[1:]):
+                x0 = position[f"c{a}"] + plan_.actives[(a, side)][0]
+                x1 = position[f"c{b}"] + plan_.actives[(b, side)][1]
+                gate = [j for j in range(a + 1, b) if (j, side) in plan_.gates][0]
+                low, high = _strip(t, side, stick.fingers[getattr(columns[gate], side)].width)
+                canvas.box("activ", um(x0), um(low), um(x1), um(high))
+            segment = []
+
+    # CONTACTS ON DIFFUSION
+    for (index, side), stack in plan_.contacts.items():
+        x = position[f"c{index}"]
+        for y in stack:
+            canvas.box("cont", um(x), um(y), um(x + cont), um(y + cont))
+
+    # POLY
+    endcap = nm(rules["poly_endcap"])
+    pad = cont + 2 * nm(rules["poly_enclose_cont"])
+    for index, column in enumerate(columns):
+        if column.kind != "gate":
+            continue
+        x = position[f"c{index}"]
+        spans = []
+        for side in ("p", "n"):
+            name = getattr(column, side)
+            if name:
+                finger = stick.fingers[name]
+                low, high = _strip(t, side, finger.width)
+                spans.append((side, nm(finger.length), low - endcap, high + endcap))
+        for side, length, low, high in spans:
+            canvas.box("gatpoly", um(x), um(low), um(x + length), um(high))
+        length = min(s[1] for s in spans)
+        net = stick.gate_net(column)
+        middle = track_y(t, stick.tracks[net])
+        centre = x + rules_down(rules, (length - cont) / 2) + cont // 2
+        low = min([s[2] for s in spans] + [middle - pad // 2])
+        high = max([s[3] for s in spans] + [middle + pad // 2])
+        if len(spans) == 2:
+            canvas.box("gatpoly", um(x), um(spans[1][3]), um(x + length), um(spans[0][2]))
+        else:
+            side, _, s_low, s_high = spans[0]
+            low, high = (middle - pad // 2, s_low) if side == "p" else (s_high, middle + pad // 2)
+            canvas.box("gatpoly", um(x), um(low), um(x + length), um(high))
+        canvas.box("gatpoly", um(centre - pad // 2), um(middle - pad // 2), um(centre + pad // 2), um(middle + pad // 2))
+        canvas.box("cont", um(centre - cont // 2), um(middle - cont // 2), um(centre + cont // 2), um(middle + cont // 2))
+
+    # METAL1
+    for wire in plan_.wires:
+        x0, x1 = wire.x(position)
+        canvas.box("metal1", um(x0), um(wire.y0), um(x1), um(wire.y1))
+
+    # PINS
+    pitch, first = nm(t.column_pitch), nm(t.column_offset)
+    for net, direction in stick.ports.items():
+        if direction not in ("input", "output"):
+            continue
+        bar = plan_.bars[net]
+        x0, x1 = bar.x(position)
+        canvas.box("metal1_pin", um(x0), um(bar.y0), um(x1), um(bar.y1))
+        track = math.ceil((x0 - first) / pitch)
+        canvas.label("metal1_text", net, um(first + track * pitch), um((bar.y0 + bar.y1) // 2))
+    return canvas
+
+
+def synthesise(stick, t):
+    result = plan(stick, t)
+    found = result.graph.violations(result.position)
+    if found:
+        raise SynthError(f"{stick.cell}: placement breaks {found[0][0]}")
+    return result, draw(result, t)
