@@ -6,7 +6,7 @@ HDL_PY := $(HDL_VENV)/bin/python
 BUILD := build
 CONFIG := signoff/qu_hv.toml
 
-.PHONY: library views test unit signoff venv clean
+.PHONY: library views test unit signoff venv clean ratio
 
 library: venv
 	$(HDL_PY) cells/export.py $(BUILD)/cdl
@@ -14,8 +14,9 @@ library: venv
 
 # Copy the generated views over the committed ones, after a change of source.
 views: library
-	mkdir -p cdl lef verilog template platform
+	mkdir -p cdl sticks lef verilog template platform
 	cp $(BUILD)/cdl/*.cdl cdl/
+	cp $(BUILD)/sticks/*.stick sticks/
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/template/qu_hv.toml template/
@@ -33,6 +34,11 @@ unit: venv
 
 signoff: library
 	signoff run $(CONFIG)
+
+# The bench exports the CDL itself, so it does not wait on the drawn views.
+ratio: venv
+	$(HDL_PY) cells/export.py $(BUILD)/cdl
+	$(PY) -m quiet_canary.ratio $(BUILD)
 
 venv: $(VENV)/.done $(HDL_VENV)/.done
 

@@ -5,7 +5,7 @@ from ihp_hdl21.primitives.primitives import HV_NMOS, HV_PMOS
 
 # Intended sizes in micrometres, (W, L) per device
 SIZES = {
-    "qu_hv_inv_1": {"mp": (1.12, 0.45), "mn": (0.74, 0.45)},
+    "qu_hv_inv_1": {"mp": (1.19, 0.45), "mn": (0.74, 0.45)},
 }
 
 

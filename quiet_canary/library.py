@@ -50,6 +50,7 @@ def main(argv):
     _, times = build(out)
     for name, seconds in times.items():
         print(f"{name}: {seconds:.3f} s")
+    print(f"whole library: {time.process_time():.3f} s of CPU, imports and template included")
     return 0
 
 

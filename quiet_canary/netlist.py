@@ -4,6 +4,7 @@ from pathlib import Path
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 MINIMUM_LENGTH = {"nmos": "gate_length_nmos", "pmos": "gate_length_pmos"}
+QUOTES = "'\""
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
@@ -38,14 +39,15 @@ class Netlist:
 
 def metres(text, where):
     """A SPICE number with an optional scale suffix, in metres."""
-    match = NUMBER.match(text.strip("'\""))
+    value = text.strip(QUOTES)
+    match = NUMBER.match(value)
     if not match:
-        raise SynthError(f"{where}: {text!r} is not a number")
+        raise SynthError(f"{where}: {value!r} is not a number")
     suffix = match.group(2).lower()
     if suffix.startswith("meg"):
-        raise SynthError(f"{where}: {text!r} is not a size in metres")
+        raise SynthError(f"{where}: {value!r} is not a size in metres")
     if suffix[:1] not in SCALE:
-        raise SynthError(f"{where}: {text!r} has an unknown scale")
+        raise SynthError(f"{where}: {value!r} has an unknown scale")
     return float(match.group(1)) * SCALE[suffix[:1]]
 
 
@@ -87,7 +89,8 @@ def _device(cell, line):
             raise SynthError(f"{where}: no {key.upper()} given")
     for key in ("ng", "m"):
         if key in params and metres(params[key], where) != 1:
-            raise SynthError(f"{where}: {key}={params[key]} is not supported; give each finger as a device")
+            raise SynthError(f"{where}: {key}={params[key].strip(QUOTES)} is not supported; "
+                              "give each finger as a device")
     width = round(metres(params["w"], where) * 1e6, 6)
     length = round(metres(params["l"], where) * 1e6, 6)
     drain, gate, source, bulk = nodes

@@ -1,0 +1,12 @@
+* An inverter whose P device needs two fingers, written for the synthesiser tests
+.SUBCKT qu_hv_test_wide
++ A Y VDD VSS
+xmp
++ Y A VDD VDD
++ sg13_hv_pmos
++ w='2.24u' l='0.45u' ng='1' m='1'
+xmn
++ Y A VSS VSS
++ sg13_hv_nmos
++ w='0.74u' l='0.45u' ng='1' m='1'
+.ENDS

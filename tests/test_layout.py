@@ -1,0 +1,152 @@
+import pytest
+
+from quiet_canary import layout, netlist, rules, stick, synth, template
+from quiet_canary.compact import Graph, nm
+from quiet_canary.netlist import SynthError
+from quiet_canary.rules import PROJECT, Rule, RuleTable
+
+from conftest import CASES
+
+STICKS = CASES / "stick"
+NAND2 = {"A": "input", "B": "input", "Y": "output"}
+
+
+def row_with(kit_rules, name=None, step=0):
+    """The row template on the kit's rules, one of them moved by a number of grid steps."""
+    table = dict(kit_rules.rules)
+    if name:
+        old = table[name]
+        table[name] = Rule(old.name, round(old.value + step * kit_rules.grid, 6), old.key, old.deck, old.cite)
+    moved = RuleTable(kit_rules.kit, kit_rules.kit_root, table, kit_rules.layers, kit_rules.pitches)
+    return template.compute(moved, template.load_inputs())
+
+
+def case(name, row):
+    if name == "inverter":
+        return stick.read(PROJECT / "sticks" / "qu_hv_inv_1.stick")
+    if name == "nand2":
+        return synth.stick_of(netlist.read(CASES / "netlist" / "nand2.cdl"), row, NAND2)
+    return stick.read(STICKS / f"{name}.stick")
+
+
+def binding(result, rule):
+    return [e for e in result.graph.edges
+            if e.rule == rule and result.position[e.head] - result.position[e.tail] == e.weight]
+
+
+# RULES JUST PAST THEIR LIMIT
+@pytest.mark.parametrize("name, rule", [
+    ("inverter", "Cnt.f"),
+    ("inverter", "strip end"),
+    ("inverter", "pin access"),
+    ("inverter", "pin on the Metal2 grid"),
+    ("inverter", "M1.c1"),
+    ("inverter", "M1.b at the edge"),
+    ("spaced", "M1.b"),
+    ("break", "Act.b"),
+    ("lone", "M1.d"),
+    ("stack", "Gat.b1"),
+])
+def test_rule_binds_and_one_grid_step_less_is_caught(kit_rules, name, rule):
+    row = row_with(kit_rules)
+    result = layout.plan(case(name, row), row)
+    assert result.graph.violations(result.position) == []
+    edges = binding(result, rule)
+    assert edges, f"{rule} does not bind in {name}"
+    edge = edges[0]
+    moved = dict(result.position)
+    if edge.head == "right":
+        moved[edge.head] -= result.graph.grid
+    else:
+        moved[edge.tail] += result.graph.grid
+    assert rule in [found[0] for found in result.graph.violations(moved)]
+
+
+@pytest.mark.parametrize("name, table_rule, graph_rule", [
+    ("inverter", "cont_space_gate", "Cnt.f"),
+    ("break", "activ_space", "Act.b"),
+    ("stack", "gate_space", "Gat.b1"),
+    ("spaced", "m1_space", "M1.b"),
+    ("lone", "m1_area", "M1.d"),
+    ("inverter", "m1_endcap_via1", "pin access"),
+    ("inverter", "m1_endcap_cont", "M1.c1"),
+    ("inverter", "activ_enclose_cont", "strip end"),
+])
+def test_rule_one_grid_step_wider_moves_the_layout(kit_rules, name, table_rule, graph_rule):
+    base_row = row_with(kit_rules)
+    base = layout.plan(case(name, base_row), base_row)
+    edge = binding(base, graph_rule)[0]
+    wide_row = row_with(kit_rules, table_rule, 1)
+    wide = layout.plan(case(name, wide_row), wide_row)
+    grown = [e for e in wide.graph.edges if (e.tail, e.head, e.rule) == (edge.tail, edge.head, edge.rule)]
+    assert max(e.weight for e in grown) > edge.weight
+    assert wide.position[edge.head] - wide.position[edge.tail] >= max(e.weight for e in grown)
+
+
+def test_crossing_wires_are_refused(kit_rules):
+    row = row_with(kit_rules)
+    with pytest.raises(SynthError, match="qu_hv_test_nand2: .* cross in the channel"):
+        layout.plan(case("crossing", row), row)
+
+
+def test_contradicting_constraints():
+    graph = Graph(5, "qu_hv_test")
+    graph.at_least("a", "b", 100, "one")
+    graph.at_least("b", "a", -50, "two")
+    with pytest.raises(SynthError, match="qu_hv_test: the spacing constraints contradict"):
+        graph.solve()
+
+
+def test_weights_snap_up_to_the_grid():
+    graph = Graph(5)
+    graph.at_least("left", "a", 101, "r")
+    graph.at_least("a", "b", -7, "r")
+    assert graph.solve() == {"left": 0, "a": 105, "b": 100}
+
+
+# THE INVERTER
+@pytest.fixture(scope="module")
+def inverter(kit_rules):
+    row = row_with(kit_rules)
+    return row, *synth.layout_of(case("inverter", row), row)
+
+
+def test_width_is_whole_sites(inverter):
+    row, result, _ = inverter
+    site = nm(row.site_width)
+    assert result.width == result.sites * site
+    assert result.width - site < result.position["right"] <= result.width
+    assert result.sites == 3
+
+
+def test_each_pin_reaches_two_metal2_tracks(inverter):
+    row, result, _ = inverter
+    rules_ = row.rules
+    access = nm(rules_["via1_size"]) // 2 + nm(rules_["m1_endcap_via1"])
+    enclose = nm(rules_["via1_size"]) // 2 + nm(rules_["m1_enclose_via1"])
+    pitch, first = nm(row.column_pitch), nm(row.column_offset)
+    for net in ("A", "Y"):
+        bar = result.bars[net]
+        x0, x1 = bar.x(result.position)
+        centres = [first + k * pitch for k in range(result.sites) if x0 + access <= first + k * pitch <= x1 - access]
+        assert len(centres) >= 2, net
+        middle = (bar.y0 + bar.y1) // 2
+        assert middle - bar.y0 >= enclose and bar.y1 - middle >= enclose
+
+
+def test_shapes_on_grid(inverter):
+    row, _, canvas = inverter
+    step = round(row.rules.grid / canvas.layout.dbu)
+    for index in canvas.layout.layer_indexes():
+        for shape in canvas.cell.shapes(index).each():
+            if shape.is_box():
+                box = shape.box
+                assert all(v % step == 0 for v in (box.left, box.bottom, box.right, box.top))
+
+
+def test_two_builds_give_the_same_bytes(tmp_path, inverter):
+    row = inverter[0]
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    synth.layout_of(case("inverter", row), row)[1].write(first)
+    synth.layout_of(case("inverter", row), row)[1].write(second)
+    assert first.read_bytes() == second.read_bytes()
