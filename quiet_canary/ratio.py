@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import netlist
+from .netlist import SynthError
 from .rules import PROJECT, RuleError, kit_root
 
 GENERATOR = "python -m quiet_canary.ratio"
@@ -54,7 +56,7 @@ class BenchError(Exception):
 class Cell:
     name: str
     ports: list
-    cards: list
+    devices: list
     nmos_width: float
     pmos_width: float
     length: float
@@ -72,7 +74,6 @@ class Point:
     width: float
     fingers: int
     vm: float = 0.0
-    gain: float = 0.0
     tplh: float = 0.0
     tphl: float = 0.0
     vm_op: float = 0.0
@@ -102,77 +103,29 @@ def fingers(width, strip):
 
 
 # NETLIST
-def _cards(lines, path):
-    cards = []
-    for line in lines:
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not cards:
-                raise BenchError(f"netlist: {path} opens with a continuation line")
-            cards[-1].append(line)
-        else:
-            cards.append([line])
-    return cards
-
-
-def _words(card):
-    return " ".join(line.lstrip("+") for line in card).split()
-
-
-def _micron(card, key, path):
-    found = re.findall(rf"\b{key}='({NUMBER})u'", " ".join(card))
-    if len(found) != 1:
-        raise BenchError(f"netlist: {path} has no single {key}='...u' on {card[0].strip()}")
-    return float(found[0])
-
-
 def read_cell(path, name=CELL):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"netlist: {path} not found, export the CDL first (cells/export.py)")
-    lines = path.read_text(encoding="utf-8").splitlines()
-    starts = [i for i, line in enumerate(lines) if re.match(rf"\.SUBCKT\s+{name}(\s|$)", line, re.I)]
-    if len(starts) != 1:
-        raise BenchError(f"netlist: {path} holds {len(starts)} subcircuits named {name}")
-    end = next((i for i in range(starts[0], len(lines)) if re.match(r"\.ENDS\b", lines[i], re.I)), None)
-    if end is None:
-        raise BenchError(f"netlist: {name} in {path} has no .ENDS")
-    cards = _cards(lines[starts[0]:end], path)
-    ports = [port.upper() for port in _words(cards[0])[2:]]
-    if sorted(ports) != ["A", "VDD", "VSS", "Y"]:
-        raise BenchError(f"netlist: {name} in {path} has ports {ports}, not A, Y, VDD and VSS")
-
-    devices = {}
-    for card in cards[1:]:
-        models = [word for word in _words(card) if word in ("sg13_hv_nmos", "sg13_hv_pmos")]
-        if len(models) != 1 or models[0] in devices:
-            raise BenchError(f"netlist: {name} in {path} is not one sg13_hv_nmos and one sg13_hv_pmos")
-        devices[models[0]] = card
-    if len(devices) != 2:
+    try:
+        source = netlist.read(path, name)
+    except SynthError as error:
+        raise BenchError(f"netlist: {error}") from None
+    if sorted(source.ports) != ["A", "VDD", "VSS", "Y"]:
+        raise BenchError(f"netlist: {name} in {path} has ports {source.ports}, not A, Y, VDD and VSS")
+    kinds = {device.kind: device for device in source.devices}
+    if len(source.devices) != 2 or set(kinds) != {"nmos", "pmos"}:
         raise BenchError(f"netlist: {name} in {path} is not one sg13_hv_nmos and one sg13_hv_pmos")
-
-    nmos, pmos = devices["sg13_hv_nmos"], devices["sg13_hv_pmos"]
-    length = _micron(pmos, "l", path)
-    if abs(_micron(nmos, "l", path) - length) > EPS:
+    nmos, pmos = kinds["nmos"], kinds["pmos"]
+    if abs(nmos.length - pmos.length) > EPS:
         raise BenchError(f"netlist: {name} in {path} has unequal N and P lengths")
-    return Cell(name, ports, cards, _micron(nmos, "w", path), _micron(pmos, "w", path), length)
+    return Cell(name, source.ports, source.devices, nmos.width, pmos.width, pmos.length)
 
 
 def variant(cell, width, count):
     """The cell's subcircuit, renamed, with only w and ng of its P device changed."""
-    lines = []
-    for card in cell.cards:
-        text = "\n".join(card)
-        if card is cell.cards[0]:
-            text = re.sub(rf"(\.SUBCKT\s+){cell.name}\b", rf"\g<1>{cell.name}_{tag(width)}", text, count=1,
-                          flags=re.I)
-        elif "sg13_hv_pmos" in _words(card):
-            text, widths = re.subn(r"\bw='[^']*'", f"w='{width:g}u'", text)
-            text, folds = re.subn(r"\bng='[^']*'", f"ng='{count}'", text)
-            if (widths, folds) != (1, 1):
-                raise BenchError(f"netlist: the P device of {cell.name} lacks a single w= and ng=")
-        lines.append(text)
+    lines = [f".SUBCKT {cell.name}_{tag(width)} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        size, fold = (width, count) if device.kind == "pmos" else (device.width, 1)
+        lines.append(f"x{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+                     f"w='{size:g}u' l='{device.length:g}u' ng='{fold}' m='1'")
     return "\n".join(lines + [".ENDS", ""])
 
 
@@ -386,15 +339,14 @@ def sweep(text, names, count, run):
 
 
 def switching(inputs, outputs, run, figure):
-    """VM where Vout = Vin, interpolated between sweep points, and the gain -dVout/dVin there."""
+    """VM where Vout = Vin, interpolated between sweep points."""
     excess = [output - value for value, output in zip(inputs, outputs)]
     crossings = [i for i in range(len(excess) - 1) if (excess[i] > 0) != (excess[i + 1] > 0)]
     if len(crossings) != 1:
         raise BenchError(f"{run}: {figure} crosses Vout = Vin {len(crossings)} times, not once")
     i = crossings[0]
     vm = inputs[i] + (inputs[i + 1] - inputs[i]) * excess[i] / (excess[i] - excess[i + 1])
-    gain = -(outputs[i + 1] - outputs[i]) / (inputs[i + 1] - inputs[i])
-    return vm, gain
+    return vm
 
 
 # CHOICE AND CROSS-CHECKS
@@ -442,7 +394,7 @@ def evaluate(points, outputs):
                      "fo4")
     for point, name in zip(points, names):
         t = point.tag
-        point.vm, point.gain = switching(*curves[name], "dc", f"VM of {t}")
+        point.vm = switching(*curves[name], "dc", f"VM of {t}")
         point.vm_op = held[f"v(m_{t})"]
         point.tplh, point.tphl = chain[f"tplh_{t}"], chain[f"tphl_{t}"]
         ring = measures(outputs[f"ring_{t}"][0], ["ring_period", "ring_tplh", "ring_tphl"], f"ring_{t}")
@@ -486,13 +438,13 @@ def report(cell, strip, points, chosen, checks):
         "## DC run",
         "",
         f"One DC sweep in build/ratio/dc drives every variant from 0 to {VDD:g} V in {DC_STEP * 1e3:g} mV "
-        "steps. VM is the input where Vout = Vin, and the gain is -dVout/dVin at VM.",
+        "steps. VM is the input where Vout = Vin.",
         "",
-        "| Wp (um) | ng | Wp/Wn | VM (V) | gain |",
-        "|---|---|---|---|---|",
+        "| Wp (um) | ng | Wp/Wn | VM (V) |",
+        "|---|---|---|---|",
     ]
     for point in points:
-        lines.append(f"| {point.width:g} | {point.fingers} | {ratio(point)} | {point.vm:.3f} | {point.gain:.1f} |")
+        lines.append(f"| {point.width:g} | {point.fingers} | {ratio(point)} | {point.vm:.3f} |")
     lines += [
         "",
         "## FO4 run",

@@ -35,12 +35,11 @@ def test_third_device():
 
 def test_variant_changes_only_the_p_device():
     cell = ratio.read_cell(NETLIST)
-    lines = ratio.variant(cell, 2.22, 2).splitlines()
-    source = [line for line in NETLIST.read_text().splitlines()[1:] if line.strip()]
-    assert len(lines) == len(source)
-    assert [(old, new) for old, new in zip(source, lines) if old != new] == [
-        (".SUBCKT qu_hv_inv_1", ".SUBCKT qu_hv_inv_1_wp222"),
-        ("+ w='1.12u' l='0.45u' ng='1' m='1' ", "+ w='2.22u' l='0.45u' ng='2' m='1' "),
+    assert ratio.variant(cell, 2.22, 2).splitlines() == [
+        ".SUBCKT qu_hv_inv_1_wp222 A Y VDD VSS",
+        "xmp Y A VDD VDD sg13_hv_pmos w='2.22u' l='0.45u' ng='2' m='1'",
+        "xmn Y A VSS VSS sg13_hv_nmos w='0.74u' l='0.45u' ng='1' m='1'",
+        ".ENDS",
     ]
 
 
@@ -78,10 +77,8 @@ def test_op_prints_read():
 
 def test_sweep_and_switching():
     curves = ratio.sweep((RATIO / "dc.txt").read_text(), ["v(y_wp112)", "v(y_wp119)"], 5, "dc")
-    vm, gain = ratio.switching(*curves["v(y_wp112)"], "dc", "VM of wp112")
-    assert vm == pytest.approx(1.425)
-    assert gain == pytest.approx(15)
-    assert ratio.switching(*curves["v(y_wp119)"], "dc", "VM of wp119")[0] == pytest.approx(1.44375)
+    assert ratio.switching(*curves["v(y_wp112)"], "dc", "VM of wp112") == pytest.approx(1.425)
+    assert ratio.switching(*curves["v(y_wp119)"], "dc", "VM of wp119") == pytest.approx(1.44375)
 
 
 def test_garbled_sweep():
@@ -163,9 +160,9 @@ def test_dc_and_op_runs_agree(tmp_path):
     outputs = ratio.simulate_all([ratio.Run("dc", ratio.dc_deck(cell, points), "dc.txt"),
                                   ratio.Run("op", ratio.op_deck(cell, points))], tmp_path)
     curves = ratio.sweep(outputs["dc"][1], ["v(y_wp112)"], round(ratio.VDD / ratio.DC_STEP) + 1, "dc")
-    vm, gain = ratio.switching(*curves["v(y_wp112)"], "dc", "VM of wp112")
+    vm = ratio.switching(*curves["v(y_wp112)"], "dc", "VM of wp112")
     held = ratio.measures(outputs["op"][0], ["v(m_wp112)"], "op")["v(m_wp112)"]
-    assert 1.3 < vm < 1.6 and gain > 10
+    assert 1.3 < vm < 1.6
     assert ratio.check_vm("op", "VM of wp112", held, vm) < 1e-4
 
 

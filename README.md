@@ -42,8 +42,8 @@ qu_hv_tap and qu_hv_inv_1 are drawn. Both pass signoff's drc, abutment, lvs, pex
 
 | cell | width | area | synthesis time |
 |---|---|---|---|
-| qu_hv_tap | 3 sites, 1.44 um | 8.47 um2 | 0.003 s |
-| qu_hv_inv_1 | 3 sites, 1.44 um | 8.47 um2 | 0.003 to 0.004 s |
-| whole library | | | 0.21 to 0.24 s |
+| qu_hv_tap | 3 sites, 1.44 um | 8.47 um2 | 0.003 to 0.005 s |
+| qu_hv_inv_1 | 3 sites, 1.44 um | 8.47 um2 | 0.004 to 0.005 s |
+| whole library | | | 0.25 to 0.28 s |
 
-The times are CPU seconds from three runs of `taskset -c 0 .venv/bin/python -m quiet_canary.library build`, which prints them. A cell's time covers its stick diagram, compaction, GDS, LEF and Verilog. The whole-library time is that of the process, with Python's imports, the rule table and the template included. The goal of 10 s on one core stays open in signoff/pending until every cell is drawn.
+The times are CPU seconds from three runs of `/usr/bin/time taskset -c 0 .venv/bin/python -m quiet_canary.library build`, which prints them. A cell's time covers its stick diagram, compaction, GDS, LEF and Verilog. The whole-library time is that of the process, with Python's imports, the rule table and the template included. /usr/bin/time gave 0.28 to 0.31 s of user and system time for the same runs. The goal of 10 s on one core stays open in signoff/pending until every cell is drawn.

@@ -6,18 +6,18 @@ The runs simulate the schematic of qu_hv_inv_1 at tt, 3.3 V and 25 C with the ki
 
 ## DC run
 
-One DC sweep in build/ratio/dc drives every variant from 0 to 3.3 V in 1 mV steps. VM is the input where Vout = Vin, and the gain is -dVout/dVin at VM.
+One DC sweep in build/ratio/dc drives every variant from 0 to 3.3 V in 1 mV steps. VM is the input where Vout = Vin.
 
-| Wp (um) | ng | Wp/Wn | VM (V) | gain |
-|---|---|---|---|---|
-| 0.74 | 1 | 1.00 | 1.313 | 25.7 |
-| 0.93 | 1 | 1.26 | 1.370 | 25.9 |
-| 1.12 | 1 | 1.51 | 1.420 | 26.3 |
-| 1.19 | 1 | 1.61 | 1.437 | 26.5 |
-| 1.48 | 2 | 2.00 | 1.507 | 27.0 |
-| 1.85 | 2 | 2.50 | 1.568 | 27.9 |
-| 2.22 | 2 | 3.00 | 1.619 | 28.9 |
-| 2.69 | 3 | 3.64 | 1.680 | 29.9 |
+| Wp (um) | ng | Wp/Wn | VM (V) |
+|---|---|---|---|
+| 0.74 | 1 | 1.00 | 1.313 |
+| 0.93 | 1 | 1.26 | 1.370 |
+| 1.12 | 1 | 1.51 | 1.420 |
+| 1.19 | 1 | 1.61 | 1.437 |
+| 1.48 | 2 | 2.00 | 1.507 |
+| 1.85 | 2 | 2.50 | 1.568 |
+| 2.22 | 2 | 3.00 | 1.619 |
+| 2.69 | 3 | 3.64 | 1.680 |
 
 ## FO4 run
 
