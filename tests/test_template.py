@@ -1,3 +1,4 @@
+import re
 import tomllib
 
 import pytest
@@ -90,7 +91,8 @@ def test_missing_input(tmp_path):
 
 
 def test_garbled_input(tmp_path):
-    text = (PROJECT / "template" / "inputs.toml").read_text().replace("pmos_width = 1.12", 'pmos_width = "wide"')
+    source = (PROJECT / "template" / "inputs.toml").read_text()
+    text = re.sub(r"pmos_width = [0-9.]+", 'pmos_width = "wide"', source)
     path = tmp_path / "inputs.toml"
     path.write_text(text)
     with pytest.raises(RuleError, match="pmos_width: missing or not a number"):

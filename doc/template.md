@@ -6,7 +6,7 @@ The qu_hv rows hold one N strip above the VSS rail, one P strip below the VDD ra
 
 The row is 14 Metal1 tracks (5.88 um). The height search steps up from 3 tracks and stops at the first height that holds three things at once:
 
-- an N strip of 0.74 um and a P strip of 1.12 um, so a drive-1 cell needs no folding;
+- an N strip of 0.74 um and a P strip of 1.19 um, so a drive-1 cell needs no folding (1.19 um is the P device of qu_hv_inv_1, below);
 - the channel tracks that qu_hv_dfrbp_1 needs, each 0.26 um (M1.b plus half a track) from the Metal1 of either strip;
 - a gap of at least 0.80 um between the strips, which is pSD.i1 plus pSD.j1 inside ThickGateOx.
 
