@@ -46,7 +46,7 @@ def _strip(t, side, width):
     return nm(t.pmos_top - width), nm(t.pmos_top)
 
 
-def _stack(rules, low, high):
+def _stack(rules, low, high, where):
     """Contacts that fit between low and high, centred, as a list of y0 in nm."""
     size, space, enclose = nm(rules["cont_size"]), nm(rules["cont_space"]), nm(rules["activ_enclose_cont"])
     count = max(1, (high - low - 2 * enclose + space) // (size + space))
@@ -54,7 +54,7 @@ def _stack(rules, low, high):
     grid = nm(rules.grid)
     start = low + ((high - low - span) // 2) // grid * grid
     if start < low + enclose:
-        raise SynthError(f"active of {(high - low) / 1000} um holds no contact")
+        raise SynthError(f"{where}: active of {(high - low) / 1000} um holds no contact")
     return [start + k * (size + space) for k in range(count)]
 
 
@@ -122,7 +122,7 @@ def plan(stick, t):
                 raise SynthError(f"{stick.cell}: diffusion {item} in column {index} has no gate beside it")
             low, high = _strip(t, side, width)
             if stick.contacted(item):
-                result.contacts[(index, side)] = _stack(rules, low, high)
+                result.contacts[(index, side)] = _stack(rules, low, high, f"{stick.cell}: column {index}")
                 if before is None:
                     graph.at_least(ORIGIN, here, nm(t.strip_end) + enclose, "strip end")
                 elif before[0] == "gate":
@@ -262,9 +262,9 @@ def um(value):
     return value / 1000
 
 
-def draw(plan_, t):
-    stick, rules, position = plan_.stick, t.rules, plan_.position
-    width = um(plan_.width)
+def draw(placed, t):
+    stick, rules, position = placed.stick, t.rules, placed.position
+    width = um(placed.width)
     canvas = row.frame(rules, t, stick.cell, width)
     cont = nm(rules["cont_size"])
     columns = stick.columns
@@ -275,19 +275,19 @@ def draw(plan_, t):
         for index, column in enumerate(columns + [None]):
             if column is not None and column.kind == "gate" and getattr(column, side):
                 continue
-            if column is not None and (index, side) in plan_.actives:
+            if column is not None and (index, side) in placed.actives:
                 segment.append(index)
                 continue
             for a, b in zip(segment, segment[1:]):
-                x0 = position[f"c{a}"] + plan_.actives[(a, side)][0]
-                x1 = position[f"c{b}"] + plan_.actives[(b, side)][1]
-                gate = [j for j in range(a + 1, b) if (j, side) in plan_.gates][0]
+                x0 = position[f"c{a}"] + placed.actives[(a, side)][0]
+                x1 = position[f"c{b}"] + placed.actives[(b, side)][1]
+                gate = [j for j in range(a + 1, b) if (j, side) in placed.gates][0]
                 low, high = _strip(t, side, stick.fingers[getattr(columns[gate], side)].width)
                 canvas.box("activ", um(x0), um(low), um(x1), um(high))
             segment = []
 
     # CONTACTS ON DIFFUSION
-    for (index, side), stack in plan_.contacts.items():
+    for (index, side), stack in placed.contacts.items():
         x = position[f"c{index}"]
         for y in stack:
             canvas.box("cont", um(x), um(y), um(x + cont), um(y + cont))
@@ -312,19 +312,18 @@ def draw(plan_, t):
         net = stick.gate_net(column)
         middle = track_y(t, stick.tracks[net])
         centre = x + rules_down(rules, (length - cont) / 2) + cont // 2
-        low = min([s[2] for s in spans] + [middle - pad // 2])
-        high = max([s[3] for s in spans] + [middle + pad // 2])
         if len(spans) == 2:
             canvas.box("gatpoly", um(x), um(spans[1][3]), um(x + length), um(spans[0][2]))
         else:
             side, _, s_low, s_high = spans[0]
             low, high = (middle - pad // 2, s_low) if side == "p" else (s_high, middle + pad // 2)
             canvas.box("gatpoly", um(x), um(low), um(x + length), um(high))
-        canvas.box("gatpoly", um(centre - pad // 2), um(middle - pad // 2), um(centre + pad // 2), um(middle + pad // 2))
-        canvas.box("cont", um(centre - cont // 2), um(middle - cont // 2), um(centre + cont // 2), um(middle + cont // 2))
+        for layer, size in (("gatpoly", pad), ("cont", cont)):
+            canvas.box(layer, um(centre - size // 2), um(middle - size // 2),
+                       um(centre + size // 2), um(middle + size // 2))
 
     # METAL1
-    for wire in plan_.wires:
+    for wire in placed.wires:
         x0, x1 = wire.x(position)
         canvas.box("metal1", um(x0), um(wire.y0), um(x1), um(wire.y1))
 
@@ -333,7 +332,7 @@ def draw(plan_, t):
     for net, direction in stick.ports.items():
         if direction not in ("input", "output"):
             continue
-        bar = plan_.bars[net]
+        bar = placed.bars[net]
         x0, x1 = bar.x(position)
         canvas.box("metal1_pin", um(x0), um(bar.y0), um(x1), um(bar.y1))
         track = math.ceil((x0 - first) / pitch)

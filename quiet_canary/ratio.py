@@ -431,7 +431,8 @@ def report(cell, strip, points, chosen, checks):
         "",
         f"The runs simulate the schematic of {cell.name} at tt, {VDD:g} V and {TEMPERATURE} C with the kit's "
         f"cornerMOShv.lib ({CORNER}). Wn is {cell.nmos_width:g} um and L is {cell.length:g} um. Only Wp is "
-        f"swept, in copies of the exported subcircuit, which carries Wp = {cell.pmos_width:g} um. A Wp above the P strip's {strip:g} um is folded into the fewest fingers (ng) that fit the strip. "
+        f"swept, in copies of the exported subcircuit, which carries Wp = {cell.pmos_width:g} um. A Wp above "
+        f"the P strip's {strip:g} um is folded into the fewest fingers (ng) that fit the strip. "
         "Every ngspice run has its own folder under build/ratio/. Only the tt corner was run. The schematic has "
         "no wiring, and its diffusion areas are the kit's estimates from w and ng.",
         "",
