@@ -8,10 +8,6 @@ class CellSpec:
     directions: dict = field(default_factory=dict)
     function: dict = field(default_factory=dict)
 
-    @property
-    def drawn_by_synthesiser(self):
-        return bool(self.directions)
-
 
 CELLS = [
     CellSpec("qu_hv_tap", "CORE WELLTAP"),

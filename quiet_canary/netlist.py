@@ -25,10 +25,6 @@ class Device:
     width: float
     length: float
 
-    @property
-    def terminals(self):
-        return (self.drain, self.source)
-
 
 @dataclass
 class Netlist:

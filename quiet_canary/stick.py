@@ -25,7 +25,6 @@ class Stick:
     columns: list
     tracks: dict = field(default_factory=dict)
     channel: list = field(default_factory=list)
-    source: str = ""
 
     def gate_net(self, column):
         finger = self.fingers[column.p or column.n]
@@ -216,6 +215,8 @@ def parse(text, source="stick"):
             except (KeyError, ValueError) as error:
                 raise SynthError(f"{cell}: device {words[1]}: bad finger line in {source} ({error})") from None
         elif head == "channel":
+            if not all(word.isdigit() for word in words[1:]):
+                raise SynthError(f"{where}: bad channel line {line!r}")
             channel = [int(word) for word in words[1:]]
         elif head in ("column", "p", "n") or (head.startswith("t") and head[1:].isdigit()):
             rows[head] = words[1:]
@@ -252,7 +253,7 @@ def parse(text, source="stick"):
                 if token != EMPTY:
                     if tracks.setdefault(token, track) != track:
                         raise SynthError(f"{cell}: net {token} lies on two tracks in {source}")
-    return Stick(cell, ports, fingers, columns_read, tracks, channel, source)
+    return Stick(cell, ports, fingers, columns_read, tracks, channel)
 
 
 def read(path):

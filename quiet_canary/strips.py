@@ -27,10 +27,6 @@ class Pair:
     n: Finger | None
 
     @property
-    def gate(self):
-        return (self.p or self.n).gate
-
-    @property
     def key(self):
         return tuple(f.name for f in (self.p, self.n) if f)
 

@@ -76,6 +76,7 @@ def test_no_driver(case, message):
     ("short_row.stick", "qu_hv_inv_1: .* row n has 2 columns, not 3"),
     ("unknown_device.stick", "qu_hv_inv_1: device mn in column 1 has no finger line"),
     ("bad_finger.stick", "qu_hv_inv_1: device mp: bad finger line"),
+    ("bad_channel.stick", "qu_hv_inv_1: .* bad channel line"),
 ])
 def test_garbled_sticks(case, message):
     with pytest.raises(SynthError, match=message):
