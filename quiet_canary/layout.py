@@ -58,9 +58,9 @@ def _stack(rules, low, high, where):
     return [start + k * (size + space) for k in range(count)]
 
 
-def rules_down(rules, value_nm):
-    grid = nm(rules.grid)
-    return int(value_nm // grid * grid)
+def contact_offset(rules, length):
+    """Left edge of a gate's poly contact from the gate's left edge, on the grid, in nm."""
+    return nm(rules.down((length - nm(rules["cont_size"])) / 2000))
 
 
 def track_y(t, track):
@@ -202,7 +202,7 @@ def plan(stick, t):
             column = columns[index]
             if column.kind == "gate":
                 length = min(nm(stick.fingers[f].length) for f in (column.p, column.n) if f)
-                offset = rules_down(rules, (length - cont) / 2)
+                offset = contact_offset(rules, length)
                 graph.at_least(left, f"c{index}", endcap - offset, "M1.c1")
                 graph.at_least(f"c{index}", right, offset + cont + endcap, "M1.c1")
             else:
@@ -311,7 +311,7 @@ def draw(placed, t):
         length = min(s[1] for s in spans)
         net = stick.gate_net(column)
         middle = track_y(t, stick.tracks[net])
-        centre = x + rules_down(rules, (length - cont) / 2) + cont // 2
+        centre = x + contact_offset(rules, length) + cont // 2
         if len(spans) == 2:
             canvas.box("gatpoly", um(x), um(spans[1][3]), um(x + length), um(spans[0][2]))
         else:

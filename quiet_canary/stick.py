@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .netlist import SynthError
-from .strips import Finger
+from .strips import Finger, joins
 
 SUPPLIES = ("VDD", "VSS")
 DIRECTIONS = ("input", "output", "power", "ground")
@@ -61,9 +61,7 @@ def columns(order):
             result.append(Column("diff", item.p and item.p.left, item.n and item.n.left))
         else:
             before = order[index - 1]
-            p_joins = before.p is None or item.p is None or before.p.right == item.p.left
-            n_joins = before.n is None or item.n is None or before.n.right == item.n.left
-            if p_joins and n_joins:
+            if joins(before.p, item.p) and joins(before.n, item.n):
                 result.append(Column("diff", (before.p and before.p.right) or (item.p and item.p.left),
                                      (before.n and before.n.right) or (item.n and item.n.left)))
             else:

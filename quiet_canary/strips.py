@@ -62,17 +62,18 @@ def pair(fingers):
 
 
 # ORDERING
-def _joins(left, right):
+def joins(left, right):
     """Whether two neighbouring fingers of one strip share their diffusion."""
     return left is None or right is None or left.right == right.left
 
 
+def step(before, after):
+    """Diffusion breaks between two neighbouring pairs, counted on both strips."""
+    return (not joins(before.p, after.p)) + (not joins(before.n, after.n))
+
+
 def breaks(order):
-    count = 0
-    for before, after in zip(order, order[1:]):
-        count += not _joins(before.p, after.p)
-        count += not _joins(before.n, after.n)
-    return count
+    return sum(step(before, after) for before, after in zip(order, order[1:]))
 
 
 def _orientations(item):
@@ -105,11 +106,8 @@ def order_exact(pairs, limit=SEARCH_LIMIT):
         for index, item in enumerate(left):
             rest = left[:index] + left[index + 1:]
             for oriented in _orientations(item):
-                step = 0
-                if order:
-                    step = (not _joins(order[-1].p, oriented.p)) + (not _joins(order[-1].n, oriented.n))
                 order.append(oriented)
-                search(order, cost + step, rest)
+                search(order, cost + (step(order[-2], oriented) if len(order) > 1 else 0), rest)
                 order.pop()
 
     try:
@@ -127,9 +125,8 @@ def order_greedy(pairs):
         choices = []
         for index, item in enumerate(left):
             for rank, oriented in enumerate(_orientations(item)):
-                step = (not _joins(order[-1].p, oriented.p)) + (not _joins(order[-1].n, oriented.n))
-                choices.append((step, index, rank, oriented))
-        step, index, _, oriented = min(choices, key=lambda c: c[:3])
+                choices.append((step(order[-1], oriented), index, rank, oriented))
+        _, index, _, oriented = min(choices, key=lambda c: c[:3])
         order.append(oriented)
         left.pop(index)
     return order
