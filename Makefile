@@ -6,11 +6,12 @@ HDL_PY := $(HDL_VENV)/bin/python
 BUILD := build
 CONFIG := signoff/qu_hv.toml
 
-.PHONY: library views test unit signoff venv clean ratio
+.PHONY: library views test unit signoff venv clean ratio row-trial
 
 library: venv
 	$(HDL_PY) cells/export.py $(BUILD)/cdl
 	$(PY) -m quiet_canary.library $(BUILD)
+	$(PY) -m quiet_canary.area $(BUILD)
 
 # Copy the generated views over the committed ones, after a change of source.
 views: library
@@ -21,6 +22,7 @@ views: library
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/template/qu_hv.toml template/
 	cp $(BUILD)/platform/make_tracks.tcl platform/
+	cp $(BUILD)/reports/area.md reports/
 	$(PY) -m quiet_canary.template $(BUILD) --doc
 
 # Each stage prints its minutes.
@@ -34,6 +36,12 @@ unit: venv
 
 signoff: library
 	signoff run $(CONFIG)
+
+# A trial row with another channel-track count, for example make row-trial TRACKS=6.
+row-trial: library
+	mkdir -p $(BUILD)/tracks$(TRACKS)/cdl
+	cp $(BUILD)/cdl/*.cdl $(BUILD)/tracks$(TRACKS)/cdl/
+	$(PY) -m quiet_canary.library $(BUILD)/tracks$(TRACKS) --channel-tracks $(TRACKS)
 
 # The bench exports the CDL itself, so it does not wait on the drawn views.
 ratio: venv

@@ -2,14 +2,33 @@ from dataclasses import dataclass, field
 
 
 @dataclass(frozen=True)
+class FlipFlop:
+    """One state element, as a Liberty ff group."""
+
+    name: str
+    clocked_on: str
+    next_state: str
+    clear: str = ""
+
+
+@dataclass(frozen=True)
 class CellSpec:
     name: str
     lef_class: str
     directions: dict = field(default_factory=dict)
     function: dict = field(default_factory=dict)
+    flip_flops: tuple = ()
 
 
 CELLS = [
     CellSpec("qu_hv_tap", "CORE WELLTAP"),
     CellSpec("qu_hv_inv_1", "CORE", {"A": "input", "Y": "output"}, {"Y": "!A"}),
+    CellSpec("qu_hv_dfrbp_1", "CORE",
+             {"D": "input", "CLK": "input", "RESET_N": "input", "Q": "output", "Q_N": "output"},
+             {"Q": "IQ", "Q_N": "!IQ"},
+             (FlipFlop("IQ", "CLK", "D", "!RESET_N"),)),
+    CellSpec("qu_hv_rstsync_1", "CORE",
+             {"CLK": "input", "RESET_N": "input", "Q": "output"},
+             {"Q": "IQ2"},
+             (FlipFlop("IQ1", "CLK", "1", "!RESET_N"), FlipFlop("IQ2", "CLK", "IQ1", "!RESET_N"))),
 ]

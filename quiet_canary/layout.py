@@ -37,6 +37,7 @@ class Plan:
     contacts: dict = field(default_factory=dict)
     actives: dict = field(default_factory=dict)
     gates: dict = field(default_factory=dict)
+    vias: dict = field(default_factory=dict)
 
 
 def _strip(t, side, width):
@@ -143,31 +144,41 @@ def plan(stick, t):
             raise SynthError(f"{stick.cell}: the {side.upper()} strip ends without a contact")
 
     # METAL1 STRAPS
-    tracks = stick.tracks
     pins = {net for net, direction in stick.ports.items() if direction in ("input", "output")}
+    routed = stick.routed()
     for net in pins:
-        if net not in tracks:
+        if net not in routed:
             raise SynthError(f"{stick.cell}: pin {net} has no channel track")
-    heights = {net: bar_height(rules, net in pins) for net in tracks}
+    via, via_side = nm(rules["via1_size"]), nm(rules["m1_enclose_via1"])
+    via_end = nm(rules["m1_endcap_via1"])
+    lifted = {(net, index) for net, index, _ in stick.metal2}
+    landing = {(s.net, s.track) for s in stick.segments for net, index, _ in stick.metal2
+               if s.net == net and s.low <= index <= s.high}
     for (index, side), stack in sorted(result.contacts.items()):
         net = getattr(columns[index], side)
         bottom, top = stack[0] - endcap, stack[-1] + cont + endcap
+        other = "p" if side == "n" else "n"
         if net == "VSS" and side == "n":
             bottom = 0
         elif net == "VDD" and side == "p":
             top = nm(t.height)
         elif net in SUPPLIES:
             raise SynthError(f"{stick.cell}: {net} on the wrong strip in column {index}")
-        elif net in tracks:
-            middle = track_y(t, tracks[net])
-            half = heights[net] // 2
-            bottom, top = min(bottom, middle - half), max(top, middle + half)
-            other = "p" if side == "n" else "n"
+        elif (net, index) in lifted:
+            centre = stack[0] + cont // 2 if side == "p" else stack[-1] + cont // 2
+            half_y, half_x = via // 2 + via_end, via // 2 + via_side
+            result.wires.append(Wire(net, (f"c{index}", cont // 2 - half_x), (f"c{index}", cont // 2 + half_x),
+                                     centre - half_y, centre + half_y, (index, index), f"via pad {net} c{index}{side}"))
+            result.vias.setdefault((net, index), []).append(centre)
+        elif stick.over(net, index):
+            for segment in stick.over(net, index):
+                middle = track_y(t, segment.track)
+                half = bar_height(rules, net in pins or (net, segment.track) in landing) // 2
+                bottom, top = min(bottom, middle - half), max(top, middle + half)
             if getattr(columns[index], other) == net and (index, other) in result.contacts:
                 far = result.contacts[(index, other)]
                 bottom, top = min(bottom, far[0] - endcap), max(top, far[-1] + cont + endcap)
         else:
-            other = "p" if side == "n" else "n"
             far = result.contacts.get((index, other))
             if getattr(columns[index], other) != net or far is None:
                 raise SynthError(f"{stick.cell}: net {net} in column {index} reaches neither a track nor a rail")
@@ -176,7 +187,8 @@ def plan(stick, t):
                                  f"strap {net} c{index}{side}"))
     merged = {}
     for wire in result.wires:
-        key = (wire.net, wire.span)
+        apart = wire.name.startswith("via pad") or (wire.net, wire.span[0]) in lifted
+        key = (wire.net, wire.span, wire.name) if apart else (wire.net, wire.span)
         if key in merged:
             old = merged[key]
             old.y0, old.y1 = min(old.y0, wire.y0), max(old.y1, wire.y1)
@@ -187,28 +199,42 @@ def plan(stick, t):
     # CHANNEL BARS
     places = stick.nets()
     pitch = nm(t.column_pitch)
-    access = nm(rules["via1_size"]) // 2 + nm(rules["m1_endcap_via1"])
-    for net, track in sorted(tracks.items()):
-        middle, half = track_y(t, track), heights[net] // 2
-        low, high = min(places[net]), max(places[net])
-        left, right = f"{net}.left", f"{net}.right"
-        bar = Wire(net, (left, 0), (right, 0), middle - half, middle + half, (low, high), f"bar {net}")
-        result.bars[net] = bar
-        least = nm(rules.up(rules["m1_area"] / (heights[net] / 1000)))
-        if net in pins:
+    access = via // 2 + via_end
+    for number, segment in enumerate(stick.segments):
+        net = segment.net
+        is_pin = net in pins
+        height = bar_height(rules, is_pin or (net, segment.track) in landing)
+        middle, half = track_y(t, segment.track), height // 2
+        here = sorted(i for i in places[net] if segment.low <= i <= segment.high)
+        left, right = f"{net}.{number}.left", f"{net}.{number}.right"
+        bar = Wire(net, (left, 0), (right, 0), middle - half, middle + half, (here[0], here[-1]),
+                   f"bar {net} t{segment.track}")
+        if is_pin:
+            result.bars[net] = bar
+        least = nm(rules.up(rules["m1_area"] / (height / 1000)))
+        if is_pin:
             least = max(least, pitch + 2 * access)
-        graph.at_least(left, right, least, "M1.d" if net not in pins else "pin access")
-        for index in sorted(places[net]):
+        graph.at_least(left, right, least, "pin access" if is_pin else "M1.d")
+        for index in here:
             column = columns[index]
             if column.kind == "gate":
                 length = min(nm(stick.fingers[f].length) for f in (column.p, column.n) if f)
                 offset = contact_offset(rules, length)
                 graph.at_least(left, f"c{index}", endcap - offset, "M1.c1")
                 graph.at_least(f"c{index}", right, offset + cont + endcap, "M1.c1")
+            elif (net, index) in lifted:
+                result.vias[(net, index)].append(middle)
+                graph.at_least(left, f"c{index}", via_end - (cont - via) // 2, "V1.c1")
+                graph.at_least(f"c{index}", right, (cont + via) // 2 + via_end, "V1.c1")
             else:
                 graph.at_least(left, f"c{index}", 0, "strap")
                 graph.at_least(f"c{index}", right, cont, "strap")
         result.wires.append(bar)
+
+    # METAL2
+    columns_m2 = sorted({index for _, index in result.vias})
+    for before, after in zip(columns_m2, columns_m2[1:]):
+        graph.at_least(f"c{before}", f"c{after}", pitch, "Metal2 track")
 
     # METAL1 SPACING
     space = nm(rules["m1_space"])
@@ -239,16 +265,24 @@ def plan(stick, t):
         position = graph.solve()
         moved = False
         for net in sorted(pins):
-            left = position[f"{net}.left"]
+            node = result.bars[net].left[0]
+            left = position[node]
             track = max(0, math.ceil((left + access - first) / pitch))
             wanted = first + track * pitch - access
             if wanted > left:
-                graph.at_least(ORIGIN, f"{net}.left", wanted, "pin on the Metal2 grid")
+                graph.at_least(ORIGIN, node, wanted, "pin on the Metal2 grid")
+                moved = True
+        for index in columns_m2:
+            centre = position[f"c{index}"] + cont // 2
+            track = max(0, math.ceil((centre - first) / pitch))
+            wanted = first + track * pitch - cont // 2
+            if wanted > position[f"c{index}"]:
+                graph.at_least(ORIGIN, f"c{index}", wanted, "Metal2 on its track")
                 moved = True
         if not moved:
             break
     else:
-        raise SynthError(f"{stick.cell}: pins did not settle on the Metal2 grid in {ALIGN_PASSES} passes")
+        raise SynthError(f"{stick.cell}: pins and Metal2 did not settle on the Metal2 grid in {ALIGN_PASSES} passes")
 
     site = nm(t.site_width)
     result.position = position
@@ -310,7 +344,10 @@ def draw(placed, t):
             canvas.box("gatpoly", um(x), um(low), um(x + length), um(high))
         length = min(s[1] for s in spans)
         net = stick.gate_net(column)
-        middle = track_y(t, stick.tracks[net])
+        over = stick.over(net, index)
+        if len(over) != 1:
+            raise SynthError(f"{stick.cell}: gate net {net} in column {index} lies on {len(over)} tracks")
+        middle = track_y(t, over[0].track)
         centre = x + contact_offset(rules, length) + cont // 2
         if len(spans) == 2:
             canvas.box("gatpoly", um(x), um(spans[1][3]), um(x + length), um(spans[0][2]))
@@ -326,6 +363,22 @@ def draw(placed, t):
     for wire in placed.wires:
         x0, x1 = wire.x(position)
         canvas.box("metal1", um(x0), um(wire.y0), um(x1), um(wire.y1))
+
+    # VIA1 AND METAL2
+    via = nm(rules["via1_size"])
+    half_m2 = max(nm(rules["m2_width"]) // 2, via // 2 + nm(rules["m2_enclose_via1"]))
+    end_m2 = via // 2 + nm(rules["m2_endcap_via1"])
+    least = nm(rules.up(rules["m2_area"] / (2 * half_m2 / 1000)))
+    for (net, index), ys in sorted(placed.vias.items()):
+        centre = position[f"c{index}"] + cont // 2
+        for y in ys:
+            canvas.box("via1", um(centre - via // 2), um(y - via // 2), um(centre + via // 2), um(y + via // 2))
+        low, high = min(ys) - end_m2, max(ys) + end_m2
+        if high - low < least:
+            grow = least - (high - low)
+            below = grow // 2 // nm(rules.grid) * nm(rules.grid)
+            low, high = low - below, high + grow - below
+        canvas.box("metal2", um(centre - half_m2), um(low), um(centre + half_m2), um(high))
 
     # PINS
     pitch, first = nm(t.column_pitch), nm(t.column_offset)

@@ -86,7 +86,8 @@ def abstract(path, rules, cell_name, lef_class, directions, site):
         "  SYMMETRY X Y ;",
         f"  SITE {site} ;",
     ]
-    for name in sorted(pins, key=lambda pin: (pin in SUPPLIES, pin)):
+    order = list(directions) + list(SUPPLIES)
+    for name in sorted(pins, key=lambda pin: (pin not in order, order.index(pin) if pin in order else 0, pin)):
         if name in SUPPLIES:
             head = ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[name]} ;", "    SHAPE ABUTMENT ;"]
         elif name in directions:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import lef, netlist, stick, synth, tap, template, verilog
 from .cells import CELLS
-from .rules import PROJECT
+from .rules import PROJECT, load
 
 GENERATOR = "python -m quiet_canary.library"
 DRAWN = {"qu_hv_tap": tap.draw}
@@ -16,42 +16,64 @@ def draw(spec, t, out):
         return DRAWN[spec.name](t.rules, t)
     cdl = out / "cdl" / f"{spec.name}.cdl"
     path = out / "sticks" / f"{spec.name}.stick"
-    text = stick.write(synth.stick_of(netlist.read(cdl, spec.name), t, spec.directions),
+    sequential = bool(spec.flip_flops)
+    text = stick.write(synth.stick_of(netlist.read(cdl, spec.name), t, spec.directions, metal2=sequential),
                        f"{GENERATOR} from cdl/{spec.name}.cdl")
     path.write_text(text)
     _, canvas = synth.layout_of(stick.read(path), t)
     return canvas
 
 
-def build(out, cells=None):
+def build(out, cells=None, channel_tracks=None):
+    """Every view of the library. Another channel-track count gives a trial row, and then a
+    cell that does not route is reported in place of stopping the build."""
     out = Path(out)
     for sub in ("gds", "lef", "verilog", "sticks"):
         (out / sub).mkdir(parents=True, exist_ok=True)
-    t = template.build()
+    if channel_tracks is None:
+        t = template.build()
+    else:
+        t = template.compute(load(), dict(template.load_inputs(), channel_tracks=channel_tracks))
     template.write(t, out)
 
-    times = {}
+    times, failures = {}, {}
     for spec in CELLS:
         if cells and spec.name not in cells:
             continue
         start = time.process_time()
-        canvas = draw(spec, t, out)
+        try:
+            canvas = draw(spec, t, out)
+        except netlist.SynthError as error:
+            if channel_tracks is None:
+                raise
+            failures[spec.name] = str(error)
+            continue
         gds = out / "gds" / f"{spec.name}.gds"
         canvas.write(gds)
         macro = lef.abstract(gds, t.rules, spec.name, spec.lef_class, spec.directions, template.SITE)
         lef.write(out / "lef" / f"{spec.name}.lef", [macro], f"{GENERATOR} from build/gds/{spec.name}.gds")
         (out / "verilog" / f"{spec.name}.v").write_text(verilog.module(spec, GENERATOR))
         times[spec.name] = time.process_time() - start
-    return t, times
+    return t, times, failures
 
 
 def main(argv):
-    out = Path(argv[1]) if len(argv) > 1 else PROJECT / "build"
-    _, times = build(out)
+    args = argv[1:]
+    channel_tracks = None
+    if "--channel-tracks" in args:
+        at = args.index("--channel-tracks")
+        channel_tracks = int(args[at + 1])
+        del args[at:at + 2]
+    out = Path(args[0]) if args else PROJECT / "build"
+    t, times, failures = build(out, channel_tracks=channel_tracks)
+    if channel_tracks is not None:
+        print(f"trial row of {t.tracks} tracks, channel tracks {t.channel[0]} to {t.channel[-1]}")
     for name, seconds in times.items():
         print(f"{name}: {seconds:.3f} s")
+    for name, error in failures.items():
+        print(f"{name}: failed: {error}")
     print(f"whole library: {time.process_time():.3f} s of CPU, imports and template included")
-    return 0
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

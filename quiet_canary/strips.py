@@ -1,9 +1,11 @@
 import math
 from dataclasses import dataclass, replace
+from functools import lru_cache
 
 from .netlist import SynthError
 
 SEARCH_LIMIT = 20000
+IMPROVE_LIMIT = 20000
 
 
 @dataclass(frozen=True)
@@ -48,17 +50,27 @@ def fold(netlist, t):
 
 
 # PAIRING
+def _shared(p, n):
+    return len({p.left, p.right} & {n.left, n.right})
+
+
 def pair(fingers):
-    """P and N fingers on one gate net share a column, in name order."""
+    """P and N fingers on one gate net share a column, those sharing most diffusion nets first."""
     by_gate = {}
     for finger in sorted(fingers, key=lambda f: f.name):
         by_gate.setdefault(finger.gate, {"pmos": [], "nmos": []})[finger.kind].append(finger)
     pairs = []
     for gate in sorted(by_gate):
         ps, ns = by_gate[gate]["pmos"], by_gate[gate]["nmos"]
-        for index in range(max(len(ps), len(ns))):
-            pairs.append(Pair(ps[index] if index < len(ps) else None, ns[index] if index < len(ns) else None))
-    return pairs
+        matches = sorted(((p, n) for p in ps for n in ns), key=lambda m: (-_shared(*m), m[0].name, m[1].name))
+        used = set()
+        for p, n in matches:
+            if p.name not in used and n.name not in used:
+                used |= {p.name, n.name}
+                pairs.append(Pair(p, n))
+        pairs += [Pair(p, None) for p in ps if p.name not in used]
+        pairs += [Pair(None, n) for n in ns if n.name not in used]
+    return sorted(pairs, key=lambda p: p.key)
 
 
 # ORDERING
@@ -68,14 +80,15 @@ def joins(left, right):
 
 
 def step(before, after):
-    """Diffusion breaks between two neighbouring pairs, counted on both strips."""
-    return (not joins(before.p, after.p)) + (not joins(before.n, after.n))
+    """A break between two neighbouring pairs cuts both strips, so it counts once."""
+    return int(not (joins(before.p, after.p) and joins(before.n, after.n)))
 
 
 def breaks(order):
     return sum(step(before, after) for before, after in zip(order, order[1:]))
 
 
+@lru_cache(maxsize=None)
 def _orientations(item):
     seen = []
     for flip_p in (False, True):
@@ -88,10 +101,12 @@ def _orientations(item):
     return seen
 
 
-def order_exact(pairs, limit=SEARCH_LIMIT):
-    """Least-break order by depth-first search; None once the count limit is spent."""
+def order_exact(pairs, limit=SEARCH_LIMIT, seed=None):
+    """Least-break order, that is the fewest shared Euler trails, by depth-first search
+    bounded by the greedy order; None once the count limit is spent."""
     pairs = sorted(pairs, key=lambda p: p.key)
-    best = [None, math.inf]
+    seed = seed or order_greedy(pairs)
+    best = [seed, breaks(seed)]
     visits = [0]
 
     def search(order, cost, left):
@@ -117,22 +132,85 @@ def order_exact(pairs, limit=SEARCH_LIMIT):
     return best[0]
 
 
-def order_greedy(pairs):
-    """Each step appends the pair that breaks least, ties by name."""
-    left = sorted(pairs, key=lambda p: p.key)
-    order = [left.pop(0)]
+def _nets(item):
+    return {net for f in (item.p, item.n) if f for net in (f.left, f.gate, f.right)} - {"VDD", "VSS"}
+
+
+def spread(order):
+    """Sum of the column spans of every signal net, a measure of channel wire."""
+    places = {}
+    for index, item in enumerate(order):
+        for net in _nets(item):
+            places.setdefault(net, []).append(index)
+    return sum(max(p) - min(p) for p in places.values())
+
+
+def _greedy_from(first, rest):
+    order, left = [first], list(rest)
+    seen = _nets(first)
     while left:
         choices = []
         for index, item in enumerate(left):
             for rank, oriented in enumerate(_orientations(item)):
-                choices.append((step(order[-1], oriented), index, rank, oriented))
-        _, index, _, oriented = min(choices, key=lambda c: c[:3])
+                choices.append((step(order[-1], oriented), -len(_nets(oriented) & seen), index, rank, oriented))
+        *_, index, _, oriented = min(choices, key=lambda c: c[:4])
         order.append(oriented)
+        seen |= _nets(oriented)
         left.pop(index)
     return order
 
 
-def order(pairs, limit=SEARCH_LIMIT):
+def greedy_orders(pairs):
+    """From every start, append the pair that breaks least and then shares most nets with those
+    placed; fewest breaks and then least wire first, ties by name."""
+    pairs = sorted(pairs, key=lambda p: p.key)
+    found = []
+    for index, item in enumerate(pairs):
+        for oriented in _orientations(item):
+            order = _greedy_from(oriented, pairs[:index] + pairs[index + 1:])
+            if order not in [f[2] for f in found]:
+                found.append((breaks(order), spread(order), order))
+    return [order for _, _, order in sorted(found, key=lambda f: f[:2])]
+
+
+def order_greedy(pairs):
+    return greedy_orders(pairs)[0]
+
+
+def improve(order, cost, limit=IMPROVE_LIMIT):
+    """Moves one pair to another place, in any orientation, while that lowers the cost; the first
+    lower move is taken, so the result is deterministic. Stops after a fixed count of trials."""
+    best, best_cost = list(order), cost(order)
+    trials = 0
+    while True:
+        for index, item in enumerate(best):
+            rest = best[:index] + best[index + 1:]
+            for place in range(len(best)):
+                if place == index:
+                    continue
+                for oriented in _orientations(item):
+                    trials += 1
+                    if trials > limit:
+                        return best
+                    trial = rest[:place] + [oriented] + rest[place:]
+                    trial_cost = cost(trial)
+                    if trial_cost < best_cost:
+                        best, best_cost = trial, trial_cost
+                        break
+                else:
+                    continue
+                break
+            else:
+                continue
+            break
+        else:
+            return best
+
+
+def orders(pairs, limit=SEARCH_LIMIT):
+    """The exact order when the search ends within its limit, then every greedy order, best first."""
     if not pairs:
         raise SynthError("no transistor to order")
-    return order_exact(pairs, limit) or order_greedy(pairs)
+    greedy = greedy_orders(pairs)
+    exact = order_exact(pairs, limit, greedy[0])
+    return ([exact] if exact else []) + [o for o in greedy if o != exact]

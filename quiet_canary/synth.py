@@ -1,12 +1,27 @@
 from . import layout, netlist, stick, strips
+from .netlist import SynthError
 
 
-def stick_of(cell_netlist, t, directions):
-    """Strips, order and channel of one cell."""
+ROUTE_LIMIT = 10
+
+
+def stick_of(cell_netlist, t, directions, metal2=False, limit=ROUTE_LIMIT):
+    """Strips, order and channel of one cell. Each order, best first, is improved against the
+    channel's density, breaks and wire, and the first whose channel routes is kept."""
     netlist.check(cell_netlist, t.rules)
     fingers = strips.fold(cell_netlist, t)
-    order = strips.order(strips.pair(fingers))
-    return stick.build(cell_netlist, order, t, directions)
+    ports = {port: "signal" for port in cell_netlist.ports}
+
+    def cost(order):
+        return max(0, stick.crowding(order, ports) - len(t.channel)), strips.breaks(order), strips.spread(order)
+
+    failures = []
+    for order in strips.orders(strips.pair(fingers))[:limit]:
+        try:
+            return stick.build(cell_netlist, strips.improve(order, cost), t, directions, metal2)
+        except SynthError as error:
+            failures.append(str(error))
+    raise SynthError(f"no channel routes in the first {limit} orders; the best failed with: {failures[0]}")
 
 
 def layout_of(cell_stick, t):

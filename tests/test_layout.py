@@ -1,6 +1,7 @@
 import pytest
 
 from quiet_canary import layout, netlist, rules, stick, synth, template
+from quiet_canary.cells import CELLS
 from quiet_canary.compact import Graph, nm
 from quiet_canary.netlist import SynthError
 from quiet_canary.rules import PROJECT, Rule, RuleTable
@@ -150,3 +151,38 @@ def test_two_builds_give_the_same_bytes(tmp_path, inverter):
     synth.layout_of(case("inverter", row), row)[1].write(first)
     synth.layout_of(case("inverter", row), row)[1].write(second)
     assert first.read_bytes() == second.read_bytes()
+
+
+# THE FLIP-FLOP
+@pytest.fixture(scope="module")
+def flip_flop():
+    spec = next(spec for spec in CELLS if spec.name == "qu_hv_dfrbp_1")
+    row = template.build()
+    built = synth.stick_of(netlist.read(PROJECT / "cdl" / f"{spec.name}.cdl", spec.name), row, spec.directions,
+                           metal2=True)
+    return row, built, *synth.layout_of(built, row)
+
+
+def metal2_centres(canvas):
+    shapes = canvas.cell.shapes(canvas.index("metal2"))
+    return sorted(shape.box.center().x for shape in shapes.each())
+
+
+def test_flip_flop_places_without_a_violation(flip_flop):
+    _, built, result, _ = flip_flop
+    assert built.metal2
+    assert result.graph.violations(result.position) == []
+
+
+def test_flip_flop_metal2_straps_lie_on_the_metal2_grid(flip_flop):
+    row, built, _, canvas = flip_flop
+    centres = metal2_centres(canvas)
+    assert len(centres) == len({(net, index) for net, index, _ in built.metal2})
+    first, pitch = nm(row.column_offset), nm(row.column_pitch)
+    assert [(x - first) % pitch for x in centres] == [0] * len(centres)
+
+
+def test_flip_flop_metal2_columns_are_a_pitch_apart(flip_flop):
+    row, _, _, canvas = flip_flop
+    centres = sorted(set(metal2_centres(canvas)))
+    assert min(after - before for before, after in zip(centres, centres[1:])) >= nm(row.column_pitch)

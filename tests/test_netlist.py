@@ -20,7 +20,7 @@ def intended_sizes(family):
     raise AssertionError(f"cells/{family}.py has no SIZES table")
 
 
-@pytest.mark.parametrize("family", ["inv"])
+@pytest.mark.parametrize("family", ["inv", "dff"])
 def test_exported_sizes_are_micrometres(family):
     for cell, devices in intended_sizes(family).items():
         text = (PROJECT / "cdl" / f"{cell}.cdl").read_text()

@@ -10,6 +10,7 @@ quiet-canary is qu_hv, a thick-oxide (3.3 V) standard-cell library for IHP SG13G
 | `make test` | runs the unit tests, builds the library and runs `signoff run signoff/qu_hv.toml`, printing each stage's minutes |
 | `make views` | copies the views just built over the committed ones in cdl/, sticks/, lef/, verilog/, template/ and platform/ |
 | `make ratio` | runs the DC and FO4 benches that chose the P to N ratio of qu_hv_inv_1 and writes reports/inverter_ratio.md |
+| `make row-trial TRACKS=6` | builds the library into build/tracks6 on a trial row with another channel-track count, and names each cell that does not route |
 
 Each command installs what it uses: .venv holds klayout, numpy and pytest, and .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0, pinned in requirements/. CI runs .ci/run, which installs, runs `make test` and prints signoff/pending.
 
@@ -32,18 +33,20 @@ The project needs these on the machine:
 | quiet_canary/ | rule loader, template, layout synthesiser (CDL reader, strips, stick diagrams, compaction, drawing), LEF and Verilog writers, benches |
 | cdl/, sticks/, lef/, verilog/, platform/ | generated views, each naming its generator in its first line |
 | signoff/ | signoff configuration, the locked limits and the pending list |
-| doc/ | template, synthesiser, design review, controller and retention notes |
+| doc/ | template, synthesiser, sequential cells, design review, controller and retention notes |
 | reports/ | bench reports, each naming its generator in its first line |
 | tests/ | unit tests; tests/cases holds inputs we wrote, tests/faults the planted faults |
 
 ## Status
 
-qu_hv_tap and qu_hv_inv_1 are drawn. Both pass signoff's drc, abutment, lvs, pex and lef checks, qu_hv_inv_1 also passes original and logic, and the planted short-space fault is caught by drc. Every other cell, bench and planted fault of the plan is listed in signoff/pending.
+qu_hv_tap, qu_hv_inv_1, qu_hv_dfrbp_1 and qu_hv_rstsync_1 are drawn. All four pass signoff's drc, abutment, lvs, pex and lef checks, and the three cells with devices also pass original and logic. The planted short-space fault is caught by drc and the pin-swap fault by lvs. Every other cell, bench and planted fault of the plan is listed in signoff/pending.
 
-| cell | width | area | synthesis time |
-|---|---|---|---|
-| qu_hv_tap | 3 sites, 1.44 um | 8.47 um2 | 0.003 to 0.005 s |
-| qu_hv_inv_1 | 3 sites, 1.44 um | 8.47 um2 | 0.004 to 0.005 s |
-| whole library | | | 0.25 to 0.28 s |
+| cell | width | area | area / sg13g2_dfrbp_1 | synthesis time |
+|---|---|---|---|---|
+| qu_hv_tap | 3 sites, 1.44 um | 8.47 um2 | | 0.003 to 0.004 s |
+| qu_hv_inv_1 | 3 sites, 1.44 um | 8.47 um2 | 0.161 | 0.004 s |
+| qu_hv_dfrbp_1 | 34 sites, 16.32 um | 95.96 um2 | 1.824 | 0.19 to 0.22 s |
+| qu_hv_rstsync_1 | 57 sites, 27.36 um | 160.88 um2 | 3.057 | 1.43 to 1.94 s |
+| whole library | | | | 1.86 to 2.38 s |
 
-The times are CPU seconds from three runs of `/usr/bin/time taskset -c 0 .venv/bin/python -m quiet_canary.library build`, which prints them. A cell's time covers its stick diagram, compaction, GDS, LEF and Verilog. The whole-library time is that of the process, with Python's imports, the rule table and the template included. /usr/bin/time gave 0.28 to 0.31 s of user and system time for the same runs. The goal of 10 s on one core stays open in signoff/pending until every cell is drawn.
+The areas and the ratios to the kit's 1.2 V sg13g2_dfrbp_1 (13.92 x 3.78 um) come from reports/area.md, which `make library` writes from the LEF. The times are CPU seconds from three runs of `/usr/bin/time taskset -c 0 .venv/bin/python -m quiet_canary.library build`, which prints them. A cell's time covers its order search, channel routing, compaction, GDS, LEF and Verilog. The whole-library time is that of the process, with Python's imports, the rule table and the template included. /usr/bin/time gave 1.86 to 2.40 s of user and system time for the same runs. The goal of 10 s on one core stays open in signoff/pending until every cell is drawn.

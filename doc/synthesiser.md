@@ -6,15 +6,32 @@ The synthesiser turns a cell's exported CDL into a stick diagram and the stick d
 
 The reader takes the very CDL that LVS compares (cdl/CELL.cdl). Each device must be an sg13_hv_nmos or sg13_hv_pmos with its bulk on its own rail, with W at least Act.a and L at least Gat.a3 (N) or Gat.a4 (P). A device with ng or m other than 1 is refused, because folding is the synthesiser's job.
 
-A device wider than its strip maximum is folded into equal fingers, the widths snapped down to the grid and every second finger turned round. P and N fingers on the same gate net share a column, so one straight poly line serves both. The column order is searched exactly, under a count limit of 20,000 steps, for the least number of diffusion breaks, and falls back to a greedy order past that limit. Ties go by finger name, so a build is repeatable.
+A device wider than its strip maximum is folded into equal fingers, the widths snapped down to the grid and every second finger turned round. P and N fingers on the same gate net share a column, so one straight poly line serves both. Where a gate net has several P and N fingers, those that share a diffusion net are paired first, so a transmission gate's N device sits above the P device of the feedback inverter that drives the same node. A finger with no partner on its gate net keeps a column of its own.
+
+The column order is searched in three steps, with ties always going by finger name so that a build is repeatable:
+
+- Greedy orders are grown from every pair and orientation. Each step appends the pair that breaks the diffusion least and then shares most nets with the pairs already placed. They are ranked by their breaks and then by their wire, the sum of every signal net's span.
+- An exact depth-first search looks for fewer breaks than the best greedy order, which is the fewest shared Euler trails through the P and N diffusion graphs. It gives up after 20,000 visits, and the greedy order then stands.
+- Each order, best first, is improved by moving one pair at a time to another place in any orientation while that lowers the channel density above the track count, the breaks and the wire, in that order. The first lower move is taken, and the improvement stops after 20,000 trials.
+
+The first order whose channel routes is kept, and at most ten orders are tried. A diffusion break cuts both strips, so it counts once.
 
 A diffusion node that only joins two neighbouring gates of a stack, and is neither a port nor a gate net, gets no contact. Its gates then keep Gat.b1 from each other.
 
 ## Stick diagram
 
-sticks/CELL.stick holds the ports, one line per finger (its device, terminals, W and L), and a diagram with one column per contact or gate. The diagram's rows are the P strip, the channel tracks from top to bottom and the N strip. In the column row, d is a diffusion column, g a gate column and b a break. A track row names each net over the columns it connects. The stick is written, read back, and only the read copy is drawn, so the file is always the one that made the layout.
+sticks/CELL.stick holds the ports, one line per finger (its device, terminals, W and L), a `metal2 NET COLUMN SIDE` line for each strap drawn on Metal2, and a diagram with one column per contact or gate. The diagram's rows are the P strip, the channel tracks from top to bottom and the N strip. In the column row, d is a diffusion column, g a gate column and b a break. A track row names each net over the columns its wire covers, so one net may appear on two tracks. The stick is written, read back, and only the read copy is drawn, so the file is always the one that made the layout.
 
-Channel tracks are given by the left-edge method, filling from the middle of the channel outwards. A pin's span is taken one column wider on each side, so that its Metal1 can reach two Metal2 tracks. A net whose vertical strap would cross another net's wire in the channel stops the build. Routing that orders such nets, and Metal2 in sequential cells, come with the sequential cells.
+## Channel routing
+
+Every signal net that reaches the channel gets horizontal Metal1 on the channel tracks. Gate nets reach it through their poly line, which passes under every track, and diffusion nets through a vertical Metal1 strap from the strip contacts to their track.
+
+- A pin stays in one piece and reserves one more column on each side, so that its Metal1 can reach two Metal2 tracks.
+- Any other net is cut at each diffusion column it reaches, and its pieces may take different tracks (a dogleg). The strap at the cut joins them.
+- A P strap comes down through its net's tracks, so every other piece over that column must lie lower. An N strap comes up, so every other piece there lies higher. These vertical constraints form a graph between pieces.
+- Tracks are given by the left-edge method from the top track down. A piece takes a track once every piece that must lie above it has a higher one. Pieces that head the longest chain of constraints go first, then by left edge. The result is centred in the channel.
+
+When the constraints form a cycle or leave a piece without a track, a strap moves to Metal2, which crosses the Metal1 tracks freely. Each move is chosen from all columns by the number of pieces left on cycles, then the longest chain, then the count of constraints. A column's straps can both move. The two Metal2 wires then share the column, so the P net's track lies at least two tracks above the N net's. Once the channel routes, every move is undone again, first column first, where the channel still routes without it. Only cells with state elements (quiet_canary/cells.py) may use Metal2, and every Metal2 shape is written to LEF as obstruction.
 
 ## Compaction
 
@@ -32,8 +49,11 @@ Each column has one x node, and each channel wire has a node at each end. Every 
 | M1.d | a channel wire's length | M1.d over the wire height |
 | pin access | a pin wire's length | one Metal2 pitch plus a Via1 with V1.c1 at both ends |
 | pin on the Metal2 grid | cell edge and a pin wire's left end | first Via1 landing on a Metal2 track |
+| V1.c1 | a channel wire and a Via1 on it | V1.c1 beyond the Via1 |
+| Metal2 track | two columns with Metal2 straps | one Metal2 pitch, so each has its own track |
+| Metal2 on its track | cell edge and a column with a Metal2 strap | Via1 centre on a Metal2 track |
 
-Heights need no graph. Strips sit where the template puts them, contacts are stacked at Cnt.b and centred, and channel wires sit on their tracks. Pin wires are Via1 plus V1.c high (0.21 um), so a Via1 lands anywhere along them, and other channel wires are M1.a high. After the longest path, each pin wire's left end is moved to the next place where a Via1 lands on a Metal2 track, and the graph is solved again, until nothing moves. Every node only moves right, so this ends.
+Heights need no graph. Strips sit where the template puts them, contacts are stacked at Cnt.b and centred, and channel wires sit on their tracks. Pin wires, and wires that take a Metal2 strap, are Via1 plus V1.c high (0.21 um), so a Via1 lands anywhere along them. Other channel wires are M1.a high. A Metal2 strap lands on a Metal1 pad of Via1 plus V1.c wide and Via1 plus V1.c1 high over the contact nearest the channel, and the Metal2 is stretched towards the strip where it would be under Mn.d. After the longest path, each pin wire's left end is moved to the next place where a Via1 lands on a Metal2 track, each Metal2 strap to the next Metal2 track, and the graph is solved again, until nothing moves. Every node only moves right, so this ends.
 
 The solved placement is checked against every edge before it is drawn, and a shortfall stops the build with the rule's name. tests/test_layout.py makes each edge bind in a small case, moves it one grid step closer and expects the rule to be named, and widens the rule's table value by one grid step and expects the layout to move.
 
@@ -48,6 +68,17 @@ The inverter is 3 sites (1.44 um) by 5.88 um, 8.47 um2, against 5.44 um2 for the
 | VDD | power | top rail |
 | VSS | ground | bottom rail |
 
+## Flip-flops
+
+Both flip-flops are described in the note Sequential cells. Their channels use all seven tracks (3 to 9). The widths, areas and ratios to the kit's 1.2 V sg13g2_dfrbp_1 (52.62 um2) come from reports/area.md, which `make library` writes from the LEF.
+
+| cell | devices | columns | breaks | Metal2 columns | width | area | area / sg13g2_dfrbp_1 |
+|---|---|---|---|---|---|---|---|
+| qu_hv_dfrbp_1 | 28 | 39 | 5 | 8 | 34 sites, 16.32 um | 95.96 um2 | 1.824 |
+| qu_hv_rstsync_1 | 47 | 67 | 9 | 14 | 57 sites, 27.36 um | 160.88 um2 | 3.057 |
+
+For qu_hv_dfrbp_1 the best greedy order has seven breaks and a channel density of six, and the improvement step takes it to five breaks at the same density. For qu_hv_rstsync_1 every greedy order has a density of seven or more, and the best one eight, which the seven tracks cannot hold. The improvement step takes it to seven, with nine breaks in place of eleven. With six channel tracks (`make row-trial TRACKS=6`, a 13-track row of 5.46 um) qu_hv_dfrbp_1 still routes, but qu_hv_rstsync_1 finds no order below a density of seven within the limits above, so the row stays at 14 tracks.
+
 ## Errors
 
-A build stops with a message that names the cell and, where there is one, the device: an empty or garbled netlist, a device that is not sg13_hv_nmos or sg13_hv_pmos, a W or L below the kit's minimum, a bulk off its rail, a gate net or output with no driver in the stick, a full channel, crossing wires, or constraints that contradict each other.
+A build stops with a message that names the cell and, where there is one, the device: an empty or garbled netlist, a device that is not sg13_hv_nmos or sg13_hv_pmos, a W or L below the kit's minimum, a bulk off its rail, a gate net or output with no driver in the stick, a channel denser than its tracks, constraints that no Metal2 move resolves, no routable order within the limit, crossing wires, or compaction constraints that contradict each other.

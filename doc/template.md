@@ -7,10 +7,10 @@ The qu_hv rows hold one N strip above the VSS rail, one P strip below the VDD ra
 The row is 14 Metal1 tracks (5.88 um). The height search steps up from 3 tracks and stops at the first height that holds three things at once:
 
 - an N strip of 0.74 um and a P strip of 1.19 um, so a drive-1 cell needs no folding (1.19 um is the P device of qu_hv_inv_1, below);
-- the channel tracks that qu_hv_dfrbp_1 needs, each 0.26 um (M1.b plus half a track) from the Metal1 of either strip;
+- the channel tracks that the sequential cells need, each 0.26 um (M1.b plus half a track) from the Metal1 of either strip;
 - a gap of at least 0.80 um between the strips, which is pSD.i1 plus pSD.j1 inside ThickGateOx.
 
-We plan on seven channel tracks for qu_hv_dfrbp_1. Its clock pair, reset and the master-to-slave node cross the middle of the cell together with two or three local nets. This is a planning figure until the synthesiser routes the flip-flop, and it stands as template:channel_tracks in signoff/pending. With six channel tracks the search stops at 13 tracks, and with eight at 15. The IHP thick-oxide proposal of 17 tracks (7.14 um) would cost 21% more area per site than our 14.
+The sequential cells set the channel at seven tracks. The synthesiser routes qu_hv_dfrbp_1 and qu_hv_rstsync_1 on all seven (tracks 3 to 9). A trial row with six channel tracks (`make row-trial TRACKS=6`) gives 13 tracks, on which qu_hv_dfrbp_1 still routes but qu_hv_rstsync_1 does not, because no order that the synthesiser finds brings its channel density below seven (Layout synthesiser, Flip-flops). With eight channel tracks the search would stop at 15. The IHP thick-oxide proposal of 17 tracks (7.14 um) would cost 21% more area per site than our 14.
 
 The strips sit against the rails. The lowest contact pad of the N strip keeps M1.e (0.22 um from a rail wider than 0.3 um) from the VSS rail, which puts the strip 0.44 um above the bottom edge. That is also more than TGO.a and TGO.c need at an exposed edge. The P strip mirrors this below VDD. Whatever height the channel does not need goes to the strip maxima, so the N strip may reach 0.77 um and the P strip 1.19 um before a device is folded.
 

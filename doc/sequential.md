@@ -1,0 +1,114 @@
+# Sequential cells
+
+qu_hv_dfrbp_1 and qu_hv_rstsync_1 are built in cells/dff.py from one latch description, and both stages of the reset synchroniser reuse the flip-flop's latches. Every device has L = 0.45 um, and W is 0.74 um for NMOS and 1.19 um for PMOS.
+
+## qu_hv_dfrbp_1
+
+The flip-flop is a master-slave pair of static latches behind two clock inverters (clkb = !CLK, clkp = !clkb). The master is transparent while CLK is low and the slave while CLK is high, which captures D on the rising edge. Each latch has a transmission gate into its storage node, a NAND2 of that node and RESET_N, and a clocked tristate inverter that feeds the NAND output back into the node while the latch holds. Q is driven from slave_n and Q_N from slave, each through its own inverter.
+
+| port | direction | function |
+|---|---|---|
+| D | input | data, sampled on the rising edge of CLK |
+| CLK | input | clock |
+| RESET_N | input | asynchronous reset, active low |
+| Q | output | IQ |
+| Q_N | output | !IQ |
+| VDD, VSS | supply | |
+
+| net | role |
+|---|---|
+| clkb, clkp | inverted and buffered clock |
+| master, master_n | master latch, holds while CLK is high |
+| slave, slave_n | slave latch, holds while CLK is low |
+| NODE_stack | between the two NMOS of the NAND2 that drives NODE_n |
+| NODE_up, NODE_down | inside the PMOS and the NMOS stack of the feedback into NODE |
+
+In standby CLK is held low, and slave and slave_n are the two storage nodes that the retention bench reads.
+
+A low RESET_N forces master_n and slave_n high. If CLK is low, the slave holds and its feedback drives slave low. If CLK is high, the slave copies master, which the master's feedback drives low. Either way Q falls and Q_N rises without a clock edge.
+
+## qu_hv_rstsync_1
+
+The synchroniser is two stages built like the flip-flop, sharing one pair of clock inverters. Their nets carry the stage number (master1, master1_n, slave1, slave1_n, master2 and so on). Stage 1 samples a constant 1. In place of its transmission gate, one PMOS with gate clkp pulls master1 up while CLK is low. q1 = !slave1_n drives the transmission gate of stage 2, and Q = !slave2_n. There is no Q_N.
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | clock |
+| RESET_N | input | asynchronous reset, active low |
+| Q | output | IQ2 |
+| VDD, VSS | supply | |
+
+While RESET_N is low both stages are cleared as in the flip-flop, and Q is 0. After the release, the first rising edge of CLK loads a 1 into stage 1. The second copies it into stage 2 and Q rises. A release close to an edge can leave stage 1 undecided, and stage 2 then gives it a full clock period to settle before sampling q1. At the first edge after the release q1 is still 0, so stage 2 captures 0 whether or not its own release met recovery, and Q never rises early. A late release costs one cycle.
+
+The cell carries dont_use in Liberty and goes into the platform's DONT_USE_CELLS, because synthesis must never map a register onto it. It is instantiated by name only. Neither the Liberty writer nor the platform exists yet, and the trial Liberty below had dont_use set.
+
+## State model
+
+Each stage is one Liberty ff group and one Verilog reg. quiet_canary/cells.py holds the groups and the pin functions, and both the Verilog writer and the characteriser read them from there.
+
+| cell | ff group | clocked_on | next_state | clear |
+|---|---|---|---|---|
+| qu_hv_dfrbp_1 | IQ, IQN | CLK | D | !RESET_N |
+| qu_hv_rstsync_1 | IQ1, IQ1N | CLK | 1 | !RESET_N |
+| qu_hv_rstsync_1 | IQ2, IQ2N | CLK | IQ1 | !RESET_N |
+
+IQ1 reaches no pin. Neither cell has a preset.
+
+The timing groups of qu_hv_rstsync_1 are these:
+
+| arc | timing_type | tables |
+|---|---|---|
+| CLK to Q | rising_edge | cell_rise, rise_transition |
+| RESET_N to Q | clear, positive_unate | cell_fall, fall_transition |
+| RESET_N to CLK | recovery_rising, removal_rising | rise_constraint |
+| CLK | min_pulse_width | high and low |
+| RESET_N | min_pulse_width | low |
+
+Q rises only on a clock edge and falls only through the clear, and each delay arc has one direction. There is no setup or hold, because the cell has no data pin. Recovery and removal belong to stage 1, which decides on which edge the release enters. A violation shows on Q one edge later than in a flip-flop. The recovery and removal bisections must therefore run for two rising edges after the release and judge Q after the second.
+
+The Verilog model has a reg for each group and one always block for each reg:
+
+```verilog
+  reg IQ1;
+  reg IQ2;
+  always @(posedge CLK or negedge RESET_N)
+    if (!RESET_N) IQ1 <= 1'b0;
+    else IQ1 <= 1'b1;
+  always @(posedge CLK or negedge RESET_N)
+    if (!RESET_N) IQ2 <= 1'b0;
+    else IQ2 <= IQ1;
+  assign Q = IQ2;
+```
+
+The specify block that the characteriser adds must give a path delay for CLK to Q and for RESET_N to Q, or the liberty check fails its specify item.
+
+Both models agree with the transistors for these reasons:
+
+- A master latch holds only while CLK is high, and then its slave is transparent and shows the same value. Each stage has one visible state, its slave's. IQ1 is the value of slave1 (seen at q1) and IQ2 that of slave2 (seen at Q).
+- A low RESET_N drives both stages to 0 at any level of CLK, which is a clear with no preset on both groups.
+- The data of stage 1 is the constant 1 of its pull-up, and the data of stage 2 is q1, which are next_state "1" and "IQ1".
+
+## Probe
+
+We probed the modelling once with signoff 1.6c in a scratch folder outside the repository, with a configuration of kind models (kit ihp-sg13g2, the three corners of the specification without including the locked file, schematic cdl/qu_hv_rstsync_1.cdl, Verilog from quiet_canary/verilog.py). The Liberty was written by hand for the typical corner only, with the groups and arcs above and rough numbers. The command was `signoff run probe.toml --only logic,liberty -v`.
+
+| item | result |
+|---|---|
+| logic, liberty/Q at typ_3p30V_25C | pass, 31 steps agree |
+| logic, verilog/Q at typ_3p30V_25C | pass, 31 steps agree |
+| liberty, opensta and yosys | pass, no complaint from OpenSTA, Yosys read the file |
+| liberty, conditions, pins, tables, senses | pass |
+| liberty, specify | fail, (CLK => Q) and (RESET_N => Q) have no delay in Verilog |
+| liberty, slow_3p00V_125C and fast_3p60V_m40C present | fail, those corners have no lib |
+
+The two failures were expected. The model had no specify block yet, and the trial Liberty covered one corner. The 31 steps include a release with CLK low, a release with CLK high and a reset asserted while CLK is high.
+
+We ran three variants of the probe:
+
+- With Q = IQ1 in both views (one stage), logic failed both items with "7 of 29 steps differ; first at step 4, after CLK=0 RESET_N=0, then CLK=0 RESET_N=1, then CLK=1 RESET_N=1". The check tells the two modellings apart.
+- With a specify block added by hand (edge-sensitive path delays for both arcs, $recovery, $removal and $width, under `timescale 1ns/1ps`), the specify item passed.
+- The same configuration for qu_hv_dfrbp_1 (ff group IQ, Q_N as "!IQ") passed logic with 55 steps for Q and Q_N in both views, and failed only the same specify and corner items.
+
+We also read the trial Liberty directly. OpenSTA 3.1.0 (`read_liberty`, `report_lib_cell`) gave no warning and listed Reg Clk to Q (rise), Reg Set/Clr (fall), recovery, removal and the widths. Yosys 0.69 (`yosys -p "read_liberty -lib FILE"`) imported the cell with no warning. dfflibmap with this Liberty left an asynchronous-reset register unmapped, both with and without dont_use.
+
+Logic at the slow corner, the arcs check and any run on extracted netlists were not part of the probe. They come with the characteriser.
