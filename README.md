@@ -43,10 +43,10 @@ qu_hv_tap, qu_hv_inv_1, qu_hv_dfrbp_1 and qu_hv_rstsync_1 are drawn. All four pa
 
 | cell | width | area | area / sg13g2_dfrbp_1 | synthesis time |
 |---|---|---|---|---|
-| qu_hv_tap | 3 sites, 1.44 um | 8.47 um2 | | 0.003 to 0.004 s |
-| qu_hv_inv_1 | 3 sites, 1.44 um | 8.47 um2 | 0.161 | 0.004 s |
-| qu_hv_dfrbp_1 | 34 sites, 16.32 um | 95.96 um2 | 1.824 | 0.19 to 0.22 s |
-| qu_hv_rstsync_1 | 57 sites, 27.36 um | 160.88 um2 | 3.057 | 1.43 to 1.94 s |
-| whole library | | | | 1.86 to 2.38 s |
+| qu_hv_tap | 3 sites, 1.44 um | 8.47 um2 | | 0.003 s |
+| qu_hv_inv_1 | 3 sites, 1.44 um | 8.47 um2 | 0.161 | 0.003 s |
+| qu_hv_dfrbp_1 | 34 sites, 16.32 um | 95.96 um2 | 1.824 | 0.18 s |
+| qu_hv_rstsync_1 | 57 sites, 27.36 um | 160.88 um2 | 3.057 | 1.39 to 2.04 s |
+| whole library | | | | 1.76 to 2.41 s |
 
-The areas and the ratios to the kit's 1.2 V sg13g2_dfrbp_1 (13.92 x 3.78 um) come from reports/area.md, which `make library` writes from the LEF. The times are CPU seconds from three runs of `/usr/bin/time taskset -c 0 .venv/bin/python -m quiet_canary.library build`, which prints them. A cell's time covers its order search, channel routing, compaction, GDS, LEF and Verilog. The whole-library time is that of the process, with Python's imports, the rule table and the template included. /usr/bin/time gave 1.86 to 2.40 s of user and system time for the same runs. The goal of 10 s on one core stays open in signoff/pending until every cell is drawn.
+The areas and the ratios to the kit's 1.2 V sg13g2_dfrbp_1 (13.92 x 3.78 um) come from reports/area.md, which `make library` writes from the LEF. The times are CPU seconds from three runs of `/usr/bin/time taskset -c 0 .venv/bin/python -m quiet_canary.library build`, which prints them. A cell's time covers its order search, channel routing, compaction, GDS, LEF and Verilog. The whole-library time is that of the process, with Python's imports, the rule table and the template included. /usr/bin/time gave 1.77 to 2.42 s of user and system time for the same runs. The goal of 10 s on one core stays open in signoff/pending until every cell is drawn.
