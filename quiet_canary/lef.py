@@ -87,7 +87,7 @@ def abstract(path, rules, cell_name, lef_class, directions, site):
         f"  SITE {site} ;",
     ]
     order = list(directions) + list(SUPPLIES)
-    for name in sorted(pins, key=lambda pin: (pin not in order, order.index(pin) if pin in order else 0, pin)):
+    for name in sorted(pins, key=lambda pin: (order.index(pin) if pin in order else len(order), pin)):
         if name in SUPPLIES:
             head = ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[name]} ;", "    SHAPE ABUTMENT ;"]
         elif name in directions:

@@ -90,7 +90,7 @@ Both models agree with the transistors for these reasons:
 
 ## Probe
 
-We probed the modelling once with signoff 1.6c in a scratch folder outside the repository, with a configuration of kind models (kit ihp-sg13g2, the three corners of the specification without including the locked file, schematic cdl/qu_hv_rstsync_1.cdl, Verilog from quiet_canary/verilog.py). The Liberty was written by hand for the typical corner only, with the groups and arcs above and rough numbers. The command was `signoff run probe.toml --only logic,liberty -v`.
+We probed the modelling once with signoff 1.6c in a scratch folder outside the repository, with a configuration of kind models (kit ihp-sg13g2, the three corners of the specification without including the locked file, schematic cdl/qu_hv_rstsync_1.cdl, Verilog from quiet_canary/verilog.py). The trial Liberty covered the typical corner only, with the groups and arcs above and rough numbers in its tables. The command was `signoff run probe.toml --only logic,liberty -v`.
 
 | item | result |
 |---|---|
@@ -106,7 +106,7 @@ The two failures were expected. The model had no specify block yet, and the tria
 We ran three variants of the probe:
 
 - With Q = IQ1 in both views (one stage), logic failed both items with "7 of 29 steps differ; first at step 4, after CLK=0 RESET_N=0, then CLK=0 RESET_N=1, then CLK=1 RESET_N=1". The check tells the two modellings apart.
-- With a specify block added by hand (edge-sensitive path delays for both arcs, $recovery, $removal and $width, under `timescale 1ns/1ps`), the specify item passed.
+- With a specify block in the model (edge-sensitive path delays for both arcs, $recovery, $removal and $width, under `timescale 1ns/1ps`), the specify item passed.
 - The same configuration for qu_hv_dfrbp_1 (ff group IQ, Q_N as "!IQ") passed logic with 55 steps for Q and Q_N in both views, and failed only the same specify and corner items.
 
 We also read the trial Liberty directly. OpenSTA 3.1.0 (`read_liberty`, `report_lib_cell`) gave no warning and listed Reg Clk to Q (rise), Reg Set/Clr (fall), recovery, removal and the widths. Yosys 0.69 (`yosys -p "read_liberty -lib FILE"`) imported the cell with no warning. dfflibmap with this Liberty left an asynchronous-reset register unmapped, both with and without dont_use.
