@@ -6,30 +6,59 @@ HDL_PY := $(HDL_VENV)/bin/python
 BUILD := build
 CONFIG := signoff/qu_hv.toml
 
-.PHONY: library views test unit signoff venv clean ratio row-trial
+.PHONY: library drawn extract characterise liberty verilog crosscheck views test unit signoff venv clean ratio row-trial
 
-library: venv
+library: drawn characterise verilog
+
+# Netlists, sticks, layouts and LEF.
+drawn: venv
 	$(HDL_PY) cells/export.py $(BUILD)/cdl
 	$(PY) -m quiet_canary.library $(BUILD)
 	$(PY) -m quiet_canary.area $(BUILD)
 
+extract: drawn
+	signoff extract $(CONFIG)
+
+# Liberty of every corner, from ngspice runs on the extracted netlists.
+characterise: extract
+	$(MAKE) --no-print-directory liberty
+
+liberty: venv
+	rm -rf $(BUILD)/char
+	$(PY) -m quiet_canary.characterise $(BUILD)
+	$(PY) -m quiet_canary.liberty $(BUILD)
+	$(PY) -m quiet_canary.budget $(BUILD)
+
+verilog: venv
+	$(PY) -m quiet_canary.verilog $(BUILD)
+
+# Second simulation of figures that signoff's arcs check does not simulate.
+crosscheck: venv
+	$(PY) -m quiet_canary.crosscheck $(BUILD)
+
 # Copy the generated views over the committed ones, after a change of source.
 views: library
-	mkdir -p cdl sticks lef verilog template platform
+	mkdir -p cdl sticks lef lib verilog template platform
 	cp $(BUILD)/cdl/*.cdl cdl/
 	cp $(BUILD)/sticks/*.stick sticks/
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/template/qu_hv.toml template/
 	cp $(BUILD)/platform/make_tracks.tcl platform/
-	cp $(BUILD)/reports/area.md reports/
+	cp $(BUILD)/reports/area.md $(BUILD)/reports/characterisation.md reports/
+	test ! -f $(BUILD)/reports/crosscheck.md || cp $(BUILD)/reports/crosscheck.md reports/
 	$(PY) -m quiet_canary.template $(BUILD) --doc
 
 # Each stage prints its minutes.
 test: venv
 	@bash .ci/stage unit $(MAKE) --no-print-directory unit
-	@bash .ci/stage library $(MAKE) --no-print-directory library
-	@bash .ci/stage signoff $(MAKE) --no-print-directory signoff
+	@bash .ci/stage drawn $(MAKE) --no-print-directory drawn
+	@bash .ci/stage extract signoff extract $(CONFIG)
+	@bash .ci/stage characterise $(MAKE) --no-print-directory liberty
+	@bash .ci/stage verilog $(MAKE) --no-print-directory verilog
+	@bash .ci/stage crosscheck $(MAKE) --no-print-directory crosscheck
+	@bash .ci/stage signoff signoff run $(CONFIG)
 
 unit: venv
 	$(PY) -m pytest -q tests
@@ -38,7 +67,7 @@ signoff: library
 	signoff run $(CONFIG)
 
 # A trial row with another channel-track count, for example make row-trial TRACKS=6.
-row-trial: library
+row-trial: drawn
 	mkdir -p $(BUILD)/tracks$(TRACKS)/cdl
 	cp $(BUILD)/cdl/*.cdl $(BUILD)/tracks$(TRACKS)/cdl/
 	$(PY) -m quiet_canary.library $(BUILD)/tracks$(TRACKS) --channel-tracks $(TRACKS)

@@ -18,6 +18,7 @@ class CellSpec:
     directions: dict = field(default_factory=dict)
     function: dict = field(default_factory=dict)
     flip_flops: tuple = ()
+    dont_use: bool = False                   # instantiated by name only
 
 
 CELLS = [
@@ -30,5 +31,6 @@ CELLS = [
     CellSpec("qu_hv_rstsync_1", "CORE",
              {"CLK": "input", "RESET_N": "input", "Q": "output"},
              {"Q": "IQ2"},
-             (FlipFlop("IQ1", "CLK", "1", "!RESET_N"), FlipFlop("IQ2", "CLK", "IQ1", "!RESET_N"))),
+             (FlipFlop("IQ1", "CLK", "1", "!RESET_N"), FlipFlop("IQ2", "CLK", "IQ1", "!RESET_N")),
+             dont_use=True),
 ]

@@ -2,7 +2,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import lef, netlist, stick, synth, tap, template, verilog
+from . import lef, netlist, stick, synth, tap, template
 from .cells import CELLS
 from .rules import PROJECT, load
 
@@ -28,7 +28,7 @@ def build(out, cells=None, channel_tracks=None):
     """Every view of the library. Another channel-track count gives a trial row, and then a
     cell that does not route is reported in place of stopping the build."""
     out = Path(out)
-    for sub in ("gds", "lef", "verilog", "sticks"):
+    for sub in ("gds", "lef", "sticks"):
         (out / sub).mkdir(parents=True, exist_ok=True)
     if channel_tracks is None:
         t = template.build()
@@ -52,7 +52,6 @@ def build(out, cells=None, channel_tracks=None):
         canvas.write(gds)
         macro = lef.abstract(gds, t.rules, spec.name, spec.lef_class, spec.directions, template.SITE)
         lef.write(out / "lef" / f"{spec.name}.lef", [macro], f"{GENERATOR} from build/gds/{spec.name}.gds")
-        (out / "verilog" / f"{spec.name}.v").write_text(verilog.module(spec, GENERATOR))
         times[spec.name] = time.process_time() - start
     return t, times, failures
 

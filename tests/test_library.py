@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from quiet_canary import library, verilog
+from quiet_canary import library, liberty_read, verilog
 from quiet_canary.cells import CELLS, CellSpec, FlipFlop
 from quiet_canary.netlist import SynthError
 from quiet_canary.rules import PROJECT
@@ -23,7 +23,8 @@ def test_verilog_unknown_operator():
 
 
 def test_verilog_of_the_inverter_is_unchanged():
-    assert verilog.module(INVERTER, library.GENERATOR) == (PROJECT / "verilog" / "qu_hv_inv_1.v").read_text()
+    typical = liberty_read.read(PROJECT / "lib" / verilog.TYPICAL)
+    assert verilog.text(INVERTER, typical) == (PROJECT / "verilog" / "qu_hv_inv_1.v").read_text()
 
 
 # SEQUENTIAL MODELS

@@ -1,0 +1,1039 @@
+import itertools
+import json
+import re
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spice
+from .cells import CELLS
+from .rules import PROJECT
+from .spice import SpiceError
+
+SLEWS = (0.05, 0.15, 0.4, 1.0, 2.5)          # ns, 0 to 100 % of the swing
+LOADS = (0.001, 0.004, 0.012, 0.03, 0.07)    # pF, for drive strength 1
+CONSTRAINT = (0, 2, 4)                       # positions in SLEWS of the 3 x 3 tables
+STEPS = 8                                    # bisection steps after the bracket
+PUSHOUT = 1.1                                # clock-to-output limit while bisecting
+EDGE = SLEWS[0]                              # edges that no table indexes
+SETTLE = 0.5                                 # ns after an edge that no measure reads
+CALIBRATION = 30.0                           # ns window of the slowest table point
+STEP_PS = 100                                # largest time step
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+SEARCH = "klu method=gear reltol=1e-3 chgtol=1e-16"   # bisections judge levels only, at ngspice's trtol
+MARGIN = 0.1                                 # ns past the last measure
+MIDDLE = 1                                   # slew and load position of pins and pulses
+
+HIGH, LOW = 0.9, 0.1                         # a settled output, as a share of VDD
+
+
+class CharError(Exception):
+    pass
+
+
+# STIMULUS
+class Wave:
+    """A piecewise-linear input, in ns and shares of VDD."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+        self.level = level
+
+    def to(self, start, level, slew):
+        if start < self.points[-1][0]:
+            raise CharError(f"wave steps back in time at {start} ns")
+        if level == self.level:
+            return
+        self.points += [(start, self.level), (start + slew, level)]
+        self.level = level
+
+    def pwl(self, vdd):
+        return "pwl(" + " ".join(f"{t:.6g}n {v * vdd:.6g}" for t, v in self.points) + ")"
+
+
+class Deck:
+    """One ngspice deck: one instance of the cell for each table point."""
+
+    def __init__(self, cell, ports, corner, netlist, title):
+        self.cell, self.ports, self.corner = cell, ports, corner
+        self.head = [f"* {title}", spice.header(corner, netlist)]
+        self.lines, self.names = [], []
+        self.count = 0
+        self.analysis = "tran"
+        self.options = OPTIONS
+
+    def add(self, waves, loads=None, probes=()):
+        """An instance driven by waves {pin: Wave}; returns its net names."""
+        index = self.count
+        self.count += 1
+        nets = {port: f"{port.lower()}_{index}" for port in self.ports}
+        nets["VDD"], nets["VSS"] = f"vdd_{index}", "0"
+        self.lines.append(f"xdut{index} {' '.join(nets[port] for port in self.ports)} {self.cell}")
+        self.lines.append(f"vvdd_{index} vdd_{index} 0 {self.corner.vdd:g}")
+        for pin, wave in waves.items():
+            self.lines.append(f"v{pin.lower()}_{index} {nets[pin]} 0 {wave.pwl(self.corner.vdd)}")
+        for pin, load in (loads or {}).items():
+            self.lines.append(f"c{pin.lower()}_{index} {nets[pin]} 0 {load:g}p")
+        nets["index"] = index
+        return nets
+
+    def measure(self, name, text):
+        self.names.append(name)
+        self.lines.append(f".meas {self.analysis} {name} {text}")
+
+    def delay(self, name, source, source_edge, target, target_edge, after):
+        half = self.corner.vdd / 2
+        self.measure(name, f"trig v({source}) val={half:g} td={after:.6g}n {source_edge}=1 "
+                           f"targ v({target}) val={half:g} td={after:.6g}n {target_edge}=1")
+
+    def slew(self, name, net, edge, after):
+        low, high = 0.2 * self.corner.vdd, 0.8 * self.corner.vdd
+        first, last = (low, high) if edge == "rise" else (high, low)
+        self.measure(name, f"trig v({net}) val={first:g} td={after:.6g}n {edge}=1 "
+                           f"targ v({net}) val={last:g} td={after:.6g}n {edge}=1")
+
+    def text(self, stop):
+        if stop <= 0:
+            # a two-point sweep of a dummy source, because a measure cannot read a single point
+            analysis = ["vdummy dummy 0 0", ".dc vdummy 0 1 1"]
+        else:
+            analysis = [f".tran 10p {stop:.6g}n 0 {STEP_PS}p"]
+        return "\n".join(self.head + self.lines + [f".option {self.options}", *analysis, ".end", ""])
+
+
+# RECORDS
+@dataclass
+class Record:
+    """Runs, instance-ns and CPU time of one cell at one corner."""
+
+    runs: int = 0
+    instance_ns: float = 0.0
+    cpu_s: float = 0.0
+    kinds: dict = field(default_factory=dict)
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
+
+    def add(self, kind, instances, stop, cpu):
+        with self.lock:
+            self.runs += 1
+            self.instance_ns += instances * stop
+            self.cpu_s += cpu
+            entry = self.kinds.setdefault(kind, [0, 0.0, 0.0])
+            entry[0] += 1
+            entry[1] += instances * stop
+            entry[2] += cpu
+
+
+class Runner:
+    """Runs the decks of one cell at one corner, each in its own folder."""
+
+    def __init__(self, spec, corner, netlist, folder):
+        self.spec, self.corner, self.netlist = spec, corner, Path(netlist)
+        if not self.netlist.is_file():
+            raise CharError(f"no extracted netlist {self.netlist}; run signoff extract first")
+        self.ports = ports(self.netlist, spec.name)
+        self.folder = Path(folder)
+        self.record = Record()
+        self.serial = itertools.count()
+        self.lock = threading.Lock()
+
+    def deck(self, title, kind):
+        deck = Deck(self.spec.name, self.ports, self.corner, self.netlist, title)
+        deck.kind = kind
+        return deck
+
+    def run(self, deck, stop):
+        with self.lock:
+            number = next(self.serial)
+        folder = self.folder / f"run{number:03d}"
+        stop = stop + MARGIN if deck.analysis == "tran" else 0.0
+        try:
+            values, cpu = spice.run(deck.text(stop), folder, deck.names)
+        except SpiceError as error:
+            raise CharError(f"{self.spec.name} at {self.corner.name}: {error}") from None
+        self.record.add(deck.kind, deck.count, stop, cpu)
+        return values
+
+
+def ports(netlist, cell):
+    """Port order of the extracted subcircuit."""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharError(f"{netlist} has no subcircuit {cell}")
+
+
+# LOGIC
+def evaluate(function, values):
+    """A Liberty function at one assignment of its names. Inversion binds first, then XOR,
+    then AND (&, * or a space), then OR (| or +)."""
+    tokens = re.findall(r"[A-Za-z_]\w*|[01]|[!&|*+^()]|\S", function)
+    at = 0
+
+    def peek():
+        return tokens[at] if at < len(tokens) else None
+
+    def take():
+        nonlocal at
+        at += 1
+        return tokens[at - 1]
+
+    def atom():
+        token = take() if peek() is not None else None
+        if token == "!":
+            return not atom()
+        if token == "(":
+            value = either()
+            if peek() != ")":
+                raise CharError(f"function {function!r} has an unclosed parenthesis")
+            take()
+            return value
+        if token in ("0", "1"):
+            return token == "1"
+        if token in values:
+            return bool(values[token])
+        raise CharError(f"function {function!r} names something unknown ({token})")
+
+    def exclusive():
+        value = atom()
+        while peek() == "^":
+            take()
+            value = value != atom()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() is not None and (peek() in "&*" or peek() == "!" or peek() == "(" or
+                                      re.fullmatch(r"[A-Za-z_]\w*|[01]", peek())):
+            if peek() in "&*":
+                take()
+            value = exclusive() and value
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            value = both() or value
+        return value
+
+    result = either()
+    if at != len(tokens):
+        raise CharError(f"function {function!r} has a stray {tokens[at]!r}")
+    return result
+
+
+def inputs(spec):
+    return [pin for pin, direction in spec.directions.items() if direction == "input"]
+
+
+def outputs(spec):
+    return [pin for pin, direction in spec.directions.items() if direction == "output"]
+
+
+def sides(spec, output, pin):
+    """Side states of the other inputs under which pin steers output, with the sense."""
+    others = [name for name in inputs(spec) if name != pin]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        low = evaluate(spec.function[output], {**side, pin: 0})
+        high = evaluate(spec.function[output], {**side, pin: 1})
+        if low != high:
+            found.append((side, "positive_unate" if high else "negative_unate"))
+    return found
+
+
+def worst(values):
+    """The largest of values; at least one must be there."""
+    values = list(values)
+    if not values:
+        raise CharError("no value to pick the worst of")
+    return max(values)
+
+
+def least(values):
+    values = list(values)
+    if not values:
+        raise CharError("no value to pick the least of")
+    return min(values)
+
+
+def middle(values):
+    """Halfway between the least and the largest of values, for transitions over side states,
+    so that the table lies as close as it can to every side state's slew."""
+    values = list(values)
+    return (least(values) + worst(values)) / 2
+
+
+# COMBINATIONAL ARCS
+def combinational(runner, output, pin, loads):
+    """cell_rise, cell_fall, transitions and energy of one input to one output."""
+    vdd = runner.corner.vdd
+    side_states = sides(runner.spec, output, pin)
+    if not side_states:
+        raise CharError(f"{runner.spec.name}: {pin} does not steer {output}")
+    sense = side_states[0][1]
+    if any(state[1] != sense for state in side_states):
+        raise CharError(f"{runner.spec.name}: {pin} to {output} is not unate")
+
+    def place(deck, window, slew, load, side):
+        start = 0.2
+        rise = start
+        fall = rise + slew + window
+        stop = fall + slew + window
+        waves = {pin: Wave(0)}
+        waves[pin].to(rise, 1, slew)
+        waves[pin].to(fall, 0, slew)
+        for name, level in side.items():
+            waves[name] = Wave(level)
+        nets = deck.add(waves, {output: load})
+        return nets, rise, fall, stop
+
+    # window from the slowest point
+    deck = runner.deck(f"{pin} to {output} calibration", "delay")
+    nets, rise, fall, stop = place(deck, CALIBRATION, SLEWS[-1], loads[-1], side_states[0][0])
+    out_first = "fall" if sense == "negative_unate" else "rise"
+    out_second = "rise" if out_first == "fall" else "fall"
+    deck.delay("d1", nets[pin], "rise", nets[output], out_first, rise)
+    deck.delay("d2", nets[pin], "fall", nets[output], out_second, fall)
+    deck.slew("t1", nets[output], out_first, rise)
+    deck.slew("t2", nets[output], out_second, fall)
+    values = runner.run(deck, stop)
+    window = 1.5 * max(values["d1"] + values["t1"], values["d2"] + values["t2"]) * 1e9 + SETTLE
+
+    # table deck
+    deck = runner.deck(f"{pin} to {output}, {len(SLEWS)} x {len(loads)} points, {len(side_states)} side states",
+                       "delay")
+    points = {}
+    stop = 0.0
+    for (s, slew), (c, load), (k, (side, _)) in itertools.product(
+            enumerate(SLEWS), enumerate(loads), enumerate(side_states)):
+        nets, rise, fall, end = place(deck, window, slew, load, side)
+        i = nets["index"]
+        deck.delay(f"d1_{i}", nets[pin], "rise", nets[output], out_first, rise)
+        deck.delay(f"d2_{i}", nets[pin], "fall", nets[output], out_second, fall)
+        deck.slew(f"t1_{i}", nets[output], out_first, rise)
+        deck.slew(f"t2_{i}", nets[output], out_second, fall)
+        deck.measure(f"e1_{i}", f"integ i(vvdd_{i}) from={rise:.6g}n to={fall:.6g}n")
+        deck.measure(f"e2_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={end:.6g}n")
+        points[(s, c, k)] = (i, load, fall - rise, end - fall)
+        stop = max(stop, end)
+    values = runner.run(deck, stop)
+
+    result = {"first": out_first, "sense": sense, "points": {}}
+    for (s, c, k), (i, load, first_window, second_window) in points.items():
+        charged = load * 1e-12 * vdd * vdd
+        energy_first = -values[f"e1_{i}"] * vdd - (charged if out_first == "rise" else 0.0)
+        energy_second = -values[f"e2_{i}"] * vdd - (charged if out_second == "rise" else 0.0)
+        result["points"][(s, c, k)] = {
+            f"cell_{out_first}": values[f"d1_{i}"] * 1e9,
+            f"cell_{out_second}": values[f"d2_{i}"] * 1e9,
+            f"{out_first}_transition": values[f"t1_{i}"] * 1e9 / 0.6,
+            f"{out_second}_transition": values[f"t2_{i}"] * 1e9 / 0.6,
+            f"{out_first}_power": energy_first * 1e12,
+            f"{out_second}_power": energy_second * 1e12,
+        }
+    return result
+
+
+# SEQUENTIAL CELLS
+class Model:
+    """The ff groups of a cell, stepped as Liberty reads them."""
+
+    def __init__(self, spec):
+        self.spec = spec
+        self.flops = spec.flip_flops
+        clocks = {flop.clocked_on for flop in self.flops}
+        clears = {flop.clear for flop in self.flops}
+        if len(clocks) != 1 or len(clears) != 1 or not re.fullmatch(r"[A-Za-z_]\w*", next(iter(clocks))):
+            raise CharError(f"{spec.name}: the characteriser needs one rising clock and one clear")
+        self.clock = next(iter(clocks))
+        clear = next(iter(clears))
+        match = re.fullmatch(r"!([A-Za-z_]\w*)", clear)
+        if not match:
+            raise CharError(f"{spec.name}: clear {clear!r} is not an active-low pin")
+        self.clear = match.group(1)
+        data = [flop.next_state for flop in self.flops if flop.next_state in spec.directions]
+        self.data = data[0] if data else None
+
+    def names(self):
+        return [flop.name for flop in self.flops]
+
+    def outputs(self, state):
+        return {pin: evaluate(self.spec.function[pin], state) for pin in outputs(self.spec)}
+
+    def step(self, state, levels, previous_clock):
+        """State after the inputs move to levels."""
+        state = dict(state)
+        if not levels[self.clear]:
+            return {name: 0 for name in state}
+        if levels[self.clock] and not previous_clock:
+            known = {**levels, **state}
+            state = {flop.name: int(evaluate(flop.next_state, known)) for flop in self.flops}
+        return state
+
+    def states(self):
+        """States that the write sequence reaches: cleared, then one more per clock edge."""
+        found, state = [], {name: 0 for name in self.names()}
+        levels = {pin: 1 for pin in inputs(self.spec)}
+        levels[self.clock] = 0
+        for _ in range(len(self.flops) + 1):
+            if state not in found:
+                found.append(state)
+            state = self.step(state, {**levels, self.clock: 1}, 0)
+        return found
+
+
+class Script:
+    """Waves of one instance, laid out along a time cursor. Every edge takes at least pad, so
+    that the instances of one deck switch together and share the simulator's short steps."""
+
+    def __init__(self, model, window, spec=None, pad=0.0):
+        self.model, self.window, self.pad = model, window, pad
+        self.waves = {pin: Wave(0) for pin in inputs(spec or model.spec)}
+        self.time = 0.2
+
+    def set(self, pin, level, slew=EDGE, wait=None):
+        start = self.time
+        self.waves[pin].to(start, level, slew)
+        self.time = start + max(slew, self.pad) + (self.window if wait is None else wait)
+        return start
+
+    def write(self, state):
+        """Cleared, then clocked until the ff groups hold state."""
+        model = self.model
+        self.set(model.clear, 1, wait=SETTLE)
+        current = {name: 0 for name in model.names()}
+        if model.data:
+            self.set(model.data, 1, wait=SETTLE)
+        for _ in range(len(model.flops)):
+            if current == state:
+                break
+            self.set(model.clock, 1)
+            self.set(model.clock, 0)
+            current = model.step(current, {pin: wave.level for pin, wave in self.waves.items()}
+                                 | {model.clock: 1}, 0)
+        if current != state:
+            raise CharError(f"{model.spec.name}: the write sequence cannot reach {state}")
+
+
+def output_edges(model, before, after):
+    """Outputs that move between two states, with their edge."""
+    first, second = model.outputs(before), model.outputs(after)
+    return {pin: "rise" if second[pin] else "fall" for pin in first if first[pin] != second[pin]}
+
+
+def loaded(model, load):
+    return {pin: load for pin in outputs(model.spec)}
+
+
+def clock_table(runner, model, loads):
+    """Clock-to-output tables, their energies and the clock pin's own energy."""
+    vdd = runner.corner.vdd
+    states = model.states()
+
+    def place(deck, window, slew, load):
+        script = Script(model, window, pad=SLEWS[-1])
+        script.write(states[-2])
+        events = []
+        start = script.set(model.clock, 1, slew)
+        events.append(("up", start, script.time, output_edges(model, states[-2], states[-1])))
+        script.set(model.clock, 0, slew)
+        if model.data:
+            script.set(model.data, 0, wait=SETTLE)
+            start = script.set(model.clock, 1, slew)
+            events.append(("down", start, script.time, output_edges(model, states[-1], states[0])))
+        nets = deck.add(script.waves, loaded(model, load))
+        return nets, events, script.time
+
+    def measure(deck, nets, events, tag):
+        i = nets["index"]
+        for name, start, end, edges in events:
+            for pin, edge in edges.items():
+                deck.delay(f"d_{name}_{pin.lower()}_{tag}", nets[model.clock], "rise", nets[pin], edge, start)
+                deck.slew(f"t_{name}_{pin.lower()}_{tag}", nets[pin], edge, start)
+            deck.measure(f"e_{name}_{tag}", f"integ i(vvdd_{i}) from={start:.6g}n to={end:.6g}n")
+
+    deck = runner.deck(f"{model.clock} calibration", "delay")
+    nets, events, stop = place(deck, CALIBRATION, SLEWS[-1], loads[-1])
+    measure(deck, nets, events, "c")
+    values = runner.run(deck, stop)
+    slowest = max(values[f"d_{name}_{pin.lower()}_c"] + values[f"t_{name}_{pin.lower()}_c"]
+                  for name, _, _, edges in events for pin in edges)
+    window = 1.5 * slowest * 1e9 + SETTLE
+
+    deck = runner.deck(f"{model.clock} to outputs, {len(SLEWS)} x {len(loads)} points", "delay")
+    placed, stop = {}, 0.0
+    for (s, slew), (c, load) in itertools.product(enumerate(SLEWS), enumerate(loads)):
+        nets, events, end = place(deck, window, slew, load)
+        measure(deck, nets, events, str(nets["index"]))
+        placed[(s, c)] = (nets["index"], events, load)
+        stop = max(stop, end)
+    values = runner.run(deck, stop)
+
+    result = {"window": window, "points": {}}
+    for (s, c), (i, events, load) in placed.items():
+        point = {}
+        for name, start, end, edges in events:
+            energy = -values[f"e_{name}_{i}"] * vdd
+            energy -= sum(load * 1e-12 * vdd * vdd for edge in edges.values() if edge == "rise")
+            point[f"energy_{name}"] = energy * 1e12
+            for pin, edge in edges.items():
+                point[(pin, f"cell_{edge}")] = values[f"d_{name}_{pin.lower()}_{i}"] * 1e9
+                point[(pin, f"{edge}_transition")] = values[f"t_{name}_{pin.lower()}_{i}"] * 1e9 / 0.6
+                point[(pin, f"{edge}_power")] = energy * 1e12
+        result["points"][(s, c)] = point
+    return result
+
+
+def clear_table(runner, model, loads, window):
+    """Clear-to-output tables. At each point each output takes the slowest delay over the side
+    states, the middle of their transitions, and the energy of the slowest side state."""
+    vdd = runner.corner.vdd
+    full = model.states()[-1]
+    others = sorted((pin for pin in inputs(model.spec) if pin != model.clear), key=lambda pin: pin != model.clock)
+    sides = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+    edges = output_edges(model, full, {name: 0 for name in full})
+
+    deck = runner.deck(f"{model.clear} to outputs, {len(SLEWS)} x {len(loads)} points, {len(sides)} side states",
+                       "clear")
+    placed, stop = {}, 0.0
+    for (s, slew), (c, load), (k, side) in itertools.product(enumerate(SLEWS), enumerate(loads), enumerate(sides)):
+        script = Script(model, window, pad=SLEWS[-1])
+        script.write(full)
+        for pin, level in side.items():
+            script.set(pin, level, wait=SETTLE)
+        fall = script.set(model.clear, 0, slew)
+        rise = script.set(model.clear, 1, slew)
+        nets = deck.add(script.waves, loaded(model, load))
+        i = nets["index"]
+        for pin, edge in edges.items():
+            deck.delay(f"d_{pin.lower()}_{i}", nets[model.clear], "fall", nets[pin], edge, fall)
+            deck.slew(f"t_{pin.lower()}_{i}", nets[pin], edge, fall)
+        deck.measure(f"e_fall_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={rise:.6g}n")
+        placed[(s, c, k)] = i
+        stop = max(stop, script.time)
+    values = runner.run(deck, stop)
+
+    points, chosen = {}, {pin: [] for pin in edges}
+    for s, c in itertools.product(range(len(SLEWS)), range(len(loads))):
+        charged = sum(loads[c] * 1e-12 * vdd * vdd for edge in edges.values() if edge == "rise")
+        point = {}
+        for pin, edge in edges.items():
+            name = pin.lower()
+            slowest = max(range(len(sides)), key=lambda k: (values[f"d_{name}_{placed[(s, c, k)]}"], -k))
+            chosen[pin].append(slowest)
+            i = placed[(s, c, slowest)]
+            point[(pin, f"cell_{edge}")] = values[f"d_{name}_{i}"] * 1e9
+            point[(pin, f"{edge}_transition")] = middle(values[f"t_{name}_{placed[(s, c, k)]}"]
+                                                        for k in range(len(sides))) * 1e9 / 0.6
+            point[(pin, "energy_fall")] = (-values[f"e_fall_{i}"] * vdd - charged) * 1e12
+        points[(s, c)] = point
+    return {"edges": edges, "points": points,
+            "side": {pin: [" ".join(f"{name}={level}" for name, level in sides[k].items()) for k in ks]
+                     for pin, ks in chosen.items()}}
+
+
+# BISECTION
+def bisect(runner, title, brackets, place, kind="constraint", steps=STEPS):
+    """Least passing value at each point, every point in one deck per step.
+
+    place(deck, key, value) adds an instance and returns (judge, stop); judge(values) says
+    whether the cell worked. The low end of each bracket must fail and the high end pass."""
+    deck, judges, stop = runner.deck(f"{title}, bracket ends", kind), {}, 0.0
+    deck.options = SEARCH
+    for key, (low, high) in brackets.items():
+        judge_low, end_low = place(deck, key, low)
+        judge_high, end_high = place(deck, key, high)
+        judges[key] = (judge_low, judge_high)
+        stop = max(stop, end_low, end_high)
+    values = runner.run(deck, stop)
+    for key, (judge_low, judge_high) in judges.items():
+        low, high = brackets[key]
+        if judge_low(values) or not judge_high(values):
+            raise CharError(f"{runner.spec.name} at {runner.corner.name}: {title} at {key}: the bracket "
+                            f"{low:.4g} to {high:.4g} ns does not change state "
+                            f"(low end {'passes' if judge_low(values) else 'fails'}, "
+                            f"high end {'passes' if judge_high(values) else 'fails'})")
+
+    brackets = dict(brackets)
+    for step in range(steps):
+        deck, judges, stop = runner.deck(f"{title}, step {step + 1} of {steps}", kind), {}, 0.0
+        deck.options = SEARCH
+        for key, (low, high) in brackets.items():
+            judges[key], end = place(deck, key, (low + high) / 2)
+            stop = max(stop, end)
+        values = runner.run(deck, stop)
+        for key, (low, high) in brackets.items():
+            middle = (low + high) / 2
+            brackets[key] = (low, middle) if judges[key](values) else (middle, high)
+    return {key: high for key, (low, high) in brackets.items()}
+
+
+def crossed(deck, nets, pin, level, at, end):
+    """A judge: pin has passed half swing toward level at time at, and settled there by end."""
+    vdd = deck.corner.vdd
+    i = nets["index"]
+    deck.measure(f"at_{i}", f"find v({nets[pin]}) at={at:.6g}n")
+    deck.measure(f"end_{i}", f"find v({nets[pin]}) at={end:.6g}n")
+    if level:
+        return lambda values: values[f"at_{i}"] > vdd / 2 and values[f"end_{i}"] > HIGH * vdd
+    return lambda values: values[f"at_{i}"] < vdd / 2 and values[f"end_{i}"] < LOW * vdd
+
+
+def stayed(deck, nets, pin, level, start, end):
+    """A judge: pin stayed within 10 % of the rail of level from start to end."""
+    vdd = deck.corner.vdd
+    i = nets["index"]
+    if level:
+        deck.measure(f"min_{i}", f"min v({nets[pin]}) from={start:.6g}n to={end:.6g}n")
+        return lambda values: values[f"min_{i}"] > HIGH * vdd
+    deck.measure(f"max_{i}", f"max v({nets[pin]}) from={start:.6g}n to={end:.6g}n")
+    return lambda values: values[f"max_{i}"] < LOW * vdd
+
+
+class Timing:
+    """What the constraint decks take from the clock table."""
+
+    def __init__(self, model, clock, window):
+        self.model, self.window = model, window
+        self.output = next(pin for pin in outputs(model.spec)
+                           if evaluate(model.spec.function[pin], {name: 1 for name in model.names()}))
+        self.clock = clock
+
+    def delay(self, slew_index, level):
+        edge = "cell_rise" if level else "cell_fall"
+        return self.clock["points"][(slew_index, 0)][(self.output, edge)]
+
+
+def setup_hold(runner, timing, kind):
+    """setup_rising or hold_rising of the data pin, rise and fall constraints on 3 x 3 points."""
+    model = timing.model
+    light = loaded(model, LOADS[0])
+    brackets = {}
+    for data, clock, new in itertools.product(CONSTRAINT, CONSTRAINT, (1, 0)):
+        d = timing.delay(clock, new if kind == "setup" else 1 - new)
+        brackets[(data, clock, new)] = (-d, 2 * d + SLEWS[data] / 2)
+
+    span = max(high for low, high in brackets.values()) + SLEWS[CONSTRAINT[-1]] / 2
+    before = max(-low for low, high in brackets.values()) + SLEWS[CONSTRAINT[-1]] / 2
+
+    def place(deck, key, value):
+        data, clock, new = key
+        data_slew, clock_slew = SLEWS[data], SLEWS[clock]
+        low, high = brackets[key]
+        captured = new if kind == "setup" else 1 - new
+        script = Script(model, timing.window)
+        script.write({name: 1 - captured for name in model.names()})
+        script.set(model.data, 1 - new, wait=SETTLE)
+        if kind == "setup":
+            edge = script.time + span
+            data_start = edge - value - data_slew / 2
+        else:
+            edge = script.time + before
+            data_start = edge + value - data_slew / 2
+        script.waves[model.data].to(data_start, new, data_slew)
+        script.waves[model.clock].to(edge - clock_slew / 2, 1, clock_slew)
+        d = timing.delay(clock, captured)
+        end = edge + (PUSHOUT * d if kind == "setup" else max(PUSHOUT * d, span)) + timing.window
+        nets = deck.add(script.waves, light)
+        return crossed(deck, nets, timing.output, captured, edge + PUSHOUT * d, end), end
+
+    found = bisect(runner, f"{kind} of {model.data}", brackets, place)
+    return {"rise_constraint": {(data, clock): found[(data, clock, 1)] for data, clock in
+                                itertools.product(CONSTRAINT, CONSTRAINT)},
+            "fall_constraint": {(data, clock): found[(data, clock, 0)] for data, clock in
+                                itertools.product(CONSTRAINT, CONSTRAINT)}}
+
+
+def recovery_removal(runner, timing, kind):
+    """recovery_rising or removal_rising of the clear pin on 3 x 3 points. A cell of n stages
+    shows the edge that the release met on its output n edges later."""
+    model = timing.model
+    light = loaded(model, LOADS[0])
+    stages = len(model.flops)
+    brackets = {}
+    for release, clock in itertools.product(CONSTRAINT, CONSTRAINT):
+        d = timing.delay(clock, 1)
+        brackets[(release, clock)] = (-d, 2 * d + SLEWS[release] / 2)
+
+    span = max(high for low, high in brackets.values()) + SLEWS[CONSTRAINT[-1]] / 2
+    before = max(-low for low, high in brackets.values()) + SLEWS[CONSTRAINT[-1]] / 2
+
+    def place(deck, key, value):
+        release, clock = key
+        release_slew, clock_slew = SLEWS[release], SLEWS[clock]
+        low, high = brackets[key]
+        waves = {pin: Wave(0) for pin in inputs(model.spec)}
+        start = 0.2
+        if model.data:
+            waves[model.data].to(start, 1, EDGE)
+        ready = start + EDGE + SETTLE
+        if kind == "recovery":
+            edge = ready + span
+            waves[model.clear].to(edge - value - release_slew / 2, 1, release_slew)
+        else:
+            edge = ready + before
+            waves[model.clear].to(edge + value - release_slew / 2, 1, release_slew)
+        period = span + SLEWS[CONSTRAINT[-1]] + timing.window
+        edges = [edge + n * period for n in range(stages)]
+        for at in edges:
+            waves[model.clock].to(at - clock_slew / 2, 1, clock_slew)
+            waves[model.clock].to(at + period / 2 - clock_slew / 2, 0, clock_slew)
+        d = timing.delay(clock, 1)
+        end = edges[-1] + PUSHOUT * d + timing.window
+        nets = deck.add(waves, light)
+        if kind == "recovery":
+            return crossed(deck, nets, timing.output, 1, edges[-1] + PUSHOUT * d, end), end
+        return stayed(deck, nets, timing.output, 0, edge, end), end
+
+    found = bisect(runner, f"{kind} of {model.clear}", brackets, place)
+    return {"rise_constraint": found}
+
+
+def pulse_widths(runner, timing):
+    """Least high and low clock pulse and least clear pulse, at the fastest edge."""
+    model = timing.model
+    light = loaded(model, LOADS[0])
+    states = model.states()
+    d = timing.delay(0, 1)
+    brackets = {"clock_high": (EDGE, 3 * d), "clock_low": (EDGE, 3 * d), "clear_low": (EDGE, 3 * d)}
+
+    def place(deck, key, value):
+        script = Script(model, timing.window)
+        if key == "clock_high":
+            script.write(states[-2])
+            start = script.set(model.clock, 1, wait=value - EDGE)
+            script.set(model.clock, 0)
+            nets = deck.add(script.waves, light)
+            edge = start + EDGE / 2
+        elif key == "clock_low":
+            script.write(states[-3] if len(states) > 2 else states[0])
+            if model.data:
+                script.set(model.data, 0, wait=SETTLE)
+            script.set(model.clock, 1)
+            if model.data:
+                script.set(model.data, 1, wait=SETTLE)
+            start = script.set(model.clock, 0, wait=value - EDGE)
+            edge = script.set(model.clock, 1) + EDGE / 2
+            nets = deck.add(script.waves, light)
+        else:
+            script.write(states[-1])
+            start = script.set(model.clear, 0, wait=value - EDGE)
+            script.set(model.clear, 1)
+            nets = deck.add(script.waves, light)
+            return stayed(deck, nets, timing.output, 0, script.time - timing.window / 2, script.time), \
+                script.time
+        end = edge + PUSHOUT * d + timing.window
+        return crossed(deck, nets, timing.output, 1, edge + PUSHOUT * d, end), end
+
+    return bisect(runner, "pulse widths", brackets, place, "width")
+
+
+# PINS AND LEAKAGE
+LEAK_SETTLE = 2.0                            # ns from the last edge to the node readback
+
+
+def held(model, state, levels):
+    """Whether moving the inputs to levels, clock last, keeps state and outputs."""
+    current = {pin: 1 for pin in inputs(model.spec)}
+    current[model.clock] = 0
+    clock = 0
+    for pin in sorted(levels, key=lambda pin: pin == model.clock):
+        current[pin] = levels[pin]
+        moved = model.step(state, current, clock)
+        clock = current[model.clock]
+        if moved != state:
+            return False
+    return True
+
+
+def situations(model):
+    """Reachable states with input levels that keep them."""
+    found = []
+    for state in model.states():
+        for levels in itertools.product((0, 1), repeat=len(inputs(model.spec))):
+            levels = dict(zip(inputs(model.spec), levels))
+            if held(model, state, levels):
+                found.append((state, levels))
+    return found
+
+
+def prepare(script, model, state, levels):
+    if model is not None:
+        script.write(state)
+    for pin in sorted(levels, key=lambda pin: model is not None and pin == model.clock):
+        script.set(pin, levels[pin], wait=SETTLE)
+
+
+def when(spec, model, state, levels):
+    """Liberty's when: input levels and the outputs they give."""
+    missing = [pin for pin in inputs(spec) if pin not in levels]
+    if missing:
+        raise CharError(f"{spec.name}: no level for {', '.join(missing)}")
+    values = dict(levels)
+    if model is not None:
+        values.update(model.outputs(state))
+    else:
+        values.update({pin: evaluate(spec.function[pin], levels) for pin in outputs(spec)})
+    return "&".join(name if values[name] else f"!{name}" for name in values)
+
+
+def nodes(netlist, cell, ports):
+    """Internal nets of the extracted subcircuit."""
+    found, inside, seen = [], False, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+            seen = seen or inside
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or words[0][0] in "*+":
+            continue
+        kind = words[0][0].upper()
+        terminals = words[1:5] if kind in "XM" else words[1:3] if kind in "CRDV" else []
+        for net in terminals:
+            if net not in ports and net != "0" and "=" not in net and net not in found:
+                found.append(net)
+    if not seen:
+        raise CharError(f"{netlist} has no subcircuit {cell}")
+    return found
+
+
+def pins_and_leakage(runner, model, window):
+    """Capacitance and energy of each input pin, and leakage of each state. A state is written
+    in a transient; its node voltages then seed a DC solution, from which the leakage is read,
+    because currents in a transient take microseconds to settle to leakage."""
+    spec, vdd = runner.spec, runner.corner.vdd
+    if model is None:
+        cases = [({}, dict(zip(inputs(spec), levels)))
+                 for levels in itertools.product((0, 1), repeat=len(inputs(spec)))]
+    else:
+        cases = situations(model)
+    internal = nodes(runner.netlist, spec.name, runner.ports)
+    slew = SLEWS[MIDDLE]
+
+    # write, read back, toggle
+    deck, placed, stop = runner.deck("pin capacitance, pin energy and states", "pins"), [], 0.0
+    for state, levels in cases:
+        script = Script(model, window, spec)
+        prepare(script, model, state, levels)
+        settled = script.time + LEAK_SETTLE
+        script.time = settled + SETTLE
+        toggles = {}
+        for pin in inputs(spec):
+            if levels[pin]:
+                continue
+            if model is not None:
+                if not held(model, state, {**levels, pin: 1}):
+                    continue
+                quiet = True
+            else:
+                quiet = all(evaluate(spec.function[out], levels) == evaluate(spec.function[out], {**levels, pin: 1})
+                            for out in outputs(spec))
+            rise = script.set(pin, 1, slew)
+            fall = script.set(pin, 0, slew)
+            toggles[pin] = (rise, fall, script.time, quiet)
+        nets = deck.add(script.waves)
+        i = nets["index"]
+        for k, node in enumerate(internal):
+            deck.measure(f"n{k}_{i}", f"find v(xdut{i}.{node}) at={settled:.6g}n")
+        for pin, (rise, fall, end, quiet) in toggles.items():
+            source = f"v{pin.lower()}_{i}"
+            deck.measure(f"qr_{pin.lower()}_{i}", f"integ i({source}) from={rise:.6g}n to={fall:.6g}n")
+            deck.measure(f"qf_{pin.lower()}_{i}", f"integ i({source}) from={fall:.6g}n to={end:.6g}n")
+            deck.measure(f"er_{pin.lower()}_{i}", f"integ i(vvdd_{i}) from={rise:.6g}n to={fall:.6g}n")
+            deck.measure(f"ef_{pin.lower()}_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={end:.6g}n")
+        placed.append((state, levels, i, toggles))
+        stop = max(stop, script.time)
+    values = runner.run(deck, stop)
+
+    # leakage from DC
+    dc = runner.deck("leakage of each state", "pins")
+    dc.analysis = "dc"
+    for state, levels, i, _ in placed:
+        nets = dc.add({pin: Wave(level) for pin, level in levels.items()})
+        dc.lines.append(".nodeset " + " ".join(f"v(xdut{i}.{node})={values[f'n{k}_{i}']:.6g}"
+                                               for k, node in enumerate(internal)))
+        dc.measure(f"leak_{i}", f"find i(vvdd_{nets['index']}) at=0")
+        for pin, level in levels.items():
+            if level:
+                dc.measure(f"leak_{pin.lower()}_{i}", f"find i(v{pin.lower()}_{i}) at=0")
+    found = runner.run(dc, 0.0)
+
+    leakage, pins = {}, {pin: [] for pin in inputs(spec)}
+    for state, levels, i, toggles in placed:
+        current = -found[f"leak_{i}"] - sum(found[f"leak_{pin.lower()}_{i}"] for pin, level in levels.items() if level)
+        power = current * vdd * 1e12
+        condition = when(spec, model, state, levels)
+        leakage[condition] = worst([leakage.get(condition, power), power])
+        for pin, (rise, fall, end, quiet) in toggles.items():
+            name = pin.lower()
+            entry = {"rise_capacitance": -values[f"qr_{name}_{i}"] / vdd * 1e12,
+                     "fall_capacitance": values[f"qf_{name}_{i}"] / vdd * 1e12}
+            if quiet:
+                entry["rise_power"] = (-values[f"er_{name}_{i}"] * vdd - current * vdd * (fall - rise) * 1e-9) * 1e12
+                entry["fall_power"] = (-values[f"ef_{name}_{i}"] * vdd - current * vdd * (end - fall) * 1e-9) * 1e12
+            pins[pin].append(entry)
+    for pin, entries in pins.items():
+        if not entries:
+            raise CharError(f"{spec.name}: no state lets {pin} toggle without moving an output")
+        pins[pin] = {name: worst(entry[name] for entry in entries if name in entry)
+                     for name in ("rise_capacitance", "fall_capacitance", "rise_power", "fall_power")
+                     if any(name in entry for entry in entries)}
+    return {"leakage": leakage, "pins": pins}
+
+
+# ONE CELL AT ONE CORNER
+def grid(points, name, rows, columns, pick=worst):
+    """A table from points keyed by (row, column, ...), the worst over the rest of the key."""
+    return [[pick(value[name] for key, value in points.items() if key[:2] == (row, column))
+             for column in range(columns)] for row in range(rows)]
+
+
+def combinational_cell(runner):
+    spec = runner.spec
+    arcs, window = [], SETTLE
+    for output in outputs(spec):
+        for pin in inputs(spec):
+            if not sides(spec, output, pin):
+                continue
+            found = combinational(runner, output, pin, LOADS)
+            names = [name for name in next(iter(found["points"].values()))]
+            tables = {name: grid(found["points"], name, len(SLEWS), len(LOADS),
+                                 middle if name.endswith("_transition") else worst)
+                      for name in names if not name.endswith("_power")}
+            power = {name: grid(found["points"], name, len(SLEWS), len(LOADS))
+                     for name in names if name.endswith("_power")}
+            arcs.append({"pin": output, "related": pin, "type": "combinational", "sense": found["sense"],
+                         "tables": tables, "power": power})
+            window = max(window, max(max(row) for row in tables["cell_rise"]) * 1.5 + SETTLE)
+    return {"arcs": arcs, "constraints": [], "widths": {}, **pins_and_leakage(runner, None, window)}
+
+
+def sequential_cell(runner, pool):
+    spec = runner.spec
+    model = Model(spec)
+    clock = clock_table(runner, model, LOADS)
+    points = clock["points"]
+    light = [points[(s, 0)] for s in range(len(SLEWS))]
+    window = 1.5 * max(value for point in light for key, value in point.items()
+                       if isinstance(key, tuple) and key[1].startswith(("cell_", "rise_t", "fall_t"))) + SETTLE
+    timing = Timing(model, clock, window)
+
+    jobs = {"clear": pool.submit(clear_table, runner, model, LOADS, clock["window"]),
+            "recovery": pool.submit(recovery_removal, runner, timing, "recovery"),
+            "removal": pool.submit(recovery_removal, runner, timing, "removal"),
+            "widths": pool.submit(pulse_widths, runner, timing),
+            "pins": pool.submit(pins_and_leakage, runner, model, window)}
+    if model.data:
+        jobs["setup"] = pool.submit(setup_hold, runner, timing, "setup")
+        jobs["hold"] = pool.submit(setup_hold, runner, timing, "hold")
+    done = {name: job.result() for name, job in jobs.items()}
+
+    arcs = []
+    for pin in outputs(spec):
+        tables = {}
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if (pin, name) in points[(0, 0)]:
+                tables[name] = grid(points, (pin, name), len(SLEWS), len(LOADS))
+        power = {}
+        if pin == timing.output:
+            for name in ("rise_power", "fall_power"):
+                if (pin, name) in points[(0, 0)]:
+                    power[name] = grid(points, (pin, name), len(SLEWS), len(LOADS))
+        arcs.append({"pin": pin, "related": model.clock, "type": "rising_edge", "sense": "non_unate",
+                     "tables": tables, "power": power})
+    clear = done["clear"]
+    for pin, edge in clear["edges"].items():
+        tables = {name: grid(clear["points"], (pin, name), len(SLEWS), len(LOADS))
+                  for name in (f"cell_{edge}", f"{edge}_transition")}
+        power = {"fall_power": grid(clear["points"], (pin, "energy_fall"), len(SLEWS), len(LOADS))} \
+            if pin == timing.output else {}
+        arcs.append({"pin": pin, "related": model.clear, "type": "clear" if edge == "fall" else "preset",
+                     "sense": "positive_unate" if edge == "fall" else "negative_unate",
+                     "tables": tables, "power": power})
+
+    def constraint_grid(found):
+        return [[found[(row, column)] for column in CONSTRAINT] for row in CONSTRAINT]
+
+    constraints = []
+    if model.data:
+        for kind in ("setup", "hold"):
+            constraints.append({"pin": model.data, "related": model.clock, "type": f"{kind}_rising",
+                                "tables": {name: constraint_grid(found) for name, found in done[kind].items()}})
+    for kind in ("recovery", "removal"):
+        constraints.append({"pin": model.clear, "related": model.clock, "type": f"{kind}_rising",
+                            "tables": {name: constraint_grid(found) for name, found in done[kind].items()}})
+    widths = done["widths"]
+    return {"arcs": arcs, "constraints": constraints,
+            "clear_side": clear["side"],
+            "widths": {model.clock: {"rise_constraint": widths["clock_high"],
+                                     "fall_constraint": widths["clock_low"]},
+                       model.clear: {"fall_constraint": widths["clear_low"]}},
+            **done["pins"]}
+
+
+def characterise(spec, corner, netlist, folder, pool):
+    runner = Runner(spec, corner, netlist, folder)
+    start = time.time()
+    result = sequential_cell(runner, pool) if spec.flip_flops else combinational_cell(runner)
+    record = runner.record
+    result.update(cell=spec.name, corner=corner.name, slews=list(SLEWS), loads=list(LOADS),
+                  constraint_slews=[SLEWS[i] for i in CONSTRAINT],
+                  record={"runs": record.runs, "instance_ns": round(record.instance_ns, 1),
+                          "cpu_s": round(record.cpu_s, 1), "wall_s": round(time.time() - start, 1),
+                          "kinds": {kind: {"runs": runs, "instance_ns": round(ns, 1), "cpu_s": round(cpu, 2)}
+                                    for kind, (runs, ns, cpu) in sorted(record.kinds.items())}})
+    return result
+
+
+# LIBRARY
+def encode(value):
+    """JSON keys of tables are strings; tuples of the records are lists."""
+    if isinstance(value, dict):
+        return {str(key): encode(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [encode(item) for item in value]
+    return value
+
+
+def main(argv):
+    args = argv[1:]
+    out = Path(args[0]) if args else PROJECT / "build"
+    names = args[1:]
+    specs = [spec for spec in CELLS if spec.function and (not names or spec.name in names)]
+    if names and len(specs) != len(names):
+        raise SystemExit(f"unknown cells among {names}")
+    with ThreadPoolExecutor(max_workers=64) as pool:
+        jobs = {(spec.name, corner.name): pool.submit(
+                    characterise, spec, corner, out / "extracted" / f"{spec.name}.spice",
+                    out / "char" / corner.name / spec.name, pool)
+                for corner in spice.corners() for spec in specs}
+        failed = 0
+        for (cell, corner), job in jobs.items():
+            try:
+                result = job.result()
+            except (CharError, SpiceError) as error:
+                print(f"{cell} at {corner}: {error}")
+                failed += 1
+                continue
+            path = out / "char" / corner / f"{cell}.json"
+            path.write_text(json.dumps(encode(result), indent=1) + "\n")
+            record = result["record"]
+            print(f"{cell} at {corner}: {record['runs']} runs, {record['instance_ns']} instance-ns, "
+                  f"{record['cpu_s']} s of CPU")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

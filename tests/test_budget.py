@@ -1,0 +1,133 @@
+import json
+import shutil
+
+import pytest
+
+from quiet_canary import budget, spice
+
+from conftest import CASES
+
+CORNERS = [corner.name for corner in spice.corners()]
+KINDS = {"delay": 25.0, "clear": 25.0, "constraint": 9.0, "width": 1.0, "pins": 1.0}
+CANARY = 21.0                                # KINDS weighted by budget.CANARY
+CPU = {"qu_hv_inv_1": 10.0, "qu_hv_dfrbp_1": sum(KINDS.values()), "qu_hv_rstsync_1": 20.0}
+
+
+def _kinds(unit=1.0):
+    return {kind: {"runs": 1, "instance_ns": 100.0, "cpu_s": cpu * unit} for kind, cpu in KINDS.items()}
+
+
+def _records(unit):
+    records = {}
+    for corner in CORNERS:
+        for cell, cpu in CPU.items():
+            record = {"runs": 10, "instance_ns": 1000.0, "cpu_s": cpu * unit}
+            if cell == "qu_hv_dfrbp_1":
+                record["kinds"] = _kinds(unit)
+            records[(cell, corner)] = record
+    return records
+
+
+def _wall_minutes(unit):
+    per_corner = sum(CPU.values()) + budget.CANARIES * CANARY
+    per_corner += sum(factor * CPU[basis] for _, basis, factor, _ in budget.PLANNED)
+    return len(CORNERS) * per_corner * unit / budget.CORES / 60
+
+
+# CANARY
+def test_canary_weighted_sum():
+    assert budget.canary({"kinds": _kinds()}) == pytest.approx(CANARY)
+
+
+@pytest.mark.parametrize("kind", sorted(KINDS))
+def test_canary_weighs_every_kind(kind):
+    kinds = _kinds()
+    kinds[kind]["cpu_s"] += 1.0
+    assert budget.canary({"kinds": kinds}) == pytest.approx(CANARY + budget.CANARY[kind])
+
+
+@pytest.mark.parametrize("kind", sorted(KINDS))
+def test_canary_missing_kind(kind):
+    kinds = _kinds()
+    del kinds[kind]
+    with pytest.raises(ValueError, match=f"lacks {kind}"):
+        budget.canary({"kinds": kinds})
+
+
+def test_canary_ignores_other_kinds():
+    assert budget.canary({"kinds": {**_kinds(), "crosscheck": {"cpu_s": 50.0}}}) == pytest.approx(CANARY)
+
+
+# REPORT
+def test_report_rows_and_total():
+    text = budget.report(_records(1.0))
+    lines = text.splitlines()
+    assert "| qu_hv_dfrbp_1 | slow_3p00V_125C | 10 | 1000 | 61.0 | 0.0610 |" in lines
+    assert f"The three corners took {3 * sum(CPU.values()) / 60:.1f} CPU minutes in all." in lines
+    assert f"| qu_hv_inv_4 | 4 x qu_hv_inv_1 (one arc, four times the devices) | {3 * 40 / 60:.1f} |" in lines
+    assert f"or {_wall_minutes(1.0):.1f} minutes on {budget.CORES} cores" in text
+
+
+@pytest.mark.parametrize("share, over", [(1.001, True), (0.999, False)])
+def test_report_against_budget(share, over):
+    unit = share * budget.BUDGET_MIN / _wall_minutes(1.0)
+    text = budget.report(_records(unit))
+    assert ("minutes over it." in text) is over
+    assert ("minutes are left." in text) is not over
+    assert f"The budget is {budget.BUDGET_MIN} minutes" in text
+
+
+@pytest.mark.parametrize("cell", sorted(CPU))
+def test_report_missing_corner(cell):
+    records = _records(1.0)
+    del records[(cell, CORNERS[-1])]
+    with pytest.raises(KeyError):
+        budget.report(records)
+
+
+def test_report_flip_flop_without_kinds():
+    records = _records(1.0)
+    del records[("qu_hv_dfrbp_1", CORNERS[0])]["kinds"]["width"]
+    with pytest.raises(ValueError, match="lacks width"):
+        budget.report(records)
+
+
+def test_report_cpu_without_instance_ns():
+    records = _records(1.0)
+    records[("qu_hv_inv_1", CORNERS[0])]["instance_ns"] = 0.0
+    with pytest.raises((ValueError, ZeroDivisionError)):
+        budget.report(records)
+
+
+# LOADING RECORDS
+def _fill(out, corners):
+    for corner in corners:
+        folder = out / "char" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "budget" / "qu_hv_inv_1.json", folder)
+
+
+def test_load_every_corner(tmp_path):
+    _fill(tmp_path, CORNERS)
+    records = budget.load(tmp_path)
+    assert sorted(records) == sorted(("qu_hv_inv_1", corner) for corner in CORNERS)
+    assert records[("qu_hv_inv_1", CORNERS[1])]["cpu_s"] == 3.1
+
+
+def test_load_empty_folder(tmp_path):
+    with pytest.raises(SystemExit, match="no characterisation records"):
+        budget.load(tmp_path)
+
+
+def test_load_corner_without_records(tmp_path):
+    _fill(tmp_path, CORNERS[:-1])
+    (tmp_path / "char" / CORNERS[-1]).mkdir()
+    with pytest.raises(SystemExit, match=CORNERS[-1]):
+        budget.load(tmp_path)
+
+
+def test_load_garbled_record(tmp_path):
+    _fill(tmp_path, CORNERS)
+    (tmp_path / "char" / CORNERS[0] / "qu_hv_inv_1.json").write_text('{"cell": "qu_hv_inv_1", "rec')
+    with pytest.raises(json.JSONDecodeError):
+        budget.load(tmp_path)

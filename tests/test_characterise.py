@@ -1,0 +1,501 @@
+import itertools
+
+import pytest
+
+from quiet_canary import characterise, spice
+from quiet_canary.cells import CELLS, CellSpec
+from quiet_canary.characterise import CharError, Model, Wave
+from quiet_canary.spice import Corner, SpiceError
+
+from conftest import CASES
+
+CHAR = CASES / "characterise"
+MEASURES = (CHAR / "measures.log").read_text()
+NETLIST = CHAR / "qu_hv_inv_1.spice"
+TYPICAL = Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
+SPECS = {spec.name: spec for spec in CELLS}
+INVERTER = SPECS["qu_hv_inv_1"]
+FLIP_FLOP = SPECS["qu_hv_dfrbp_1"]
+SYNCHRONISER = SPECS["qu_hv_rstsync_1"]
+
+
+def _gate(function, pins=("A", "B")):
+    return CellSpec("qu_hv_x", "CORE", {**{pin: "input" for pin in pins}, "Y": "output"}, {"Y": function})
+
+
+# MEASURE PARSING
+def test_parse_finds_values():
+    names = ["d1_0", "t1_0", "e1_0", "leak_0", "at_0", "max_0"]
+    assert spice.parse(MEASURES, names) == pytest.approx({
+        "d1_0": 1.840025e-10, "t1_0": 2.407368e-10, "e1_0": -9.49909e-13,
+        "leak_0": -3.159036e-11, "at_0": 3.2761, "max_0": 0.05})
+
+
+def test_parse_ignores_case_of_names():
+    assert spice.parse(MEASURES, ["D1_0"]) == {"D1_0": pytest.approx(1.840025e-10)}
+
+
+def test_parse_failed_measure():
+    with pytest.raises(SpiceError, match="d2_0 failed"):
+        spice.parse(MEASURES, ["d1_0", "d2_0"])
+
+
+def test_parse_measure_never_printed():
+    with pytest.raises(SpiceError, match="d3_0 were not printed"):
+        spice.parse(MEASURES, ["d1_0", "d3_0"])
+
+
+@pytest.mark.parametrize("name", ["t2_0", "e2_0", "end_0", "min_0"])
+def test_parse_garbled_value(name):
+    with pytest.raises(SpiceError, match=f"{name} were not printed"):
+        spice.parse(MEASURES, [name])
+
+
+def test_parse_failed_measure_named_in_capitals():
+    with pytest.raises(SpiceError, match="failed"):
+        spice.parse(MEASURES, ["D2_0"])
+
+
+def test_parse_measure_printed_twice():
+    text = "d1_0 = 1.0e-10 targ= 2e-09 trig= 1.9e-09\nd1_0 = 3.0e-10 targ= 2e-09 trig= 1.7e-09\n"
+    with pytest.raises(SpiceError):
+        spice.parse(text, ["d1_0"])
+
+
+# NGSPICE RUNS
+def test_run_rc_deck(tmp_path):
+    values, cpu = spice.run((CHAR / "rc.sp").read_text(), tmp_path / "rc", ["delay"])
+    assert values["delay"] == pytest.approx(0.693e-9, rel=0.01)
+    assert 0 < cpu < 10
+    assert (tmp_path / "rc" / "run.log").is_file()
+
+
+def test_run_measure_out_of_interval(tmp_path):
+    with pytest.raises(SpiceError, match="delay failed"):
+        spice.run((CHAR / "out_of_interval.sp").read_text(), tmp_path / "late", ["delay"])
+
+
+def test_run_measure_not_in_deck(tmp_path):
+    with pytest.raises(SpiceError, match="nokit were not printed"):
+        spice.run((CHAR / "rc.sp").read_text(), tmp_path / "rc", ["delay", "nokit"])
+
+
+@pytest.mark.parametrize("deck", ["syntax.sp", "unknown_model.sp", "unknown_subcircuit.sp"])
+def test_run_broken_deck(tmp_path, deck):
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        spice.run((CHAR / deck).read_text(), tmp_path / "broken", ["delay"])
+
+
+def test_run_ignored_instance_line(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.run((CHAR / "valueless_resistor.sp").read_text(), tmp_path / "ignored", ["delay"])
+
+
+def test_run_missing_binary(tmp_path):
+    with pytest.raises(SpiceError, match="nokit-ngspice is not installed"):
+        spice.run((CHAR / "rc.sp").read_text(), tmp_path / "rc", ["delay"], binary="nokit-ngspice")
+
+
+# NETLISTS AND DECKS
+def test_header_missing_netlist(tmp_path):
+    with pytest.raises(SpiceError, match="no extracted netlist .*qu_hv_inv_1.spice; run signoff extract"):
+        spice.header(TYPICAL, tmp_path / "qu_hv_inv_1.spice")
+
+
+def test_runner_missing_netlist(tmp_path):
+    with pytest.raises(CharError, match="no extracted netlist .*qu_hv_inv_1.spice; run signoff extract"):
+        characterise.Runner(INVERTER, TYPICAL, tmp_path / "qu_hv_inv_1.spice", tmp_path / "char")
+
+
+def test_runner_netlist_without_the_cell(tmp_path):
+    with pytest.raises(CharError, match="has no subcircuit qu_hv_dfrbp_1"):
+        characterise.Runner(FLIP_FLOP, TYPICAL, NETLIST, tmp_path / "char")
+
+
+def test_deck_instance_in_port_order(tmp_path):
+    runner = characterise.Runner(INVERTER, TYPICAL, NETLIST, tmp_path / "char")
+    assert runner.ports == ["A", "Y", "VDD", "VSS"]
+    deck = runner.deck("A to Y calibration", "delay")
+    nets = deck.add({"A": Wave(0)}, {"Y": 0.004})
+    lines = deck.text(2.0).splitlines()
+    assert lines[0] == "* A to Y calibration"
+    assert "xdut0 a_0 y_0 vdd_0 0 qu_hv_inv_1" in lines
+    assert "cy_0 y_0 0 0.004p" in lines
+    assert nets["index"] == 0
+
+
+# WORST AND LEAST
+@pytest.mark.parametrize("values", [[1.5, -2.0], [-2.0, 1.5]])
+def test_worst_and_least(values):
+    assert characterise.worst(values) == 1.5
+    assert characterise.least(iter(values)) == -2.0
+
+
+@pytest.mark.parametrize("pick", [characterise.worst, characterise.least])
+def test_pick_of_nothing(pick):
+    with pytest.raises(CharError, match="no value"):
+        pick(iter([]))
+
+
+@pytest.mark.parametrize("sides", [(0.3, 0.7), (0.7, 0.3)])
+def test_grid_worst_over_side_states(sides):
+    first, second = sides
+    points = {(0, 0, 0): {"cell_rise": first}, (0, 0, 1): {"cell_rise": second},
+              (0, 1, 0): {"cell_rise": 1.0}, (0, 1, 1): {"cell_rise": 1.0}}
+    assert characterise.grid(points, "cell_rise", 1, 2) == [[0.7, 1.0]]
+    assert characterise.grid(points, "cell_rise", 1, 2, pick=characterise.least) == [[0.3, 1.0]]
+
+
+def test_grid_missing_point():
+    with pytest.raises(CharError):
+        characterise.grid({(0, 0, 0): {"cell_rise": 0.1}}, "cell_rise", 2, 1)
+
+
+# LOGIC
+@pytest.mark.parametrize("function, rule", [
+    ("A^!B", lambda a, b: a == b),
+    ("A B", lambda a, b: a and b),
+    ("!A^B&A", lambda a, b: (not a) != b and a),
+])
+def test_evaluate_liberty_forms(function, rule):
+    for a, b in itertools.product((0, 1), repeat=2):
+        assert characterise.evaluate(function, {"A": a, "B": b}) == bool(rule(a, b))
+
+
+def test_sides_of_inverter():
+    assert characterise.sides(INVERTER, "Y", "A") == [({}, "negative_unate")]
+
+
+def test_sides_of_nand2():
+    nand = _gate("!(A&B)")
+    assert characterise.sides(nand, "Y", "A") == [({"B": 1}, "negative_unate")]
+    assert characterise.sides(nand, "Y", "B") == [({"A": 1}, "negative_unate")]
+
+
+def test_sides_of_and_or():
+    gate = _gate("(A*B)+!C", ("A", "B", "C"))
+    assert characterise.sides(gate, "Y", "C") == [({"A": 0, "B": 0}, "negative_unate"),
+                                                  ({"A": 0, "B": 1}, "negative_unate"),
+                                                  ({"A": 1, "B": 0}, "negative_unate")]
+    assert characterise.sides(gate, "Y", "A") == [({"B": 1, "C": 1}, "positive_unate")]
+
+
+class _Refusing:
+    """A runner that fails the test if any deck is built."""
+
+    corner = TYPICAL
+
+    def __init__(self, spec):
+        self.spec = spec
+
+    def deck(self, title, kind=None):
+        raise AssertionError(f"simulated {title}")
+
+
+def test_combinational_rejects_xor_before_simulating():
+    with pytest.raises(CharError, match="A to Y is not unate"):
+        characterise.combinational(_Refusing(_gate("A^B")), "Y", "A", characterise.LOADS)
+
+
+def test_combinational_rejects_pin_that_does_not_steer():
+    with pytest.raises(CharError, match="B does not steer Y"):
+        characterise.combinational(_Refusing(_gate("!A")), "Y", "B", characterise.LOADS)
+
+
+# WAVES
+def test_wave_pwl():
+    wave = Wave(0)
+    wave.to(1.0, 1, 0.5)
+    wave.to(3.0, 0, 0.25)
+    wave.to(4.0, 0, 0.25)
+    assert wave.pwl(3.3) == "pwl(0n 0 1n 0 1.5n 3.3 3n 3.3 3.25n 0)"
+
+
+def test_wave_edge_right_after_last_edge():
+    wave = Wave(1)
+    wave.to(1.0, 0, 0.5)
+    wave.to(1.5, 1, 0.5)
+    assert wave.points[-1] == (2.0, 1)
+
+
+def test_wave_steps_back():
+    wave = Wave(0)
+    wave.to(1.0, 1, 0.5)
+    with pytest.raises(CharError, match="steps back in time at 1.49"):
+        wave.to(1.49, 0, 0.5)
+
+
+# SEQUENTIAL MODELS
+def test_model_of_flip_flop():
+    model = Model(FLIP_FLOP)
+    assert (model.clock, model.clear, model.data) == ("CLK", "RESET_N", "D")
+    assert model.states() == [{"IQ": 0}, {"IQ": 1}]
+    assert model.outputs({"IQ": 1}) == {"Q": True, "Q_N": False}
+
+
+def test_model_of_synchroniser():
+    model = Model(SYNCHRONISER)
+    assert (model.clock, model.clear, model.data) == ("CLK", "RESET_N", None)
+    assert model.states() == [{"IQ1": 0, "IQ2": 0}, {"IQ1": 1, "IQ2": 0}, {"IQ1": 1, "IQ2": 1}]
+
+
+def test_model_needs_a_clock():
+    with pytest.raises(CharError, match="one rising clock and one clear"):
+        Model(INVERTER)
+
+
+@pytest.mark.parametrize("state, data, kept", [(0, 0, True), (0, 1, False), (1, 1, True), (1, 0, False)])
+def test_rising_clock_holds_only_equal_data(state, data, kept):
+    model = Model(FLIP_FLOP)
+    assert characterise.held(model, {"IQ": state}, {"D": data, "CLK": 1, "RESET_N": 1}) is kept
+
+
+def test_low_reset_clears():
+    model = Model(FLIP_FLOP)
+    assert model.step({"IQ": 1}, {"D": 1, "CLK": 1, "RESET_N": 0}, 0) == {"IQ": 0}
+    assert not characterise.held(model, {"IQ": 1}, {"D": 1, "CLK": 0, "RESET_N": 0})
+    assert characterise.held(model, {"IQ": 0}, {"D": 1, "CLK": 0, "RESET_N": 0})
+
+    synchroniser = Model(SYNCHRONISER)
+    assert synchroniser.step({"IQ1": 1, "IQ2": 1}, {"CLK": 0, "RESET_N": 0}, 0) == {"IQ1": 0, "IQ2": 0}
+
+
+def test_situations_of_flip_flop():
+    found = characterise.situations(Model(FLIP_FLOP))
+    assert len(found) == 10
+    for state, levels in found:
+        assert levels["RESET_N"] or state == {"IQ": 0}
+        assert not levels["CLK"] or not levels["RESET_N"] or levels["D"] == state["IQ"]
+
+
+def test_situations_of_synchroniser():
+    assert characterise.situations(Model(SYNCHRONISER)) == [
+        ({"IQ1": 0, "IQ2": 0}, {"CLK": 0, "RESET_N": 0}),
+        ({"IQ1": 0, "IQ2": 0}, {"CLK": 0, "RESET_N": 1}),
+        ({"IQ1": 0, "IQ2": 0}, {"CLK": 1, "RESET_N": 0}),
+        ({"IQ1": 1, "IQ2": 0}, {"CLK": 0, "RESET_N": 1}),
+        ({"IQ1": 1, "IQ2": 1}, {"CLK": 0, "RESET_N": 1}),
+        ({"IQ1": 1, "IQ2": 1}, {"CLK": 1, "RESET_N": 1}),
+    ]
+
+
+# BISECTION
+class _Deck:
+    def __init__(self):
+        self.points = []
+
+
+class _Runner:
+    """Passes an instance when its value reaches the threshold of its key."""
+
+    spec = INVERTER
+    corner = TYPICAL
+
+    def __init__(self, thresholds):
+        self.thresholds = thresholds
+        self.runs = 0
+
+    def deck(self, title, kind=None):
+        return _Deck()
+
+    def run(self, deck, stop):
+        self.runs += 1
+        return {f"pass_{i}": value >= self.thresholds[key] for i, (key, value) in enumerate(deck.points)}
+
+
+def _place(deck, key, value):
+    i = len(deck.points)
+    deck.points.append((key, value))
+    return (lambda values: values[f"pass_{i}"]), 1.0
+
+
+@pytest.mark.parametrize("thresholds", [{"a": 0.3, "b": 0.7}, {"a": 0.7, "b": 0.3}])
+def test_bisect_converges(thresholds):
+    runner = _Runner(thresholds)
+    found = characterise.bisect(runner, "test", {"a": (0.0, 1.0), "b": (0.0, 1.0)}, _place, steps=8)
+    for key, threshold in thresholds.items():
+        assert threshold <= found[key] <= threshold + 1.0 / 2 ** 8
+    assert runner.runs == 9
+
+
+def test_bisect_low_end_just_fails():
+    found = characterise.bisect(_Runner({"a": 0.3}), "test", {"a": (0.2999, 1.0)}, _place, steps=4)
+    assert 0.3 <= found["a"] <= 0.3 + 0.7001 / 2 ** 4
+
+
+def test_bisect_low_end_passes():
+    with pytest.raises(CharError, match="does not change state .*low end passes"):
+        characterise.bisect(_Runner({"a": 0.3}), "test", {"a": (0.3, 1.0)}, _place)
+
+
+def test_bisect_high_end_fails():
+    with pytest.raises(CharError, match="does not change state .*high end fails"):
+        characterise.bisect(_Runner({"a": 0.3}), "test", {"a": (0.0, 0.2999)}, _place)
+
+
+# JUDGES
+class _Measures:
+    corner = TYPICAL
+
+    def __init__(self):
+        self.names = []
+
+    def measure(self, name, text):
+        self.names.append(name)
+
+
+HALF = TYPICAL.vdd / 2
+HIGH = characterise.HIGH * TYPICAL.vdd
+LOW = characterise.LOW * TYPICAL.vdd
+
+
+@pytest.mark.parametrize("level, at, end, passes", [
+    (1, HALF, HIGH + 1e-3, False), (1, HALF + 1e-3, HIGH, False), (1, HALF + 1e-3, HIGH + 1e-3, True),
+    (0, HALF, LOW - 1e-3, False), (0, HALF - 1e-3, LOW, False), (0, HALF - 1e-3, LOW - 1e-3, True),
+])
+def test_crossed_limits(level, at, end, passes):
+    judge = characterise.crossed(_Measures(), {"Q": "q_0", "index": 0}, "Q", level, 1.0, 2.0)
+    assert judge({"at_0": at, "end_0": end}) is passes
+
+
+@pytest.mark.parametrize("level, extreme, passes", [
+    (1, HIGH, False), (1, HIGH + 1e-3, True), (0, LOW, False), (0, LOW - 1e-3, True),
+])
+def test_stayed_limits(level, extreme, passes):
+    judge = characterise.stayed(_Measures(), {"Q": "q_0", "index": 0}, "Q", level, 1.0, 2.0)
+    assert judge({"min_0": extreme, "max_0": extreme}) is passes
+
+
+# MIDDLE OF SIDE STATES
+@pytest.mark.parametrize("values", [[0.2, 0.6], [0.6, 0.2], [0.6, 0.25, 0.2]])
+def test_middle_either_order(values):
+    assert characterise.middle(iter(values)) == pytest.approx(0.4)
+
+
+def test_middle_of_nothing():
+    with pytest.raises(CharError, match="no value"):
+        characterise.middle([])
+
+
+# CANNED RUNS
+class _Canned(characterise.Runner):
+    """Answers each measure from answer(measure, index) instead of running ngspice."""
+
+    def __init__(self, spec, netlist, folder, answer):
+        super().__init__(spec, TYPICAL, netlist, folder)
+        self.answer = answer
+
+    def run(self, deck, stop):
+        found = {}
+        for name in deck.names:
+            measure, index = name.rsplit("_", 1)
+            found[name] = self.answer(measure, int(index))
+        return found
+
+
+SIDES = ["CLK=0 D=0", "CLK=0 D=1", "CLK=1 D=0", "CLK=1 D=1"]
+
+
+@pytest.mark.parametrize("delays, slowest", [
+    ([0.3, 0.5, 0.4, 0.2], 1), ([0.3, 0.4, 0.5, 0.2], 2), ([0.5, 0.3, 0.5, 0.2], 0),
+])
+def test_clear_table_slowest_side_state(tmp_path, delays, slowest):
+    slews = [0.2, 0.6, 0.3, 0.4]
+    energies = [1.1, 1.2, 1.3, 1.4]
+
+    def answer(measure, index):
+        side = index % len(SIDES)
+        if measure.startswith("d_"):
+            return delays[side] * 1e-9
+        if measure.startswith("t_"):
+            return slews[side] * 1e-9
+        return -energies[side] * 1e-12 / TYPICAL.vdd
+
+    runner = _Canned(FLIP_FLOP, CHAR / "qu_hv_dfrbp_1.spice", tmp_path, answer)
+    found = characterise.clear_table(runner, Model(FLIP_FLOP), characterise.LOADS, 1.0)
+    assert found["edges"] == {"Q": "fall", "Q_N": "rise"}
+    assert found["side"] == {pin: [SIDES[slowest]] * 25 for pin in ("Q", "Q_N")}
+
+    # Q_N rises into the load, so its charge is taken off the supply energy
+    point = found["points"][(3, 2)]
+    assert point[("Q", "cell_fall")] == pytest.approx(delays[slowest])
+    assert point[("Q_N", "rise_transition")] == pytest.approx(0.4 / 0.6)
+    charged = characterise.LOADS[2] * TYPICAL.vdd ** 2
+    assert point[("Q", "energy_fall")] == pytest.approx(energies[slowest] - charged)
+
+
+# PINS AND LEAKAGE
+# NAND2 cases in order: A=0 B=0, A=0 B=1, A=1 B=0, A=1 B=1. Only the first leaves Y still while a pin toggles.
+NAND_CAPS = {("a", 0): 0.010, ("a", 1): 0.012, ("b", 0): 0.015, ("b", 2): 0.011}
+NAND_ENERGIES = {("a", 0): 0.05, ("a", 1): 0.9, ("b", 0): 0.07, ("b", 2): 0.8}
+
+
+def _pin_answer(caps, energies):
+    vdd = TYPICAL.vdd
+
+    def answer(measure, index):
+        kind, _, pin = measure.partition("_")
+        if kind == "qr":
+            return -caps[(pin, index)] * 1e-12 * vdd
+        if kind == "qf":
+            return caps[(pin, index)] * 1e-12 * vdd
+        if kind in ("er", "ef"):
+            return -energies[(pin, index)] * 1e-12 / vdd
+        return 0.0
+
+    return answer
+
+
+def test_pin_energy_only_from_quiet_states(tmp_path):
+    runner = _Canned(_gate("!(A&B)"), CHAR / "nand2.spice", tmp_path, _pin_answer(NAND_CAPS, NAND_ENERGIES))
+    found = characterise.pins_and_leakage(runner, None, 1.0)
+    assert found["pins"]["A"] == pytest.approx({"rise_capacitance": 0.012, "fall_capacitance": 0.012,
+                                                "rise_power": 0.05, "fall_power": 0.05})
+    assert found["pins"]["B"] == pytest.approx({"rise_capacitance": 0.015, "fall_capacitance": 0.015,
+                                                "rise_power": 0.07, "fall_power": 0.07})
+    assert sorted(found["leakage"]) == ["!A&!B&Y", "!A&B&Y", "A&!B&Y", "A&B&!Y"]
+
+
+def test_inverter_pin_has_no_quiet_state(tmp_path):
+    runner = _Canned(INVERTER, NETLIST, tmp_path, _pin_answer({("a", 0): 0.004}, {("a", 0): 0.03}))
+    found = characterise.pins_and_leakage(runner, None, 1.0)
+    assert found["pins"]["A"] == pytest.approx({"rise_capacitance": 0.004, "fall_capacitance": 0.004})
+
+
+# INTERNAL NODES
+def test_nodes_of_extracted_cell():
+    found = characterise.nodes(CHAR / "nand2.spice", "qu_hv_x", ["A", "B", "Y", "VDD", "VSS"])
+    assert found == ["n1", "a_p"]
+
+
+def test_nodes_of_cell_without_internal_nets():
+    assert characterise.nodes(NETLIST, "qu_hv_inv_1", ["A", "Y", "VDD", "VSS"]) == []
+
+
+def test_nodes_of_missing_cell():
+    with pytest.raises(CharError):
+        characterise.nodes(CHAR / "nand2.spice", "qu_hv_nand2_1", ["A", "B", "Y", "VDD", "VSS"])
+
+
+# WHEN CONDITIONS
+@pytest.mark.parametrize("level, condition", [(0, "!A&Y"), (1, "A&!Y")])
+def test_when_of_inverter(level, condition):
+    assert characterise.when(INVERTER, None, {}, {"A": level}) == condition
+
+
+@pytest.mark.parametrize("state, levels, condition", [
+    ({"IQ": 1}, {"D": 1, "CLK": 0, "RESET_N": 1}, "D&!CLK&RESET_N&Q&!Q_N"),
+    ({"IQ": 0}, {"D": 1, "CLK": 1, "RESET_N": 0}, "D&CLK&!RESET_N&!Q&Q_N"),
+])
+def test_when_of_flip_flop(state, levels, condition):
+    assert characterise.when(FLIP_FLOP, Model(FLIP_FLOP), state, levels) == condition
+
+
+def test_when_of_inverter_without_its_pin():
+    with pytest.raises(CharError, match="no level for A"):
+        characterise.when(INVERTER, None, {}, {})
+
+
+def test_when_of_flip_flop_without_clock():
+    with pytest.raises(CharError):
+        characterise.when(FLIP_FLOP, Model(FLIP_FLOP), {"IQ": 1}, {"D": 1, "RESET_N": 1})

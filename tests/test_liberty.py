@@ -1,0 +1,241 @@
+import copy
+import statistics
+import subprocess
+
+import pytest
+
+from quiet_canary import liberty, liberty_read
+from quiet_canary.characterise import CONSTRAINT, LOADS, SLEWS
+from quiet_canary.spice import Corner
+
+TYPICAL = Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
+NAMES = ["qu_hv_inv_1", "qu_hv_dfrbp_1", "qu_hv_rstsync_1"]
+
+
+# RECORDS
+def _table(base):
+    return [[base + 0.1 * row + 0.01 * column for column in range(len(LOADS))] for row in range(len(SLEWS))]
+
+
+def _constraint(base):
+    return [[base + 0.01 * row + 0.001 * column for column in CONSTRAINT] for row in CONSTRAINT]
+
+
+def _pin(rise, fall):
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "rise_power": 0.011, "fall_power": 0.012}
+
+
+def _clock_arc(pin, sense, edges):
+    return {"pin": pin, "related": "CLK", "type": "rising_edge", "sense": sense,
+            "tables": {name: _table(0.4) for edge in edges for name in (f"cell_{edge}", f"{edge}_transition")},
+            "power": {f"{edge}_power": _table(0.05) for edge in edges}}
+
+
+def _clear_arc(pin, edge, power):
+    return {"pin": pin, "related": "RESET_N", "type": "clear" if edge == "fall" else "preset",
+            "sense": "positive_unate" if edge == "fall" else "negative_unate",
+            "tables": {f"cell_{edge}": _table(0.3), f"{edge}_transition": _table(0.2)},
+            "power": {"fall_power": _table(0.04)} if power else {}}
+
+
+def _check(pin, kind, names):
+    return {"pin": pin, "related": "CLK", "type": f"{kind}_rising",
+            "tables": {name: _constraint(0.2) for name in names}}
+
+
+def _record(**fields):
+    return {"slews": list(SLEWS), "loads": list(LOADS), "constraint_slews": [SLEWS[i] for i in CONSTRAINT],
+            "corner": TYPICAL.name, "record": {"runs": 3, "instance_ns": 120.0, "cpu_s": 4.0, "wall_s": 2.0,
+                       "kinds": {"delay": {"runs": 3, "instance_ns": 120.0, "cpu_s": 4.0}}},
+            "constraints": [], "widths": {}, **fields}
+
+
+def _records():
+    inverter = _record(
+        cell="qu_hv_inv_1",
+        arcs=[{"pin": "Y", "related": "A", "type": "combinational", "sense": "negative_unate",
+               "tables": {"cell_fall": _table(0.1), "cell_rise": _table(0.15),
+                          "fall_transition": _table(0.2), "rise_transition": _table(0.25)},
+               "power": {"fall_power": _table(0.02), "rise_power": _table(0.03)}}],
+        leakage={"!A&Y": 10.0, "A&!Y": 25.0},
+        pins={"A": _pin(0.005, 0.004)})
+    widths = {"CLK": {"rise_constraint": 0.3, "fall_constraint": 0.35}, "RESET_N": {"fall_constraint": 0.4}}
+    clear_checks = [_check("RESET_N", "recovery", ["rise_constraint"]),
+                    _check("RESET_N", "removal", ["rise_constraint"])]
+    flip_flop = _record(
+        cell="qu_hv_dfrbp_1",
+        arcs=[_clock_arc("Q", "non_unate", ("rise", "fall")), _clock_arc("Q_N", "non_unate", ("rise", "fall")),
+              _clear_arc("Q", "fall", True), _clear_arc("Q_N", "rise", False)],
+        constraints=[_check("D", "setup", ["rise_constraint", "fall_constraint"]),
+                     _check("D", "hold", ["rise_constraint", "fall_constraint"]), *clear_checks],
+        widths=widths,
+        leakage={"!D&!CLK&RESET_N&!Q&Q_N": 30.0, "D&!CLK&RESET_N&Q&!Q_N": 42.0, "!D&!CLK&!RESET_N&!Q&Q_N": 36.0},
+        pins={"D": _pin(0.002, 0.006), "CLK": _pin(0.003, 0.003), "RESET_N": _pin(0.004, 0.0035)})
+    synchroniser = _record(
+        cell="qu_hv_rstsync_1",
+        arcs=[_clock_arc("Q", "positive_unate", ("rise",)), _clear_arc("Q", "fall", True)],
+        constraints=clear_checks, widths=widths,
+        leakage={"!CLK&RESET_N&!Q": 50.0, "CLK&RESET_N&Q": 60.0},
+        pins={"CLK": _pin(0.003, 0.003), "RESET_N": _pin(0.004, 0.004)})
+    return {"qu_hv_inv_1": inverter, "qu_hv_dfrbp_1": flip_flop, "qu_hv_rstsync_1": synchroniser}
+
+
+def _lef(folder, cells=NAMES, size="SIZE 1.44 BY 5.88 ;"):
+    folder.mkdir(exist_ok=True)
+    for name in cells:
+        (folder / f"{name}.lef").write_text(f"MACRO {name}\n  CLASS CORE ;\n  {size}\nEND {name}\n")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("liberty")
+    path = folder / "qu_hv_typ_3p30V_25C.lib"
+    liberty.write(TYPICAL, _records(), _lef(folder / "lef"), path, "test records")
+    return path
+
+
+@pytest.fixture(scope="module")
+def parsed(written):
+    return liberty_read.parse(written.read_text(), str(written))
+
+
+def _cell(parsed, name):
+    found = parsed.find("cell", name)
+    assert len(found) == 1
+    return found[0]
+
+
+# HEADER
+def test_header(parsed):
+    assert parsed.args == ["qu_hv_typ_3p30V_25C"]
+    attributes = parsed.attributes
+    for name in ("input", "output"):
+        for edge in ("rise", "fall"):
+            assert attributes[f"{name}_threshold_pct_{edge}"] == "50"
+    for edge in ("rise", "fall"):
+        assert attributes[f"slew_lower_threshold_pct_{edge}"] == "20"
+        assert attributes[f"slew_upper_threshold_pct_{edge}"] == "80"
+    assert attributes["slew_derate_from_library"] == "0.6"
+    assert (attributes["nom_voltage"], attributes["nom_temperature"]) == ("3.3", "25")
+
+
+def test_templates(parsed):
+    delay = parsed.find("lu_table_template", "delay_5x5")[0]
+    assert delay.complex["index_1"] == [[", ".join(f"{slew:g}" for slew in SLEWS)]]
+    assert delay.complex["index_2"] == [[", ".join(f"{load:g}" for load in LOADS)]]
+    constraint = parsed.find("lu_table_template", "constraint_3x3")[0]
+    assert constraint.complex["index_1"] == [[", ".join(f"{SLEWS[i]:g}" for i in CONSTRAINT)]]
+
+
+# CELLS
+def test_dont_use_only_on_synchroniser(written, parsed):
+    assert [name for name in NAMES if "dont_use" in _cell(parsed, name).attributes] == ["qu_hv_rstsync_1"]
+    assert _cell(parsed, "qu_hv_rstsync_1").attributes["dont_use"] == "true"
+    assert written.read_text().count("dont_use") == 1
+
+
+def test_area_from_lef(parsed):
+    assert _cell(parsed, "qu_hv_inv_1").attributes["area"] == "8.4672"
+
+
+def test_ff_groups(parsed):
+    def flops(name):
+        return [(group.args, group.attributes) for group in _cell(parsed, name).find("ff")]
+
+    assert flops("qu_hv_inv_1") == []
+    assert flops("qu_hv_dfrbp_1") == [
+        (["IQ", "IQN"], {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_N"})]
+    assert flops("qu_hv_rstsync_1") == [
+        (["IQ1", "IQ1N"], {"clocked_on": "CLK", "next_state": "1", "clear": "!RESET_N"}),
+        (["IQ2", "IQ2N"], {"clocked_on": "CLK", "next_state": "IQ1", "clear": "!RESET_N"})]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_leakage_when(parsed, name):
+    leakage = _records()[name]["leakage"]
+    cell = _cell(parsed, name)
+    found = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
+    assert found == leakage
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(statistics.fmean(leakage.values()))
+
+
+@pytest.mark.parametrize("name, pin, capacitance", [
+    ("qu_hv_inv_1", "A", "0.005"), ("qu_hv_dfrbp_1", "D", "0.006"), ("qu_hv_dfrbp_1", "RESET_N", "0.004")])
+def test_capacitance_is_larger_of_rise_and_fall(parsed, name, pin, capacitance):
+    assert _cell(parsed, name).find("pin", pin)[0].attributes["capacitance"] == capacitance
+
+
+def test_clock_pin_and_pulse_widths(parsed):
+    clock = _cell(parsed, "qu_hv_dfrbp_1").find("pin", "CLK")[0]
+    assert clock.attributes["clock"] == "true"
+    width = [timing for timing in clock.find("timing") if timing.attributes["timing_type"] == "min_pulse_width"]
+    assert len(width) == 1
+    assert width[0].find("rise_constraint")[0].complex["values"] == [["0.3"]]
+    assert width[0].find("fall_constraint")[0].complex["values"] == [["0.35"]]
+
+
+def test_arcs_of_flip_flop(parsed):
+    q = _cell(parsed, "qu_hv_dfrbp_1").find("pin", "Q")[0]
+    kinds = sorted((timing.attributes["related_pin"], timing.attributes["timing_type"],
+                    timing.attributes["timing_sense"]) for timing in q.find("timing"))
+    assert kinds == [("CLK", "rising_edge", "non_unate"), ("RESET_N", "clear", "positive_unate")]
+    d = _cell(parsed, "qu_hv_dfrbp_1").find("pin", "D")[0]
+    assert sorted(timing.attributes["timing_type"] for timing in d.find("timing")) == ["hold_rising", "setup_rising"]
+
+
+def test_opensta_reads_without_warning(written):
+    script = written.parent / "read.tcl"
+    script.write_text(f"read_liberty {written}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+
+
+# BROKEN INPUTS
+def test_lef_without_size(tmp_path):
+    folder = _lef(tmp_path / "lef", size="SITE qu_hv_site ;")
+    with pytest.raises(ValueError, match="qu_hv_inv_1.lef has no SIZE"):
+        liberty.area("qu_hv_inv_1", folder)
+
+
+def test_lef_with_garbled_size(tmp_path):
+    folder = _lef(tmp_path / "lef", size="SIZE 1.44 BY five ;")
+    with pytest.raises(ValueError, match="has no SIZE"):
+        liberty.area("qu_hv_inv_1", folder)
+
+
+def test_lef_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        liberty.area("qu_hv_inv_1", tmp_path)
+
+
+def test_lef_with_two_sizes(tmp_path):
+    folder = _lef(tmp_path / "lef", size="SIZE 1.44 BY 5.88 ;\n  SIZE 1.92 BY 5.88 ;")
+    with pytest.raises(ValueError):
+        liberty.area("qu_hv_inv_1", folder)
+
+
+def test_record_without_leakage(tmp_path):
+    records = _records()
+    records["qu_hv_inv_1"]["leakage"] = {}
+    with pytest.raises(statistics.StatisticsError):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef"), tmp_path / "out.lib", "test records")
+
+
+def test_record_without_pin(tmp_path):
+    records = _records()
+    del records["qu_hv_dfrbp_1"]["pins"]["RESET_N"]
+    with pytest.raises(KeyError, match="RESET_N"):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef"), tmp_path / "out.lib", "test records")
+
+
+def test_records_on_other_slews(tmp_path):
+    records = _records()
+    stale = copy.deepcopy(records["qu_hv_dfrbp_1"])
+    stale["slews"] = [2 * slew for slew in SLEWS]
+    records["qu_hv_dfrbp_1"] = stale
+    with pytest.raises(ValueError):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef"), tmp_path / "out.lib", "test records")

@@ -6,9 +6,9 @@ quiet-canary is qu_hv, a thick-oxide (3.3 V) standard-cell library for IHP SG13G
 
 | command | what it does |
 |---|---|
-| `make library` | builds every view from source into build/ (CDL, stick diagrams, GDS, LEF, Verilog, template files) |
-| `make test` | runs the unit tests, builds the library and runs `signoff run signoff/qu_hv.toml`, printing each stage's minutes |
-| `make views` | copies the views just built over the committed ones in cdl/, sticks/, lef/, verilog/, template/ and platform/ |
+| `make library` | builds every view from source into build/: CDL, stick diagrams, GDS, LEF and template files (`make drawn`), extracted netlists (`signoff extract`), Liberty of the three corners (`make characterise`) and Verilog with specify blocks |
+| `make test` | runs the unit tests, builds the library, runs the second simulation of the figures that signoff does not simulate (`make crosscheck`) and runs `signoff run signoff/qu_hv.toml`, printing each stage's minutes |
+| `make views` | copies the views just built over the committed ones in cdl/, sticks/, lef/, lib/, verilog/, template/, platform/ and reports/ |
 | `make ratio` | runs the DC and FO4 benches that chose the P to N ratio of qu_hv_inv_1 and writes reports/inverter_ratio.md |
 | `make row-trial TRACKS=6` | builds the library into build/tracks6 on a trial row with another channel-track count, and names each cell that does not route |
 
@@ -20,7 +20,8 @@ The project needs these on the machine:
 
 - `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- KLayout, Magic, Netgen and ngspice, which signoff calls.
+- KLayout, Magic, Netgen and ngspice, which signoff calls. The characteriser runs ngspice too.
+- OpenSTA (`sta`), Yosys and Icarus Verilog, which the unit tests of the Liberty and Verilog writers call.
 - Python 3.11 (hdl21 7 needs pydantic 2.6, which has no wheel for Python 3.13).
 
 ## Layout of the repository
@@ -30,16 +31,24 @@ The project needs these on the machine:
 | cells/ | Hdl21 sources of the cells and their CDL export |
 | rules/ | the rule table, with a citation for each rule |
 | template/ | design inputs of the row template and the generated template |
-| quiet_canary/ | rule loader, template, layout synthesiser (CDL reader, strips, stick diagrams, compaction, drawing), LEF and Verilog writers, benches |
-| cdl/, sticks/, lef/, verilog/, platform/ | generated views, each naming its generator in its first line |
+| quiet_canary/ | rule loader, template, layout synthesiser (CDL reader, strips, stick diagrams, compaction, drawing), LEF writer, characteriser, Liberty and Verilog writers, benches |
+| cdl/, sticks/, lef/, lib/, verilog/, platform/ | generated views, each naming its generator in its first line |
 | signoff/ | signoff configuration, the locked limits and the pending list |
-| doc/ | template, synthesiser, sequential cells, design review, controller and retention notes |
+| doc/ | template, synthesiser, sequential cells, characterisation, design review, controller and retention notes |
 | reports/ | bench reports, each naming its generator in its first line |
 | tests/ | unit tests; tests/cases holds inputs we wrote, tests/faults the planted faults |
 
 ## Status
 
-qu_hv_tap, qu_hv_inv_1, qu_hv_dfrbp_1 and qu_hv_rstsync_1 are drawn. All four pass signoff's drc, abutment, lvs, pex and lef checks, and the three cells with devices also pass original and logic. The planted short-space fault is caught by drc and the pin-swap fault by lvs. Every other cell, bench and planted fault of the plan is listed in signoff/pending.
+qu_hv_tap, qu_hv_inv_1, qu_hv_dfrbp_1 and qu_hv_rstsync_1 are drawn. All four pass signoff's drc, abutment, lvs, pex and lef checks, and the three cells with devices also pass original and logic. The three cells with devices are characterised at the three corners, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc and the pin-swap fault by lvs. Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
+
+The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.fo4` on lib/qu_hv_typ_3p30V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
+
+| cell | FO4 delay | input capacitance |
+|---|---|---|
+| qu_hv_inv_1 (3.3 V) | 160.8 ps | 4.36 fF |
+| sg13g2_inv_1 (1.2 V) | 61.3 ps | 2.87 fF |
+| ratio | 2.62 | 1.52 |
 
 | cell | width | area | area / sg13g2_dfrbp_1 | synthesis time |
 |---|---|---|---|---|

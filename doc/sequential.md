@@ -40,7 +40,7 @@ The synchroniser is two stages built like the flip-flop, sharing one pair of clo
 
 While RESET_N is low both stages are cleared as in the flip-flop, and Q is 0. After the release, the first rising edge of CLK loads a 1 into stage 1. The second copies it into stage 2 and Q rises. A release close to an edge can leave stage 1 undecided, and stage 2 then gives it a full clock period to settle before sampling q1. At the first edge after the release q1 is still 0, so stage 2 captures 0 whether or not its own release met recovery, and Q never rises early. A late release costs one cycle.
 
-The cell carries dont_use in Liberty and goes into the platform's DONT_USE_CELLS, because synthesis must never map a register onto it. It is instantiated by name only. Neither the Liberty writer nor the platform exists yet, and the trial Liberty below had dont_use set.
+The cell carries dont_use in Liberty and goes into the platform's DONT_USE_CELLS, because synthesis must never map a register onto it. It is instantiated by name only. The Liberty writer sets dont_use from quiet_canary/cells.py. The platform does not exist yet.
 
 ## State model
 
@@ -80,7 +80,7 @@ The Verilog model has a reg for each group and one always block for each reg:
   assign Q = IQ2;
 ```
 
-The specify block that the characteriser adds must give a path delay for CLK to Q and for RESET_N to Q, or the liberty check fails its specify item.
+The specify block of the model gives a path delay for CLK to Q and for RESET_N to Q, or the liberty check would fail its specify item. doc/characterisation.md describes how the Verilog writer takes it from the typical Liberty.
 
 Both models agree with the transistors for these reasons:
 
@@ -111,4 +111,4 @@ We ran three variants of the probe:
 
 We also read the trial Liberty directly. OpenSTA 3.1.0 (`read_liberty`, `report_lib_cell`) gave no warning and listed Reg Clk to Q (rise), Reg Set/Clr (fall), recovery, removal and the widths. Yosys 0.69 (`yosys -p "read_liberty -lib FILE"`) imported the cell with no warning. dfflibmap with this Liberty left an asynchronous-reset register unmapped, both with and without dont_use.
 
-Logic at the slow corner, the arcs check and any run on extracted netlists were not part of the probe. They come with the characteriser.
+Logic at the slow corner, the arcs check and any run on extracted netlists were not part of the probe. signoff now runs them on the characterised Liberty of every corner (doc/characterisation.md).
