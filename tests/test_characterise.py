@@ -10,7 +10,7 @@ from quiet_canary.spice import Corner, SpiceError
 from conftest import CASES
 
 CHAR = CASES / "characterise"
-MEASURES = (CHAR / "measures.log").read_text()
+MEASURES = (CHAR / "measures.txt").read_text()
 NETLIST = CHAR / "qu_hv_inv_1.spice"
 TYPICAL = Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
 SPECS = {spec.name: spec for spec in CELLS}
@@ -460,6 +460,28 @@ def test_inverter_pin_has_no_quiet_state(tmp_path):
     runner = _Canned(INVERTER, NETLIST, tmp_path, _pin_answer({("a", 0): 0.004}, {("a", 0): 0.03}))
     found = characterise.pins_and_leakage(runner, None, 1.0)
     assert found["pins"]["A"] == pytest.approx({"rise_capacitance": 0.004, "fall_capacitance": 0.004})
+
+
+def _leakage_of_synchroniser(tmp_path, first, second):
+    model = Model(SYNCHRONISER)
+    cases = characterise.situations(model)
+    shared = [k for k, (state, levels) in enumerate(cases)
+              if characterise.when(SYNCHRONISER, model, state, levels) == "!CLK&RESET_N&!Q"]
+    assert len(shared) == 2
+    currents = dict(zip(shared, (first, second)))
+
+    def answer(measure, index):
+        if measure == "leak":
+            return -currents.get(index, 1e-12)
+        return 0.0
+
+    runner = _Canned(SYNCHRONISER, CHAR / "qu_hv_rstsync_1.spice", tmp_path, answer)
+    return characterise.pins_and_leakage(runner, model, 1.0)["leakage"]["!CLK&RESET_N&!Q"]
+
+
+@pytest.mark.parametrize("first, second", [(2e-12, 5e-12), (5e-12, 2e-12)])
+def test_leakage_of_one_condition_keeps_the_worst_state(tmp_path, first, second):
+    assert _leakage_of_synchroniser(tmp_path, first, second) == pytest.approx(5e-12 * TYPICAL.vdd * 1e12)
 
 
 # INTERNAL NODES
