@@ -25,7 +25,7 @@ STEP_PS = 100                                # largest time step
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 SEARCH = "klu method=gear reltol=1e-3 chgtol=1e-16"   # bisections judge levels only, at ngspice's trtol
 MARGIN = 0.1                                 # ns past the last measure
-MIDDLE = 1                                   # slew and load position of pins and pulses
+MIDDLE = 1                                   # slew position of the pin capacitance
 
 HIGH, LOW = 0.9, 0.1                         # a settled output, as a share of VDD
 
@@ -389,18 +389,18 @@ class Model:
 
 
 class Script:
-    """Waves of one instance, laid out along a time cursor. Every edge takes at least pad, so
-    that the instances of one deck switch together and share the simulator's short steps."""
+    """Waves of one instance, laid out along a time cursor. An aligned edge takes at least pad,
+    so that the instances of one deck switch together and share the simulator's short steps."""
 
     def __init__(self, model, window, spec=None, pad=0.0):
         self.model, self.window, self.pad = model, window, pad
         self.waves = {pin: Wave(0) for pin in inputs(spec or model.spec)}
         self.time = 0.2
 
-    def set(self, pin, level, slew=EDGE, wait=None):
+    def set(self, pin, level, slew=EDGE, wait=None, aligned=False):
         start = self.time
         self.waves[pin].to(start, level, slew)
-        self.time = start + max(slew, self.pad) + (self.window if wait is None else wait)
+        self.time = start + (max(slew, self.pad) if aligned else slew) + (self.window if wait is None else wait)
         return start
 
     def write(self, state):
@@ -440,12 +440,12 @@ def clock_table(runner, model, loads):
         script = Script(model, window, pad=SLEWS[-1])
         script.write(states[-2])
         events = []
-        start = script.set(model.clock, 1, slew)
+        start = script.set(model.clock, 1, slew, aligned=True)
         events.append(("up", start, script.time, output_edges(model, states[-2], states[-1])))
-        script.set(model.clock, 0, slew)
+        script.set(model.clock, 0, slew, aligned=True)
         if model.data:
             script.set(model.data, 0, wait=SETTLE)
-            start = script.set(model.clock, 1, slew)
+            start = script.set(model.clock, 1, slew, aligned=True)
             events.append(("down", start, script.time, output_edges(model, states[-1], states[0])))
         nets = deck.add(script.waves, loaded(model, load))
         return nets, events, script.time
@@ -507,14 +507,13 @@ def clear_table(runner, model, loads, window):
         script.write(full)
         for pin, level in side.items():
             script.set(pin, level, wait=SETTLE)
-        fall = script.set(model.clear, 0, slew)
-        rise = script.set(model.clear, 1, slew)
+        fall = script.set(model.clear, 0, slew, aligned=True)
         nets = deck.add(script.waves, loaded(model, load))
         i = nets["index"]
         for pin, edge in edges.items():
             deck.delay(f"d_{pin.lower()}_{i}", nets[model.clear], "fall", nets[pin], edge, fall)
             deck.slew(f"t_{pin.lower()}_{i}", nets[pin], edge, fall)
-        deck.measure(f"e_fall_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={rise:.6g}n")
+        deck.measure(f"e_fall_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={script.time:.6g}n")
         placed[(s, c, k)] = i
         stop = max(stop, script.time)
     values = runner.run(deck, stop)
@@ -840,19 +839,26 @@ def pins_and_leakage(runner, model, window):
             else:
                 quiet = all(evaluate(spec.function[out], levels) == evaluate(spec.function[out], {**levels, pin: 1})
                             for out in outputs(spec))
-            rise = script.set(pin, 1, slew)
-            fall = script.set(pin, 0, slew)
-            toggles[pin] = (rise, fall, script.time, quiet)
+            edges = []
+            for index, slew in enumerate(SLEWS):
+                rise = script.set(pin, 1, slew, wait=SETTLE)
+                fall = script.set(pin, 0, slew, wait=SETTLE)
+                edges.append((rise, fall, script.time))
+            toggles[pin] = (edges, quiet)
         nets = deck.add(script.waves)
         i = nets["index"]
         for k, node in enumerate(internal):
             deck.measure(f"n{k}_{i}", f"find v(xdut{i}.{node}) at={settled:.6g}n")
-        for pin, (rise, fall, end, quiet) in toggles.items():
+        for pin, (edges, quiet) in toggles.items():
             source = f"v{pin.lower()}_{i}"
+            rise, fall, end = edges[MIDDLE]
             deck.measure(f"qr_{pin.lower()}_{i}", f"integ i({source}) from={rise:.6g}n to={fall:.6g}n")
             deck.measure(f"qf_{pin.lower()}_{i}", f"integ i({source}) from={fall:.6g}n to={end:.6g}n")
-            deck.measure(f"er_{pin.lower()}_{i}", f"integ i(vvdd_{i}) from={rise:.6g}n to={fall:.6g}n")
-            deck.measure(f"ef_{pin.lower()}_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={end:.6g}n")
+            if not quiet:
+                continue
+            for index, (rise, fall, end) in enumerate(edges):
+                deck.measure(f"er{index}_{pin.lower()}_{i}", f"integ i(vvdd_{i}) from={rise:.6g}n to={fall:.6g}n")
+                deck.measure(f"ef{index}_{pin.lower()}_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={end:.6g}n")
         placed.append((state, levels, i, toggles))
         stop = max(stop, script.time)
     values = runner.run(deck, stop)
@@ -876,20 +882,27 @@ def pins_and_leakage(runner, model, window):
         power = current * vdd * 1e12
         condition = when(spec, model, state, levels)
         leakage[condition] = worst([leakage.get(condition, power), power])
-        for pin, (rise, fall, end, quiet) in toggles.items():
+        for pin, (edges, quiet) in toggles.items():
             name = pin.lower()
             entry = {"rise_capacitance": -values[f"qr_{name}_{i}"] / vdd * 1e12,
                      "fall_capacitance": values[f"qf_{name}_{i}"] / vdd * 1e12}
             if quiet:
-                entry["rise_power"] = (-values[f"er_{name}_{i}"] * vdd - current * vdd * (fall - rise) * 1e-9) * 1e12
-                entry["fall_power"] = (-values[f"ef_{name}_{i}"] * vdd - current * vdd * (end - fall) * 1e-9) * 1e12
+                entry["rise_power"] = [(-values[f"er{index}_{name}_{i}"] * vdd
+                                        - current * vdd * (fall - rise) * 1e-9) * 1e12
+                                       for index, (rise, fall, end) in enumerate(edges)]
+                entry["fall_power"] = [(-values[f"ef{index}_{name}_{i}"] * vdd
+                                        - current * vdd * (end - fall) * 1e-9) * 1e12
+                                       for index, (rise, fall, end) in enumerate(edges)]
             pins[pin].append(entry)
     for pin, entries in pins.items():
         if not entries:
             raise CharError(f"{spec.name}: no state lets {pin} toggle without moving an output")
-        pins[pin] = {name: worst(entry[name] for entry in entries if name in entry)
-                     for name in ("rise_capacitance", "fall_capacitance", "rise_power", "fall_power")
-                     if any(name in entry for entry in entries)}
+        found = {name: worst(entry[name] for entry in entries)
+                 for name in ("rise_capacitance", "fall_capacitance")}
+        quiet = [entry for entry in entries if "rise_power" in entry]
+        for name in ("rise_power", "fall_power") if quiet else ():
+            found[name] = [worst(entry[name][index] for entry in quiet) for index in range(len(SLEWS))]
+        pins[pin] = found
     return {"leakage": leakage, "pins": pins}
 
 

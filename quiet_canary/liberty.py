@@ -92,6 +92,10 @@ def header(corner, record):
         f"    index_1 ({row(constraint)});",
         f"    index_2 ({row(constraint)});",
         "  }",
+        "  power_lut_template (energy_5) {",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({row(slews)});",
+        "  }",
         "  power_lut_template (energy_5x5) {",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
@@ -158,8 +162,11 @@ def input_pin(pin, record, clock):
             lines += group(name, "scalar", value, "        ")
         lines.append("      }")
     if "rise_power" in found:
-        lines += ["      internal_power () {", *group("rise_power", "scalar", found["rise_power"], "        "),
-                  *group("fall_power", "scalar", found["fall_power"], "        "), "      }"]
+        for name in ("rise_power", "fall_power"):
+            if not isinstance(found[name], list) or len(found[name]) != len(record["slews"]):
+                raise ValueError(f"pin {pin}: {name} needs one value for each slew")
+        lines += ["      internal_power () {", *group("rise_power", "energy_5", found["rise_power"], "        "),
+                  *group("fall_power", "energy_5", found["fall_power"], "        "), "      }"]
     return lines
 
 

@@ -439,8 +439,8 @@ def _pin_answer(caps, energies):
             return -caps[(pin, index)] * 1e-12 * vdd
         if kind == "qf":
             return caps[(pin, index)] * 1e-12 * vdd
-        if kind in ("er", "ef"):
-            return -energies[(pin, index)] * 1e-12 / vdd
+        if kind[:2] in ("er", "ef"):
+            return -energies[(pin, index)] * (1 + int(kind[2:])) * 1e-12 / vdd
         return 0.0
 
     return answer
@@ -449,10 +449,13 @@ def _pin_answer(caps, energies):
 def test_pin_energy_only_from_quiet_states(tmp_path):
     runner = _Canned(_gate("!(A&B)"), CHAR / "nand2.spice", tmp_path, _pin_answer(NAND_CAPS, NAND_ENERGIES))
     found = characterise.pins_and_leakage(runner, None, 1.0)
-    assert found["pins"]["A"] == pytest.approx({"rise_capacitance": 0.012, "fall_capacitance": 0.012,
-                                                "rise_power": 0.05, "fall_power": 0.05})
-    assert found["pins"]["B"] == pytest.approx({"rise_capacitance": 0.015, "fall_capacitance": 0.015,
-                                                "rise_power": 0.07, "fall_power": 0.07})
+    by_slew = [1, 2, 3, 4, 5]
+    found_a, found_b = found["pins"]["A"], found["pins"]["B"]
+    assert (found_a["rise_capacitance"], found_a["fall_capacitance"]) == pytest.approx((0.012, 0.012))
+    assert (found_b["rise_capacitance"], found_b["fall_capacitance"]) == pytest.approx((0.015, 0.015))
+    for name in ("rise_power", "fall_power"):
+        assert found_a[name] == pytest.approx([0.05 * k for k in by_slew])
+        assert found_b[name] == pytest.approx([0.07 * k for k in by_slew])
     assert sorted(found["leakage"]) == ["!A&!B&Y", "!A&B&Y", "A&!B&Y", "A&B&!Y"]
 
 

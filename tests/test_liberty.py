@@ -22,7 +22,8 @@ def _constraint(base):
 
 
 def _pin(rise, fall):
-    return {"rise_capacitance": rise, "fall_capacitance": fall, "rise_power": 0.011, "fall_power": 0.012}
+    return {"rise_capacitance": rise, "fall_capacitance": fall,
+            "rise_power": [0.011, 0.012, 0.013, 0.014, 0.015], "fall_power": [0.012, 0.013, 0.014, 0.015, 0.016]}
 
 
 def _clock_arc(pin, sense, edges):
@@ -238,4 +239,12 @@ def test_records_on_other_slews(tmp_path):
     stale["slews"] = [2 * slew for slew in SLEWS]
     records["qu_hv_dfrbp_1"] = stale
     with pytest.raises(ValueError):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef"), tmp_path / "out.lib", "test records")
+
+
+@pytest.mark.parametrize("power", [0.011, [0.011, 0.012, 0.013, 0.014]])
+def test_pin_power_needs_one_value_for_each_slew(tmp_path, power):
+    records = _records()
+    records["qu_hv_dfrbp_1"]["pins"]["D"]["rise_power"] = power
+    with pytest.raises(ValueError, match="one value for each slew"):
         liberty.write(TYPICAL, records, _lef(tmp_path / "lef"), tmp_path / "out.lib", "test records")

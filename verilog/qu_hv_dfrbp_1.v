@@ -15,15 +15,15 @@ module qu_hv_dfrbp_1 (D, CLK, RESET_N, Q, Q_N, VDD, VSS);
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.5701, 0.5964);
+    (posedge CLK => (Q +: D)) = (0.5699, 0.5964);
     (negedge RESET_N => (Q : 1'b0)) = 0.1899;
-    (posedge CLK => (Q_N -: D)) = (0.4710, 0.3516);
-    (negedge RESET_N => (Q_N : 1'b1)) = 0.5087;
+    (posedge CLK => (Q_N -: D)) = (0.4710, 0.3514);
+    (negedge RESET_N => (Q_N : 1'b1)) = 0.5086;
     $setuphold(posedge CLK, D, 0.0720, 0.3209);
     $recrem(posedge RESET_N, posedge CLK, -0.1397, 0.2076);
 `ifndef YOSYS
-    $width(posedge CLK, 0.3203);
-    $width(negedge CLK, 0.2602);
+    $width(posedge CLK, 0.3202);
+    $width(negedge CLK, 0.2601);
     $width(negedge RESET_N, 0.1821);
 `endif
   endspecify

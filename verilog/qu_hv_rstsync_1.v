@@ -16,12 +16,12 @@ module qu_hv_rstsync_1 (CLK, RESET_N, Q, VDD, VSS);
     else IQ2 <= IQ1;
   assign Q = IQ2;
   specify
-    (posedge CLK => (Q : 1'b1)) = 0.5295;
-    (negedge RESET_N => (Q : 1'b0)) = 0.1864;
+    (posedge CLK => (Q : 1'b1)) = 0.5294;
+    (negedge RESET_N => (Q : 1'b0)) = 0.1866;
     $recrem(posedge RESET_N, posedge CLK, -0.3978, 0.4055);
 `ifndef YOSYS
     $width(posedge CLK, 0.2755);
-    $width(negedge CLK, 0.5285);
+    $width(negedge CLK, 0.5284);
     $width(negedge RESET_N, 0.1655);
 `endif
   endspecify

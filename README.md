@@ -46,9 +46,9 @@ The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner,
 
 | cell | FO4 delay | input capacitance |
 |---|---|---|
-| qu_hv_inv_1 (3.3 V) | 160.8 ps | 4.36 fF |
+| qu_hv_inv_1 (3.3 V) | 160.9 ps | 4.36 fF |
 | sg13g2_inv_1 (1.2 V) | 61.3 ps | 2.87 fF |
-| ratio | 2.62 | 1.52 |
+| ratio | 2.63 | 1.52 |
 
 | cell | width | area | area / sg13g2_dfrbp_1 | synthesis time |
 |---|---|---|---|---|

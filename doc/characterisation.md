@@ -9,6 +9,7 @@ Each ngspice run has its own folder under build/char/CORNER/CELL, one thread (`s
 | table | index_1 | index_2 |
 |---|---|---|
 | delay, transition, output energy (5 x 5) | input slew 0.05, 0.15, 0.4, 1.0, 2.5 ns | load 0.001, 0.004, 0.012, 0.03, 0.07 pF |
+| input pin energy (5) | input slew, as above | |
 | setup, hold, recovery, removal (3 x 3) | constrained pin slew 0.05, 0.4, 2.5 ns | related pin slew 0.05, 0.4, 2.5 ns |
 | minimum pulse width | one value, at a 0.05 ns edge | |
 
@@ -16,12 +17,12 @@ Delay runs from 50 % to 50 %. Transition is the 20 % to 80 % time divided by 0.6
 
 ## Decks
 
-One deck holds one instance for each table point of an arc, each with its own supply source, so that the supply charge of every point can be read. An instance is driven through a sequence of edges along a time cursor. Every edge of a deck takes as long as the slowest slew of the deck, so that the instances switch together and share the simulator's short steps. A calibration run of one instance at the slowest point sets the window after each edge to 1.5 times its delay plus transition, plus 0.5 ns.
+One deck holds one instance for each table point of an arc, each with its own supply source, so that the supply charge of every point can be read. An instance is driven through a sequence of edges along a time cursor. Each measured edge takes as long as the slowest slew of the deck, so that the instances switch together and share the simulator's short steps. Edges that only bring a cell to its state are 0.05 ns ramps and are the same in every instance. A calibration run of one instance at the slowest point sets the window after each edge to 1.5 times its delay plus transition, plus 0.5 ns.
 
 - **Combinational arcs.** The input rises and then falls with the other inputs at each side state that lets it steer the output. Delay tables keep the slowest side state and transition tables the middle of the side states' transitions.
 - **Clock to output.** The cell is cleared, brought to the state before the measured edge, and clocked. qu_hv_dfrbp_1 gives a rising and a falling Q in one instance. qu_hv_rstsync_1 is clocked once before the measured edge, because Q rises on the second edge after the release. Both outputs carry the same load.
 - **Clear to output.** From the all-ones state, RESET_N falls at every level of the other inputs (four side states for the flip-flop, two for the synchroniser). The delay is the slowest side state's. The transition is the middle of the side states' transitions, because signoff's arcs check did not always compare the slew of the slowest side state, and the two slews of the synchroniser differ by 6 % at the slow corner.
-- **Pins and leakage.** Each reachable state is written in a transient, with input levels that keep it, and every internal node is read back 2 ns after the last edge. Those voltages seed a DC solution (`.nodeset`), from which the leakage is read. A transient does not settle to picoampere leakage within nanoseconds. Each input toggles at 0.15 ns in every state where it moves no output. Pin capacitance is its source's charge over the swing, and pin energy is the supply energy less leakage. An input that always moves an output (A of the inverter) has a capacitance but no internal power of its own.
+- **Pins and leakage.** Each reachable state is written in a transient, with input levels that keep it, and every internal node is read back 2 ns after the last edge. Those voltages seed a DC solution (`.nodeset`), from which the leakage is read. A transient does not settle to picoampere leakage within nanoseconds. Each input toggles at every slew of the tables in every state where it moves no output. Pin capacitance is its source's charge over the swing at 0.15 ns, and pin energy is the supply energy less leakage, as a table over the five slews. The largest over the states is written. An input that always moves an output (A of the inverter) has a capacitance but no internal power of its own.
 
 Energies are supply energy less leakage and less the load's CV2 where the load is charged. The energy of a clock edge that moves Q is written on Q's group related to CLK, and Q_N has no internal power group, so that a tool does not count the edge twice.
 
@@ -57,11 +58,11 @@ The results are in reports/crosscheck.md, and the stage fails CI when they disag
 
 ## Budget
 
-The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck. reports/characterisation.md gives them and projects the whole library on 2 cores, 20 canaries included. In the run that wrote it (`make liberty`, 8 cores), the three drawn cells took 35.0 CPU minutes, and the projection is 76.7 minutes on 2 cores, 56.7 minutes over the 20 minutes of the plan. library:characterisation_budget in signoff/pending stays open until the projection fits. Most of it is the canaries (94.8 CPU minutes) and qu_hv_sync2_1, both scaled from the flip-flop's records.
+The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck. reports/characterisation.md gives them and projects the whole library on 2 cores, 20 canaries included. In the run that wrote it (`make liberty`, 8 cores), the three drawn cells took 39.1 CPU minutes, and the projection is 88.8 minutes on 2 cores, 68.8 minutes over the 20 minutes of the plan. library:characterisation_budget in signoff/pending stays open until the projection fits. Most of it is the canaries (112.0 CPU minutes) and qu_hv_sync2_1, both scaled from the flip-flop's records.
 
 These changes were made while the characteriser was built, each measured on qu_hv_dfrbp_1 at the typical corner in trial runs on this machine:
 
-- Every edge of a deck takes as long as the deck's slowest slew, so that the instances switch together. The clock-to-output deck went from 42.4 s to 16.7 s of CPU.
+- Each measured edge takes as long as the deck's slowest slew, so that the instances switch together. The clock-to-output deck went from 42.4 s to 16.7 s of CPU. The edges that bring a cell to its state, and the pin toggles, are not stretched, and the pin toggles wait 0.5 ns rather than a full window.
 - Bisections take 8 steps after the bracket, not 10, and their decks run at ngspice's default trtol, because they judge levels only. Table decks keep trtol=1, which moved slews by up to 2 % against the default.
 - Leakage comes from a DC solution seeded by the written state, not from a transient, which had given values 23 to 11,000 times those of signoff's DC runs.
 

@@ -5,30 +5,30 @@ Each row is one cell at one corner, from the records that the characteriser keep
 
 | cell | corner | runs | instance-ns | CPU s | CPU s per instance-ns |
 |---|---|---|---|---|---|
-| qu_hv_dfrbp_1 | typ_3p30V_25C | 50 | 10001 | 389.4 | 0.0389 |
-| qu_hv_dfrbp_1 | slow_3p00V_125C | 50 | 12264 | 372.3 | 0.0304 |
-| qu_hv_dfrbp_1 | fast_3p60V_m40C | 50 | 8766 | 425.3 | 0.0485 |
-| qu_hv_inv_1 | typ_3p30V_25C | 4 | 378 | 1.4 | 0.0037 |
-| qu_hv_inv_1 | slow_3p00V_125C | 4 | 425 | 0.9 | 0.0021 |
-| qu_hv_inv_1 | fast_3p60V_m40C | 4 | 351 | 1.1 | 0.0031 |
-| qu_hv_rstsync_1 | typ_3p30V_25C | 32 | 5731 | 317.3 | 0.0554 |
-| qu_hv_rstsync_1 | slow_3p00V_125C | 32 | 6943 | 271.9 | 0.0392 |
-| qu_hv_rstsync_1 | fast_3p60V_m40C | 32 | 5060 | 318.9 | 0.0630 |
+| qu_hv_dfrbp_1 | typ_3p30V_25C | 50 | 8060 | 445.4 | 0.0553 |
+| qu_hv_dfrbp_1 | slow_3p00V_125C | 50 | 10127 | 418.6 | 0.0413 |
+| qu_hv_dfrbp_1 | fast_3p60V_m40C | 50 | 6934 | 463.8 | 0.0669 |
+| qu_hv_inv_1 | typ_3p30V_25C | 4 | 396 | 1.5 | 0.0038 |
+| qu_hv_inv_1 | slow_3p00V_125C | 4 | 441 | 1.0 | 0.0023 |
+| qu_hv_inv_1 | fast_3p60V_m40C | 4 | 369 | 1.6 | 0.0043 |
+| qu_hv_rstsync_1 | typ_3p30V_25C | 32 | 4615 | 344.0 | 0.0745 |
+| qu_hv_rstsync_1 | slow_3p00V_125C | 32 | 5730 | 309.5 | 0.0540 |
+| qu_hv_rstsync_1 | fast_3p60V_m40C | 32 | 3998 | 361.7 | 0.0905 |
 
-The three corners took 35.0 CPU minutes in all.
+The three corners took 39.1 CPU minutes in all.
 
 ## Projection of the whole library
 
 | cells | basis | CPU min, 3 corners |
 |---|---|---|
-| qu_hv_dfrbp_1, qu_hv_inv_1, qu_hv_rstsync_1 | measured above | 35.0 |
-| qu_hv_inv_4 | 4 x qu_hv_inv_1 (one arc, four times the devices) | 0.2 |
+| qu_hv_dfrbp_1, qu_hv_inv_1, qu_hv_rstsync_1 | measured above | 39.1 |
+| qu_hv_inv_4 | 4 x qu_hv_inv_1 (one arc, four times the devices) | 0.3 |
 | qu_hv_buf_2 | 2 x qu_hv_inv_1 (one arc, two stages) | 0.1 |
-| qu_hv_nand2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.2 |
-| qu_hv_nor2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.2 |
+| qu_hv_nand2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.3 |
+| qu_hv_nor2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.3 |
 | qu_hv_tiehi | 0.5 x qu_hv_inv_1 (leakage only) | 0.0 |
 | qu_hv_tielo | 0.5 x qu_hv_inv_1 (leakage only) | 0.0 |
-| qu_hv_sync2_1 | 1.5 x qu_hv_rstsync_1 (the reset synchroniser plus setup and hold of D) | 22.7 |
-| 20 canaries | qu_hv_dfrbp_1 by kind of deck: delay and clear x 9/25, constraints x 1/9, widths and pins x 1 | 94.8 |
+| qu_hv_sync2_1 | 1.5 x qu_hv_rstsync_1 (the reset synchroniser plus setup and hold of D) | 25.4 |
+| 20 canaries | qu_hv_dfrbp_1 by kind of deck: delay and clear x 9/25, constraints x 1/9, widths and pins x 1 | 112.0 |
 
-The whole library needs 153.4 CPU minutes, or 76.7 minutes on 2 cores if the pool keeps both busy. The budget is 20 minutes, so the projection is 56.7 minutes over it.
+The whole library needs 177.6 CPU minutes, or 88.8 minutes on 2 cores if the pool keeps both busy. The budget is 20 minutes, so the projection is 68.8 minutes over it.
