@@ -303,7 +303,7 @@ def combinational(runner, output, pin, loads):
     deck.slew("t1", nets[output], out_first, rise)
     deck.slew("t2", nets[output], out_second, fall)
     values = runner.run(deck, stop)
-    window = 1.5 * max(values["d1"] + values["t1"], values["d2"] + values["t2"]) * 1e9 + SETTLE
+    window = 1.5 * worst([values["d1"] + values["t1"], values["d2"] + values["t2"]]) * 1e9 + SETTLE
 
     # table deck
     deck = runner.deck(f"{pin} to {output}, {len(SLEWS)} x {len(loads)} points, {len(side_states)} side states",
@@ -462,7 +462,7 @@ def clock_table(runner, model, loads):
     nets, events, stop = place(deck, CALIBRATION, SLEWS[-1], loads[-1])
     measure(deck, nets, events, "c")
     values = runner.run(deck, stop)
-    slowest = max(values[f"d_{name}_{pin.lower()}_c"] + values[f"t_{name}_{pin.lower()}_c"]
+    slowest = worst(values[f"d_{name}_{pin.lower()}_c"] + values[f"t_{name}_{pin.lower()}_c"]
                   for name, _, _, edges in events for pin in edges)
     window = 1.5 * slowest * 1e9 + SETTLE
 
@@ -929,7 +929,8 @@ def combinational_cell(runner):
                      for name in names if name.endswith("_power")}
             arcs.append({"pin": output, "related": pin, "type": "combinational", "sense": found["sense"],
                          "tables": tables, "power": power})
-            window = max(window, max(max(row) for row in tables["cell_rise"]) * 1.5 + SETTLE)
+            window = worst([window, 1.5 * worst(value for name in ("cell_rise", "cell_fall")
+                                                for row in tables[name] for value in row) + SETTLE])
     return {"arcs": arcs, "constraints": [], "widths": {}, **pins_and_leakage(runner, None, window)}
 
 
@@ -939,7 +940,7 @@ def sequential_cell(runner, pool):
     clock = clock_table(runner, model, LOADS)
     points = clock["points"]
     light = [points[(s, 0)] for s in range(len(SLEWS))]
-    window = 1.5 * max(value for point in light for key, value in point.items()
+    window = 1.5 * worst(value for point in light for key, value in point.items()
                        if isinstance(key, tuple) and key[1].startswith(("cell_", "rise_t", "fall_t"))) + SETTLE
     timing = Timing(model, clock, window)
 

@@ -66,4 +66,4 @@ These changes were made while the characteriser was built, each measured on qu_h
 - Bisections take 8 steps after the bracket, not 10, and their decks run at ngspice's default trtol, because they judge levels only. Table decks keep trtol=1, which moved slews by up to 2 % against the default.
 - Leakage comes from a DC solution seeded by the written state, not from a transient, which had given values 23 to 11,000 times those of signoff's DC runs.
 
-The constraint bisections still take three quarters of the flip-flop's CPU. In a deck of 18 instances whose data edges lie at different times, every instance is simulated at the short steps of every other. We split one setup step into 18 decks of one instance, and the 18 runs took 6.1 s of CPU against 10.6 s for the whole deck, with node voltages within 37 mV. A deck for each table point would therefore cut the bisections by about 40 %, at the cost of the plan's rule of one deck for all points of a table. We have not changed that rule.
+The constraint bisections still take about two thirds of the flip-flop's CPU. In a deck of 18 instances whose data edges lie at different times, every instance is simulated at the short steps of every other. We split one setup step into 18 decks of one instance, and the 18 runs took 6.1 s of CPU against 10.6 s for the whole deck, with node voltages within 37 mV. A deck for each table point would therefore cut the bisections by about 40 %, at the cost of the plan's rule of one deck for all points of a table. We have not changed that rule.
