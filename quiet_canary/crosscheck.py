@@ -31,7 +31,7 @@ def table(library, cell, pin, kind, name):
         if group.attributes.get("timing_type", "") == kind or (kind == "power" and group.kind == "internal_power"):
             tables = group.find(name)
             if tables:
-                return [[float(item) for item in row.split(",")] for row in tables[0].complex["values"][0]]
+                return tables[0].numbers("values")
     raise CharError(f"{cell} pin {pin} has no {kind} {name} table")
 
 

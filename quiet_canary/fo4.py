@@ -9,15 +9,15 @@ TOLERANCE = 1e-6                             # ns, largest change at the last st
 
 
 def axis(table, name, template):
-    found = table.complex.get(name) or template.complex.get(name)
-    if not found:
+    source = table if name in table.complex else template
+    if name not in source.complex:
         raise ValueError(f"table {table.kind} has no {name}")
-    return [float(item) for item in found[0][0].split(",")]
+    return source.numbers(name)[0]
 
 
 def lookup(table, template, slew, load):
     """Bilinear value of a 2-D delay table, extrapolated linearly past its edges."""
-    rows = [[float(item) for item in row.split(",")] for row in table.complex["values"][0]]
+    rows = table.numbers("values")
     slews, loads = axis(table, "index_1", template), axis(table, "index_2", template)
     if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
         raise ValueError(f"table {table.kind} does not fill its indices")

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -25,6 +26,24 @@ class Group:
     def find(self, kind, name=None):
         return [group for group in self.groups
                 if group.kind == kind and (name is None or group.args[:1] == [name])]
+
+    def numbers(self, name):
+        """Rows of the first complex attribute name (values, index_1), as finite floats."""
+        if name not in self.complex:
+            raise ValueError(f"{self.kind} at line {self.line} has no {name}")
+        rows = []
+        for text in self.complex[name][0]:
+            row = []
+            for item in text.split(","):
+                try:
+                    value = float(item)
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise ValueError(f"{self.kind} at line {self.line}: {item.strip()!r} in {name} is not a number")
+                row.append(value)
+            rows.append(row)
+        return rows
 
 
 class Token(NamedTuple):

@@ -10,9 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist
+from . import netlist, spice
 from .netlist import SynthError
 from .rules import PROJECT, RuleError, kit_root
+from .spice import SpiceError
 
 GENERATOR = "python -m quiet_canary.ratio"
 CELL = "qu_hv_inv_1"
@@ -44,7 +45,6 @@ VM_BOUND = 0.002
 # so a swapped edge fails the bound, and a factor of two fails by far.
 DELAY_BOUND = 0.02
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 EPS = 1e-9
 
 
@@ -305,20 +305,10 @@ def simulate_all(runs, folder):
 
 # PARSERS
 def measures(text, names, run):
-    values = {}
-    for name in names:
-        quoted = re.escape(name)
-        if re.search(rf"^\s*\.?meas\w*\s+\w+\s+{quoted}\s.*failed", text, re.M | re.I):
-            raise BenchError(f"{run}: {name} failed in ngspice")
-        found = re.findall(rf"^\s*{quoted}\s*=\s*(\S+)", text, re.M | re.I)
-        if not found:
-            raise BenchError(f"{run}: {name} not printed by ngspice")
-        if len(found) > 1:
-            raise BenchError(f"{run}: {name} printed {len(found)} times")
-        if not re.fullmatch(NUMBER, found[0]):
-            raise BenchError(f"{run}: {name} printed as {found[0]!r}")
-        values[name] = float(found[0])
-    return values
+    try:
+        return spice.parse(text, names)
+    except SpiceError as error:
+        raise BenchError(f"{run}: {error}") from None
 
 
 def sweep(text, names, count, run):
@@ -327,7 +317,7 @@ def sweep(text, names, count, run):
         raise BenchError(f"{run}: sweep header is {lines[0] if lines else 'missing'}, not the input and {names}")
     rows = []
     for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(names) + 1 or not all(re.fullmatch(NUMBER, word) for word in words):
+        if len(words) != len(names) + 1 or not all(spice.NUMBER.fullmatch(word) for word in words):
             raise BenchError(f"{run}: sweep line {number} is garbled: {' '.join(words)!r}")
         rows.append([float(word) for word in words])
     if len(rows) != count:

@@ -1,4 +1,3 @@
-import math
 import re
 
 POINT = (1, 1)  # index_1 and index_2 positions (0-based) read from every table
@@ -13,18 +12,8 @@ def _ns(value):
     return f"{value:.4f}"
 
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: {text.strip()!r} is not a number")
-    return value
-
-
 def _size(table, key):
-    return len(table.complex[key][0][0].split(",")) if key in table.complex else None
+    return len(table.numbers(key)[0]) if key in table.complex else None
 
 
 def _table(timing, kind, where, scale, required=True):
@@ -38,7 +27,10 @@ def _table(timing, kind, where, scale, required=True):
     values = tables[0].complex.get("values")
     if len(tables) > 1 or not values or len(values) > 1:
         raise ValueError(f"{where}: expected one table with one values attribute")
-    rows = [[_number(item, where) for item in row.split(",")] for row in values[0]]
+    try:
+        rows = tables[0].numbers("values")
+    except ValueError as error:
+        raise ValueError(f"{where}: {error}") from None
 
     if len(rows) == 1 and len(rows[0]) == 1 and "index_1" not in tables[0].complex:
         return rows[0][0] * scale

@@ -10,8 +10,9 @@ from .rules import PROJECT
 
 LIMITS = PROJECT / "signoff" / "qu_hv.limits.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-RESULT = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s|$)", re.I)
-FAILED = re.compile(r"^\s*(?:error:\s*measure\s+|\.meas\w*\s+\w+\s+)([a-z_][a-z0-9_]*)", re.I)
+VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
+FAILED = re.compile(r"^\s*error:\s*measure\s+([^\s=]+)|^\s*\.?meas\w*\s+\w+\s+([^\s=]+)\s.*failed", re.I)
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # One ngspice process a core; every thread of the characteriser takes a slot.
 SLOTS = threading.BoundedSemaphore(os.cpu_count() or 1)
@@ -67,24 +68,31 @@ def header(corner, netlist):
 
 
 def parse(text, names):
-    """Values of the measures named, from ngspice's output. Each must be printed once."""
-    found, failed = {}, set()
+    """Values of the measures and prints named, from ngspice's output. Each must be printed
+    once, as a number, and must not have failed."""
+    printed, failed = {}, set()
     for line in text.splitlines():
-        match = RESULT.match(line.strip())
-        if match:
-            name = match.group(1).lower()
-            if name in found:
-                raise SpiceError(f"measure {name} was printed twice")
-            found[name] = float(match.group(2))
-            continue
         match = FAILED.match(line)
         if match:
-            failed.add(match.group(1).lower())
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        reason = "failed" if {name.lower() for name in missing} & failed else "were not printed"
-        raise SpiceError(f"measures {', '.join(missing[:6])}{' ...' if len(missing) > 6 else ''} {reason}")
-    return {name: found[name.lower()] for name in names}
+            failed.add((match.group(1) or match.group(2)).lower())
+            continue
+        match = VALUE.match(line)
+        if match:
+            printed.setdefault(match.group(1).lower(), []).append(match.group(2))
+    values = {}
+    for name in names:
+        key = name.lower()
+        if key in failed:
+            raise SpiceError(f"{name} failed in ngspice")
+        found = printed.get(key, [])
+        if not found:
+            raise SpiceError(f"{name} not printed by ngspice")
+        if len(found) > 1:
+            raise SpiceError(f"{name} printed {len(found)} times")
+        if not NUMBER.fullmatch(found[0]):
+            raise SpiceError(f"{name} printed as {found[0]!r}")
+        values[name] = float(found[0])
+    return values
 
 
 def run(deck, folder, names, binary="ngspice"):

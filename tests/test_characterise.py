@@ -41,13 +41,13 @@ def test_parse_failed_measure():
 
 
 def test_parse_measure_never_printed():
-    with pytest.raises(SpiceError, match="d3_0 were not printed"):
+    with pytest.raises(SpiceError, match="d3_0 not printed"):
         spice.parse(MEASURES, ["d1_0", "d3_0"])
 
 
 @pytest.mark.parametrize("name", ["t2_0", "e2_0", "end_0", "min_0"])
 def test_parse_garbled_value(name):
-    with pytest.raises(SpiceError, match=f"{name} were not printed"):
+    with pytest.raises(SpiceError, match=f"{name} printed as"):
         spice.parse(MEASURES, [name])
 
 
@@ -76,7 +76,7 @@ def test_run_measure_out_of_interval(tmp_path):
 
 
 def test_run_measure_not_in_deck(tmp_path):
-    with pytest.raises(SpiceError, match="nokit were not printed"):
+    with pytest.raises(SpiceError, match="nokit not printed"):
         spice.run((CHAR / "rc.sp").read_text(), tmp_path / "rc", ["delay", "nokit"])
 
 

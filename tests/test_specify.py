@@ -243,3 +243,19 @@ def test_model_reads_in_icarus_and_yosys(typical, cell, tmp_path):
               f"select -assert-count {checks} t:$specrule")
     yosys = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert yosys.returncode == 0, yosys.stdout + yosys.stderr
+
+
+@pytest.mark.parametrize("values, message", [
+    ('values ("1, 2", "3, x");', "'x' in values is not a number"),
+    ('values ("1, nan");', "'nan' in values is not a number"),
+    ('index_1 ("1, 2");', "has no values"),
+])
+def test_numbers_of_a_garbled_table(values, message):
+    table = liberty_read.parse(f"library (nokit) {{ table (t) {{ {values} }} }}\n").find("table")[0]
+    with pytest.raises(ValueError, match=message):
+        table.numbers("values")
+
+
+def test_numbers_of_a_table():
+    table = liberty_read.parse('library (nokit) { table (t) { values ("1, 2", "3, 4e-1"); } }\n').find("table")[0]
+    assert table.numbers("values") == [[1.0, 2.0], [3.0, 0.4]]
