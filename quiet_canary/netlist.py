@@ -47,7 +47,7 @@ def metres(text, where):
     return float(match.group(1)) * SCALE[suffix[:1]]
 
 
-def _statements(text):
+def statements(text):
     """Logical lines, with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
@@ -95,20 +95,20 @@ def _device(cell, line):
 
 def parse(text, source="netlist", cell=None):
     label = f"{cell}: {source}" if cell else source
-    statements = _statements(text)
-    if not statements:
+    lines = statements(text)
+    if not lines:
         raise SynthError(f"{label}: empty netlist")
-    head = statements[0].split()
+    head = lines[0].split()
     if head[0].upper() != ".SUBCKT" or len(head) < 2:
         raise SynthError(f"{label}: no .SUBCKT line at the start")
     name, ports = head[1], head[2:]
     if cell and name != cell:
         raise SynthError(f"{label}: holds subcircuit {name}, not {cell}")
-    if statements[-1].split()[0].upper() != ".ENDS":
+    if lines[-1].split()[0].upper() != ".ENDS":
         raise SynthError(f"{name}: no .ENDS line at the end of {source}")
-    if len(statements) > 2 and any(s.split()[0].upper() == ".SUBCKT" for s in statements[1:]):
+    if len(lines) > 2 and any(s.split()[0].upper() == ".SUBCKT" for s in lines[1:]):
         raise SynthError(f"{name}: more than one subcircuit in {source}")
-    devices = [_device(name, line) for line in statements[1:-1]]
+    devices = [_device(name, line) for line in lines[1:-1]]
     if not devices and ports and set(ports) - {"VDD", "VSS"}:
         raise SynthError(f"{name}: no device in {source}")
     names = [device.name for device in devices]

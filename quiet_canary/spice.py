@@ -113,7 +113,11 @@ def run(deck, folder, names, binary="ngspice"):
     errors = [line.strip() for line in output.splitlines()
               if (re.match(r"\s*error", line, re.I) and "measure" not in line.lower())
               or re.search(r"ignored", line, re.I)]
+    cpu = usage.ru_utime + usage.ru_stime
+    stalled = [line.strip() for line in output.splitlines() if "timestep too small" in line.lower()]
     if process.returncode or errors:
-        first = errors[0] if errors else f"exit {process.returncode}"
-        raise SpiceError(f"ngspice failed in {folder}: {first}")
-    return parse(output, names), usage.ru_utime + usage.ru_stime
+        first = (errors or stalled or [f"exit {process.returncode}"])[0]
+        error = SpiceError(f"ngspice failed in {folder}: {first}")
+        error.cpu = cpu
+        raise error
+    return parse(output, names), cpu

@@ -1,0 +1,4 @@
+* A flip-flop whose .ENDS was cut off
+.SUBCKT qu_hv_x_dff D CLK RESET_N Q VDD VSS
+xmn_pass slave CLK D VSS sg13_hv_nmos w=0.74u l=0.45u
+xmn_hold slave_n slave VSS VSS sg13_hv_nmos w=0.74u l=0.45u
