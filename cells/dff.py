@@ -121,7 +121,7 @@ def net(module, name):
     return module.get(name) or module.add(h.Signal(name=name))
 
 
-def cell(name, inputs, outputs, devices):
+def cell(name, inputs, outputs, devices, sizes=None):
     module = h.Module(name=name)
     for port in inputs:
         module.add(h.Input(name=port))
@@ -130,7 +130,7 @@ def cell(name, inputs, outputs, devices):
     module.add(h.Port(name="VDD"))
     module.add(h.Port(name="VSS"))
 
-    sizes = SIZES[name]
+    sizes = sizes or SIZES[name]
     if sorted(sizes) != sorted(device for device, *_ in devices):
         raise ValueError(f"{name}: SIZES and the device list name different devices")
     for device, drain, gate, source in devices:

@@ -25,7 +25,7 @@ def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/cdl")
     out.mkdir(parents=True, exist_ok=True)
     sys.path.insert(0, str(Path(__file__).resolve().parent))
-    for family in FAMILIES:
+    for family in argv[2:] or FAMILIES:
         source = importlib.import_module(family)
         for module in source.CELLS:
             (out / f"{module.name}.cdl").write_text(netlist(module, family))
