@@ -6,7 +6,8 @@ HDL_PY := $(HDL_VENV)/bin/python
 BUILD := build
 CONFIG := signoff/qu_hv.toml
 
-.PHONY: library drawn extract characterise liberty verilog crosscheck views test unit signoff venv clean ratio row-trial
+.PHONY: library drawn extract characterise liberty verilog crosscheck views test unit signoff venv clean ratio row-trial \
+	retention sizing
 
 library: drawn characterise verilog
 
@@ -48,6 +49,8 @@ views: library
 	cp $(BUILD)/platform/make_tracks.tcl platform/
 	cp $(BUILD)/reports/area.md $(BUILD)/reports/characterisation.md reports/
 	test ! -f $(BUILD)/reports/crosscheck.md || cp $(BUILD)/reports/crosscheck.md reports/
+	test ! -f $(BUILD)/reports/retention.md || cp $(BUILD)/reports/retention.md reports/
+	test ! -f $(BUILD)/reports/sizing.md || cp $(BUILD)/reports/sizing.md reports/
 	$(PY) -m quiet_canary.template $(BUILD) --doc
 
 # Each stage prints its minutes.
@@ -71,6 +74,16 @@ row-trial: drawn
 	mkdir -p $(BUILD)/tracks$(TRACKS)/cdl
 	cp $(BUILD)/cdl/*.cdl $(BUILD)/tracks$(TRACKS)/cdl/
 	$(PY) -m quiet_canary.library $(BUILD)/tracks$(TRACKS) --channel-tracks $(TRACKS)
+
+# DRVs of the sequential cells on their extracted netlists, at the corners of the ladder rows.
+retention: extract
+	$(PY) -m quiet_canary.bench.retention extracted $(BUILD)
+
+# Scan of the canary sizing table on the schematic, beside the core flip-flops.
+sizing: venv
+	rm -rf $(BUILD)/sizing
+	$(HDL_PY) cells/export.py $(BUILD)/sizing/cdl dff canary
+	$(PY) -m quiet_canary.bench.retention schematic $(BUILD)
 
 # The bench exports the CDL itself, so it does not wait on the drawn views.
 ratio: venv

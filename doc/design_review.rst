@@ -23,12 +23,12 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - Reading Q after the ramp back returns the latch's power-up preference. On the test latch at tt a held 0 lost at 0.03 V still reads 0, so its bracket never flips, and a held 1 kept at 0.09 V reads lost with a 1 us ramp.
      - blocks the library
      - Two verdicts, the storage nodes at the end of the hold and Q after the ramp back. A state is kept only when both agree, and every disagreement is listed as a miss. The core flip-flop is bisected for each held value.
-     - Unit cases for both verdicts and the retention bench's list of disagreements (pending: bench:retention, review:R2).
+     - Unit cases for both verdicts in tests/test_retention.py, and the list of disagreements in reports/retention.md.
    * - R3
      - One time step sized for the 0.1 s hold leaves the latch at its metastable point after the ramp. With a 50 us step Q reads 1.31 V for both held values, and the held 1 bisects to about three times its true DRV.
      - wrong result
      - The ramp back and read run as a second transient from the end-of-hold voltages, with a step of at most a hundredth of the ramp. A Q within 10% of neither rail is an error.
-     - Unit case of a held 1 at 0.12 V on the test latch, which must read kept (pending: bench:retention, review:R3).
+     - The ramp deck steps at a thousandth of the ramp and at 0.1 ns through the settling at full supply (doc/retention.md). Unit case of a held 1 of qu_hv_dfrbp_1 at 0.3 V, three times its DRV, which reads kept.
    * - R4
      - An upward leakage sweep starts below the canaries' DRV and loses the .nodeset state, so a skewed latch holding 1 reports the held-0 current, 4 to 10 times off. The .op cross-check shares the nodeset and cannot disagree.
      - wrong result
@@ -58,7 +58,7 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - L alone spans about 148 mV of DRV on a bare latch at tt, short of the 150 mV that ten 15 mV steps need. PMOS narrower than 0.3 um and NMOS L between 1 and 2 um move the DRV the wrong way, and grading by L alone would let the W-swap fault pass.
      - wrong result
      - W and L both rise or fall with the grade, PMOS W stays at 0.3 um or more, no NMOS L step crosses 1 to 2 um, L may reach 16 um or become a stack, and the table is scanned on the schematic at tt and ss first.
-     - canary_h1_order and canary_h0_order rows, and the grade-swap fault on canary_h1_order (pending: library:sizing_table, fault:grade_swap, review:R9).
+     - The h1 table in cells/canary.py, whose rules quiet_canary/ladder.py checks in the unit tests, and its schematic scan in reports/sizing.md. canary_h1_order and canary_h0_order rows, and the grade-swap fault on canary_h1_order (pending: fault:grade_swap, review:R9).
    * - R10
      - Tau fitted in picosecond windows understates it. On a test flip-flop the decade windows from 0.1 ps to 100 ps gave 73, 57 and 28 ps against 84 and 81 ps in the femtosecond windows.
      - wrong result
@@ -88,9 +88,9 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - qu_hv_rstsync_1 must hold its 1 through the dip, but no row bounds its DRV. If its DRV is 60 mV above the core's, the controller may settle where it is lost, and the reset that follows clears target and every flip-flop it drives, while all four ladder rows pass.
      - wrong result, silently
      - qu_hv_rstsync_1 and qu_hv_sync2_1 are bisected for both held values, and the core DRV of the above-core figures is the largest DRV of every non-canary sequential cell (doc/retention.md).
-     - canary_h1_above_core and canary_h0_above_core rows with the widened core DRV (pending: bench:retention, review:R15).
+     - retention.core_mv takes both held values of qu_hv_dfrbp_1 and qu_hv_rstsync_1, and the above-core rows use it. qu_hv_sync2_1 joins it once drawn (pending: review:R15).
    * - R16
      - The two-verdict rule is cautious for the core but optimistic for a canary, which must fail visibly. An h1 canary whose high node droops to 0.4 Vhold has lost by the node verdict, yet Q reads 1 after the ramp, so the controller sees no failure while the bench records a DRV above the core.
      - wrong result, silently
      - For a canary a loss counts only when Q reads the flipped value after the supply returns, and the ladder figures use that DRV. The core flip-flop keeps the two-verdict rule (doc/retention.md).
-     - Retention bench with a unit case of a drooped but recovering canary (pending: bench:retention, review:R16).
+     - Unit case of a canary whose nodes droop but whose Q reads the held value, which counts as kept (tests/test_retention.py).

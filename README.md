@@ -10,6 +10,8 @@ quiet-canary is qu_hv, a thick-oxide (3.3 V) standard-cell library for IHP SG13G
 | `make test` | runs the unit tests, builds the library, runs the second simulation of the figures that signoff does not simulate (`make crosscheck`) and runs `signoff run signoff/qu_hv.toml`, printing each stage's minutes |
 | `make views` | copies the views just built over the committed ones in cdl/, sticks/, lef/, lib/, verilog/, template/, platform/ and reports/ |
 | `make ratio` | runs the DC and FO4 benches that chose the P to N ratio of qu_hv_inv_1 and writes reports/inverter_ratio.md |
+| `make retention` | bisects the DRV of every drawn flip-flop on its extracted netlist at the typical and slow corners and writes reports/retention.md (doc/retention.md) |
+| `make sizing` | scans the ten h1 grades of the canary sizing table on the schematic, beside the core flip-flops, and writes reports/sizing.md |
 | `make row-trial TRACKS=6` | builds the library into build/tracks6 on a trial row with another channel-track count, and names each cell that does not route |
 
 Each command installs what it uses: .venv holds klayout, numpy and pytest, and .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0, pinned in requirements/. CI runs .ci/run, which installs, runs `make test` and prints signoff/pending.
@@ -31,7 +33,8 @@ The project needs these on the machine:
 | cells/ | Hdl21 sources of the cells and their CDL export |
 | rules/ | the rule table, with a citation for each rule |
 | template/ | design inputs of the row template and the generated template |
-| quiet_canary/ | rule loader, template, layout synthesiser (CDL reader, strips, stick diagrams, compaction, drawing), LEF writer, characteriser, Liberty and Verilog writers, benches |
+| quiet_canary/ | rule loader, template, layout synthesiser (CDL reader, strips, stick diagrams, compaction, drawing), LEF writer, characteriser, Liberty and Verilog writers, the inverter ratio bench and the check of the canary sizing table |
+| quiet_canary/bench/ | the retention benches, each a Python driver with its decks as plain SPICE files |
 | cdl/, sticks/, lef/, lib/, verilog/, platform/ | generated views, each naming its generator in its first line |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | template, synthesiser, sequential cells, characterisation, design review, controller and retention notes |
@@ -40,7 +43,7 @@ The project needs these on the machine:
 
 ## Status
 
-qu_hv_tap, qu_hv_inv_1, qu_hv_dfrbp_1 and qu_hv_rstsync_1 are drawn. All four pass signoff's drc, abutment, lvs, pex and lef checks, and the three cells with devices also pass original and logic. The three cells with devices are characterised at the three corners, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc and the pin-swap fault by lvs. Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
+qu_hv_tap, qu_hv_inv_1, qu_hv_dfrbp_1 and qu_hv_rstsync_1 are drawn. All four pass signoff's drc, abutment, lvs, pex and lef checks, and the three cells with devices also pass original and logic. The three cells with devices are characterised at the three corners, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc and the pin-swap fault by lvs. The retention bench bisects the data-retention voltage of both flip-flops on their extracted netlists, and a DC method and two convergence runs check it on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic (reports/sizing.md), and its canary cells are not drawn yet. Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
 
 The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.fo4` on lib/qu_hv_typ_3p30V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
 
