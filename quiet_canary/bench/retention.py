@@ -10,7 +10,6 @@ from pathlib import Path
 
 from .. import spice
 from ..netlist import SynthError, statements
-from ..rules import PROJECT
 from ..spice import SpiceError
 
 GENERATOR = "python -m quiet_canary.bench.retention"

@@ -46,13 +46,13 @@ Each cell is bisected for each held value that it is graded on: both values for 
 
 The low end is 20 mV and not 0 V. At 0 V every node sits within nanovolts of ground after the hold, and the ramp back resolves the latch on the simulator's rounding. In a trial scan an h1 canary read its held 1 after a hold at 0 V and the flipped value at 25 mV to 200 mV.
 
-Slots are grouped into one deck per ramp length, so every deck of the retention bench holds all its slots, and the decks of retention_check split the ten-times-slower ramp from the others. The grouping is fixed by the keys and not by the machine. Each ngspice run has one thread and its own folder.
+Slots are grouped by ramp length, so the decks of retention_check split the ten-times-slower ramp from the others, and each group is cut into decks of at most eight slots in the order of the keys. The grouping is fixed by the keys and not by the machine. Each ngspice run has one thread and its own folder.
 
 ## Solver settings
 
 The decks run at reltol = 1e-4 with trapezoidal integration and xmu = 0.4. At reltol = 1e-3 a canary's DRV moved by 5 to 15 mV with the other slots that shared its deck. At 1e-4 two grades of a trial scan, at five Vholds each, gave the same verdicts alone and in a deck of five cells.
 
-A latch that resolves from near its metastable point can stop ngspice with a time step too small. Such a deck is run again with the next setting of a fixed list (gear integration, then xmu = 0.3), and the run is counted. KLU is not used, because it took fifty Newton iterations per step on the ramp down, where the default solver took four.
+A latch that resolves from near its metastable point can stop ngspice with a time step too small, and the more slots a deck holds the likelier that is. Such a deck is run again with the next setting of a fixed list (gear integration, then xmu = 0.3), and a deck on which every setting stalls is run again one slot a deck. The report counts both. KLU is not used, because it took fifty Newton iterations per step on the ramp down, where the default solver took four.
 
 ## Core DRV
 
@@ -84,7 +84,7 @@ From the run of `make retention` that wrote reports/retention.md. DRV in mV.
 
 Every miss of that run is a held value lost by its nodes but read as kept, mostly held 0 below the DRV, where the ramp back returns the latch's power-up preference (design review R2). The core rule decides these on the node verdict.
 
-At fast_3p60V_m40C the bench stops at its first step. qu_hv_rstsync_1 keeps its held 1 at 20 mV through the 0.1 s hold, because at -40 C the storage node keeps its charge above the dipped supply for far longer than the hold. The DRV at that corner is therefore below the bracket, and retention_step is open there in signoff/pending. The ladder rows of the fast corner are stretch rows and print nothing for the same reason.
+At fast_3p60V_m40C the bench stops at its first step. In the `signoff run` of commit 5f30941 qu_hv_dfrbp_1 kept its held 0 at 20 mV through the 0.1 s hold, and in an earlier trial qu_hv_rstsync_1 kept its held 1 there, because at -40 C a storage node keeps its charge above the dipped supply for far longer than the hold. The DRV at that corner is therefore below the bracket, and retention_step is open there in signoff/pending. The ladder rows of the fast corner are stretch rows and print nothing for the same reason.
 
 ## DC cross-check
 
@@ -92,7 +92,21 @@ The bench retention_check (quiet_canary/bench/retention_check.py and retention_c
 
 The supply is scanned from 50 mV to 500 mV in 10 mV steps with the forced node in 1% steps, then in 1 mV steps with the forced node in 0.5% steps over the 10 mV below the lowest coarse supply that is bistable. The static DRV is the lowest supply from which every supply up the scan gives three crossings. We take it in the standby of each held value, with D at the opposite value. retention_check.disagreement_mv is the distance between the static and the bisected DRV of the held value whose bisected DRV is higher, and the locked row allows 10 mV at the typical corner.
 
-The bisection of retention_check starts from a bracket of 40 mV either side of each held value's static DRV and takes four steps to 5 mV. Its ends must change state like any first bracket, so a transient DRV outside it stops the bench, and the bracket cannot make the two methods agree.
+The bisection of retention_check starts from a bracket of 40 mV either side of each held value's static DRV and takes four steps to 5 mV. Its ends must change state like any first bracket, so a transient DRV outside it stops the bench, and the bracket cannot make the two methods agree. The static DRV lies on the grid of that bisection, so a disagreement of 0 mV means that the transient DRV lies less than 5 mV below the static one, and 5 mV that it lies less than 5 mV above it.
+
+From `signoff run` in the clean clone of commit 5f30941 that .ci/run tested, in mV:
+
+| figure | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| bisected DRV, held 1 | 120 | 189 |
+| bisected DRV, held 0 | 110 | 183 |
+| static DRV, standby of held 1 | 120 | 189 |
+| static DRV, standby of held 0 | 110 | 178 |
+| disagreement_mv | 0 | 0 |
+| hold_shift_mv | 0 | 0 |
+| ramp_shift_mv | 0 | 0 |
+
+The bisected DRVs at the slow corner differ from those of the retention bench (190 mV and 180 mV) because the two benches bisect on different grids.
 
 ## Convergence
 
@@ -137,8 +151,10 @@ From the run of `make sizing` that wrote reports/sizing.md, on the schematic. DR
 
 Every step is at least 10 mV at both corners, and grade 01 lies 20 mV above the core DRV at the typical corner and 25 mV at the slow one, so on the schematic the table meets the limits of canary_h1_order and canary_h1_above_core. Two steps miss the aim of 15 mV by one bisection step: grade 08 to 09 at the typical corner and grade 09 to 10 at the slow corner, each 10 mV. The extracted netlists of the drawn canaries will be compared with this table grade by grade.
 
-The trial scans that led to the table used the same bench on schematic variants of the flip-flop, at reltol = 1e-3 and with a step of a hundredth of the ramp, so their figures are first estimates. At the typical corner each doubling of the strong devices added about 25 mV and L from 0.45 to 0.6 um about 38 mV, while at the slow corner a doubling added about 32 mV and the same L about 19 mV. L from 0.8 to 1 um added nothing at either corner. A weak PMOS of L = 16 um could not capture a 1 at full supply, and the write check stopped that scan.
+The trial scans that led to the table used the same bench on schematic variants of the flip-flop, at reltol = 1e-3 or 1e-4 and with a step of a hundredth of the ramp, so their figures are first estimates. At the typical corner each doubling of the strong devices added about 25 mV and L from 0.45 to 0.6 um about 38 mV, while at the slow corner a doubling added about 32 mV and the same L about 19 mV. L from 0.8 to 1 um added nothing at either corner. A weak PMOS of L = 16 um could not capture a 1 at full supply, and the write check stopped that scan.
 
 ## Cost
 
 The retention bench takes 16 ngspice runs per corner for the two core flip-flops when no deck needs another solver setting, eight evaluations of two transients each. reports/retention.md gives the runs, the simulated seconds and the CPU seconds of each cell at each corner. retention_check takes 20 transient runs and four DC runs at each of its two corners.
+
+In the `signoff run` of commit 5f30941 the ngspice runs of the retention bench took 110 s of CPU at the typical corner and 95 s at the slow corner, and those of retention_check 109 s and 83 s, DC sweeps included. At the fast corner the retention bench stops after its first step. That is about 6.7 CPU minutes, or about 3.4 minutes on 2 cores when signoff runs the corners side by side. The whole spec check took 130 s on the 8 cores of the machine that ran it.
