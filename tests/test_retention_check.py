@@ -119,3 +119,17 @@ def test_worse(drvs, held):
 def test_worse_needs_both_held_values(drvs):
     with pytest.raises(BenchError, match="not of 0 and 1"):
         retention_check.worse(drvs)
+
+
+# COMMAND
+@pytest.mark.parametrize("args", [[], ["extracted"], ["signoff", "typ"]])
+def test_usage(args, capsys):
+    assert retention_check.main(["retention_check", *args]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert retention_check.main(["retention_check", "signoff"]) == 1
+    assert "signoff did not set" in capsys.readouterr().err

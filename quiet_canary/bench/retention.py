@@ -1,3 +1,4 @@
+import itertools
 import json
 import os
 import re
@@ -393,7 +394,7 @@ def evaluator(setting, make_slot, label):
     """A function that takes [(key, microvolts)] and returns whether each kept its state.
     Slots are grouped by ramp, so that a slow ramp does not set the step of a fast one, and
     each group is cut into decks of DECK_SLOTS in the order of the keys, never by the machine."""
-    steps = iter(range(1_000))
+    steps = itertools.count()
 
     def evaluate(trials):
         step = next(steps)

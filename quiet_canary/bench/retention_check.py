@@ -192,24 +192,17 @@ def check(setting, flop):
     figures["static_h1_mv"], figures["static_h0_mv"] = statics[1][0] * 1e3, statics[0][0] * 1e3
     return figures, {"brackets_uv": {retention.name_of(key): list(value) for key, value in brackets.items()},
                      "dc_held": held, "dc_counts": {f"{supply:.3f}": count for supply, count in counts.items()},
-                     "dc_cpu_s": statics[1][2] + statics[0][2], "misses": setting.misses, "runs": setting.runs, "retried": setting.retried,
-                     "split": setting.split, "cells": setting.records}
+                     "dc_cpu_s": statics[1][2] + statics[0][2], "misses": setting.misses, "runs": setting.runs,
+                     "retried": setting.retried, "split": setting.split, "cells": setting.records}
 
 
 def main(argv):
     args = argv[1:]
     try:
-        if args[:1] == ["signoff"]:
-            setting = retention.from_signoff()
-        elif args[:1] == ["extracted"] and len(args) == 4:
-            corner = [corner for corner in spice.corners() if corner.name == args[1]]
-            if not corner:
-                raise BenchError(f"no corner {args[1]} in the specification")
-            setting = retention.own(corner[0], [args[3]], Path(args[2]) / "retention_check")
-        else:
-            print("usage: python -m quiet_canary.bench.retention_check signoff | extracted CORNER OUT NETLIST",
-                  file=sys.stderr)
+        if args != ["signoff"]:
+            print("usage: python -m quiet_canary.bench.retention_check signoff", file=sys.stderr)
             return 2
+        setting = retention.from_signoff()
         cells = {flop.name: flop for flop in retention.flops(setting.netlist.read_text(), str(setting.netlist))}
         if CELL not in cells:
             raise BenchError(f"{CELL} is not in {setting.netlist}")
