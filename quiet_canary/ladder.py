@@ -17,7 +17,7 @@ class LadderError(Exception):
 
 
 def read(path=SOURCE, name="H1"):
-    """A sizing table of cells/canary.py, read without importing Hdl21."""
+    """A literal table of a cell source, by default the h1 sizing table, read without importing Hdl21."""
     path = Path(path)
     if not path.is_file():
         raise LadderError(f"no sizing table source {path}")

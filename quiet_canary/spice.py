@@ -54,17 +54,21 @@ def spiceinit():
     return "\n".join(lines + [f"osdi {osdi / name}" for name in OSDI]) + "\n"
 
 
+def conditions(corner):
+    """Models, temperature and supply of a corner."""
+    models = kit() / "models" / "cornerMOShv.lib"
+    return "\n".join([
+        f".lib {models} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ])
+
+
 def header(corner, netlist):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SpiceError(f"no extracted netlist {netlist}; run signoff extract first")
-    models = kit() / "models" / "cornerMOShv.lib"
-    return "\n".join([
-        f".lib {models} mos_{corner.process}",
-        f".include {netlist.resolve()}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-    ])
+    return conditions(corner) + f"\n.include {netlist.resolve()}"
 
 
 def parse(text, names):

@@ -1,8 +1,6 @@
-import ast
-
 import pytest
 
-from quiet_canary import netlist
+from quiet_canary import ladder, netlist
 from quiet_canary.netlist import SynthError
 from quiet_canary.rules import PROJECT
 
@@ -13,11 +11,7 @@ NETLISTS = CASES / "netlist"
 
 def intended_sizes(family):
     """The SIZES table of a cell source, read without importing Hdl21."""
-    tree = ast.parse((PROJECT / "cells" / f"{family}.py").read_text())
-    for statement in tree.body:
-        if isinstance(statement, ast.Assign) and statement.targets[0].id == "SIZES":
-            return ast.literal_eval(statement.value)
-    raise AssertionError(f"cells/{family}.py has no SIZES table")
+    return ladder.read(PROJECT / "cells" / f"{family}.py", "SIZES")
 
 
 @pytest.mark.parametrize("family", ["inv", "dff"])

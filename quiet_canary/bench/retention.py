@@ -497,11 +497,6 @@ def retention(setting, cells):
 
 
 # SETTINGS
-def own_header(corner):
-    models = spice.kit() / "models" / "cornerMOShv.lib"
-    return "\n".join([f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"])
-
-
 def joined(paths, folder):
     """One netlist file of every cell, in the run folder."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -535,7 +530,7 @@ def from_signoff():
 
 def own(corner, paths, folder):
     folder = Path(folder) / corner.name
-    return Setting(corner.name, corner.vdd, own_header(corner), joined(paths, folder).resolve(), folder)
+    return Setting(corner.name, corner.vdd, spice.conditions(corner), joined(paths, folder).resolve(), folder)
 
 
 # REPORT
