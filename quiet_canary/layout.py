@@ -80,6 +80,7 @@ def plan(stick, t):
     graph = Graph(nm(rules.grid), stick.cell)
     cont, cont_space_gate = nm(rules["cont_size"]), nm(rules["cont_space_gate"])
     enclose = nm(rules["activ_enclose_cont"])
+    poly_space_activ, extension = nm(rules["poly_space_activ"]), nm(rules["activ_extension"])
     endcap = nm(rules["m1_endcap_cont"])
     result = Plan(stick, graph, [], {})
     columns = stick.columns
@@ -108,15 +109,22 @@ def plan(stick, t):
                 continue
             if column.kind == "gate":
                 length = nm(stick.fingers[item].length)
+                width = stick.fingers[item].width
                 if before is None or before[0] == "end":
                     raise SynthError(f"{stick.cell}: device {item} in column {index} has no diffusion before it")
                 if before[0] == "cont":
                     graph.at_least(f"c{before[1]}", here, cont + cont_space_gate, "Cnt.f")
+                    if width < width_at(before[1], side):
+                        graph.at_least(f"c{before[1]}", here, cont + enclose + poly_space_activ, "Gat.d")
                 else:
                     graph.at_least(f"c{before[2]}", here, before[3] + nm(rules["gate_space"]), "Gat.b1")
                     graph.at_least(f"c{before[1]}", here, 0, "order")
+                    if width > before[4]:
+                        graph.at_least(f"c{before[1]}", here, extension, "Act.c")
+                    elif width < before[4]:
+                        graph.at_least(f"c{before[1]}", here, poly_space_activ, "Gat.d")
                 result.gates[(index, side)] = length
-                before = ("gate", index, length)
+                before = ("gate", index, length, width)
                 continue
             width = width_at(index, side)
             if width is None:
@@ -128,6 +136,8 @@ def plan(stick, t):
                     graph.at_least(ORIGIN, here, nm(t.strip_end) + enclose, "strip end")
                 elif before[0] == "gate":
                     graph.at_least(f"c{before[1]}", here, before[2] + cont_space_gate, "Cnt.f")
+                    if before[3] < width:
+                        graph.at_least(f"c{before[1]}", here, before[2] + poly_space_activ + enclose, "Gat.d")
                 else:
                     graph.at_least(f"c{before[1]}", here, cont + 2 * enclose + nm(rules["activ_space"]), "Act.b")
                 result.actives[(index, side)] = (-enclose, cont + enclose, low, high)
@@ -136,8 +146,14 @@ def plan(stick, t):
                 if before is None or before[0] != "gate":
                     raise SynthError(f"{stick.cell}: uncontacted diffusion {item} in column {index} ends a strip")
                 graph.at_least(f"c{before[1]}", here, before[2], "order")
+                after = stick.fingers[getattr(columns[index + 1], side)].width if index + 1 < len(columns) \
+                    and columns[index + 1].kind == "gate" and getattr(columns[index + 1], side) else None
+                if after is not None and before[3] > after:
+                    graph.at_least(f"c{before[1]}", here, before[2] + extension, "Act.c")
+                elif after is not None and before[3] < after:
+                    graph.at_least(f"c{before[1]}", here, before[2] + poly_space_activ, "Gat.d")
                 result.actives[(index, side)] = (0, 0, low, high)
-                before = ("open", index, before[1], before[2])
+                before = ("open", index, before[1], before[2], before[3])
         if before and before[0] == "cont":
             graph.at_least(f"c{before[1]}", RIGHT, cont + enclose + nm(t.strip_end), "strip end")
         elif before and before[0] != "end":
@@ -167,8 +183,20 @@ def plan(stick, t):
         elif (net, index) in lifted:
             centre = stack[0] + cont // 2 if side == "p" else stack[-1] + cont // 2
             half_y, half_x = via // 2 + via_end, via // 2 + via_side
+            y0, y1 = centre - half_y, centre + half_y
+
+            # A pad over a single contact is short of M1.d, so it grows towards the channel
+            overlap = max(0, min(y1, top) - max(y0, bottom))
+            area = 2 * half_x * (y1 - y0) + cont * (top - bottom - overlap)
+            if area < nm(rules["m1_area"]) * 1000:
+                y0, y1 = min(y0, bottom), max(y1, top)
+                least = nm(rules.up(rules["m1_area"] / (2 * half_x / 1000)))
+                if side == "n":
+                    y1 = max(y1, y0 + least)
+                else:
+                    y0 = min(y0, y1 - least)
             result.wires.append(Wire(net, (f"c{index}", cont // 2 - half_x), (f"c{index}", cont // 2 + half_x),
-                                     centre - half_y, centre + half_y, (index, index), f"via pad {net} c{index}{side}"))
+                                     y0, y1, (index, index), f"via pad {net} c{index}{side}"))
             result.vias.setdefault((net, index), []).append(centre)
         elif stick.over(net, index):
             for segment in stick.over(net, index):
@@ -218,7 +246,8 @@ def plan(stick, t):
         for index in here:
             column = columns[index]
             if column.kind == "gate":
-                length = min(nm(stick.fingers[f].length) for f in (column.p, column.n) if f)
+                length = min(nm(stick.fingers[f].length) for f in (column.p, column.n)
+                             if f and stick.fingers[f].gate == net)
                 offset = contact_offset(rules, length)
                 graph.at_least(left, f"c{index}", endcap - offset, "M1.c1")
                 graph.at_least(f"c{index}", right, offset + cont + endcap, "M1.c1")
@@ -339,25 +368,32 @@ def draw(placed, t):
             if name:
                 finger = stick.fingers[name]
                 low, high = _strip(t, side, finger.width)
-                spans.append((side, nm(finger.length), low - endcap, high + endcap))
-        for side, length, low, high in spans:
+                spans.append((side, nm(finger.length), low - endcap, high + endcap, finger.gate))
+        for side, length, low, high, _ in spans:
             canvas.box("gatpoly", um(x), um(low), um(x + length), um(high))
-        length = min(s[1] for s in spans)
-        net = stick.gate_net(column)
-        over = stick.over(net, index)
-        if len(over) != 1:
-            raise SynthError(f"{stick.cell}: gate net {net} in column {index} lies on {len(over)} tracks")
-        middle = track_y(t, over[0].track)
-        centre = x + contact_offset(rules, length) + cont // 2
-        if len(spans) == 2:
-            canvas.box("gatpoly", um(x), um(spans[1][3]), um(x + length), um(spans[0][2]))
-        else:
-            side, _, s_low, s_high = spans[0]
-            low, high = (middle - pad // 2, s_low) if side == "p" else (s_high, middle + pad // 2)
-            canvas.box("gatpoly", um(x), um(low), um(x + length), um(high))
-        for layer, size in (("gatpoly", pad), ("cont", cont)):
-            canvas.box(layer, um(centre - size // 2), um(middle - size // 2),
-                       um(centre + size // 2), um(middle + size // 2))
+        joined = len({s[4] for s in spans}) == 1
+        groups = [spans] if joined else [[s] for s in spans]
+        middles = {}
+        for group in groups:
+            length = min(s[1] for s in group)
+            net = group[0][4]
+            over = stick.over(net, index)
+            if len(over) != 1:
+                raise SynthError(f"{stick.cell}: gate net {net} in column {index} lies on {len(over)} tracks")
+            middle = track_y(t, over[0].track)
+            middles[group[0][0]] = middle
+            centre = x + contact_offset(rules, length) + cont // 2
+            if len(group) == 2:
+                canvas.box("gatpoly", um(x), um(group[1][3]), um(x + length), um(group[0][2]))
+            else:
+                side, _, s_low, s_high, _ = group[0]
+                low, high = (middle - pad // 2, s_low) if side == "p" else (s_high, middle + pad // 2)
+                canvas.box("gatpoly", um(x), um(low), um(x + length), um(high))
+            for layer, size in (("gatpoly", pad), ("cont", cont)):
+                canvas.box(layer, um(centre - size // 2), um(middle - size // 2),
+                           um(centre + size // 2), um(middle + size // 2))
+        if not joined and middles["p"] - middles["n"] - pad < nm(rules["poly_space"]):
+            raise SynthError(f"{stick.cell}: the two gates of split column {index} lie closer than Gat.b")
 
     # METAL1
     for wire in placed.wires:

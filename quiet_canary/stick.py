@@ -46,6 +46,20 @@ class Stick:
         finger = self.fingers[column.p or column.n]
         return finger.gate
 
+    def gate_nets(self, column):
+        """Gate net of each strip of a gate column; two nets in a split column."""
+        return {side: self.fingers[name].gate for side in ("p", "n") if (name := getattr(column, side))}
+
+    def splits(self):
+        """Split columns as (P gate net, N gate net, column)."""
+        found = []
+        for index, column in enumerate(self.columns):
+            if column.kind == "gate":
+                nets = self.gate_nets(column)
+                if len(set(nets.values())) == 2:
+                    found.append((nets["p"], nets["n"], index))
+        return found
+
     def nets(self):
         """Every net, with the columns where it meets the channel."""
         places = {}
@@ -55,7 +69,8 @@ class Stick:
                     if net:
                         places.setdefault(net, set()).add(index)
             elif column.kind == "gate":
-                places.setdefault(self.gate_net(column), set()).add(index)
+                for net in self.gate_nets(column).values():
+                    places.setdefault(net, set()).add(index)
         return places
 
     def diff_count(self, net):
@@ -148,8 +163,8 @@ def above(parts, metal1, apart=()):
 
     A P-side strap comes down through every track of its own net's pieces at that column,
     so every other piece over the column lies lower; an N-side strap comes up, so they lie higher.
-    Where both straps of a column take Metal2, the two Metal2 wires share the column, so the
-    P net's pieces there lie two tracks above the N net's."""
+    Where both straps of a column take Metal2, or a split column holds two gates, the P net's
+    pieces there lie the given number of tracks above the N net's."""
     below = {k: {} for k in range(len(parts))}
 
     def reach(net, index, mine):
@@ -160,10 +175,10 @@ def above(parts, metal1, apart=()):
             for other in reach(net, index, False):
                 upper, lower = (own, other) if side == "p" else (other, own)
                 below[upper][lower] = max(below[upper].get(lower, 0), 1)
-    for upper_net, lower_net, index in apart:
+    for upper_net, lower_net, index, gap in apart:
         for upper in reach(upper_net, index, True):
             for lower in reach(lower_net, index, True):
-                below[upper][lower] = 2
+                below[upper][lower] = max(below[upper].get(lower, 0), gap)
     return below
 
 
@@ -297,11 +312,11 @@ def _merge(parts, tracks):
     return sorted(merged, key=lambda s: (s.low, s.high, s.net, s.track))
 
 
-def route(stick, spans, metal2=False):
+def route(stick, spans, metal2=False, split_gap=2):
     """Segments by the constrained left-edge method. While pieces are left without a track, the
     strap column whose move to Metal2 best breaks the constraint cycles, and then best shortens
     the longest chain, is moved. Moves that routing turns out not to need are then undone,
-    first column first."""
+    first column first. The gate contacts of a split column lie split_gap tracks apart."""
     if density(spans) > len(stick.channel):
         raise SynthError(f"{stick.cell}: channel needs {density(spans)} tracks and has {len(stick.channel)}")
     parts = pieces(stick, spans)
@@ -329,7 +344,8 @@ def route(stick, spans, metal2=False):
             if group not in lifted:
                 for upper, lower in found:
                     below[upper][lower] = max(below[upper].get(lower, 0), 1)
-        apart = [(sides[index]["p"], sides[index]["n"], index) for index, option in state.items() if len(option) == 2]
+        apart = [(sides[index]["p"], sides[index]["n"], index, 2) for index, option in state.items() if len(option) == 2]
+        apart += [(p, n, index, split_gap) for p, n, index in stick.splits()]
         for upper, lowers in above(parts, [], apart).items():
             for lower, gap in lowers.items():
                 below[upper][lower] = max(below[upper].get(lower, 0), gap)
@@ -396,8 +412,18 @@ def build(netlist, order, t, directions, metal2=False):
         else:
             raise SynthError(f"{netlist.name}: port {port} has no direction")
     stick = Stick(netlist.name, ports, fingers, columns(order), channel=list(t.channel))
-    stick.segments, stick.metal2 = route(stick, channel_spans(stick), metal2)
+    stick.segments, stick.metal2 = route(stick, channel_spans(stick), metal2, split_gap(t))
     return stick
+
+
+def split_gap(t):
+    """Tracks between the two gate contacts of a split column, for Gat.b between their poly."""
+    rules = t.rules
+    pad = rules["cont_size"] + 2 * rules["poly_enclose_cont"]
+    gap = 1
+    while gap * t.track_pitch - pad < rules["poly_space"] - 1e-9:
+        gap += 1
+    return gap
 
 
 # DRIVERS

@@ -34,14 +34,23 @@ class Pair:
 
 
 # FOLDING
+def split(width, count, grid, where):
+    """Widths of count fingers on the grid that add up to width, the wider ones first."""
+    steps = round(width / grid)
+    if abs(steps * grid - width) > 1e-6:
+        raise SynthError(f"{where}: W = {width} um is not on the {grid} um grid")
+    base, extra = divmod(steps, count)
+    return [round((base + (index < extra)) * grid, 6) for index in range(count)]
+
+
 def fold(netlist, t):
     """Fingers of every device, none wider than its strip."""
     limit = {"nmos": t.nmos_max, "pmos": t.pmos_max}
     fingers = []
     for device in netlist.devices:
         count = math.ceil(device.width / limit[device.kind] - 1e-9)
-        width = t.rules.down(device.width / count)
-        for index in range(count):
+        widths = split(device.width, count, t.rules.grid, f"{netlist.name}: device {device.name}")
+        for index, width in enumerate(widths):
             name = device.name if count == 1 else f"{device.name}_f{index}"
             finger = Finger(name, device.name, device.kind, device.drain, device.gate, device.source,
                             width, device.length)
@@ -54,23 +63,47 @@ def _shared(p, n):
     return len({p.left, p.right} & {n.left, n.right})
 
 
-def pair(fingers):
-    """P and N fingers on one gate net share a column, those sharing most diffusion nets first."""
+def _clash(p, n):
+    """Whether a split column of these fingers would need its N gate above its P gate: a strap
+    from the P strip comes down past the N gate's track, or one from the N strip comes up past
+    the P gate's."""
+    return n.gate in (p.left, p.right) or p.gate in (n.left, n.right)
+
+
+def _match(ps, ns, split=False):
+    """Pairs of the most shared diffusion nets first, then the rest of each kind alone."""
+    matches = sorted(((p, n) for p in ps for n in ns if not (split and _clash(p, n))),
+                     key=lambda m: (-_shared(*m), m[0].name, m[1].name))
+    used, pairs = set(), []
+    for p, n in matches:
+        if p.name not in used and n.name not in used:
+            used |= {p.name, n.name}
+            pairs.append(Pair(p, n))
+    return pairs, [p for p in ps if p.name not in used], [n for n in ns if n.name not in used]
+
+
+def pair(fingers, split=False):
+    """P and N fingers on one gate net share a column, those sharing most diffusion nets first.
+    With split, a P finger and an N finger left alone on different gate nets share a column too,
+    each gate reaching the channel from its own strip."""
     by_gate = {}
     for finger in sorted(fingers, key=lambda f: f.name):
         by_gate.setdefault(finger.gate, {"pmos": [], "nmos": []})[finger.kind].append(finger)
-    pairs = []
+    pairs, lone_p, lone_n = [], [], []
     for gate in sorted(by_gate):
-        ps, ns = by_gate[gate]["pmos"], by_gate[gate]["nmos"]
-        matches = sorted(((p, n) for p in ps for n in ns), key=lambda m: (-_shared(*m), m[0].name, m[1].name))
-        used = set()
-        for p, n in matches:
-            if p.name not in used and n.name not in used:
-                used |= {p.name, n.name}
-                pairs.append(Pair(p, n))
-        pairs += [Pair(p, None) for p in ps if p.name not in used]
-        pairs += [Pair(None, n) for n in ns if n.name not in used]
+        matched, ps, ns = _match(by_gate[gate]["pmos"], by_gate[gate]["nmos"])
+        pairs += matched
+        lone_p += ps
+        lone_n += ns
+    if split:
+        matched, lone_p, lone_n = _match(lone_p, lone_n, split=True)
+        pairs += matched
+    pairs += [Pair(p, None) for p in lone_p] + [Pair(None, n) for n in lone_n]
     return sorted(pairs, key=lambda p: p.key)
+
+
+def is_split(item):
+    return bool(item.p and item.n and item.p.gate != item.n.gate)
 
 
 # ORDERING

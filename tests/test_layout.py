@@ -3,6 +3,7 @@ import pytest
 from quiet_canary import layout, netlist, rules, stick, synth, template
 from quiet_canary.cells import CELLS
 from quiet_canary.compact import Graph, nm
+from quiet_canary.draw import DBU
 from quiet_canary.netlist import SynthError
 from quiet_canary.rules import PROJECT, Rule, RuleTable
 
@@ -25,8 +26,8 @@ def row_with(kit_rules, name=None, step=0):
 def case(name, row):
     if name == "inverter":
         return stick.read(PROJECT / "sticks" / "qu_hv_inv_1.stick")
-    if name == "nand2":
-        return synth.stick_of(netlist.read(CASES / "netlist" / "nand2.cdl"), row, NAND2)
+    if name.startswith("nand2"):
+        return synth.stick_of(netlist.read(CASES / "netlist" / f"{name}.cdl"), row, NAND2)
     return stick.read(STICKS / f"{name}.stick")
 
 
@@ -47,6 +48,11 @@ def binding(result, rule):
     ("break", "Act.b"),
     ("lone", "M1.d"),
     ("stack", "Gat.b1"),
+    ("nand2_mixed", "Gat.d"),
+    ("mixed_stack", "Act.c"),
+    ("mixed_stack", "Gat.d"),
+    ("mixed_stack_reversed", "Act.c"),
+    ("mixed_stack_reversed", "Gat.d"),
 ])
 def test_rule_binds_and_one_grid_step_less_is_caught(kit_rules, name, rule):
     row = row_with(kit_rules)
@@ -72,6 +78,9 @@ def test_rule_binds_and_one_grid_step_less_is_caught(kit_rules, name, rule):
     ("inverter", "m1_endcap_via1", "pin access"),
     ("inverter", "m1_endcap_cont", "M1.c1"),
     ("inverter", "activ_enclose_cont", "strip end"),
+    ("nand2_mixed", "poly_space_activ", "Gat.d"),
+    ("mixed_stack", "activ_extension", "Act.c"),
+    ("mixed_stack_reversed", "poly_space_activ", "Gat.d"),
 ])
 def test_rule_one_grid_step_wider_moves_the_layout(kit_rules, name, table_rule, graph_rule):
     base_row = row_with(kit_rules)
@@ -82,6 +91,58 @@ def test_rule_one_grid_step_wider_moves_the_layout(kit_rules, name, table_rule, 
     grown = [e for e in wide.graph.edges if (e.tail, e.head, e.rule) == (edge.tail, edge.head, edge.rule)]
     assert max(e.weight for e in grown) > edge.weight
     assert wide.position[edge.head] - wide.position[edge.tail] >= max(e.weight for e in grown)
+
+
+# FINGERS OF DIFFERENT WIDTHS
+@pytest.mark.parametrize("name, narrow, wide", [("mixed_stack", "mnb", "mna"), ("mixed_stack_reversed", "mna", "mnb")])
+def test_active_steps_at_the_open_diffusion_of_a_stack(kit_rules, name, narrow, wide):
+    row = row_with(kit_rules)
+    result, canvas = synth.layout_of(case(name, row), row)
+    heights = sorted(round(box.height() * DBU, 3) for box in boxes(canvas, "activ")
+                     if box.bottom * DBU < row.nmos_bottom + 0.01)
+    assert heights == [0.5, 0.74]
+    assert result.graph.violations(result.position) == []
+
+
+def boxes(canvas, layer):
+    return [shape.box for shape in canvas.cell.shapes(canvas.index(layer)).each()]
+
+
+# METAL2 PADS
+def test_pad_of_a_lifted_strap_on_one_contact_meets_m1_area(kit_rules):
+    row = row_with(kit_rules)
+    result = layout.plan(case("lifted", row), row)
+    pads = [wire for wire in result.wires if wire.name.startswith("via pad")]
+    assert len(pads) == 1
+    x0, x1 = pads[0].x(result.position)
+    assert (x1 - x0) * (pads[0].y1 - pads[0].y0) >= nm(kit_rules["m1_area"]) * 1000
+    assert result.graph.violations(result.position) == []
+
+
+# SPLIT COLUMNS
+def test_split_column_draws_a_gate_contact_on_each_track(kit_rules):
+    row = row_with(kit_rules)
+    result, canvas = synth.layout_of(case("split", row), row)
+    pads = [box for box in boxes(canvas, "cont") if row.track_y(5) < box.bottom * DBU < row.track_y(9)]
+    centres = sorted(round(box.center().y * DBU, 3) for box in pads)
+    assert centres == [row.track_y(6), row.track_y(8)]
+
+
+def test_netlist_with_lone_fingers_on_both_strips_draws_a_split_column(kit_rules):
+    row = row_with(kit_rules)
+    built = synth.stick_of(netlist.read(CASES / "netlist" / "split.cdl"), row, {"A": "input", "B": "input",
+                                                                                 "Y": "output", "Z": "output"})
+    assert len(built.splits()) == 1
+    assert sum(column.kind == "gate" for column in built.columns) == 3
+    result, _ = synth.layout_of(built, row)
+    assert result.graph.violations(result.position) == []
+
+
+@pytest.mark.parametrize("name", ["split_close", "split_inverted"])
+def test_split_column_with_its_gates_too_close_is_refused(kit_rules, name):
+    row = row_with(kit_rules)
+    with pytest.raises(SynthError, match=f"qu_hv_test_{name}: the two gates of split column 1 lie closer than Gat.b"):
+        synth.layout_of(case(name, row), row)
 
 
 def test_crossing_wires_are_refused(kit_rules):

@@ -3,7 +3,7 @@ import pytest
 from quiet_canary import netlist, stick, synth, template
 from quiet_canary.cells import CELLS
 from quiet_canary.netlist import SynthError
-from quiet_canary.rules import PROJECT
+from quiet_canary.rules import PROJECT, Rule, RuleTable
 
 from conftest import CASES
 
@@ -250,3 +250,26 @@ def test_missing_stick(tmp_path):
 
 def test_empty_channel_gives_no_tracks():
     assert stick.left_edge([], [3, 4, 5]) == {}
+
+
+# SPLIT COLUMNS
+def row_with_poly_space(kit_rules, steps):
+    table = dict(kit_rules.rules)
+    old = table["poly_space"]
+    table["poly_space"] = Rule(old.name, round(old.value + steps * kit_rules.grid, 6), old.key, old.deck, old.cite)
+    moved = RuleTable(kit_rules.kit, kit_rules.kit_root, table, kit_rules.layers, kit_rules.pitches)
+    return template.compute(moved, template.load_inputs())
+
+
+@pytest.mark.parametrize("steps, gap", [(0, 2), (-12, 1), (-11, 2)])
+def test_split_gap_keeps_gat_b_between_the_gate_contacts(kit_rules, steps, gap):
+    # contacts of 0.30 um on tracks 0.42 um apart leave 0.12 um of poly space on adjacent tracks
+    assert stick.split_gap(row_with_poly_space(kit_rules, steps)) == gap
+
+
+@pytest.mark.parametrize("gap", [2, 3])
+def test_route_puts_the_p_gate_of_a_split_column_above_the_n_gate(gap):
+    segments, _ = stick.route(case_stick("split.stick"), stick.channel_spans(case_stick("split.stick")), False, gap)
+    track = {s.net: s.track for s in segments}
+    assert track["A"] - track["B"] >= gap
+    assert overlapping(segments) == []

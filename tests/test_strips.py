@@ -44,6 +44,22 @@ def test_fold_keeps_a_device_at_the_strip_limit(row):
     assert [f.name for f in fingers] == ["mn", "mp_f0", "mp_f1"]
 
 
+@pytest.mark.parametrize("width, widths", [(1.615, [0.54, 0.54, 0.535]), (1.61, [0.54, 0.535, 0.535])])
+def test_fold_keeps_the_whole_width_on_the_grid(row, width, widths):
+    text = (f".SUBCKT c A Y VDD VSS\nxmn Y A VSS VSS sg13_hv_nmos w='{width}u' l='0.45u'\n"
+            f"xmp Y A VDD VDD sg13_hv_pmos w='1.19u' l='0.45u'\n.ENDS\n")
+    fingers = [f for f in strips.fold(netlist.parse(text), row) if f.device == "mn"]
+    assert [f.width for f in fingers] == widths
+    assert sum(widths) == pytest.approx(width, abs=1e-9)
+
+
+def test_fold_refuses_a_width_off_the_grid(row):
+    text = (".SUBCKT c A Y VDD VSS\nxmn Y A VSS VSS sg13_hv_nmos w='1.612u' l='0.45u'\n"
+            "xmp Y A VDD VDD sg13_hv_pmos w='1.19u' l='0.45u'\n.ENDS\n")
+    with pytest.raises(SynthError, match="c: device mn: W = 1.612 um is not on the 0.005 um grid"):
+        strips.fold(netlist.parse(text), row)
+
+
 # PAIRING
 def test_pair_by_gate_net():
     pairs = strips.pair([finger("mpb", "pmos", "Y", "B", "VDD"), finger("mna", "nmos", "Y", "A", "m"),
@@ -57,6 +73,24 @@ def test_pair_shared_diffusion_before_name(backwards):
                finger("mn1", "nmos", "x", "A", "VSS")]
     pairs = strips.pair(fingers[::-1] if backwards else fingers)
     assert names(pairs) == [("mp1", None), ("mp2", "mn1")]
+
+
+def test_split_pairs_fingers_left_alone_on_different_gates(row):
+    fingers = strips.fold(netlist.read(CASES / "netlist" / "split.cdl"), row)
+    plain, split = strips.pair(fingers), strips.pair(fingers, split=True)
+    assert names(plain) == [(None, "mnb_f1"), ("mpa_f0", "mna"), ("mpa_f1", None), ("mpb", "mnb_f0")]
+    assert names(split) == [("mpa_f0", "mna"), ("mpa_f1", "mnb_f1"), ("mpb", "mnb_f0")]
+    assert [strips.is_split(item) for item in split] == [False, True, False]
+
+
+@pytest.mark.parametrize("p, n, paired", [
+    (("VDD", "A", "x"), ("VSS", "B", "Y"), True),
+    (("VDD", "A", "x"), ("VSS", "x", "Y"), False),
+    (("VDD", "A", "x"), ("A", "B", "VSS"), False),
+])
+def test_split_never_pairs_gates_that_must_cross(p, n, paired):
+    pairs = strips.pair([finger("mp", "pmos", *p), finger("mn", "nmos", *n)], split=True)
+    assert names(pairs) == ([("mp", "mn")] if paired else [(None, "mn"), ("mp", None)])
 
 
 @pytest.mark.parametrize("backwards", [False, True])

@@ -6,7 +6,9 @@ The synthesiser turns a cell's exported CDL into a stick diagram and the stick d
 
 The reader takes the very CDL that LVS compares (cdl/CELL.cdl). Each device must be an sg13_hv_nmos or sg13_hv_pmos with its bulk on its own rail, with W at least Act.a and L at least Gat.a3 (N) or Gat.a4 (P). A device with ng or m other than 1 is refused, because folding is the synthesiser's job.
 
-A device wider than its strip maximum is folded into equal fingers, the widths snapped down to the grid and every second finger turned round. P and N fingers on the same gate net share a column, so one straight poly line serves both. Where a gate net has several P and N fingers, those that share a diffusion net are paired first, so a transmission gate's N device sits above the P device of the feedback inverter that drives the same node. A finger with no partner on its gate net keeps a column of its own.
+A device wider than its strip maximum is folded into the fewest fingers that fit, and every second finger is turned round. The fingers differ by at most one grid step and add up to the device's W exactly, the wider ones first (1.615 um over three N fingers gives 0.54, 0.54 and 0.535 um). A W that is off the 5 nm grid is refused. P and N fingers on the same gate net share a column, so one straight poly line serves both. Where a gate net has several P and N fingers, those that share a diffusion net are paired first, so a transmission gate's N device sits above the P device of the feedback inverter that drives the same node.
+
+A P finger and an N finger left without a partner on their own gate nets may share a split column. Each gate then reaches the channel from its own strip, and the poly is cut between the two gate contacts, which must lie far enough apart for Gat.b (two tracks on this row). The P gate's contact lies above the N gate's, so a finger pair is never split where a strap would have to pass the other gate's track: where the N gate net is a diffusion net of the P finger, or the P gate net one of the N finger. Orders of split pairs are tried first, and when none of them routes, the orders without split columns follow.
 
 The column order is searched in three steps, with ties always going by finger name so that a build is repeatable:
 
@@ -14,7 +16,7 @@ The column order is searched in three steps, with ties always going by finger na
 - An exact depth-first search looks for fewer breaks than the best greedy order, which is the fewest shared Euler trails through the P and N diffusion graphs. It gives up after 20,000 visits, and the greedy order then stands.
 - Each order, best first, is improved by moving one pair at a time to another place in any orientation while that lowers the channel density above the track count, the breaks and the wire, in that order. The first lower move is taken, and the improvement stops after 20,000 trials.
 
-The first order whose channel routes is kept, and at most ten orders are tried. A diffusion break cuts both strips, so it counts once.
+The first order whose channel routes is kept, and at most ten orders are tried for each way of pairing. A diffusion break cuts both strips, so it counts once.
 
 A diffusion node that only joins two neighbouring gates of a stack, and is neither a port nor a gate net, gets no contact. Its gates then keep Gat.b1 from each other.
 
@@ -31,7 +33,7 @@ Every signal net that reaches the channel gets horizontal Metal1 on the channel 
 - A P strap comes down through its net's tracks, so every other piece over that column must lie lower. An N strap comes up, so every other piece there lies higher. These vertical constraints form a graph between pieces.
 - Tracks are given by the left-edge method from the top track down. A piece takes a track once every piece that must lie above it has a higher one. Pieces that head the longest chain of constraints go first, then by left edge. The result is centred in the channel.
 
-When the constraints form a cycle or leave a piece without a track, a strap moves to Metal2, which crosses the Metal1 tracks freely. Each move is chosen from all columns by the number of pieces left on cycles, then the longest chain, then the count of constraints. A column's straps can both move. The two Metal2 wires then share the column, so the P net's track lies at least two tracks above the N net's. Once the channel routes, every move is undone again, first column first, where the channel still routes without it. Only cells with state elements (quiet_canary/cells.py) may use Metal2, and every Metal2 shape is written to LEF as obstruction.
+A split column adds a constraint of its own: the P gate's piece lies at least two tracks above the N gate's. When the constraints form a cycle or leave a piece without a track, a strap moves to Metal2, which crosses the Metal1 tracks freely. Each move is chosen from all columns by the number of pieces left on cycles, then the longest chain, then the count of constraints. A column's straps can both move. The two Metal2 wires then share the column, so the P net's track lies at least two tracks above the N net's. Once the channel routes, every move is undone again, first column first, where the channel still routes without it. Only cells with state elements (quiet_canary/cells.py) may use Metal2, and every Metal2 shape is written to LEF as obstruction.
 
 ## Compaction
 
@@ -41,6 +43,8 @@ Each column has one x node, and each channel wire has a node at each end. Every 
 |---|---|---|
 | Cnt.f | diffusion contact and gate | Cnt.a + Cnt.f, or L + Cnt.f |
 | Gat.b1 | two gates over one uncontacted diffusion | L + Gat.b1 |
+| Gat.d | a contact whose active is wider than the gate beside it | Cnt.a + Cnt.c + Gat.d, or L + Gat.d + Cnt.c |
+| Act.c, Gat.d | an uncontacted diffusion between gates of different W, where the active steps | Act.c from the wider gate, Gat.d from the narrower |
 | Act.b | the two contacts of a diffusion break | Cnt.a + 2 Cnt.c + Act.b |
 | strip end | cell edge and the outer contacts | template strip end + Cnt.c |
 | M1.b | Metal1 wires of different nets whose y ranges come within M1.b | M1.b, or its corner-to-corner share |
@@ -53,7 +57,9 @@ Each column has one x node, and each channel wire has a node at each end. Every 
 | Metal2 track | two columns with Metal2 straps | one Metal2 pitch, so each has its own track |
 | Metal2 on its track | cell edge and a column with a Metal2 strap | Via1 centre on a Metal2 track |
 
-Heights need no graph. Strips sit where the template puts them, contacts are stacked at Cnt.b and centred, and channel wires sit on their tracks. Pin wires, and wires that take a Metal2 strap, are Via1 plus V1.c high (0.21 um), so a Via1 lands anywhere along them. Other channel wires are M1.a high. A Metal2 strap lands on a Metal1 pad of Via1 plus V1.c wide and Via1 plus V1.c1 high over the contact nearest the channel, and the Metal2 is stretched towards the strip where it would be under Mn.d. After the longest path, each pin wire's left end is moved to the next place where a Via1 lands on a Metal2 track, each Metal2 strap to the next Metal2 track, and the graph is solved again, until nothing moves. Every node only moves right, so this ends.
+Heights need no graph. Strips sit where the template puts them, contacts are stacked at Cnt.b and centred, and channel wires sit on their tracks. Pin wires, and wires that take a Metal2 strap, are Via1 plus V1.c high (0.21 um), so a Via1 lands anywhere along them. Other channel wires are M1.a high. A Metal2 strap lands on a Metal1 pad of Via1 plus V1.c wide and Via1 plus V1.c1 high over the contact nearest the channel, and the Metal2 is stretched towards the strip where it would be under Mn.d. On a strip of a single contact the pad and its strap hold 0.061 um2, under M1.d, so such a pad grows towards the channel to M1.d.
+
+A contact's active is as tall as the wider of its two gates. Beside the narrower gate the active then steps, and its corner must keep Gat.d (0.07 um) from that gate's poly, which Cnt.f alone leaves at 0.06 um. In an uncontacted diffusion between gates of different W, the step lies at the diffusion's node, Act.c from the wider gate and Gat.d from the narrower. After the longest path, each pin wire's left end is moved to the next place where a Via1 lands on a Metal2 track, each Metal2 strap to the next Metal2 track, and the graph is solved again, until nothing moves. Every node only moves right, so this ends.
 
 The solved placement is checked against every edge before it is drawn, and a shortfall stops the build with the rule's name. tests/test_layout.py makes each edge bind in a small case, moves it one grid step closer and expects the rule to be named, and widens the rule's table value by one grid step and expects the layout to move.
 
@@ -70,12 +76,17 @@ The inverter is 3 sites (1.44 um) by 5.88 um, 8.47 um2, against 5.44 um2 for the
 
 ## Flip-flops
 
-Both flip-flops are described in the note Sequential cells. Their channels use all seven tracks (3 to 9). The widths, areas and ratios to the kit's 1.2 V sg13g2_dfrbp_1 (52.62 um2) come from reports/area.md, which `make library` writes from the LEF.
+The flip-flops and the canaries are described in the note Sequential cells. Their channels use all seven tracks (3 to 9). The widths, areas and ratios to the kit's 1.2 V sg13g2_dfrbp_1 (52.62 um2) come from reports/area.md, which `make library` writes from the LEF.
 
 | cell | devices | columns | breaks | Metal2 columns | width | area | area / sg13g2_dfrbp_1 |
 |---|---|---|---|---|---|---|---|
 | qu_hv_dfrbp_1 | 28 | 39 | 5 | 8 | 34 sites, 16.32 um | 95.96 um2 | 1.824 |
 | qu_hv_rstsync_1 | 47 | 67 | 9 | 14 | 57 sites, 27.36 um | 160.88 um2 | 3.057 |
+| qu_hv_canary_h1_g01 | 26 | 37 | 5 | 8 | 32 sites, 15.36 um | 90.32 um2 | 1.716 |
+| qu_hv_canary_h1_g05 | 26 | 45 | 3 | 11 | 42 sites, 20.16 um | 118.54 um2 | 2.253 |
+| qu_hv_canary_h1_g10 | 26 | 75 | 3 | 15 | 72 sites, 34.56 um | 203.21 um2 | 3.862 |
+
+The canaries fold their opposing devices into up to eight fingers (Canary sizing in the retention note), which leaves P fingers alone on slave and RESET_N and N fingers alone on clkb and slave_n. Split columns pair the RESET_N fingers with the clkb fingers, two of them in grade 05 and seven in grade 10. Without them grade 10 was 87 sites (41.76 um) wide, so its middle lay more than 20 um from the taps beside it and drc failed LU.a and LU.b. A row cell must stay narrow enough that its middle lies within 20 um of the ties of the taps beside it.
 
 For qu_hv_dfrbp_1 the best greedy order has seven breaks and a channel density of six, and the improvement step takes it to five breaks at the same density. For qu_hv_rstsync_1 every greedy order has a density of seven or more, and the best one eight, which the seven tracks cannot hold. The improvement step takes it to seven, with nine breaks in place of eleven. With six channel tracks (`make row-trial TRACKS=6`, a 13-track row of 5.46 um) qu_hv_dfrbp_1 still routes, but qu_hv_rstsync_1 finds no order below a density of seven within the limits above, so the row stays at 14 tracks.
 
