@@ -19,6 +19,7 @@ CONSTRAINT = (0, 2, 4)                       # positions in SLEWS of the 3 x 3 t
 STEPS = 8                                    # bisection steps after the bracket
 PUSHOUT = 1.1                                # clock-to-output limit while bisecting
 EDGE = SLEWS[0]                              # edges that no table indexes
+NARROWEST = EDGE / 5                         # ns, low end of the pulse-width brackets
 SETTLE = 0.5                                 # ns after an edge that no measure reads
 CALIBRATION = 30.0                           # ns window of the slowest table point
 STEP_PS = 100                                # largest time step
@@ -28,6 +29,23 @@ MARGIN = 0.1                                 # ns past the last measure
 MIDDLE = 1                                   # slew position of the pin capacitance
 
 HIGH, LOW = 0.9, 0.1                         # a settled output, as a share of VDD
+
+
+@dataclass(frozen=True)
+class Grid:
+    """Table axes of one kind of cell."""
+
+    slews: tuple
+    loads: tuple
+    constraint: tuple                        # positions in slews; one position gives scalar constraints
+    capacitance: int                         # slew position of the pin capacitance
+
+
+# Canaries are clocked only at full supply, so a corner of each axis and the middle serve them
+GRIDS = {
+    "full": Grid(SLEWS, LOADS, CONSTRAINT, MIDDLE),
+    "reduced": Grid(SLEWS[::2], LOADS[::2], (0,), 1),
+}
 
 
 class CharError(Exception):
@@ -134,6 +152,7 @@ class Runner:
         if not self.netlist.is_file():
             raise CharError(f"no extracted netlist {self.netlist}; run signoff extract first")
         self.ports = ports(self.netlist, spec.name)
+        self.grid = GRIDS[spec.tables]
         self.folder = Path(folder)
         self.record = Record()
         self.serial = itertools.count()
@@ -295,7 +314,8 @@ def combinational(runner, output, pin, loads):
 
     # window from the slowest point
     deck = runner.deck(f"{pin} to {output} calibration", "delay")
-    nets, rise, fall, stop = place(deck, CALIBRATION, SLEWS[-1], loads[-1], side_states[0][0])
+    slews = runner.grid.slews
+    nets, rise, fall, stop = place(deck, CALIBRATION, slews[-1], loads[-1], side_states[0][0])
     out_first = "fall" if sense == "negative_unate" else "rise"
     out_second = "rise" if out_first == "fall" else "fall"
     deck.delay("d1", nets[pin], "rise", nets[output], out_first, rise)
@@ -306,12 +326,12 @@ def combinational(runner, output, pin, loads):
     window = 1.5 * worst([values["d1"] + values["t1"], values["d2"] + values["t2"]]) * 1e9 + SETTLE
 
     # table deck
-    deck = runner.deck(f"{pin} to {output}, {len(SLEWS)} x {len(loads)} points, {len(side_states)} side states",
+    deck = runner.deck(f"{pin} to {output}, {len(slews)} x {len(loads)} points, {len(side_states)} side states",
                        "delay")
     points = {}
     stop = 0.0
     for (s, slew), (c, load), (k, (side, _)) in itertools.product(
-            enumerate(SLEWS), enumerate(loads), enumerate(side_states)):
+            enumerate(slews), enumerate(loads), enumerate(side_states)):
         nets, rise, fall, end = place(deck, window, slew, load, side)
         i = nets["index"]
         deck.delay(f"d1_{i}", nets[pin], "rise", nets[output], out_first, rise)
@@ -403,6 +423,21 @@ class Script:
         self.time = start + (max(slew, self.pad) if aligned else slew) + (self.window if wait is None else wait)
         return start
 
+    def pulse(self, pin, level, width):
+        """A pulse to level and back, width long between its 50 % points. A pulse narrower than
+        an edge is a triangle at the slope of a full edge, turning before it reaches the rail."""
+        start, wave = self.time, self.waves[pin]
+        back = wave.level
+        if width >= EDGE:
+            wave.to(start, level, EDGE)
+            wave.to(start + width, back, EDGE)
+        else:
+            half = (EDGE + width) / 2
+            wave.to(start, back + (level - back) * half / EDGE, half)
+            wave.to(start + half, back, half)
+        self.time = start + width + EDGE + self.window
+        return start
+
     def write(self, state):
         """Cleared, then clocked until the ff groups hold state."""
         model = self.model
@@ -435,9 +470,10 @@ def clock_table(runner, model, loads):
     """Clock-to-output tables, their energies and the clock pin's own energy."""
     vdd = runner.corner.vdd
     states = model.states()
+    slews = runner.grid.slews
 
     def place(deck, window, slew, load):
-        script = Script(model, window, pad=SLEWS[-1])
+        script = Script(model, window, pad=slews[-1])
         script.write(states[-2])
         events = []
         start = script.set(model.clock, 1, slew, aligned=True)
@@ -459,16 +495,16 @@ def clock_table(runner, model, loads):
             deck.measure(f"e_{name}_{tag}", f"integ i(vvdd_{i}) from={start:.6g}n to={end:.6g}n")
 
     deck = runner.deck(f"{model.clock} calibration", "delay")
-    nets, events, stop = place(deck, CALIBRATION, SLEWS[-1], loads[-1])
+    nets, events, stop = place(deck, CALIBRATION, slews[-1], loads[-1])
     measure(deck, nets, events, "c")
     values = runner.run(deck, stop)
     slowest = worst(values[f"d_{name}_{pin.lower()}_c"] + values[f"t_{name}_{pin.lower()}_c"]
                   for name, _, _, edges in events for pin in edges)
     window = 1.5 * slowest * 1e9 + SETTLE
 
-    deck = runner.deck(f"{model.clock} to outputs, {len(SLEWS)} x {len(loads)} points", "delay")
+    deck = runner.deck(f"{model.clock} to outputs, {len(slews)} x {len(loads)} points", "delay")
     placed, stop = {}, 0.0
-    for (s, slew), (c, load) in itertools.product(enumerate(SLEWS), enumerate(loads)):
+    for (s, slew), (c, load) in itertools.product(enumerate(slews), enumerate(loads)):
         nets, events, end = place(deck, window, slew, load)
         measure(deck, nets, events, str(nets["index"]))
         placed[(s, c)] = (nets["index"], events, load)
@@ -494,16 +530,16 @@ def clear_table(runner, model, loads, window):
     """Clear-to-output tables. At each point each output takes the slowest delay over the side
     states, the middle of their transitions, and the energy of the slowest side state."""
     vdd = runner.corner.vdd
+    slews = runner.grid.slews
     full = model.states()[-1]
-    others = sorted((pin for pin in inputs(model.spec) if pin != model.clear), key=lambda pin: pin != model.clock)
-    sides = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+    sides = clear_sides(model)
     edges = output_edges(model, full, {name: 0 for name in full})
 
-    deck = runner.deck(f"{model.clear} to outputs, {len(SLEWS)} x {len(loads)} points, {len(sides)} side states",
+    deck = runner.deck(f"{model.clear} to outputs, {len(slews)} x {len(loads)} points, {len(sides)} side states",
                        "clear")
     placed, stop = {}, 0.0
-    for (s, slew), (c, load), (k, side) in itertools.product(enumerate(SLEWS), enumerate(loads), enumerate(sides)):
-        script = Script(model, window, pad=SLEWS[-1])
+    for (s, slew), (c, load), (k, side) in itertools.product(enumerate(slews), enumerate(loads), enumerate(sides)):
+        script = Script(model, window, pad=slews[-1])
         script.write(full)
         for pin, level in side.items():
             script.set(pin, level, wait=SETTLE)
@@ -519,7 +555,7 @@ def clear_table(runner, model, loads, window):
     values = runner.run(deck, stop)
 
     points, chosen = {}, {pin: [] for pin in edges}
-    for s, c in itertools.product(range(len(SLEWS)), range(len(loads))):
+    for s, c in itertools.product(range(len(slews)), range(len(loads))):
         charged = sum(loads[c] * 1e-12 * vdd * vdd for edge in edges.values() if edge == "rise")
         point = {}
         for pin, edge in edges.items():
@@ -612,18 +648,19 @@ class Timing:
 def setup_hold(runner, timing, kind):
     """setup_rising or hold_rising of the data pin, rise and fall constraints on 3 x 3 points."""
     model = timing.model
-    light = loaded(model, LOADS[0])
+    slews, positions = runner.grid.slews, runner.grid.constraint
+    light = loaded(model, runner.grid.loads[0])
     brackets = {}
-    for data, clock, new in itertools.product(CONSTRAINT, CONSTRAINT, (1, 0)):
+    for data, clock, new in itertools.product(positions, positions, (1, 0)):
         d = timing.delay(clock, new if kind == "setup" else 1 - new)
-        brackets[(data, clock, new)] = (-d, 2 * d + SLEWS[data] / 2)
+        brackets[(data, clock, new)] = (-d, 2 * d + slews[data] / 2)
 
-    span = max(high for low, high in brackets.values()) + SLEWS[CONSTRAINT[-1]] / 2
-    before = max(-low for low, high in brackets.values()) + SLEWS[CONSTRAINT[-1]] / 2
+    span = max(high for low, high in brackets.values()) + slews[positions[-1]] / 2
+    before = max(-low for low, high in brackets.values()) + slews[positions[-1]] / 2
 
     def place(deck, key, value):
         data, clock, new = key
-        data_slew, clock_slew = SLEWS[data], SLEWS[clock]
+        data_slew, clock_slew = slews[data], slews[clock]
         low, high = brackets[key]
         captured = new if kind == "setup" else 1 - new
         script = Script(model, timing.window)
@@ -644,28 +681,29 @@ def setup_hold(runner, timing, kind):
 
     found = bisect(runner, f"{kind} of {model.data}", brackets, place)
     return {"rise_constraint": {(data, clock): found[(data, clock, 1)] for data, clock in
-                                itertools.product(CONSTRAINT, CONSTRAINT)},
+                                itertools.product(positions, positions)},
             "fall_constraint": {(data, clock): found[(data, clock, 0)] for data, clock in
-                                itertools.product(CONSTRAINT, CONSTRAINT)}}
+                                itertools.product(positions, positions)}}
 
 
 def recovery_removal(runner, timing, kind):
     """recovery_rising or removal_rising of the clear pin on 3 x 3 points. A cell of n stages
     shows the edge that the release met on its output n edges later."""
     model = timing.model
-    light = loaded(model, LOADS[0])
+    slews, positions = runner.grid.slews, runner.grid.constraint
+    light = loaded(model, runner.grid.loads[0])
     stages = len(model.flops)
     brackets = {}
-    for release, clock in itertools.product(CONSTRAINT, CONSTRAINT):
+    for release, clock in itertools.product(positions, positions):
         d = timing.delay(clock, 1)
-        brackets[(release, clock)] = (-d, 2 * d + SLEWS[release] / 2)
+        brackets[(release, clock)] = (-d, 2 * d + slews[release] / 2)
 
-    span = max(high for low, high in brackets.values()) + SLEWS[CONSTRAINT[-1]] / 2
-    before = max(-low for low, high in brackets.values()) + SLEWS[CONSTRAINT[-1]] / 2
+    span = max(high for low, high in brackets.values()) + slews[positions[-1]] / 2
+    before = max(-low for low, high in brackets.values()) + slews[positions[-1]] / 2
 
     def place(deck, key, value):
         release, clock = key
-        release_slew, clock_slew = SLEWS[release], SLEWS[clock]
+        release_slew, clock_slew = slews[release], slews[clock]
         low, high = brackets[key]
         waves = {pin: Wave(0) for pin in inputs(model.spec)}
         start = 0.2
@@ -678,7 +716,7 @@ def recovery_removal(runner, timing, kind):
         else:
             edge = ready + before
             waves[model.clear].to(edge + value - release_slew / 2, 1, release_slew)
-        period = span + SLEWS[CONSTRAINT[-1]] + timing.window
+        period = span + slews[positions[-1]] + timing.window
         edges = [edge + n * period for n in range(stages)]
         for at in edges:
             waves[model.clock].to(at - clock_slew / 2, 1, clock_slew)
@@ -694,20 +732,28 @@ def recovery_removal(runner, timing, kind):
     return {"rise_constraint": found}
 
 
+def clear_sides(model):
+    """Levels of the other inputs while a clear pulse is judged, the clock set first."""
+    others = sorted((pin for pin in inputs(model.spec) if pin != model.clear), key=lambda pin: pin != model.clock)
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
 def pulse_widths(runner, timing):
-    """Least high and low clock pulse and least clear pulse, at the fastest edge."""
+    """Least high and low clock pulse, and least clear pulse over the levels of the other inputs,
+    at the fastest edge."""
     model = timing.model
-    light = loaded(model, LOADS[0])
+    light = loaded(model, runner.grid.loads[0])
     states = model.states()
+    sides = clear_sides(model)
     d = timing.delay(0, 1)
-    brackets = {"clock_high": (EDGE, 3 * d), "clock_low": (EDGE, 3 * d), "clear_low": (EDGE, 3 * d)}
+    keys = ["clock_high", "clock_low"] + [("clear_low", k) for k in range(len(sides))]
+    brackets = {key: (NARROWEST, 3 * d) for key in keys}
 
     def place(deck, key, value):
         script = Script(model, timing.window)
         if key == "clock_high":
             script.write(states[-2])
-            start = script.set(model.clock, 1, wait=value - EDGE)
-            script.set(model.clock, 0)
+            start = script.pulse(model.clock, 1, value)
             nets = deck.add(script.waves, light)
             edge = start + EDGE / 2
         elif key == "clock_low":
@@ -717,20 +763,22 @@ def pulse_widths(runner, timing):
             script.set(model.clock, 1)
             if model.data:
                 script.set(model.data, 1, wait=SETTLE)
-            start = script.set(model.clock, 0, wait=value - EDGE)
-            edge = script.set(model.clock, 1) + EDGE / 2
+            edge = script.pulse(model.clock, 0, value) + EDGE / 2 + value
             nets = deck.add(script.waves, light)
         else:
             script.write(states[-1])
-            start = script.set(model.clear, 0, wait=value - EDGE)
-            script.set(model.clear, 1)
+            for pin, level in sides[key[1]].items():
+                script.set(pin, level, wait=SETTLE)
+            script.pulse(model.clear, 0, value)
             nets = deck.add(script.waves, light)
             return stayed(deck, nets, timing.output, 0, script.time - timing.window / 2, script.time), \
                 script.time
         end = edge + PUSHOUT * d + timing.window
         return crossed(deck, nets, timing.output, 1, edge + PUSHOUT * d, end), end
 
-    return bisect(runner, "pulse widths", brackets, place, "width")
+    found = bisect(runner, "pulse widths", brackets, place, "width")
+    return {"clock_high": found["clock_high"], "clock_low": found["clock_low"],
+            "clear_low": worst(found[("clear_low", k)] for k in range(len(sides)))}
 
 
 # PINS AND LEAKAGE
@@ -819,7 +867,7 @@ def pins_and_leakage(runner, model, window):
     else:
         cases = situations(model)
     internal = nodes(runner.netlist, spec.name, runner.ports)
-    slew = SLEWS[MIDDLE]
+    slews, capacitance = runner.grid.slews, runner.grid.capacitance
 
     # write, read back, toggle
     deck, placed, stop = runner.deck("pin capacitance, pin energy and states", "pins"), [], 0.0
@@ -840,7 +888,7 @@ def pins_and_leakage(runner, model, window):
                 quiet = all(evaluate(spec.function[out], levels) == evaluate(spec.function[out], {**levels, pin: 1})
                             for out in outputs(spec))
             edges = []
-            for index, slew in enumerate(SLEWS):
+            for index, slew in enumerate(slews):
                 rise = script.set(pin, 1, slew, wait=SETTLE)
                 fall = script.set(pin, 0, slew, wait=SETTLE)
                 edges.append((rise, fall, script.time))
@@ -851,7 +899,7 @@ def pins_and_leakage(runner, model, window):
             deck.measure(f"n{k}_{i}", f"find v(xdut{i}.{node}) at={settled:.6g}n")
         for pin, (edges, quiet) in toggles.items():
             source = f"v{pin.lower()}_{i}"
-            rise, fall, end = edges[MIDDLE]
+            rise, fall, end = edges[capacitance]
             deck.measure(f"qr_{pin.lower()}_{i}", f"integ i({source}) from={rise:.6g}n to={fall:.6g}n")
             deck.measure(f"qf_{pin.lower()}_{i}", f"integ i({source}) from={fall:.6g}n to={end:.6g}n")
             if not quiet:
@@ -901,7 +949,7 @@ def pins_and_leakage(runner, model, window):
                  for name in ("rise_capacitance", "fall_capacitance")}
         quiet = [entry for entry in entries if "rise_power" in entry]
         for name in ("rise_power", "fall_power") if quiet else ():
-            found[name] = [worst(entry[name][index] for entry in quiet) for index in range(len(SLEWS))]
+            found[name] = [worst(entry[name][index] for entry in quiet) for index in range(len(slews))]
         pins[pin] = found
     return {"leakage": leakage, "pins": pins}
 
@@ -915,17 +963,18 @@ def grid(points, name, rows, columns, pick=worst):
 
 def combinational_cell(runner):
     spec = runner.spec
+    slews, loads = runner.grid.slews, runner.grid.loads
     arcs, window = [], SETTLE
     for output in outputs(spec):
         for pin in inputs(spec):
             if not sides(spec, output, pin):
                 continue
-            found = combinational(runner, output, pin, LOADS)
+            found = combinational(runner, output, pin, loads)
             names = [name for name in next(iter(found["points"].values()))]
-            tables = {name: grid(found["points"], name, len(SLEWS), len(LOADS),
+            tables = {name: grid(found["points"], name, len(slews), len(loads),
                                  middle if name.endswith("_transition") else worst)
                       for name in names if not name.endswith("_power")}
-            power = {name: grid(found["points"], name, len(SLEWS), len(LOADS))
+            power = {name: grid(found["points"], name, len(slews), len(loads))
                      for name in names if name.endswith("_power")}
             arcs.append({"pin": output, "related": pin, "type": "combinational", "sense": found["sense"],
                          "tables": tables, "power": power})
@@ -936,15 +985,16 @@ def combinational_cell(runner):
 
 def sequential_cell(runner, pool):
     spec = runner.spec
+    slews, loads, positions = runner.grid.slews, runner.grid.loads, runner.grid.constraint
     model = Model(spec)
-    clock = clock_table(runner, model, LOADS)
+    clock = clock_table(runner, model, loads)
     points = clock["points"]
-    light = [points[(s, 0)] for s in range(len(SLEWS))]
+    light = [points[(s, 0)] for s in range(len(slews))]
     window = 1.5 * worst(value for point in light for key, value in point.items()
                        if isinstance(key, tuple) and key[1].startswith(("cell_", "rise_t", "fall_t"))) + SETTLE
     timing = Timing(model, clock, window)
 
-    jobs = {"clear": pool.submit(clear_table, runner, model, LOADS, clock["window"]),
+    jobs = {"clear": pool.submit(clear_table, runner, model, loads, clock["window"]),
             "recovery": pool.submit(recovery_removal, runner, timing, "recovery"),
             "removal": pool.submit(recovery_removal, runner, timing, "removal"),
             "widths": pool.submit(pulse_widths, runner, timing),
@@ -959,26 +1009,26 @@ def sequential_cell(runner, pool):
         tables = {}
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             if (pin, name) in points[(0, 0)]:
-                tables[name] = grid(points, (pin, name), len(SLEWS), len(LOADS))
+                tables[name] = grid(points, (pin, name), len(slews), len(loads))
         power = {}
         if pin == timing.output:
             for name in ("rise_power", "fall_power"):
                 if (pin, name) in points[(0, 0)]:
-                    power[name] = grid(points, (pin, name), len(SLEWS), len(LOADS))
+                    power[name] = grid(points, (pin, name), len(slews), len(loads))
         arcs.append({"pin": pin, "related": model.clock, "type": "rising_edge", "sense": "non_unate",
                      "tables": tables, "power": power})
     clear = done["clear"]
     for pin, edge in clear["edges"].items():
-        tables = {name: grid(clear["points"], (pin, name), len(SLEWS), len(LOADS))
+        tables = {name: grid(clear["points"], (pin, name), len(slews), len(loads))
                   for name in (f"cell_{edge}", f"{edge}_transition")}
-        power = {"fall_power": grid(clear["points"], (pin, "energy_fall"), len(SLEWS), len(LOADS))} \
+        power = {"fall_power": grid(clear["points"], (pin, "energy_fall"), len(slews), len(loads))} \
             if pin == timing.output else {}
         arcs.append({"pin": pin, "related": model.clear, "type": "clear" if edge == "fall" else "preset",
                      "sense": "positive_unate" if edge == "fall" else "negative_unate",
                      "tables": tables, "power": power})
 
     def constraint_grid(found):
-        return [[found[(row, column)] for column in CONSTRAINT] for row in CONSTRAINT]
+        return [[found[(row, column)] for column in positions] for row in positions]
 
     constraints = []
     if model.data:
@@ -1002,8 +1052,9 @@ def characterise(spec, corner, netlist, folder, pool):
     start = time.time()
     result = sequential_cell(runner, pool) if spec.flip_flops else combinational_cell(runner)
     record = runner.record
-    result.update(cell=spec.name, corner=corner.name, slews=list(SLEWS), loads=list(LOADS),
-                  constraint_slews=[SLEWS[i] for i in CONSTRAINT],
+    grid_used = runner.grid
+    result.update(cell=spec.name, corner=corner.name, slews=list(grid_used.slews), loads=list(grid_used.loads),
+                  constraint_slews=[grid_used.slews[i] for i in grid_used.constraint],
                   record={"runs": record.runs, "instance_ns": round(record.instance_ns, 1),
                           "cpu_s": round(record.cpu_s, 1), "wall_s": round(time.time() - start, 1),
                           "kinds": {kind: {"runs": runs, "instance_ns": round(ns, 1), "cpu_s": round(cpu, 2)}

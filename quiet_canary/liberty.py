@@ -47,8 +47,52 @@ def area(cell, lef_folder):
 
 
 # TEMPLATES
-def header(corner, record):
+def names(record):
+    """Template names of a record's axes; a single constraint slew gives scalar constraints."""
     slews, loads, constraint = record["slews"], record["loads"], record["constraint_slews"]
+    return {"delay": f"delay_{len(slews)}x{len(loads)}",
+            "constraint": "scalar" if len(constraint) == 1 else f"constraint_{len(constraint)}x{len(constraint)}",
+            "pin_energy": f"energy_{len(slews)}",
+            "energy": f"energy_{len(slews)}x{len(loads)}"}
+
+
+def templates(record):
+    slews, loads, constraint = record["slews"], record["loads"], record["constraint_slews"]
+    name = names(record)
+    found = {
+        name["delay"]: ["  lu_table_template ({}) {{",
+                        "    variable_1 : input_net_transition;",
+                        "    variable_2 : total_output_net_capacitance;",
+                        f"    index_1 ({row(slews)});",
+                        f"    index_2 ({row(loads)});",
+                        "  }"],
+        name["pin_energy"]: ["  power_lut_template ({}) {{",
+                             "    variable_1 : input_transition_time;",
+                             f"    index_1 ({row(slews)});",
+                             "  }"],
+        name["energy"]: ["  power_lut_template ({}) {{",
+                         "    variable_1 : input_transition_time;",
+                         "    variable_2 : total_output_net_capacitance;",
+                         f"    index_1 ({row(slews)});",
+                         f"    index_2 ({row(loads)});",
+                         "  }"],
+    }
+    if name["constraint"] != "scalar":
+        found[name["constraint"]] = ["  lu_table_template ({}) {{",
+                                     "    variable_1 : constrained_pin_transition;",
+                                     "    variable_2 : related_pin_transition;",
+                                     f"    index_1 ({row(constraint)});",
+                                     f"    index_2 ({row(constraint)});",
+                                     "  }"]
+    return {key: [lines[0].format(key), *lines[1:]] for key, lines in found.items()}
+
+
+def header(corner, records):
+    defined = {}
+    for cell, record in records.items():
+        for key, lines in templates(record).items():
+            if defined.setdefault(key, lines) != lines:
+                raise ValueError(f"{cell} was characterised on other axes than {key} of the rest of the library")
     return [
         f"library ({LIBRARY}_{corner.name}) {{",
         "  delay_model : table_lookup;",
@@ -80,28 +124,7 @@ def header(corner, record):
         "  default_inout_pin_cap : 0;",
         "  default_cell_leakage_power : 0;",
         "  default_leakage_power_density : 0;",
-        "  lu_table_template (delay_5x5) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({row(slews)});",
-        f"    index_2 ({row(loads)});",
-        "  }",
-        "  lu_table_template (constraint_3x3) {",
-        "    variable_1 : constrained_pin_transition;",
-        "    variable_2 : related_pin_transition;",
-        f"    index_1 ({row(constraint)});",
-        f"    index_2 ({row(constraint)});",
-        "  }",
-        "  power_lut_template (energy_5) {",
-        "    variable_1 : input_transition_time;",
-        f"    index_1 ({row(slews)});",
-        "  }",
-        "  power_lut_template (energy_5x5) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({row(slews)});",
-        f"    index_2 ({row(loads)});",
-        "  }",
+        *[line for lines in defined.values() for line in lines],
     ]
 
 
@@ -140,6 +163,7 @@ def cell(spec, record, lef_folder):
 
 def input_pin(pin, record, clock):
     found = record["pins"][pin]
+    template = names(record)
     lines = []
     if clock:
         lines.append("      clock : true;")
@@ -154,7 +178,9 @@ def input_pin(pin, record, clock):
         lines += ["      timing () {", f'        related_pin : "{constraint["related"]}";',
                   f"        timing_type : {constraint['type']};"]
         for name, table in constraint["tables"].items():
-            lines += group(name, "constraint_3x3", table, "        ")
+            if template["constraint"] == "scalar":
+                table = table[0][0]
+            lines += group(name, template["constraint"], table, "        ")
         lines.append("      }")
     if pin in record["widths"]:
         lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
@@ -165,12 +191,14 @@ def input_pin(pin, record, clock):
         for name in ("rise_power", "fall_power"):
             if not isinstance(found[name], list) or len(found[name]) != len(record["slews"]):
                 raise ValueError(f"pin {pin}: {name} needs one value for each slew")
-        lines += ["      internal_power () {", *group("rise_power", "energy_5", found["rise_power"], "        "),
-                  *group("fall_power", "energy_5", found["fall_power"], "        "), "      }"]
+        lines += ["      internal_power () {",
+                  *group("rise_power", template["pin_energy"], found["rise_power"], "        "),
+                  *group("fall_power", template["pin_energy"], found["fall_power"], "        "), "      }"]
     return lines
 
 
 def output_pin(spec, pin, record, loads):
+    template = names(record)
     lines = [f'      function : "{spec.function[pin]}";', f"      max_capacitance : {number(loads[-1])};"]
     for arc in record["arcs"]:
         if arc["pin"] != pin:
@@ -178,26 +206,21 @@ def output_pin(spec, pin, record, loads):
         lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
                   f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['type']};"]
         for name, table in arc["tables"].items():
-            lines += group(name, "delay_5x5", table, "        ")
+            lines += group(name, template["delay"], table, "        ")
         lines.append("      }")
     for arc in record["arcs"]:
         if arc["pin"] != pin or not arc["power"]:
             continue
         lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
         for name, table in arc["power"].items():
-            lines += group(name, "energy_5x5", table, "        ")
+            lines += group(name, template["energy"], table, "        ")
         lines.append("      }")
     return lines
 
 
 def write(corner, records, lef_folder, path, source):
     specs = {spec.name: spec for spec in CELLS}
-    first = next(iter(records.values()))
-    for name, record in records.items():
-        for axis in ("slews", "loads", "constraint_slews"):
-            if record[axis] != first[axis]:
-                raise ValueError(f"{name} was characterised on other {axis} than the rest of the library")
-    lines = [f"/* Generated by {GENERATOR} from {source} */", *header(corner, first)]
+    lines = [f"/* Generated by {GENERATOR} from {source} */", *header(corner, records)]
     for name, record in records.items():
         lines += cell(specs[name], record, lef_folder)
     lines += ["}", ""]

@@ -225,6 +225,41 @@ def test_wave_steps_back():
         wave.to(1.49, 0, 0.5)
 
 
+def _crossings(points, level):
+    """Times at which a piecewise-linear wave passes level."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("width", [characterise.NARROWEST, 0.049, characterise.EDGE, 0.3])
+def test_pulse_width_between_its_half_points(width):
+    script = characterise.Script(Model(FLIP_FLOP), 1.0)
+    script.set("RESET_N", 1)
+    start = script.pulse("RESET_N", 0, width)
+    points = [point for point in script.waves["RESET_N"].points if point[0] >= start]
+    first, second = _crossings(points, 0.5)
+    assert second - first == pytest.approx(width)
+    assert first == pytest.approx(start + characterise.EDGE / 2)
+    slopes = {round(abs((v1 - v0) / (t1 - t0)), 9) for (t0, v0), (t1, v1) in zip(points, points[1:])
+              if t1 > t0 and v1 != v0}
+    assert slopes == {round(1 / characterise.EDGE, 9)}
+    assert min(v for _, v in points) == pytest.approx(max(0.0, 0.5 - width / (2 * characterise.EDGE)))
+    assert script.time == pytest.approx(start + width + characterise.EDGE + 1.0)
+
+
+def test_pulse_of_an_edge_or_more_matches_two_edges():
+    pulsed, stepped = (characterise.Script(Model(FLIP_FLOP), 1.0) for _ in range(2))
+    pulsed.pulse("CLK", 1, 0.3)
+    start = stepped.set("CLK", 1, wait=0.3 - characterise.EDGE)
+    stepped.set("CLK", 0)
+    assert pulsed.waves["CLK"].points == stepped.waves["CLK"].points
+    assert pulsed.time == pytest.approx(stepped.time)
+    assert start == pytest.approx(0.2)
+
+
 # SEQUENTIAL MODELS
 def test_model_of_flip_flop():
     model = Model(FLIP_FLOP)
@@ -277,6 +312,30 @@ def test_situations_of_synchroniser():
         ({"IQ1": 1, "IQ2": 1}, {"CLK": 0, "RESET_N": 1}),
         ({"IQ1": 1, "IQ2": 1}, {"CLK": 1, "RESET_N": 1}),
     ]
+
+
+def test_clear_sides_set_the_clock_first():
+    assert characterise.clear_sides(Model(FLIP_FLOP)) == [
+        {"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0}, {"CLK": 1, "D": 1}]
+    assert characterise.clear_sides(Model(SYNCHRONISER)) == [{"CLK": 0}, {"CLK": 1}]
+
+
+@pytest.mark.parametrize("widths", [(0.1, 0.2, 0.15, 0.12), (0.2, 0.1, 0.12, 0.15)])
+def test_clear_pulse_width_is_the_widest_over_the_sides(monkeypatch, widths):
+    class Timing:
+        model = Model(FLIP_FLOP)
+        window = 1.0
+
+        def delay(self, slew, level):
+            return 0.5
+
+    def canned(runner, title, brackets, place, kind):
+        assert sorted(key for key in brackets if key[0] == "clear_low") == [("clear_low", k) for k in range(4)]
+        return {"clock_high": 0.3, "clock_low": 0.25, **{("clear_low", k): w for k, w in enumerate(widths)}}
+
+    monkeypatch.setattr(characterise, "bisect", canned)
+    runner = type("R", (), {"grid": characterise.GRIDS["full"]})()
+    assert characterise.pulse_widths(runner, Timing()) == {"clock_high": 0.3, "clock_low": 0.25, "clear_low": 0.2}
 
 
 # BISECTION

@@ -195,6 +195,73 @@ def test_opensta_reads_without_warning(written):
     assert "Warning" not in output and "Error" not in output, output
 
 
+# A CELL ON THE REDUCED GRID
+def _reduced(record):
+    """The record on every other slew and load, with its constraints at the fastest edges."""
+    reduced = copy.deepcopy(record)
+    reduced.update(cell="qu_hv_canary_h1_g01", slews=list(SLEWS[::2]), loads=list(LOADS[::2]),
+                   constraint_slews=[SLEWS[0]])
+    for arc in reduced["arcs"]:
+        for tables in (arc["tables"], arc["power"]):
+            for name, table in tables.items():
+                tables[name] = [row[::2] for row in table[::2]]
+    for check in reduced["constraints"]:
+        check["tables"] = {name: [[table[0][0]]] for name, table in check["tables"].items()}
+    for pin in reduced["pins"].values():
+        for name in ("rise_power", "fall_power"):
+            pin[name] = pin[name][::2]
+    reduced["arcs"] = [arc for arc in reduced["arcs"] if arc["pin"] != "Q_N"]
+    reduced["leakage"] = {when.replace("&Q_N", "").replace("&!Q_N", ""): value
+                          for when, value in reduced["leakage"].items()}
+    return reduced
+
+
+@pytest.fixture(scope="module")
+def mixed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("reduced")
+    records = _records()
+    records["qu_hv_canary_h1_g01"] = _reduced(records["qu_hv_dfrbp_1"])
+    path = folder / "qu_hv_typ_3p30V_25C.lib"
+    liberty.write(TYPICAL, records, _lef(folder / "lef", NAMES + ["qu_hv_canary_h1_g01"]), path, "test records")
+    return path
+
+
+def test_reduced_grid_has_its_own_templates(mixed):
+    parsed = liberty_read.parse(mixed.read_text(), str(mixed))
+    delay = parsed.find("lu_table_template", "delay_3x3")[0]
+    assert delay.complex["index_1"] == [[", ".join(f"{slew:g}" for slew in SLEWS[::2])]]
+    assert delay.complex["index_2"] == [[", ".join(f"{load:g}" for load in LOADS[::2])]]
+    assert parsed.find("lu_table_template", "delay_5x5")
+    assert parsed.find("power_lut_template", "energy_3")
+    assert not parsed.find("lu_table_template", "constraint_1x1")
+
+
+def test_reduced_grid_writes_scalar_constraints(mixed):
+    parsed = liberty_read.parse(mixed.read_text(), str(mixed))
+    d = _cell(parsed, "qu_hv_canary_h1_g01").find("pin", "D")[0]
+    setup = [t for t in d.find("timing") if t.attributes["timing_type"] == "setup_rising"][0]
+    assert setup.find("rise_constraint")[0].args == ["scalar"]
+    assert setup.find("rise_constraint")[0].complex["values"] == [["0.2"]]
+    q = _cell(parsed, "qu_hv_canary_h1_g01").find("pin", "Q")[0]
+    assert {group.args[0] for timing in q.find("timing") for group in timing.groups} == {"delay_3x3"}
+
+
+def test_opensta_reads_the_reduced_grid_without_warning(mixed):
+    test_opensta_reads_without_warning(mixed)
+
+
+def test_two_grids_of_one_size_are_refused(tmp_path):
+    records = _records()
+    other = _reduced(records["qu_hv_dfrbp_1"])
+    records["qu_hv_canary_h1_g01"] = other
+    clash = copy.deepcopy(other)
+    clash.update(cell="qu_hv_canary_h1_g05", slews=list(SLEWS[1:4]))
+    records["qu_hv_canary_h1_g05"] = clash
+    with pytest.raises(ValueError, match="qu_hv_canary_h1_g05 was characterised on other axes than delay_3x3"):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef", NAMES + ["qu_hv_canary_h1_g01", "qu_hv_canary_h1_g05"]),
+                      tmp_path / "out.lib", "test records")
+
+
 # BROKEN INPUTS
 def test_lef_without_size(tmp_path):
     folder = _lef(tmp_path / "lef", size="SITE qu_hv_site ;")
