@@ -6,8 +6,8 @@ HDL_PY := $(HDL_VENV)/bin/python
 BUILD := build
 CONFIG := signoff/qu_hv.toml
 
-.PHONY: library drawn extract characterise liberty verilog crosscheck views test unit signoff venv clean ratio row-trial \
-	retention sizing
+.PHONY: library drawn extract schematics characterise liberty verilog crosscheck views test unit signoff venv clean \
+	ratio row-trial retention sizing
 
 library: drawn characterise verilog
 
@@ -19,6 +19,12 @@ drawn: venv
 
 extract: drawn
 	signoff extract $(CONFIG)
+
+# Layouts with the committed netlists and sticks replaced by the rebuilt ones, after a change
+# of a cell source; the grade-swap fault builds with this.
+schematics: drawn
+	cp $(BUILD)/cdl/*.cdl cdl/
+	cp $(BUILD)/sticks/*.stick sticks/
 
 # Liberty of every corner, from ngspice runs on the extracted netlists.
 characterise: extract
@@ -82,7 +88,7 @@ retention: extract
 # Scan of the canary sizing table on the schematic, beside the core flip-flops.
 sizing: venv
 	rm -rf $(BUILD)/sizing
-	$(HDL_PY) cells/export.py $(BUILD)/sizing/cdl dff canary
+	$(HDL_PY) cells/export.py $(BUILD)/sizing/cdl dff canary:BANK
 	$(PY) -m quiet_canary.bench.retention schematic $(BUILD)
 
 # The bench exports the CDL itself, so it does not wait on the drawn views.

@@ -41,5 +41,6 @@ def sizes(row):
     return table
 
 
-CELLS = [cell(f"qu_hv_canary_h1_g{grade:02d}", ["D", "CLK", "RESET_N"], ["Q"], CANARY, sizes(row))
-         for grade, row in H1.items()]
+BANK = [cell(f"qu_hv_canary_h1_g{grade:02d}", ["D", "CLK", "RESET_N"], ["Q"], CANARY, sizes(row))
+        for grade, row in H1.items()]
+CELLS = [module for module in BANK if module.name[-3:] in ("g01", "g05", "g10")]

@@ -6,7 +6,7 @@ from pathlib import Path
 import hdl21 as h
 import ihp_hdl21
 
-FAMILIES = ["tap", "inv", "dff"]
+FAMILIES = ["tap", "inv", "dff", "canary"]
 GENERATOR = "cells/export.py (Hdl21 {version}, ihp-hdl21)"
 
 
@@ -26,8 +26,9 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     sys.path.insert(0, str(Path(__file__).resolve().parent))
     for family in argv[2:] or FAMILIES:
+        family, _, group = family.partition(":")
         source = importlib.import_module(family)
-        for module in source.CELLS:
+        for module in getattr(source, group or "CELLS"):
             (out / f"{module.name}.cdl").write_text(netlist(module, family))
     return 0
 

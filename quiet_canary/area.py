@@ -2,13 +2,14 @@ import re
 import sys
 from pathlib import Path
 
+from .cells import CELLS as SPECS
 from .rules import PROJECT, RuleError, kit_root
 
 GENERATOR = "python -m quiet_canary.area"
 KIT = "ihp-sg13g2"
 KIT_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 REFERENCE = "sg13g2_dfrbp_1"
-CELLS = ["qu_hv_inv_1", "qu_hv_dfrbp_1", "qu_hv_rstsync_1"]
+CELLS = [spec.name for spec in SPECS if spec.function]
 NUMBER = r"[0-9]+(?:\.[0-9]+)?"
 
 

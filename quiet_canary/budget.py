@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ GENERATOR = "python -m quiet_canary.budget"
 CORES = 2
 BUDGET_MIN = 20                              # characterisation, 3 corners, on 2 cores
 CANARIES = 20
+CANARY_NAME = re.compile(r"qu_hv_canary_h[01]_g\d+$")
 
 # Cells of the plan not characterised yet, each as a multiple of a measured cell's decks.
 # A canary is the flip-flop with 3 x 3 delay tables and one point for each constraint.
@@ -77,10 +79,16 @@ def report(records):
         cpu = sum(records[(basis, corner)]["cpu_s"] for corner in corners) * factor
         total += cpu
         lines.append(f"| {name} | {factor:g} x {basis} ({reason}) | {cpu / 60:.1f} |")
-    per_canary = sum(canary(records[("qu_hv_dfrbp_1", corner)]) for corner in corners)
-    total += CANARIES * per_canary
-    lines.append(f"| {CANARIES} canaries | qu_hv_dfrbp_1 by kind of deck: delay and clear x 9/25, "
-                 f"constraints x 1/9, widths and pins x 1 | {CANARIES * per_canary / 60:.1f} |")
+    drawn = [cell for cell in cells if CANARY_NAME.match(cell)]
+    count = CANARIES - len(drawn)
+    if drawn:
+        per_canary = sum(records[(cell, corner)]["cpu_s"] for cell in drawn for corner in corners) / len(drawn)
+        basis = f"the mean of {', '.join(drawn)}"
+    else:
+        per_canary = sum(canary(records[("qu_hv_dfrbp_1", corner)]) for corner in corners)
+        basis = "qu_hv_dfrbp_1 by kind of deck: delay and clear x 9/25, constraints x 1/9, widths and pins x 1"
+    total += count * per_canary
+    lines.append(f"| {count} canaries not drawn | {basis} | {count * per_canary / 60:.1f} |")
     wall = total / CORES / 60
     lines += ["", f"The whole library needs {total / 60:.1f} CPU minutes, or {wall:.1f} minutes on {CORES} "
               f"cores if the pool keeps both busy. The budget is {BUDGET_MIN} minutes"

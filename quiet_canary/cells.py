@@ -19,6 +19,7 @@ class CellSpec:
     function: dict = field(default_factory=dict)
     flip_flops: tuple = ()
     dont_use: bool = False                   # instantiated by name only
+    tables: str = "full"                     # grid of the characteriser
 
 
 CELLS = [
@@ -33,4 +34,10 @@ CELLS = [
              {"Q": "IQ2"},
              (FlipFlop("IQ1", "CLK", "1", "!RESET_N"), FlipFlop("IQ2", "CLK", "IQ1", "!RESET_N")),
              dont_use=True),
+    *(CellSpec(f"qu_hv_canary_h1_g{grade:02d}", "CORE",
+               {"D": "input", "CLK": "input", "RESET_N": "input", "Q": "output"},
+               {"Q": "IQ"},
+               (FlipFlop("IQ", "CLK", "D", "!RESET_N"),),
+               dont_use=True, tables="reduced")
+      for grade in (1, 5, 10)),
 ]

@@ -32,6 +32,8 @@ def test_ratio_against_the_reference(tmp_path):
     (tmp_path / "qu_hv_inv_1.lef").write_text("MACRO qu_hv_inv_1\n  SIZE 1.44 BY 5.88 ;\nEND qu_hv_inv_1\n")
     (tmp_path / "qu_hv_dfrbp_1.lef").write_text("MACRO qu_hv_dfrbp_1\n  SIZE 16.32 BY 5.88 ;\nEND qu_hv_dfrbp_1\n")
     (tmp_path / "qu_hv_rstsync_1.lef").write_text("MACRO qu_hv_rstsync_1\n  SIZE 27.36 BY 5.88 ;\nEND qu_hv_rstsync_1\n")
+    for cell in area.CELLS[3:]:
+        (tmp_path / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE 34.56 BY 5.88 ;\nEND {cell}\n")
     kit = tmp_path / "kit.lef"
     kit.write_text("MACRO sg13g2_dfrbp_1\n  SIZE 13.92 BY 3.78 ;\nEND sg13g2_dfrbp_1\n")
     text = area.report(tmp_path, kit)

@@ -77,6 +77,22 @@ def test_report_against_budget(share, over):
     assert f"The budget is {budget.BUDGET_MIN} minutes" in text
 
 
+@pytest.mark.parametrize("cpu", [(30.0, 60.0), (60.0, 30.0)])
+def test_drawn_canaries_give_the_rest_their_mean(cpu):
+    records = _records(1.0)
+    names = ["qu_hv_canary_h1_g01", "qu_hv_canary_h1_g10"]
+    for name, value in zip(names, cpu):
+        for corner in CORNERS:
+            records[(name, corner)] = {"runs": 5, "instance_ns": 500.0, "cpu_s": value}
+    text = budget.report(records)
+    rest = budget.CANARIES - 2
+    assert (f"| {rest} canaries not drawn | the mean of qu_hv_canary_h1_g01, qu_hv_canary_h1_g10 "
+            f"| {rest * 3 * 45.0 / 60:.1f} |") in text
+    per_corner = sum(CPU.values()) + sum(cpu) + rest * 45.0
+    per_corner += sum(factor * CPU[basis] for _, basis, factor, _ in budget.PLANNED)
+    assert f"or {3 * per_corner / budget.CORES / 60:.1f} minutes on {budget.CORES} cores" in text
+
+
 @pytest.mark.parametrize("cell", sorted(CPU))
 def test_report_missing_corner(cell):
     records = _records(1.0)

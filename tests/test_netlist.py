@@ -29,6 +29,23 @@ def test_exported_sizes_are_micrometres(family):
             assert exported[name].length == pytest.approx(length)
 
 
+@pytest.mark.parametrize("grade", [1, 5, 10])
+def test_exported_canary_sizes_follow_the_sizing_table(grade):
+    source = PROJECT / "cells" / "canary.py"
+    row, roles, length = (ladder.read(source, name)[grade] if name == "H1" else ladder.read(source, name)
+                          for name in ("H1", "ROLES", "LENGTH"))
+    intended = {name: size for name, size in intended_sizes("dff")["qu_hv_dfrbp_1"].items()
+                if not name.endswith("q_n")}
+    for role, devices in roles.items():
+        size = row[role] if isinstance(row[role], tuple) else (row[role], length)
+        intended.update({device: size for device in devices})
+    cell = f"qu_hv_canary_h1_g{grade:02d}"
+    exported = {d.name: (d.width, d.length) for d in netlist.read(PROJECT / "cdl" / f"{cell}.cdl", cell).devices}
+    assert set(exported) == set(intended)
+    for name, size in intended.items():
+        assert exported[name] == pytest.approx(size), name
+
+
 def test_inverter_netlist():
     cell = netlist.read(PROJECT / "cdl" / "qu_hv_inv_1.cdl", "qu_hv_inv_1")
     assert cell.ports == ["A", "Y", "VDD", "VSS"]

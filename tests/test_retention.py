@@ -175,6 +175,31 @@ def test_bisect_bracket_of_each_key_without_change():
                          {"a": (100_000, 180_000), "b": (60_000, 140_000)}, 4)
 
 
+@pytest.mark.parametrize("keys", [["a", "b"], ["b", "a"]])
+def test_bisect_each_goes_on_past_a_refused_key(keys):
+    latch = _Latch({"a": 123_456, "b": 10_000})
+    found, refused = retention.bisect_each(latch, keys)
+    assert set(found) == {"a"}
+    assert found["a"][0] < 123_456 <= found["a"][1]
+    assert list(refused) == ["b"]
+    assert "b: the bracket 20 to 660 mV does not change state (kept at its low end: True" in refused["b"]
+    assert len(latch.calls) == 1 + retention.STEPS
+
+
+def test_bisect_each_refuses_a_wide_final_bracket_and_keeps_the_rest():
+    latch = _Latch({"a": 333_333, "b": 333_333})
+    found, refused = retention.bisect_each(latch, ["a", "b"], {"a": (20_000, 1_300_000), "b": (20_000, 1_310_000)},
+                                           8, 5_000)
+    assert list(found) == ["a"] and list(refused) == ["b"]
+
+
+def test_bisect_each_with_every_key_refused_simulates_only_the_ends():
+    latch = _Latch({"a": 10_000})
+    found, refused = retention.bisect_each(latch, ["a"])
+    assert found == {} and list(refused) == ["a"]
+    assert len(latch.calls) == 1
+
+
 # PICKS
 @pytest.mark.parametrize("values", [[1.5, -2.0], [-2.0, 1.5]])
 def test_greatest_and_least(values):
@@ -236,10 +261,32 @@ def test_figures_of_descending_ladder():
     assert found["h1_above_core_mv"] == pytest.approx(37.5)
 
 
-@pytest.mark.parametrize("brackets", [{}, {("qu_hv_canary_h1_g05", 1): (155_000, 160_000)}])
-def test_figures_without_core(brackets):
-    with pytest.raises(BenchError, match="no value"):
+@pytest.mark.parametrize("brackets, message", [({}, "no flip-flop has a DRV"),
+                                               ({("qu_hv_canary_h1_g05", 1): (155_000, 160_000)}, "no value")])
+def test_figures_without_core(brackets, message):
+    with pytest.raises(BenchError, match=message):
         retention.figures(FLOPS, brackets)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_without_a_core_drv_keep_the_ladders(order):
+    key = ("qu_hv_x_sync", 0)
+    brackets = dict([item for item in BRACKETS.items() if item[0] != key][::order])
+    found = retention.figures(FLOPS, brackets, {key: "kept at 20 mV"})
+    assert found["h1_order_mv"] == pytest.approx(17.5)
+    assert found["drv_qu_hv_x_dff_h1_mv"] == pytest.approx(120.0)
+    for name in ("core_mv", "step_mv", "h1_above_core_mv", "h0_above_core_mv"):
+        assert name not in found
+
+
+def test_figures_without_a_grade_drop_its_bank_only():
+    key = ("qu_hv_canary_h1_g10", 1)
+    brackets = {k: v for k, v in BRACKETS.items() if k != key}
+    found = retention.figures(FLOPS, brackets, {key: "kept at 20 mV"})
+    assert found["core_mv"] == pytest.approx(140.0)
+    assert found["h0_above_core_mv"] == pytest.approx(10.0)
+    for name in ("step_mv", "h1_above_core_mv", "h1_order_mv"):
+        assert name not in found
 
 
 # NETLIST READING
@@ -542,7 +589,7 @@ def test_pace_breakpoints_after_each_ramp():
 def _record(corner, misses=()):
     return {"corner": corner, "figures": {"drv_qu_hv_x_dff_h1_mv": 120.0, "core_mv": 120.0, "step_mv": 5.0},
             "brackets_uv": {"qu_hv_x_dff 1": [115000, 120000], "qu_hv_x_dff 0": [105000, 110000]},
-            "misses": list(misses), "runs": 18, "retried": [], "split": [], "failed_cpu_s": 0.0,
+            "refused": {}, "misses": list(misses), "runs": 18, "retried": [], "split": [], "failed_cpu_s": 0.0,
             "cells": {"qu_hv_x_dff": {"slot_runs": 20, "instance_s": 2.04, "cpu_s": 50.0}}}
 
 
@@ -555,6 +602,15 @@ def test_report_of_two_corners():
     assert "| qu_hv_x_dff | 0 | 110.0 | 110.0 |" in text
     assert "| qu_hv_x_dff |  | slow | 0 | 100.000 | lost | kept |" in text
     assert "ngspice runs: 36" in text
+
+
+def test_report_names_the_flip_flops_without_a_drv():
+    entry = _record("fast")
+    entry["refused"] = {"qu_hv_x_dff 1": "qu_hv_x_dff 1: the bracket 20 to 660 mV does not change state"}
+    del entry["figures"]["core_mv"]
+    text = retention.report([_record("typ"), entry], "extracted", "build/extracted")
+    assert "| core_mv | 120.0 | none |" in text
+    assert "- fast: qu_hv_x_dff 1: the bracket 20 to 660 mV does not change state" in text
 
 
 def test_report_without_misses():

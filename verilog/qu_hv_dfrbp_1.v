@@ -22,9 +22,9 @@ module qu_hv_dfrbp_1 (D, CLK, RESET_N, Q, Q_N, VDD, VSS);
     $setuphold(posedge CLK, D, 0.0720, 0.3209);
     $recrem(posedge RESET_N, posedge CLK, -0.1397, 0.2076);
 `ifndef YOSYS
-    $width(posedge CLK, 0.3202);
-    $width(negedge CLK, 0.2601);
-    $width(negedge RESET_N, 0.1821);
+    $width(posedge CLK, 0.3180);
+    $width(negedge CLK, 0.2626);
+    $width(negedge RESET_N, 0.1825);
 `endif
   endspecify
 endmodule

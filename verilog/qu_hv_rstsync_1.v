@@ -20,9 +20,9 @@ module qu_hv_rstsync_1 (CLK, RESET_N, Q, VDD, VSS);
     (negedge RESET_N => (Q : 1'b0)) = 0.1866;
     $recrem(posedge RESET_N, posedge CLK, -0.3978, 0.4055);
 `ifndef YOSYS
-    $width(posedge CLK, 0.2755);
-    $width(negedge CLK, 0.5284);
-    $width(negedge RESET_N, 0.1655);
+    $width(posedge CLK, 0.2758);
+    $width(negedge CLK, 0.5303);
+    $width(negedge RESET_N, 0.1684);
 `endif
   endspecify
 endmodule

@@ -420,28 +420,39 @@ def evaluator(setting, make_slot, label):
 
 
 # BISECTION
-def bisect(evaluate, keys, bracket=BRACKET, steps=STEPS, limit=LIMIT):
-    """Final (lost, kept) brackets in microvolts for every key, from one first bracket for all
-    or one for each key. Both ends of every first bracket are simulated first, and each must be
-    on its own side."""
+def bisect_each(evaluate, keys, bracket=BRACKET, steps=STEPS, limit=LIMIT):
+    """Final (lost, kept) brackets in microvolts, from one first bracket for all keys or one for
+    each. Both ends of every first bracket are simulated first. A key whose ends are not each on
+    their own side, or whose final bracket is too wide, is refused with the reason; the others
+    go on."""
     first = bracket if isinstance(bracket, dict) else {key: bracket for key in keys}
     ends = evaluate([(key, first[key][0]) for key in keys] + [(key, first[key][1]) for key in keys])
-    brackets = {}
+    brackets, refused = {}, {}
     for n, key in enumerate(keys):
         low, high = first[key]
         if ends[n] or not ends[len(keys) + n]:
-            raise BenchError(f"{name_of(key)}: the bracket {low / 1e3:g} to {high / 1e3:g} mV does not change state "
-                             f"(kept at its low end: {ends[n]}, at its high end: {ends[len(keys) + n]})")
-        brackets[key] = [low, high]
-    for _ in range(steps):
+            refused[key] = (f"{name_of(key)}: the bracket {low / 1e3:g} to {high / 1e3:g} mV does not change state "
+                            f"(kept at its low end: {ends[n]}, at its high end: {ends[len(keys) + n]})")
+        else:
+            brackets[key] = [low, high]
+    for _ in range(steps if brackets else 0):
         trials = [(key, (lost + kept) // 2) for key, (lost, kept) in brackets.items()]
         for (key, middle), kept in zip(trials, evaluate(trials)):
             brackets[key][1 if kept else 0] = middle
-    for key, (lost, kept) in brackets.items():
+    for key, (lost, kept) in list(brackets.items()):
         if kept - lost > limit:
-            raise BenchError(f"{name_of(key)}: final bracket of {(kept - lost) / 1e3:g} mV is wider than "
-                             f"{limit / 1e3:g} mV")
-    return {key: tuple(value) for key, value in brackets.items()}
+            refused[key] = (f"{name_of(key)}: final bracket of {(kept - lost) / 1e3:g} mV is wider than "
+                            f"{limit / 1e3:g} mV")
+            del brackets[key]
+    return {key: tuple(value) for key, value in brackets.items()}, refused
+
+
+def bisect(evaluate, keys, bracket=BRACKET, steps=STEPS, limit=LIMIT):
+    """As bisect_each, where a refused key stops the bench."""
+    brackets, refused = bisect_each(evaluate, keys, bracket, steps, limit)
+    if refused:
+        raise BenchError(next(iter(refused.values())))
+    return brackets
 
 
 def name_of(key):
@@ -469,18 +480,26 @@ def least_rise(drvs):
     return least([drvs[upper] - drvs[lower] for lower, upper in zip(grades, grades[1:])])
 
 
-def figures(flops_by_name, brackets):
-    """The printed figures, in mV, from the final brackets {(cell, held): (lost, kept)} in microvolts."""
+def figures(flops_by_name, brackets, refused=()):
+    """The printed figures, in mV, from the final brackets {(cell, held): (lost, kept)} in microvolts.
+    A figure that needs a refused key is left out: the widest step when any key is refused, the
+    core when a core flip-flop is, and a bank's figures when one of its grades is."""
+    if not brackets:
+        raise BenchError("no flip-flop has a DRV")
     drv = {key: kept / 1e3 for key, (_, kept) in brackets.items()}
     result = {f"drv_{cell}_h{held}_mv": value for (cell, held), value in drv.items()}
-    core = [value for (cell, _), value in drv.items() if not flops_by_name[cell].canary]
-    result["core_mv"] = greatest(core)
-    result["step_mv"] = greatest([(kept - lost) / 1e3 for lost, kept in brackets.values()])
+    if not any(not flops_by_name[cell].canary for cell, _ in refused):
+        core = [value for (cell, _), value in drv.items() if not flops_by_name[cell].canary]
+        result["core_mv"] = greatest(core)
+    if not refused:
+        result["step_mv"] = greatest([(kept - lost) / 1e3 for lost, kept in brackets.values()])
     for bank in ("h1", "h0"):
         held = int(bank[1])
+        if any(flops_by_name[cell].bank == bank for cell, _ in refused):
+            continue
         ladder = {flops_by_name[cell].grade: value for (cell, value_held), value in drv.items()
                   if flops_by_name[cell].bank == bank and value_held == held}
-        if ladder:
+        if ladder and "core_mv" in result:
             result[f"{bank}_above_core_mv"] = least(ladder.values()) - result["core_mv"]
         if len(ladder) > 1:
             result[f"{bank}_order_mv"] = least_rise(ladder)
@@ -492,8 +511,10 @@ def retention(setting, cells):
     by_name = {flop.name: flop for flop in cells}
     keys = [(flop.name, held) for flop in cells for held in flop.held()]
     evaluate = evaluator(setting, lambda key, vhold: Slot(by_name[key[0]], key[1], vhold), "retention")
-    brackets = bisect(evaluate, keys)
-    return figures(by_name, brackets), brackets
+    brackets, refused = bisect_each(evaluate, keys)
+    for reason in refused.values():
+        print(f"retention at {setting.corner}: {reason}", file=sys.stderr, flush=True)
+    return figures(by_name, brackets, refused), brackets, refused
 
 
 # SETTINGS
@@ -534,11 +555,12 @@ def own(corner, paths, folder):
 
 
 # REPORT
-def record(setting, result, brackets):
+def record(setting, result, brackets, refused):
     return {
         "corner": setting.corner,
         "figures": result,
         "brackets_uv": {name_of(key): list(value) for key, value in brackets.items()},
+        "refused": {name_of(key): reason for key, reason in refused.items()},
         "misses": setting.misses,
         "runs": setting.runs,
         "retried": setting.retried,
@@ -563,10 +585,14 @@ def report(records, title, source):
             lines.append(f"| {cell} | {held} | " + " | ".join(row) + " |")
     lines += ["", "DRV in mV, the upper end of each final bracket.", "",
               "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-    names = [name for name in records[0]["figures"] if not name.startswith("drv_")]
-    for name in names:
-        row = [f"{entry['figures'].get(name, float('nan')):.1f}" for entry in records]
+    names = [name for entry in records for name in entry["figures"] if not name.startswith("drv_")]
+    for name in dict.fromkeys(names):
+        row = [f"{entry['figures'][name]:.1f}" if name in entry["figures"] else "none" for entry in records]
         lines.append(f"| {name} | " + " | ".join(row) + " |")
+    refused = [(entry["corner"], reason) for entry in records for reason in entry["refused"].values()]
+    if refused:
+        lines += ["", "Flip-flops without a DRV, so that the figures that need them are none:", ""]
+        lines += [f"- {corner}: {reason}" for corner, reason in refused]
     lines += ["", "## Cost", "", "| corner | cell | slot runs | simulated s | CPU s |", "|---|---|---|---|---|"]
     for entry in records:
         for cell, counts in sorted(entry["cells"].items()):
@@ -600,9 +626,9 @@ def own_run(kind, build, paths, names):
     def one(corner):
         setting = own(corner, paths, build / "retention" / kind)
         cells = flops(setting.netlist.read_text(), str(setting.netlist))
-        result, brackets = retention(setting, cells)
+        result, brackets, refused = retention(setting, cells)
         print(f"{corner.name}: " + ", ".join(f"{name} {value:.1f}" for name, value in result.items()), flush=True)
-        return record(setting, result, brackets)
+        return record(setting, result, brackets, refused)
 
     chosen = [corner for corner in spice.corners() if corner.name in names]
     with ThreadPoolExecutor(max_workers=len(chosen) or 1) as pool:
@@ -631,9 +657,9 @@ def main(argv):
         if args == ["signoff"]:
             setting = from_signoff()
             cells = flops(setting.netlist.read_text(), str(setting.netlist))
-            result, brackets = retention(setting, cells)
-            (setting.folder.parent / "retention.json").write_text(json.dumps(record(setting, result, brackets),
-                                                                             indent=1))
+            result, brackets, refused = retention(setting, cells)
+            summary = record(setting, result, brackets, refused)
+            (setting.folder.parent / "retention.json").write_text(json.dumps(summary, indent=1))
             print_figures(result)
             return 0
         if len(args) >= 2 and args[0] in REPORTS:

@@ -8,6 +8,7 @@ quiet-canary is qu_hv, a thick-oxide (3.3 V) standard-cell library for IHP SG13G
 |---|---|
 | `make library` | builds every view from source into build/: CDL, stick diagrams, GDS, LEF and template files (`make drawn`), extracted netlists (`signoff extract`), Liberty of the three corners (`make characterise`) and Verilog with specify blocks |
 | `make test` | runs the unit tests, builds the library, runs the second simulation of the figures that signoff does not simulate (`make crosscheck`) and runs `signoff run signoff/qu_hv.toml`, printing each stage's minutes |
+| `make schematics` | rebuilds the layouts and copies the rebuilt CDL and stick diagrams over the committed ones, after a change of a cell source; the grade-swap fault builds with it |
 | `make views` | copies the views just built over the committed ones in cdl/, sticks/, lef/, lib/, verilog/, template/, platform/ and reports/ |
 | `make ratio` | runs the DC and FO4 benches that chose the P to N ratio of qu_hv_inv_1 and writes reports/inverter_ratio.md |
 | `make retention` | bisects the DRV of every drawn flip-flop on its extracted netlist at the typical and slow corners and writes reports/retention.md (doc/retention.md) |
@@ -43,7 +44,7 @@ The project needs these on the machine:
 
 ## Status
 
-qu_hv_tap, qu_hv_inv_1, qu_hv_dfrbp_1 and qu_hv_rstsync_1 are drawn. All four pass signoff's drc, abutment, lvs, pex and lef checks, and the three cells with devices also pass original and logic. The three cells with devices are characterised at the three corners, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc and the pin-swap fault by lvs. The retention bench bisects the data-retention voltage of both flip-flops on their extracted netlists, and a DC method and two convergence runs check it on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic (reports/sizing.md), and its canary cells are not drawn yet. Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
+qu_hv_tap, qu_hv_inv_1, qu_hv_dfrbp_1, qu_hv_rstsync_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. All seven pass signoff's drc, abutment, lvs, pex and lef checks, and the six cells with devices also pass original and logic. The six cells with devices are characterised at the three corners, the canaries on a reduced grid, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs and the grade-swap fault by canary_h1_order. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
 
 The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.fo4` on lib/qu_hv_typ_3p30V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
 
@@ -53,12 +54,15 @@ The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner,
 | sg13g2_inv_1 (1.2 V) | 61.3 ps | 2.87 fF |
 | ratio | 2.63 | 1.52 |
 
-| cell | width | area | area / sg13g2_dfrbp_1 | synthesis time |
-|---|---|---|---|---|
-| qu_hv_tap | 3 sites, 1.44 um | 8.47 um2 | | 0.003 s |
-| qu_hv_inv_1 | 3 sites, 1.44 um | 8.47 um2 | 0.161 | 0.003 s |
-| qu_hv_dfrbp_1 | 34 sites, 16.32 um | 95.96 um2 | 1.824 | 0.18 s |
-| qu_hv_rstsync_1 | 57 sites, 27.36 um | 160.88 um2 | 3.057 | 1.39 to 2.04 s |
-| whole library | | | | 1.76 to 2.41 s |
+| cell | width | area | area / sg13g2_dfrbp_1 | clock to Q, rise / fall | synthesis time |
+|---|---|---|---|---|---|
+| qu_hv_tap | 3 sites, 1.44 um | 8.47 um2 | | | 0.003 to 0.006 s |
+| qu_hv_inv_1 | 3 sites, 1.44 um | 8.47 um2 | 0.161 | | 0.004 to 0.009 s |
+| qu_hv_dfrbp_1 | 34 sites, 16.32 um | 95.96 um2 | 1.824 | 0.662 / 0.677 ns | 0.45 to 0.66 s |
+| qu_hv_rstsync_1 | 57 sites, 27.36 um | 160.88 um2 | 3.057 | 0.631 ns (rise only) | 3.10 to 3.76 s |
+| qu_hv_canary_h1_g01 | 32 sites, 15.36 um | 90.32 um2 | 1.716 | 0.624 / 0.583 ns | 0.28 to 0.30 s |
+| qu_hv_canary_h1_g05 | 42 sites, 20.16 um | 118.54 um2 | 2.253 | 1.094 / 0.578 ns | 0.91 to 1.29 s |
+| qu_hv_canary_h1_g10 | 72 sites, 34.56 um | 203.21 um2 | 3.862 | 2.649 / 0.648 ns | 18.96 to 20.69 s |
+| whole library | | | | | 24.41 to 26.28 s |
 
-The areas and the ratios to the kit's 1.2 V sg13g2_dfrbp_1 (13.92 x 3.78 um) come from reports/area.md, which `make library` writes from the LEF. The times are CPU seconds from three runs of `/usr/bin/time taskset -c 0 .venv/bin/python -m quiet_canary.library build`, which prints them. A cell's time covers its order search, channel routing, compaction, GDS, LEF and Verilog. The whole-library time is that of the process, with Python's imports, the rule table and the template included. /usr/bin/time gave 1.77 to 2.42 s of user and system time for the same runs. The goal of 10 s on one core stays open in signoff/pending until every cell is drawn.
+The areas and the ratios to the kit's 1.2 V sg13g2_dfrbp_1 (13.92 x 3.78 um) come from reports/area.md, which `make library` writes from the LEF. Clock to Q is read from lib/qu_hv_typ_3p30V_25C.lib at a 0.4 ns clock slew and a 12 fF load, a point of both the full grid and the canaries' reduced grid. A canary's Q rises from the weak pull-down of slave_n, so its rise slows as the grade rises. The times are CPU seconds from three runs of `/usr/bin/time taskset -c 0 .venv/bin/python -m quiet_canary.library DIR`, which prints them, and /usr/bin/time gave 24.46 to 26.32 s of user and system time for the same runs. On this machine qu_hv_dfrbp_1 and qu_hv_rstsync_1 took two to three times the 0.18 s and 1.39 to 2.04 s of the runs recorded before the canaries were drawn, where the order search for both is unchanged. A cell's time covers its order search, channel routing, compaction, GDS and LEF. The whole-library time is that of the process, with Python's imports, the rule table and the template included. The goal of 10 s on one core is missed, most of it by the order improvement of qu_hv_canary_h1_g10, and stays open in signoff/pending.

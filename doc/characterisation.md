@@ -11,7 +11,9 @@ Each ngspice run has its own folder under build/char/CORNER/CELL, one thread (`s
 | delay, transition, output energy (5 x 5) | input slew 0.05, 0.15, 0.4, 1.0, 2.5 ns | load 0.001, 0.004, 0.012, 0.03, 0.07 pF |
 | input pin energy (5) | input slew, as above | |
 | setup, hold, recovery, removal (3 x 3) | constrained pin slew 0.05, 0.4, 2.5 ns | related pin slew 0.05, 0.4, 2.5 ns |
-| minimum pulse width | one value, at a 0.05 ns edge | |
+| minimum pulse width | one value, between the 50 % points of a pulse with 0.05 ns edges | |
+
+The canaries take a reduced grid, because only their retention sets them apart from qu_hv_dfrbp_1 and the controller clocks them only at full supply. Their tables use every second slew and load of the full grid (0.05, 0.4 and 2.5 ns, 1, 12 and 70 fF), so delay, transition and output energy are 3 x 3 and input pin energy has three values. Setup, hold, recovery and removal are scalars, found with 0.05 ns edges on both pins, as the pulse widths are. The canaries are driven by the controller's own registers, whose edges are short. A slower data edge needs more setup, up to 0.72 ns at 2.5 ns in qu_hv_dfrbp_1's typical table against about 0 ns at 0.05 ns, and a canary driven that slowly needs margin that its Liberty does not give. quiet_canary/cells.py names the grid of each cell.
 
 Delay runs from 50 % to 50 %. Transition is the 20 % to 80 % time divided by 0.6, and the header says so with `slew_derate_from_library : 0.6`, so every slew in the tables is the 0 to 100 % time of a straight ramp. The loads suit drive strength 1, which every drawn cell has.
 
@@ -28,7 +30,7 @@ Energies are supply energy less leakage and less the load's CV2 where the load i
 
 ## Constraints
 
-Setup, hold, recovery, removal and pulse widths are found by bisection. All points of one table bisect together in one deck for each step. A bracket is set from the clock-to-Q delay d at the point (light load): from -d to 2d plus half the constrained pin's slew. The first run simulates both ends of every bracket, and an end that does not fail (low) or pass (high) stops the characterisation with an error. Eight steps follow, and the passing end is written.
+Setup, hold, recovery, removal and pulse widths are found by bisection. All points of one table bisect together in one deck for each step. A bracket is set from the clock-to-Q delay d at the point (light load): from -d to 2d plus half the constrained pin's slew. Pulse widths bracket from 0.01 ns to 3d. A pulse narrower than its 0.05 ns edges is a triangle at the slope of a full edge, which turns before the rail, because a clear pulse of 0.05 ns already clears qu_hv_canary_h1_g10 while CLK is low, when only its weak slave holds the 1. The clear pulse is judged at all four levels of D and CLK, the clock set first, and the widest is written. With CLK high the master holds the 1 and needs a longer pulse, and signoff's arcs check found grade 10 still failing at 110.5 ps at the typical corner when only CLK low had been judged (38.2 ps). The first run simulates both ends of every bracket, and an end that does not fail (low) or pass (high) stops the characterisation with an error. Eight steps follow, and the passing end is written.
 
 The cell passes when its output has crossed half swing toward the captured value within 1.1 times d after the clock edge, and is within 10 % of that rail at the end of the window. So every constraint is a 10 % push-out point, which lies a little outside the point where the cell fails. Removal passes when Q stays within 10 % of ground through the edge. For qu_hv_rstsync_1 the judged edge is the second after the release, as doc/sequential.md explains.
 
@@ -41,9 +43,9 @@ The cell passes when its output has crossed half swing toward the captured value
 | reports/characterisation.md | the records in build/char | python -m quiet_canary.budget |
 | reports/crosscheck.md | build/lib and build/extracted | python -m quiet_canary.crosscheck |
 
-qu_hv_rstsync_1 carries `dont_use : true`. Its two stages are two ff groups (IQ1, IQ2), as doc/sequential.md sets out.
+qu_hv_rstsync_1 and the canaries carry `dont_use : true`. Its two stages are two ff groups (IQ1, IQ2), as doc/sequential.md sets out.
 
-The specify block of each model takes every delay and constraint at position 1 of index_1 and position 1 of index_2, counted from 0. That is a 0.15 ns slew and 4 fF for delays, and 0.4 ns slews for constraints. Setup with hold and recovery with removal are written as `$setuphold` and `$recrem`, which take negative limits. Yosys 0.69 does not read `$width`, so the widths are guarded by `` `ifndef YOSYS ``.
+The specify block of each model takes every delay and constraint at position 1 of index_1 and position 1 of index_2, counted from 0. That is a 0.15 ns slew and 4 fF for delays, and 0.4 ns slews for constraints. On the reduced grid of the canaries it is a 0.4 ns slew and 12 fF, and their scalar constraints are taken as they are. Setup with hold and recovery with removal are written as `$setuphold` and `$recrem`, which take negative limits. Yosys 0.69 does not read `$width`, so the widths are guarded by `` `ifndef YOSYS ``.
 
 ## Agreement with signoff
 
@@ -58,7 +60,11 @@ The results are in reports/crosscheck.md, and the stage fails CI when they disag
 
 ## Budget
 
-The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck. reports/characterisation.md gives them and projects the whole library on 2 cores, 20 canaries included. In the run that wrote it (`make liberty`, 8 cores), the three drawn cells took 39.1 CPU minutes, and the projection is 88.8 minutes on 2 cores, 68.8 minutes over the 20 minutes of the plan. library:characterisation_budget in signoff/pending stays open until the projection fits. Most of it is the canaries (112.0 CPU minutes) and qu_hv_sync2_1, both scaled from the flip-flop's records.
+The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck. reports/characterisation.md gives them and projects the whole library on 2 cores. In the run that wrote it (`make liberty` with the three canaries, 8 cores), the six drawn cells took 118.6 CPU minutes, and the projection is 408.3 CPU minutes, or 204.1 minutes on 2 cores, 184.1 minutes over the 20 minutes of the plan. library:characterisation_budget in signoff/pending stays open until the projection fits.
+
+The 17 canaries that are not drawn yet are projected at the mean of the three drawn ones, 14.1 CPU minutes each over the three corners. That is 0.32 of qu_hv_dfrbp_1's 43.5 minutes, against the fifth that the plan aims at. Grade 01 costs 0.20 of the flip-flop and grade 10 0.49. Most of a canary's CPU goes to the clear-to-output deck, the pulse widths and the pins, not to the constraints, and grade 10's windows are long because they are set by its slowest Q rise, up to 3.4 ns at the typical corner.
+
+qu_hv_dfrbp_1 took 43.5 CPU minutes in this run against 22.1 minutes in the run before the canaries. Of its decks only the pulse widths changed, since the clear pulse is now judged at four levels of D and CLK, and that kind took 51 s of its 856 s at the typical corner. The synthesiser was slower on this machine by a similar factor (README), so we take most of the difference to be the machine's.
 
 These changes were made while the characteriser was built, each measured on qu_hv_dfrbp_1 at the typical corner in trial runs on this machine:
 

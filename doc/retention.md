@@ -68,7 +68,9 @@ The core DRV of the above-core figures is the largest DRV over every non-canary 
 | retention.h0_order_mv | the same for the h0 bank |
 | retention.step_mv | widest final bracket of any flip-flop |
 
-The h1 and h0 figures are printed only when the run holds canary cells, so until the canaries are drawn their rows stay in signoff/pending.
+The h1 and h0 figures are printed only when the run holds canary cells of that bank. With grades 01, 05 and 10 drawn, h1_order_mv is the smaller of the rises from 01 to 05 and from 05 to 10.
+
+A flip-flop whose first bracket does not change state, or whose final bracket is too wide, has no DRV at that corner. The bench then goes on with the others and names it on its error output and in its report. It leaves out every figure that would need that DRV: step_mv whenever any flip-flop has none, core_mv and the above-core figures when a core flip-flop has none, and a bank's figures when one of its grades has none. A row whose figure is left out fails, so nothing passes on a partial run.
 
 ## Results on the extracted netlists
 
@@ -81,10 +83,32 @@ From the run of `make retention` that wrote reports/retention.md. DRV in mV.
 | qu_hv_rstsync_1 | 1 | 115 | 185 |
 | qu_hv_rstsync_1 | 0 | 110 | 180 |
 | core | | 120 | 190 |
+| qu_hv_canary_h1_g01 | 1 | 140 | 215 |
+| qu_hv_canary_h1_g05 | 1 | 210 | 285 |
+| qu_hv_canary_h1_g10 | 1 | 285 | 355 |
+
+| figure | typ_3p30V_25C | slow_3p00V_125C | limit |
+|---|---|---|---|
+| h1_above_core_mv | 20 | 25 | at least 10 |
+| h1_order_mv | 70 | 70 | at least 10 |
+
+Both ladder rows hold at both corners. Grade 01 lies 20 mV above the core at the typical corner, so the ladder has 10 mV of margin there and no more. signoff's run of this change gave the same figures.
+
+The planted fault tests/faults/grade_swap.patch exchanges the widths of grades 10 and 01 in the sizing table and keeps their lengths, and signoff rebuilds both cells in a copy with `make schematics`. In the signoff run of this change h1_order_mv fell to -30 mV at the typical corner and -60 mV at the slow corner, and canary_h1_order caught the fault.
+
+The extracted DRVs lie at or above those of the schematic scan (Sizing scan below), more so as the grade rises:
+
+| grade | typ schematic | typ extracted | slow schematic | slow extracted |
+|---|---|---|---|---|
+| 01 | 140 | 140 | 215 | 215 |
+| 05 | 205 | 210 | 280 | 285 |
+| 10 | 275 | 285 | 350 | 355 |
+
+We have not found the cause of the shift. One candidate is the folding of the opposing devices, three fingers in grade 05 and eight in grade 10, each with diffusion of its own, but no run here isolates it.
 
 Every miss of that run is a held value lost by its nodes but read as kept, mostly held 0 below the DRV, where the ramp back returns the latch's power-up preference (design review R2). The core rule decides these on the node verdict.
 
-At fast_3p60V_m40C the bench stops at its first step. In the `signoff run` of commit 5f30941 qu_hv_dfrbp_1 kept its held 0 at 20 mV through the 0.1 s hold, and in an earlier trial qu_hv_rstsync_1 kept its held 1 there, because at -40 C a storage node keeps its charge above the dipped supply for far longer than the hold. The DRV at that corner is therefore below the bracket, and retention_step is open there in signoff/pending. The ladder rows of the fast corner are stretch rows and print nothing for the same reason.
+At fast_3p60V_m40C, in the run of `python -m quiet_canary.bench.retention extracted build fast_3p60V_m40C` on the extracted netlists of this change, both core flip-flops with either held value and grades 01 and 05 kept their state at 20 mV, the low end of the first bracket, through the 0.1 s hold. Only grade 10 has a DRV there, 30 mV. At -40 C a storage node keeps its charge above the dipped supply for far longer than the hold, so the DRV at that corner is below the bracket. retention_step stays open there in signoff/pending, and the stretch rows canary_h1_order_fast and canary_h0_order_fast have no figure to print. A trial with the bracket taken down to 0 mV did not help: several flip-flops then kept their state at 0 mV, where the charge on the nodes, not the supply, holds it.
 
 ## DC cross-check
 
@@ -149,12 +173,12 @@ From the run of `make sizing` that wrote reports/sizing.md, on the schematic. DR
 | 09 | 260 | +10 | 340 | +15 |
 | 10 | 275 | +15 | 350 | +10 |
 
-Every step is at least 10 mV at both corners, and grade 01 lies 20 mV above the core DRV at the typical corner and 25 mV at the slow one, so on the schematic the table meets the limits of canary_h1_order and canary_h1_above_core. Two steps miss the aim of 15 mV by one bisection step: grade 08 to 09 at the typical corner and grade 09 to 10 at the slow corner, each 10 mV. The extracted netlists of the drawn canaries will be compared with this table grade by grade.
+Every step is at least 10 mV at both corners, and grade 01 lies 20 mV above the core DRV at the typical corner and 25 mV at the slow one, so on the schematic the table meets the limits of canary_h1_order and canary_h1_above_core. Two steps miss the aim of 15 mV by one bisection step: grade 08 to 09 at the typical corner and grade 09 to 10 at the slow corner, each 10 mV. Results on the extracted netlists above compare the drawn grades with this table.
 
 The trial scans that led to the table used the same bench on schematic variants of the flip-flop, at reltol = 1e-3 or 1e-4 and with a step of a hundredth of the ramp, so their figures are first estimates. At the typical corner each doubling of the strong devices added about 25 mV and L from 0.45 to 0.6 um about 38 mV, while at the slow corner a doubling added about 32 mV and the same L about 19 mV. L from 0.8 to 1 um added nothing at either corner. A weak PMOS of L = 16 um could not capture a 1 at full supply, and the write check stopped that scan.
 
 ## Cost
 
-The retention bench takes 16 ngspice runs per corner for the two core flip-flops when no deck needs another solver setting, eight evaluations of two transients each. reports/retention.md gives the runs, the simulated seconds and the CPU seconds of each cell at each corner. retention_check takes 20 transient runs and four DC runs at each of its two corners.
+The retention bench takes 18 ngspice runs per corner for the two core flip-flops and the three canaries when no deck needs another solver setting, eight evaluations of two transients each, where the first, which simulates both ends of every bracket, needs two decks of at most eight slots. reports/retention.md gives the runs, the simulated seconds and the CPU seconds of each cell at each corner. retention_check takes 20 transient runs and four DC runs at each of its two corners.
 
-In the `signoff run` of commit 5f30941 the ngspice runs of the retention bench took 110 s of CPU at the typical corner and 95 s at the slow corner, and those of retention_check 109 s and 83 s, DC sweeps included. At the fast corner the retention bench stops after its first step. That is about 6.7 CPU minutes, or about 3.4 minutes on 2 cores when signoff runs the corners side by side. The whole spec check took 130 s on the 8 cores of the machine that ran it.
+In the `signoff run` of this change, with the three canaries, the ngspice runs of the retention bench took 214 s of CPU at the typical corner, 214 s at the slow corner and 94 s at the fast corner, where one of 19 runs finished with the second solver setting. Those of retention_check took 126 s and 111 s, DC sweeps included. That is about 12.7 CPU minutes, or about 6.4 minutes on 2 cores when signoff runs the corners side by side. The whole spec check took 279 s on the 8 cores of the machine that ran it, and the fault check, which rebuilds the grade-swap copy and runs canary_h1_order at the typical and slow corners, 238 s with the other two faults.

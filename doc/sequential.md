@@ -42,6 +42,26 @@ While RESET_N is low both stages are cleared as in the flip-flop, and Q is 0. Af
 
 The cell carries dont_use in Liberty and goes into the platform's DONT_USE_CELLS, because synthesis must never map a register onto it. It is instantiated by name only. The Liberty writer sets dont_use from quiet_canary/cells.py. The platform does not exist yet.
 
+## Canary flip-flops
+
+qu_hv_canary_h1_g01, _g05 and _g10 are the flip-flop without Q_N, built in cells/canary.py from the same latch description with the sizes of one row of the h1 sizing table. Only the eight devices of the slave latch change with the grade, and the topology is the same in every grade. The weak devices hold the 1 on slave (mp_slave_hold, mp_slave_clock) and the 0 on slave_n (mn_slave_nand, mn_slave_reset). The opposing devices leak against them (mn_slave_clock, mn_slave_hold into slave, mp_slave_nand, mp_slave_reset into slave_n). The retention note gives the table, the reasons for its rows and the ladder that the grades make.
+
+| port | direction | function |
+|---|---|---|
+| D | input | data, sampled on the rising edge of CLK |
+| CLK | input | clock |
+| RESET_N | input | asynchronous reset, active low |
+| Q | output | IQ |
+| VDD, VSS | supply | |
+
+| grade | weak PMOS W / L | weak NMOS W / L | opposing NMOS W | opposing PMOS W |
+|---|---|---|---|---|
+| 01 | 0.74 / 0.45 | 0.5 / 0.45 | 0.74 | 1.19 |
+| 05 | 0.3 / 0.49 | 0.3 / 0.49 | 1.615 | 2.6 |
+| 10 | 0.3 / 0.66 | 0.3 / 0.66 | 5.92 | 9.52 |
+
+Sizes are in um, and the opposing devices have L = 0.45 um. The cells carry dont_use, as the reset synchroniser does, and the controller instantiates them by name.
+
 ## State model
 
 Each stage is one Liberty ff group and one Verilog reg. quiet_canary/cells.py holds the groups and the pin functions, and both the Verilog writer and the characteriser read them from there.
@@ -51,6 +71,7 @@ Each stage is one Liberty ff group and one Verilog reg. quiet_canary/cells.py ho
 | qu_hv_dfrbp_1 | IQ, IQN | CLK | D | !RESET_N |
 | qu_hv_rstsync_1 | IQ1, IQ1N | CLK | 1 | !RESET_N |
 | qu_hv_rstsync_1 | IQ2, IQ2N | CLK | IQ1 | !RESET_N |
+| qu_hv_canary_h1_gNN | IQ, IQN | CLK | D | !RESET_N |
 
 IQ1 reaches no pin. Neither cell has a preset.
 

@@ -8,3 +8,6 @@ Each cell's area is its LEF size, compared with the kit's 1.2 V sg13g2_dfrbp_1 (
 | qu_hv_inv_1 | 1.44 x 5.88 | 8.47 | 0.161 |
 | qu_hv_dfrbp_1 | 16.32 x 5.88 | 95.96 | 1.824 |
 | qu_hv_rstsync_1 | 27.36 x 5.88 | 160.88 | 3.057 |
+| qu_hv_canary_h1_g01 | 15.36 x 5.88 | 90.32 | 1.716 |
+| qu_hv_canary_h1_g05 | 20.16 x 5.88 | 118.54 | 2.253 |
+| qu_hv_canary_h1_g10 | 34.56 x 5.88 | 203.21 | 3.862 |

@@ -5,30 +5,39 @@ Each row is one cell at one corner, from the records that the characteriser keep
 
 | cell | corner | runs | instance-ns | CPU s | CPU s per instance-ns |
 |---|---|---|---|---|---|
-| qu_hv_dfrbp_1 | typ_3p30V_25C | 50 | 8060 | 445.4 | 0.0553 |
-| qu_hv_dfrbp_1 | slow_3p00V_125C | 50 | 10127 | 418.6 | 0.0413 |
-| qu_hv_dfrbp_1 | fast_3p60V_m40C | 50 | 6934 | 463.8 | 0.0669 |
-| qu_hv_inv_1 | typ_3p30V_25C | 4 | 396 | 1.5 | 0.0038 |
-| qu_hv_inv_1 | slow_3p00V_125C | 4 | 441 | 1.0 | 0.0023 |
-| qu_hv_inv_1 | fast_3p60V_m40C | 4 | 369 | 1.6 | 0.0043 |
-| qu_hv_rstsync_1 | typ_3p30V_25C | 32 | 4615 | 344.0 | 0.0745 |
-| qu_hv_rstsync_1 | slow_3p00V_125C | 32 | 5730 | 309.5 | 0.0540 |
-| qu_hv_rstsync_1 | fast_3p60V_m40C | 32 | 3998 | 361.7 | 0.0905 |
+| qu_hv_canary_h1_g01 | typ_3p30V_25C | 50 | 1958 | 179.5 | 0.0917 |
+| qu_hv_canary_h1_g01 | slow_3p00V_125C | 50 | 2396 | 164.4 | 0.0686 |
+| qu_hv_canary_h1_g01 | fast_3p60V_m40C | 50 | 1718 | 184.9 | 0.1076 |
+| qu_hv_canary_h1_g05 | typ_3p30V_25C | 50 | 2396 | 251.2 | 0.1048 |
+| qu_hv_canary_h1_g05 | slow_3p00V_125C | 50 | 3058 | 223.1 | 0.0730 |
+| qu_hv_canary_h1_g05 | fast_3p60V_m40C | 50 | 2032 | 238.4 | 0.1173 |
+| qu_hv_canary_h1_g10 | typ_3p30V_25C | 50 | 3842 | 420.6 | 0.1095 |
+| qu_hv_canary_h1_g10 | slow_3p00V_125C | 50 | 5297 | 396.8 | 0.0749 |
+| qu_hv_canary_h1_g10 | fast_3p60V_m40C | 50 | 3055 | 470.9 | 0.1541 |
+| qu_hv_dfrbp_1 | typ_3p30V_25C | 50 | 8322 | 856.5 | 0.1029 |
+| qu_hv_dfrbp_1 | slow_3p00V_125C | 50 | 10456 | 807.3 | 0.0772 |
+| qu_hv_dfrbp_1 | fast_3p60V_m40C | 50 | 7158 | 946.3 | 0.1322 |
+| qu_hv_inv_1 | typ_3p30V_25C | 4 | 396 | 1.7 | 0.0043 |
+| qu_hv_inv_1 | slow_3p00V_125C | 4 | 441 | 2.0 | 0.0045 |
+| qu_hv_inv_1 | fast_3p60V_m40C | 4 | 369 | 2.5 | 0.0068 |
+| qu_hv_rstsync_1 | typ_3p30V_25C | 32 | 4730 | 659.7 | 0.1395 |
+| qu_hv_rstsync_1 | slow_3p00V_125C | 32 | 5876 | 610.8 | 0.1039 |
+| qu_hv_rstsync_1 | fast_3p60V_m40C | 32 | 4096 | 698.4 | 0.1705 |
 
-The three corners took 39.1 CPU minutes in all.
+The three corners took 118.6 CPU minutes in all.
 
 ## Projection of the whole library
 
 | cells | basis | CPU min, 3 corners |
 |---|---|---|
-| qu_hv_dfrbp_1, qu_hv_inv_1, qu_hv_rstsync_1 | measured above | 39.1 |
-| qu_hv_inv_4 | 4 x qu_hv_inv_1 (one arc, four times the devices) | 0.3 |
-| qu_hv_buf_2 | 2 x qu_hv_inv_1 (one arc, two stages) | 0.1 |
-| qu_hv_nand2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.3 |
-| qu_hv_nor2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.3 |
-| qu_hv_tiehi | 0.5 x qu_hv_inv_1 (leakage only) | 0.0 |
-| qu_hv_tielo | 0.5 x qu_hv_inv_1 (leakage only) | 0.0 |
-| qu_hv_sync2_1 | 1.5 x qu_hv_rstsync_1 (the reset synchroniser plus setup and hold of D) | 25.4 |
-| 20 canaries | qu_hv_dfrbp_1 by kind of deck: delay and clear x 9/25, constraints x 1/9, widths and pins x 1 | 112.0 |
+| qu_hv_canary_h1_g01, qu_hv_canary_h1_g05, qu_hv_canary_h1_g10, qu_hv_dfrbp_1, qu_hv_inv_1, qu_hv_rstsync_1 | measured above | 118.6 |
+| qu_hv_inv_4 | 4 x qu_hv_inv_1 (one arc, four times the devices) | 0.4 |
+| qu_hv_buf_2 | 2 x qu_hv_inv_1 (one arc, two stages) | 0.2 |
+| qu_hv_nand2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.4 |
+| qu_hv_nor2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.4 |
+| qu_hv_tiehi | 0.5 x qu_hv_inv_1 (leakage only) | 0.1 |
+| qu_hv_tielo | 0.5 x qu_hv_inv_1 (leakage only) | 0.1 |
+| qu_hv_sync2_1 | 1.5 x qu_hv_rstsync_1 (the reset synchroniser plus setup and hold of D) | 49.2 |
+| 17 canaries not drawn | the mean of qu_hv_canary_h1_g01, qu_hv_canary_h1_g05, qu_hv_canary_h1_g10 | 238.9 |
 
-The whole library needs 177.6 CPU minutes, or 88.8 minutes on 2 cores if the pool keeps both busy. The budget is 20 minutes, so the projection is 68.8 minutes over it.
+The whole library needs 408.3 CPU minutes, or 204.1 minutes on 2 cores if the pool keeps both busy. The budget is 20 minutes, so the projection is 184.1 minutes over it.
