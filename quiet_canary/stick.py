@@ -42,10 +42,6 @@ class Stick:
         """Segments of a net that reach a column."""
         return [s for s in self.segments if s.net == net and s.low <= index <= s.high]
 
-    def gate_net(self, column):
-        finger = self.fingers[column.p or column.n]
-        return finger.gate
-
     def gate_nets(self, column):
         """Gate net of each strip of a gate column; two nets in a split column."""
         return {side: self.fingers[name].gate for side in ("p", "n") if (name := getattr(column, side))}

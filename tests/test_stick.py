@@ -192,8 +192,8 @@ def test_flip_flop_pins_have_one_segment_each(flip_flop):
 def test_flip_flop_gate_nets_lie_on_one_track_at_their_columns(flip_flop):
     for index, column in enumerate(flip_flop.columns):
         if column.kind == "gate":
-            net = flip_flop.gate_net(column)
-            assert len(flip_flop.over(net, index)) == 1, f"{net} in column {index}"
+            for net in flip_flop.gate_nets(column).values():
+                assert len(flip_flop.over(net, index)) == 1, f"{net} in column {index}"
 
 
 def test_flip_flop_round_trip(flip_flop):
