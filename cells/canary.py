@@ -43,4 +43,5 @@ def sizes(row):
 
 BANK = [cell(f"qu_hv_canary_h1_g{grade:02d}", ["D", "CLK", "RESET_N"], ["Q"], CANARY, sizes(row))
         for grade, row in H1.items()]
-CELLS = [module for module in BANK if module.name[-3:] in ("g01", "g05", "g10")]
+DRAWN = (1, 5, 10)
+CELLS = [module for grade, module in zip(H1, BANK) if grade in DRAWN]

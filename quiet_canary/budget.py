@@ -1,17 +1,16 @@
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
 from . import characterise, spice
+from .cells import CANARY_NAME
 from .rules import PROJECT
 
 GENERATOR = "python -m quiet_canary.budget"
 CORES = 2
 BUDGET_MIN = 20                              # characterisation, 3 corners, on 2 cores
 CANARIES = 20
-CANARY_NAME = re.compile(r"qu_hv_canary_h[01]_g\d+$")
 
 # Cells of the plan not characterised yet, each as a multiple of a measured cell's decks.
 # A canary is the flip-flop with 3 x 3 delay tables and one point for each constraint.

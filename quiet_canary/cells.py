@@ -1,4 +1,7 @@
+import re
 from dataclasses import dataclass, field
+
+CANARY_NAME = re.compile(r"qu_hv_canary_(h[01])_g(\d+)$")  # bank and grade
 
 
 @dataclass(frozen=True)

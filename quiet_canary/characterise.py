@@ -646,7 +646,7 @@ class Timing:
 
 
 def setup_hold(runner, timing, kind):
-    """setup_rising or hold_rising of the data pin, rise and fall constraints on 3 x 3 points."""
+    """setup_rising or hold_rising of the data pin, rise and fall constraints on the grid's points."""
     model = timing.model
     slews, positions = runner.grid.slews, runner.grid.constraint
     light = loaded(model, runner.grid.loads[0])
@@ -687,7 +687,7 @@ def setup_hold(runner, timing, kind):
 
 
 def recovery_removal(runner, timing, kind):
-    """recovery_rising or removal_rising of the clear pin on 3 x 3 points. A cell of n stages
+    """recovery_rising or removal_rising of the clear pin on the grid's points. A cell of n stages
     shows the edge that the release met on its output n edges later."""
     model = timing.model
     slews, positions = runner.grid.slews, runner.grid.constraint

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from quiet_canary import rules
+from quiet_canary import rules, template
+from quiet_canary.rules import Rule, RuleTable
 
 CASES = Path(__file__).parent / "cases"
 SOURCES = {
@@ -13,6 +14,16 @@ SOURCES = {
     "layers": "libs.tech/klayout/tech/sg13g2.lyp",
     "tech_lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
 }
+
+
+def row_with(kit_rules, name=None, step=0):
+    """The row template on the kit's rules, one of them moved by a number of grid steps."""
+    table = dict(kit_rules.rules)
+    if name:
+        old = table[name]
+        table[name] = Rule(old.name, round(old.value + step * kit_rules.grid, 6), old.key, old.deck, old.cite)
+    moved = RuleTable(kit_rules.kit, kit_rules.kit_root, table, kit_rules.layers, kit_rules.pitches)
+    return template.compute(moved, template.load_inputs())
 
 
 @pytest.fixture(scope="session")

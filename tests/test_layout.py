@@ -5,22 +5,12 @@ from quiet_canary.cells import CELLS
 from quiet_canary.compact import Graph, nm
 from quiet_canary.draw import DBU
 from quiet_canary.netlist import SynthError
-from quiet_canary.rules import PROJECT, Rule, RuleTable
+from quiet_canary.rules import PROJECT
 
-from conftest import CASES
+from conftest import CASES, row_with
 
 STICKS = CASES / "stick"
 NAND2 = {"A": "input", "B": "input", "Y": "output"}
-
-
-def row_with(kit_rules, name=None, step=0):
-    """The row template on the kit's rules, one of them moved by a number of grid steps."""
-    table = dict(kit_rules.rules)
-    if name:
-        old = table[name]
-        table[name] = Rule(old.name, round(old.value + step * kit_rules.grid, 6), old.key, old.deck, old.cite)
-    moved = RuleTable(kit_rules.kit, kit_rules.kit_root, table, kit_rules.layers, kit_rules.pitches)
-    return template.compute(moved, template.load_inputs())
 
 
 def case(name, row):

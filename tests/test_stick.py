@@ -3,9 +3,9 @@ import pytest
 from quiet_canary import netlist, stick, synth, template
 from quiet_canary.cells import CELLS
 from quiet_canary.netlist import SynthError
-from quiet_canary.rules import PROJECT, Rule, RuleTable
+from quiet_canary.rules import PROJECT
 
-from conftest import CASES
+from conftest import CASES, row_with
 
 STICKS = CASES / "stick"
 INVERTER = {"A": "input", "Y": "output"}
@@ -253,18 +253,10 @@ def test_empty_channel_gives_no_tracks():
 
 
 # SPLIT COLUMNS
-def row_with_poly_space(kit_rules, steps):
-    table = dict(kit_rules.rules)
-    old = table["poly_space"]
-    table["poly_space"] = Rule(old.name, round(old.value + steps * kit_rules.grid, 6), old.key, old.deck, old.cite)
-    moved = RuleTable(kit_rules.kit, kit_rules.kit_root, table, kit_rules.layers, kit_rules.pitches)
-    return template.compute(moved, template.load_inputs())
-
-
 @pytest.mark.parametrize("steps, gap", [(0, 2), (-12, 1), (-11, 2)])
 def test_split_gap_keeps_gat_b_between_the_gate_contacts(kit_rules, steps, gap):
     # contacts of 0.30 um on tracks 0.42 um apart leave 0.12 um of poly space on adjacent tracks
-    assert stick.split_gap(row_with_poly_space(kit_rules, steps)) == gap
+    assert stick.split_gap(row_with(kit_rules, "poly_space", steps)) == gap
 
 
 @pytest.mark.parametrize("gap", [2, 3])

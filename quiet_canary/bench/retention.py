@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spice
+from ..cells import CANARY_NAME
 from ..netlist import SynthError, statements
 from ..spice import SpiceError
 
@@ -51,7 +52,6 @@ LADDER_CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
 REPORTS = {"extracted": "retention", "schematic": "sizing"}
 TITLES = {"extracted": "Retention of the drawn flip-flops", "schematic": "Canary sizing scan on the schematic"}
 
-CANARY = re.compile(r"qu_hv_canary_(h[01])_g(\d+)$")
 STORAGE = re.compile(r"slave\d*$")
 
 
@@ -123,7 +123,7 @@ def flops(text, source="netlist"):
         for pin in ("Q", "RESET_N", "VDD", "VSS"):
             if pin not in ports:
                 raise BenchError(f"{name}: no {pin} port")
-        match = CANARY.match(name)
+        match = CANARY_NAME.match(name)
         bank, grade = (match.group(1), int(match.group(2))) if match else ("", 0)
         result.append(Flop(name, tuple(ports), tuple(nets), pairs, bank, grade))
     if not result:
