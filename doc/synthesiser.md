@@ -76,7 +76,7 @@ The inverter is 3 sites (1.44 um) by 5.88 um, 8.47 um2, against 5.44 um2 for the
 
 ## Flip-flops
 
-The flip-flops and the canaries are described in the note Sequential cells. Their channels use all seven tracks (3 to 9). The widths, areas and ratios to the kit's 1.2 V sg13g2_dfrbp_1 (52.62 um2) come from reports/area.md, which `make library` writes from the LEF.
+The flip-flops and the canaries are described in the note Sequential cells. Their channels use all seven tracks (3 to 9). The counts of columns, breaks and Metal2 columns are read from the committed sticks/, and the widths, areas and ratios to the kit's 1.2 V sg13g2_dfrbp_1 (52.62 um2) come from reports/area.md, which `make library` writes from the LEF.
 
 | cell | devices | columns | breaks | Metal2 columns | width | area | area / sg13g2_dfrbp_1 |
 |---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The flip-flops and the canaries are described in the note Sequential cells. Thei
 | qu_hv_canary_h1_g05 | 26 | 45 | 3 | 11 | 42 sites, 20.16 um | 118.54 um2 | 2.253 |
 | qu_hv_canary_h1_g10 | 26 | 75 | 3 | 15 | 72 sites, 34.56 um | 203.21 um2 | 3.862 |
 
-The canaries fold their opposing devices into up to eight fingers (Canary sizing in the retention note), which leaves P fingers alone on slave and RESET_N and N fingers alone on clkb and slave_n. Split columns pair the RESET_N fingers with the clkb fingers, two of them in grade 05 and seven in grade 10. Without them grade 10 was 87 sites (41.76 um) wide, so its middle lay more than 20 um from the taps beside it and drc failed LU.a and LU.b. A row cell must stay narrow enough that its middle lies within 20 um of the ties of the taps beside it.
+The canaries fold their opposing devices into up to eight fingers (Canary sizing in the retention note), which leaves P fingers alone on slave and RESET_N and N fingers alone on clkb and slave_n. Split columns pair the RESET_N fingers with the clkb fingers, two of them in grade 05 and seven in grade 10. In our first build of the canaries, before split columns existed, grade 10 was 87 sites (41.76 um) wide, so its middle lay more than 20 um from the taps beside it and signoff's drc failed LU.a and LU.b. A row cell must stay narrow enough that its middle lies within 20 um of the ties of the taps beside it.
 
 For qu_hv_dfrbp_1 the best greedy order has seven breaks and a channel density of six, and the improvement step takes it to five breaks at the same density. For qu_hv_rstsync_1 every greedy order has a density of seven or more, and the best one eight, which the seven tracks cannot hold. The improvement step takes it to seven, with nine breaks in place of eleven. With six channel tracks (`make row-trial TRACKS=6`, a 13-track row of 5.46 um) qu_hv_dfrbp_1 still routes, but qu_hv_rstsync_1 finds no order below a density of seven within the limits above, so the row stays at 14 tracks.
 
