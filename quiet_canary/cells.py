@@ -1,6 +1,8 @@
 import re
 from dataclasses import dataclass, field
 
+from . import fill
+
 CANARY_NAME = re.compile(r"qu_hv_canary_(h[01])_g(\d+)$")  # bank and grade
 
 
@@ -27,6 +29,7 @@ class CellSpec:
 
 CELLS = [
     CellSpec("qu_hv_tap", "CORE WELLTAP"),
+    *(CellSpec(fill.name(sites), "CORE SPACER") for sites in fill.SITES),
     CellSpec("qu_hv_inv_1", "CORE", {"A": "input", "Y": "output"}, {"Y": "!A"}),
     CellSpec("qu_hv_dfrbp_1", "CORE",
              {"D": "input", "CLK": "input", "RESET_N": "input", "Q": "output", "Q_N": "output"},

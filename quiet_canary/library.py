@@ -1,13 +1,14 @@
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
-from . import lef, netlist, stick, synth, tap, template
+from . import fill, lef, netlist, stick, synth, tap, template
 from .cells import CELLS
 from .rules import PROJECT, load
 
 GENERATOR = "python -m quiet_canary.library"
-DRAWN = {"qu_hv_tap": tap.draw}
+DRAWN = {tap.NAME: tap.draw, **{fill.name(sites): partial(fill.draw, sites=sites) for sites in fill.SITES}}
 
 
 def draw(spec, t, out):

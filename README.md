@@ -44,7 +44,7 @@ The project needs these on the machine:
 
 ## Status
 
-qu_hv_tap, qu_hv_inv_1, qu_hv_dfrbp_1, qu_hv_rstsync_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. All seven pass signoff's drc, abutment, lvs, pex and lef checks, and the six cells with devices also pass original and logic. The six cells with devices are characterised at the three corners, the canaries on a reduced grid, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs and the grade-swap fault by canary_h1_order. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
+qu_hv_tap, the fillers qu_hv_fill_1, _2 and _4, qu_hv_inv_1, qu_hv_dfrbp_1, qu_hv_rstsync_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. The tap and the six cells with devices pass signoff's drc, abutment, lvs, pex and lef checks, and the six cells with devices also pass original and logic. The fillers pass drc, abutment, lvs and lef, and original leaves them out because they hold no device. The six cells with devices are characterised at the three corners, the canaries on a reduced grid, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs and the grade-swap fault by canary_h1_order. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
 
 The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.fo4` on lib/qu_hv_typ_3p30V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
 
@@ -57,6 +57,9 @@ The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner,
 | cell | width | area | area / sg13g2_dfrbp_1 | clock to Q, rise / fall | synthesis time |
 |---|---|---|---|---|---|
 | qu_hv_tap | 3 sites, 1.44 um | 8.47 um2 | | | 0.003 to 0.006 s |
+| qu_hv_fill_1 | 1 site, 0.48 um | 2.82 um2 | | | 0.003 s |
+| qu_hv_fill_2 | 2 sites, 0.96 um | 5.64 um2 | | | 0.003 s |
+| qu_hv_fill_4 | 4 sites, 1.92 um | 11.29 um2 | | | 0.003 s |
 | qu_hv_inv_1 | 3 sites, 1.44 um | 8.47 um2 | 0.161 | | 0.004 to 0.009 s |
 | qu_hv_dfrbp_1 | 34 sites, 16.32 um | 95.96 um2 | 1.824 | 0.662 / 0.677 ns | 0.45 to 0.66 s |
 | qu_hv_rstsync_1 | 57 sites, 27.36 um | 160.88 um2 | 3.057 | 0.631 ns (rise only) | 3.10 to 3.76 s |

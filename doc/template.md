@@ -26,7 +26,7 @@ Metal1 tracks lie at 0.21 um + k x 0.42 um, so the rails are centred on tracks 0
 
 ## Side edges
 
-Logic cells are tapless, and a row always ends in qu_hv_tap, so the side edges of a logic cell meet either another logic cell or a tap. A strip ends 0.105 um from a side edge, half of Act.b, and its last gate is then Act.c further in. pSD runs on across every cell and tap above the pSD edge, so the P strips need no extra room at the sides.
+Logic cells are tapless, and a row always ends in qu_hv_tap, so the side edges of a logic cell meet another logic cell, a filler or a tap. A strip ends 0.105 um from a side edge, half of Act.b, and its last gate is then Act.c further in. pSD runs on across every cell, filler and tap above the pSD edge, so the P strips need no extra room at the sides.
 
 ## Tap
 
@@ -37,6 +37,20 @@ The substrate tie sits in its own pSD box, which meets pSD.c1, Cnt.g2, pSD.a and
 The NWell tie sits in a hole of the tap's pSD. The hole keeps pSD.d1 and Cnt.g1 from the tie, is large enough for pSD.l, and is closed by at least pSD.a of pSD on every side, so the tie lies 0.35 um below the top edge. pSD therefore runs on across the tap. A tap whose upper half has no pSD at all would leave the pSD of its neighbours meeting corner to corner when taps in flipped rows are offset by exactly one tap width, which breaks pSD.a and pSD.b.
 
 Latch-up rules LU.a and LU.b allow 20 um from any diffusion to a tie of the right kind. Taking the height between a strip and its tie into account, a strip may lie 19.974 um from a tie along the row. We place a tap at both ends of every row and at most every 84 sites (40.32 um), tie to tie, between them.
+
+## Fillers
+
+A row with a gap in it breaks NWell, pSD and ThickGateOx at the gap, and the pieces on either side then fail the spacing rules of those layers. Every gap that placement leaves is therefore closed with fillers, which belong to the row in the same way as the tap.
+
+| cell | width | LEF class |
+|---|---|---|
+| qu_hv_fill_1 | 1 site, 0.48 um | CORE SPACER |
+| qu_hv_fill_2 | 2 sites, 0.96 um | CORE SPACER |
+| qu_hv_fill_4 | 4 sites, 1.92 um | CORE SPACER |
+
+A filler holds the two rails as VDD and VSS pins, NWell and pSD above their common edge, and ThickGateOx, DigiBnd and the outline over the whole cell. It holds no device and no tie, so its schematic has only the VDD and VSS ports. All three are drawn by one function from the width in sites.
+
+The NWell of qu_hv_fill_1 is narrower than NW.a (0.62 um) on its own. It only passes because it merges with the NWell of its neighbours, and a filler must never stand at the end of a row, where the tap belongs. signoff's drc checks a filler between two copies of the narrowest logic cell, with a tap at each end, as it does for every cell without gates.
 
 ## Inverter P to N ratio
 
