@@ -5,9 +5,16 @@ PY := $(VENV)/bin/python
 HDL_PY := $(HDL_VENV)/bin/python
 BUILD := build
 CONFIG := signoff/qu_hv.toml
+FLOW_HOME ?= /opt/orfs/flow
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+BLOCK_RESULTS := $(BUILD)/block/results/qu_hv/central/base
+ORFS_ARGS := --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	BLOCK_HOME=$(CURDIR)/block PLATFORM_DIR=$(CURDIR)/$(BUILD)/platform
+ORFS := $(MAKE) $(ORFS_ARGS) WORK_HOME=$(CURDIR)/$(BUILD)/block
 
 .PHONY: library drawn extract schematics characterise liberty verilog crosscheck views test unit signoff venv clean \
-	ratio row-trial retention sizing
+	ratio row-trial retention sizing platform block block-synth
 
 library: drawn characterise verilog
 
@@ -52,11 +59,12 @@ views: library
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/template/qu_hv.toml template/
-	cp $(BUILD)/platform/make_tracks.tcl platform/
+	cp $(BUILD)/platform/make_tracks.tcl $(BUILD)/platform/template.mk platform/
 	cp $(BUILD)/reports/area.md $(BUILD)/reports/characterisation.md reports/
 	test ! -f $(BUILD)/reports/crosscheck.md || cp $(BUILD)/reports/crosscheck.md reports/
 	test ! -f $(BUILD)/reports/retention.md || cp $(BUILD)/reports/retention.md reports/
 	test ! -f $(BUILD)/reports/sizing.md || cp $(BUILD)/reports/sizing.md reports/
+	test ! -f $(BUILD)/reports/block.md || cp $(BUILD)/reports/block.md reports/
 	$(PY) -m quiet_canary.template $(BUILD) --doc
 
 # Each stage prints its minutes.
@@ -67,6 +75,7 @@ test: venv
 	@bash .ci/stage characterise $(MAKE) --no-print-directory liberty
 	@bash .ci/stage verilog $(MAKE) --no-print-directory verilog
 	@bash .ci/stage crosscheck $(MAKE) --no-print-directory crosscheck
+	@bash .ci/stage block $(MAKE) --no-print-directory block
 	@bash .ci/stage signoff signoff run $(CONFIG)
 
 unit: venv
@@ -74,6 +83,31 @@ unit: venv
 
 signoff: library
 	signoff run $(CONFIG)
+
+# ORFS platform from our sources, views and drawn layouts, and the kit's technology LEF.
+platform: venv
+	$(PY) -m quiet_canary.block.platform $(BUILD)
+
+# The central block through ORFS. Resizing and the clock tree need a buffer, and the
+# library has none until qu_hv_buf_2 is drawn, so each of the two stages is passed
+# over and its input database stands for its output.
+block: platform
+	rm -rf $(BUILD)/block
+	$(ORFS) 3_3_place_gp
+	cp $(BLOCK_RESULTS)/3_3_place_gp.odb $(BLOCK_RESULTS)/3_4_place_resized.odb
+	$(ORFS) place
+	cp $(BLOCK_RESULTS)/3_place.odb $(BLOCK_RESULTS)/4_1_cts.odb
+	cp $(BLOCK_RESULTS)/3_place.sdc $(BLOCK_RESULTS)/4_cts.sdc
+	$(ORFS) finish
+	$(PY) -m quiet_canary.block.masters block/central.v $(BLOCK_RESULTS)/6_final.v qu_hv_central
+	$(PY) -m quiet_canary.block.report $(BUILD)
+
+# The same master check on the synthesised netlist alone, where Yosys decides the
+# mapping. The dont-use fault runs it, which keeps that fault out of placement and routing.
+block-synth: platform
+	rm -rf $(BUILD)/block-synth
+	$(MAKE) $(ORFS_ARGS) WORK_HOME=$(CURDIR)/$(BUILD)/block-synth synth
+	$(PY) -m quiet_canary.block.masters block/central.v $(BUILD)/block-synth/results/qu_hv/central/base/1_2_yosys.v qu_hv_central
 
 # A trial row with another channel-track count, for example make row-trial TRACKS=6.
 row-trial: drawn

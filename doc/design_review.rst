@@ -48,7 +48,7 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - Yosys maps the controller's inferred registers onto a canary with the same pins, even when the canary is larger.
      - wrong result, silently
      - Canaries, synchronisers and the reset synchroniser carry dont_use in Liberty and are listed in the platform's DONT_USE_CELLS.
-     - Test that every inferred register is qu_hv_dfrbp_1 and every named instance keeps its master (pending: block:dont_use_test, review:R7).
+     - The master check of `make block` on the routed central block, and of `make block-synth` on its synthesised netlist, where the planted dont-use fault maps the counter's registers onto qu_hv_canary_h1_g01 and is caught (doc/block.md).
    * - R8
      - At 0.025 s of CPU per flip-flop instance per simulated ns, 60 ns transients and 3 x 3 constraint tables for 23 sequential cells need about 213 minutes on 2 cores.
      - blocks CI

@@ -103,6 +103,7 @@ def test_committed_views_current(row):
     assert (PROJECT / "template" / "qu_hv.toml").read_text() == template.template_toml(row)
     assert (PROJECT / "lef" / "qu_hv_site.lef").read_text() == template.site_lef(row)
     assert (PROJECT / "platform" / "make_tracks.tcl").read_text() == template.make_tracks(row)
+    assert (PROJECT / "platform" / "template.mk").read_text() == template.platform_mk(row)
     doc = (PROJECT / "doc" / "template.md").read_text()
     assert template.doc_section(row) in doc
 

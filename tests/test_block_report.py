@@ -1,0 +1,101 @@
+import pytest
+
+from quiet_canary.block import report
+from quiet_canary.rules import PROJECT
+
+CASES = PROJECT / "tests" / "cases" / "block"
+
+
+@pytest.fixture
+def sta_text():
+    return (CASES / "sta_typ.txt").read_text()
+
+
+def test_sta_output(sta_text):
+    found = report.parse_sta(sta_text)
+    assert found["setup"] == pytest.approx(6.203) and found["hold"] == pytest.approx(0.124)
+    assert len(found["violators"]["max slew"]) == 15
+    assert [pin for pin, _, _ in found["violators"]["max capacitance"]] == ["u_rstsync/Q", "clk"]
+
+
+def test_sta_no_violator_sections(sta_text):
+    text = sta_text.split("max slew")[0]
+    assert report.parse_sta(text)["violators"] == {"max slew": [], "max capacitance": []}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("worst slack min 0.124\n", ""), "no worst min slack"),
+    (lambda t: t.replace("worst slack max 6.203", "worst slack max six"), "is not a number"),
+    (lambda t: t.replace("worst slack max 6.203", "worst slack max 1e+30"), "unbounded"),
+    (lambda t: t + "worst slack max 6.203\n", "given twice"),
+    (lambda t: "Error: qu_hv_central.v line 3, syntax error\n" + t, "OpenSTA reported an error"),
+    (lambda t: "", "no worst max slack"),
+])
+def test_sta_bad_output(sta_text, edit, message):
+    with pytest.raises(report.ReportError, match=message):
+        report.parse_sta(edit(sta_text))
+
+
+def test_worst_over_in_both_orders():
+    small, large = ("a/RESET_N", 2.5, 2.6), ("b/RESET_N", 2.5, 4.0)
+    assert report.worst_over([small, large]) == large
+    assert report.worst_over([large, small]) == large
+    assert report.worst_over([]) is None
+
+
+DEF = """COMPONENTS 3 ;
+    - TAP_1 qu_hv_tap + SOURCE DIST + PLACED ( 0 0 ) N ;
+    - FILLER_0_1 qu_hv_fill_2 + SOURCE DIST + PLACED ( 1440 0 ) N ;
+    - _12_ qu_hv_inv_1 + PLACED ( 2400 0 ) N ;
+END COMPONENTS
+"""
+
+
+def test_components():
+    assert report.components(DEF) == {"qu_hv_tap": 1, "qu_hv_fill_2": 1, "qu_hv_inv_1": 1}
+
+
+def test_components_count_mismatch():
+    with pytest.raises(report.ReportError, match="declares 4 components and lists 3"):
+        report.components(DEF.replace("COMPONENTS 3", "COMPONENTS 4"))
+
+
+def test_components_missing_section():
+    with pytest.raises(report.ReportError, match="no COMPONENTS"):
+        report.components("DESIGN qu_hv_central ;\n")
+
+
+def test_utilisation_leaves_fillers_out():
+    sizes = report.lef_sizes(PROJECT / "lef")
+    area, util = report.utilisation(report.components(DEF), sizes, 100.0)
+    assert area == pytest.approx((1.44 + 1.44) * 5.88)
+    assert util == pytest.approx(area / 100.0)
+
+
+def test_utilisation_unknown_master():
+    with pytest.raises(report.ReportError, match="no LEF size for sg13g2_inv_1"):
+        report.utilisation({"sg13g2_inv_1": 1}, report.lef_sizes(PROJECT / "lef"), 100.0)
+
+
+def test_flow_seconds(tmp_path):
+    (tmp_path / "1_synth.log").write_text("Elapsed time: 0:01.50[h:]min:sec. CPU time\n")
+    (tmp_path / "5_2_route.log").write_text("Elapsed time: 1:02:03.00[h:]min:sec.\n")
+    assert report.flow_seconds(tmp_path) == pytest.approx(1.5 + 3723.0)
+
+
+def test_flow_seconds_unreadable(tmp_path):
+    (tmp_path / "5_2_route.log").write_text("killed\n")
+    with pytest.raises(report.ReportError, match="no elapsed time"):
+        report.flow_seconds(tmp_path)
+    with pytest.raises(report.ReportError, match="no flow logs"):
+        report.flow_seconds(tmp_path / "absent")
+
+
+def test_missing_block(tmp_path):
+    with pytest.raises(report.ReportError, match="6_final.def not found"):
+        report.write(tmp_path)
+
+
+def test_area_agreement_limit():
+    assert report.agree(1004.9, 1000.0) and report.agree(995.1, 1000.0)
+    assert not report.agree(1005.1, 1000.0) and not report.agree(994.9, 1000.0)

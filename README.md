@@ -7,12 +7,14 @@ quiet-canary is qu_hv, a thick-oxide (3.3 V) standard-cell library for IHP SG13G
 | command | what it does |
 |---|---|
 | `make library` | builds every view from source into build/: CDL, stick diagrams, GDS, LEF and template files (`make drawn`), extracted netlists (`signoff extract`), Liberty of the three corners (`make characterise`) and Verilog with specify blocks |
-| `make test` | runs the unit tests, builds the library, runs the second simulation of the figures that signoff does not simulate (`make crosscheck`) and runs `signoff run signoff/qu_hv.toml`, printing each stage's minutes |
+| `make test` | runs the unit tests, builds the library, runs the second simulation of the figures that signoff does not simulate (`make crosscheck`), builds the central block (`make block`) and runs `signoff run signoff/qu_hv.toml`, printing each stage's minutes |
 | `make schematics` | rebuilds the layouts and copies the rebuilt CDL and stick diagrams over the committed ones, after a change of a cell source; the grade-swap fault builds with it |
 | `make views` | copies the views just built over the committed ones in cdl/, sticks/, lef/, lib/, verilog/, template/, platform/ and reports/ |
 | `make ratio` | runs the DC and FO4 benches that chose the P to N ratio of qu_hv_inv_1 and writes reports/inverter_ratio.md |
 | `make retention` | bisects the DRV of every drawn flip-flop on its extracted netlist at the typical and slow corners and writes reports/retention.md (doc/retention.md) |
 | `make sizing` | scans the ten h1 grades of the canary sizing table on the schematic, beside the core flip-flops, and writes reports/sizing.md |
+| `make block` | assembles the ORFS platform in build/platform, places and routes the central block (block/central.v) with OpenROAD-flow-scripts, checks that every inferred register is qu_hv_dfrbp_1 and every named instance keeps its master, and writes reports/block.md with OpenSTA's slack at the three corners (doc/block.md) |
+| `make block-synth` | synthesises the central block alone and runs the same master check on its netlist; the dont-use fault runs it |
 | `make row-trial TRACKS=6` | builds the library into build/tracks6 on a trial row with another channel-track count, and names each cell that does not route |
 
 Each command installs what it uses: .venv holds klayout, numpy and pytest, and .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0, pinned in requirements/. CI runs .ci/run, which installs, runs `make test` and prints signoff/pending.
@@ -25,6 +27,7 @@ The project needs these on the machine:
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout, Magic, Netgen and ngspice, which signoff calls. The characteriser runs ngspice too.
 - OpenSTA (`sta`), Yosys and Icarus Verilog, which the unit tests of the Liberty and Verilog writers call.
+- OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), which `make block` runs. OpenSTA times the routed block.
 - Python 3.11 (hdl21 7 needs pydantic 2.6, which has no wheel for Python 3.13).
 
 ## Layout of the repository
@@ -36,15 +39,18 @@ The project needs these on the machine:
 | template/ | design inputs of the row template and the generated template |
 | quiet_canary/ | rule loader, template, layout synthesiser (CDL reader, strips, stick diagrams, compaction, drawing), LEF writer, characteriser, Liberty and Verilog writers, the inverter ratio bench and the check of the canary sizing table |
 | quiet_canary/bench/ | the retention benches, each a Python driver with its decks as plain SPICE files |
-| cdl/, sticks/, lef/, lib/, verilog/, platform/ | generated views, each naming its generator in its first line |
+| quiet_canary/block/ | platform assembly, the master check and the block report with its OpenSTA script |
+| cdl/, sticks/, lef/, lib/, verilog/ | generated views, each naming its generator in its first line |
+| platform/ | our ORFS platform: config.mk, the PDN, tap and routing scripts and the inverter map, with make_tracks.tcl and template.mk from the template generator |
+| block/ | RTL, constraints and ORFS design configuration of the central block |
 | signoff/ | signoff configuration, the locked limits and the pending list |
-| doc/ | template, synthesiser, sequential cells, characterisation, design review, controller and retention notes |
+| doc/ | template, synthesiser, sequential cells, characterisation, design review, controller, retention and block notes |
 | reports/ | bench reports, each naming its generator in its first line |
 | tests/ | unit tests; tests/cases holds inputs we wrote, tests/faults the planted faults |
 
 ## Status
 
-qu_hv_tap, the fillers qu_hv_fill_1, _2 and _4, qu_hv_inv_1, qu_hv_dfrbp_1, qu_hv_rstsync_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. The tap and the six cells with devices pass signoff's drc, abutment, lvs, pex and lef checks, and the six cells with devices also pass original and logic. The fillers pass drc, abutment, lvs and lef, and original leaves them out because they hold no device. The six cells with devices are characterised at the three corners, the canaries on a reduced grid, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs and the grade-swap fault by canary_h1_order. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
+qu_hv_tap, the fillers qu_hv_fill_1, _2 and _4, qu_hv_inv_1, qu_hv_dfrbp_1, qu_hv_rstsync_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. The tap and the six cells with devices pass signoff's drc, abutment, lvs, pex and lef checks, and the six cells with devices also pass original and logic. The fillers pass drc, abutment, lvs and lef, and original leaves them out because they hold no device. The six cells with devices are characterised at the three corners, the canaries on a reduced grid, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs, the grade-swap fault by canary_h1_order and the dont-use fault by the master check of `make block-synth`. The central block (doc/block.md) places and routes every row cell in our rows through OpenROAD-flow-scripts and passes signoff's routed check, DRC and LVS, without a clock tree or resizing until the library has a buffer. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
 
 The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.fo4` on lib/qu_hv_typ_3p30V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
 

@@ -40,7 +40,7 @@ The synchroniser is two stages built like the flip-flop, sharing one pair of clo
 
 While RESET_N is low both stages are cleared as in the flip-flop, and Q is 0. After the release, the first rising edge of CLK loads a 1 into stage 1. The second copies it into stage 2 and Q rises. A release close to an edge can leave stage 1 undecided, and stage 2 then gives it a full clock period to settle before sampling q1. At the first edge after the release q1 is still 0, so stage 2 captures 0 whether or not its own release met recovery, and Q never rises early. A late release costs one cycle.
 
-The cell carries dont_use in Liberty and goes into the platform's DONT_USE_CELLS, because synthesis must never map a register onto it. It is instantiated by name only. The Liberty writer sets dont_use from quiet_canary/cells.py. The platform does not exist yet.
+The cell carries dont_use in Liberty and goes into the platform's DONT_USE_CELLS, because synthesis must never map a register onto it. It is instantiated by name only. The Liberty writer sets dont_use from quiet_canary/cells.py, and platform/config.mk lists it with the canaries (doc/block.md).
 
 ## Canary flip-flops
 

@@ -1,6 +1,6 @@
 # Row template
 
-The qu_hv rows hold one N strip above the VSS rail, one P strip below the VDD rail, and a channel of horizontal Metal1 tracks between them. Gates run as straight vertical poly lines through the channel, so one line serves a P and N pair. Every number below is computed by `python -m quiet_canary.template` from the rule table (rules/sg13g2_hv.toml, read from the kit at run time) and from the few design inputs in template/inputs.toml. The result is written to template/qu_hv.toml, lef/qu_hv_site.lef and platform/make_tracks.tcl, and the table at the end of this note.
+The qu_hv rows hold one N strip above the VSS rail, one P strip below the VDD rail, and a channel of horizontal Metal1 tracks between them. Gates run as straight vertical poly lines through the channel, so one line serves a P and N pair. Every number below is computed by `python -m quiet_canary.template` from the rule table (rules/sg13g2_hv.toml, read from the kit at run time) and from the few design inputs in template/inputs.toml. The result is written to template/qu_hv.toml, lef/qu_hv_site.lef, platform/make_tracks.tcl and platform/template.mk, and the table at the end of this note. template.mk hands the site, the rail width, the tap and its pitch and the fillers to the ORFS platform (doc/block.md).
 
 ## Height
 
