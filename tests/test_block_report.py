@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from quiet_canary.block import report
@@ -99,3 +101,33 @@ def test_missing_block(tmp_path):
 def test_area_agreement_limit():
     assert report.agree(1004.9, 1000.0) and report.agree(995.1, 1000.0)
     assert not report.agree(1005.1, 1000.0) and not report.agree(994.9, 1000.0)
+
+
+def fake_block(tmp_path, taps, fills):
+    results = tmp_path / "block/results/qu_hv/central/base"
+    logs = tmp_path / "block/logs/qu_hv/central/base"
+    results.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    (results / "6_final.def").write_text(DEF)
+    metrics = {"finish__design__die__area": 400.0, "finish__design__core__area": 100.0,
+               "finish__design__instance__area__stdcell": 16.9344,
+               "finish__design__instance__utilization__stdcell": 0.169344,
+               "finish__design__instance__count__class:tap_cell": taps,
+               "finish__design__instance__count__class:fill_cell": fills}
+    (logs / "6_report.json").write_text(json.dumps(metrics))
+
+
+@pytest.mark.parametrize("taps, fills, message", [
+    (2, 1, "holds 1 tap_cell instances and the flow counts 2"),
+    (1, 0, "holds 1 fill_cell instances and the flow counts 0"),
+])
+def test_physical_cell_counts_disagree(tmp_path, taps, fills, message):
+    fake_block(tmp_path, taps, fills)
+    with pytest.raises(report.ReportError, match=message):
+        report.write(tmp_path)
+
+
+def test_counts_agree_then_timing_needs_the_netlist(tmp_path):
+    fake_block(tmp_path, 1, 1)
+    with pytest.raises(report.ReportError, match="6_final.v not found"):
+        report.write(tmp_path)

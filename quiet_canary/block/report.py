@@ -139,7 +139,13 @@ def write(out, project=PROJECT):
         raise ReportError(f"6_report.json has no {error}") from None
 
     counts = components((results / "6_final.def").read_text())
-    area, util = utilisation(counts, lef_sizes(Path(project) / "lef"), core)
+    sizes = lef_sizes(Path(project) / "lef")
+    for kind, metric in (("CORE WELLTAP", "tap_cell"), ("CORE SPACER", "fill_cell")):
+        ours = sum(count for name, count in counts.items() if sizes.get(name, (0, 0, ""))[2] == kind)
+        theirs = metrics.get(f"finish__design__instance__count__class:{metric}")
+        if ours != theirs:
+            raise ReportError(f"the DEF holds {ours} {metric} instances and the flow counts {theirs}")
+    area, util = utilisation(counts, sizes, core)
     if not (agree(area, flow_area) and agree(util, flow_util)):
         raise ReportError(f"cell area {area:.2f} um2 ({util:.4f}) disagrees with the flow's "
                           f"{flow_area:.2f} um2 ({flow_util:.4f})")
