@@ -26,6 +26,14 @@ def row_with(kit_rules, name=None, step=0):
     return template.compute(moved, template.load_inputs())
 
 
+def off_grid(canvas, grid):
+    """Boxes of a drawn cell whose edges leave the manufacturing grid."""
+    step = round(grid / canvas.layout.dbu)
+    return [shape.box for index in canvas.layout.layer_indexes() for shape in canvas.cell.shapes(index).each()
+            if shape.is_box() and any(v % step for v in (shape.box.left, shape.box.bottom,
+                                                         shape.box.right, shape.box.top))]
+
+
 @pytest.fixture(scope="session")
 def kit_rules():
     return rules.load()

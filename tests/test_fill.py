@@ -1,4 +1,5 @@
 import pytest
+from conftest import off_grid
 
 from quiet_canary import fill, lef, library, template
 
@@ -17,13 +18,7 @@ def test_two_builds_give_the_same_bytes(tmp_path, kit_rules, row):
 
 @pytest.mark.parametrize("sites", fill.SITES)
 def test_shapes_on_grid(kit_rules, row, sites):
-    canvas = fill.draw(kit_rules, row, sites)
-    step = round(kit_rules.grid / canvas.layout.dbu)
-    for index in canvas.layout.layer_indexes():
-        for shape in canvas.cell.shapes(index).each():
-            if shape.is_box():
-                box = shape.box
-                assert all(v % step == 0 for v in (box.left, box.bottom, box.right, box.top))
+    assert off_grid(fill.draw(kit_rules, row, sites), kit_rules.grid) == []
 
 
 @pytest.mark.parametrize("sites, width", [(1, 0.48), (2, 0.96), (4, 1.92)])

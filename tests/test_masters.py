@@ -8,8 +8,28 @@ from quiet_canary.rules import PROJECT
 CASES = PROJECT / "tests" / "cases" / "block"
 
 
+ROUTED = (CASES / "routed.v").read_text()
+REGISTER = "qu_hv_dfrbp_1 \\q$_DFF_PN0_"
+EDITS = {
+    "canary_register": (REGISTER, "qu_hv_canary_h1_g01 \\q$_DFF_PN0_"),
+    "rstsync_register": (REGISTER, "qu_hv_rstsync_1 \\q$_DFF_PN0_"),
+    "master_changed": ("qu_hv_canary_h1_g05 u_canary", "qu_hv_canary_h1_g10 u_canary"),
+    "renamed": ("qu_hv_canary_h1_g05 u_canary", "qu_hv_canary_h1_g05 u_canary_1"),
+    "no_register": (REGISTER + "  (.D(_0_),\n    .CLK(clk), .RESET_N(rst_sync_n), .Q(q));\n", ""),
+    "unknown_master": ("qu_hv_inv_1 _1_", "sg13g2_inv_1 _1_"),
+    "cut": ("endmodule", ""),
+}
+
+
+def edited(name):
+    old, new = EDITS[name]
+    assert old in ROUTED
+    return ROUTED.replace(old, new)
+
+
 def run(netlist, rtl="rtl.v", top="top"):
-    return masters.check((CASES / rtl).read_text(), (CASES / netlist).read_text(), top)
+    text = ROUTED if netlist == "routed.v" else edited(netlist)
+    return masters.check((CASES / rtl).read_text(), text, top)
 
 
 def test_named_instances_of_the_rtl():
@@ -26,11 +46,11 @@ def test_escaped_names_lose_the_backslash():
 
 
 @pytest.mark.parametrize("netlist, message", [
-    ("routed_canary_register.v", r"inferred register q\$_DFF_PN0_ is qu_hv_canary_h1_g01"),
-    ("routed_rstsync_register.v", r"inferred register q\$_DFF_PN0_ is qu_hv_rstsync_1"),
-    ("routed_master_changed.v", "named instance u_canary is qu_hv_canary_h1_g10, not qu_hv_canary_h1_g05"),
-    ("routed_renamed.v", "named instance u_canary .* is missing after routing"),
-    ("routed_no_register.v", "no inferred register"),
+    ("canary_register", r"inferred register q\$_DFF_PN0_ is qu_hv_canary_h1_g01"),
+    ("rstsync_register", r"inferred register q\$_DFF_PN0_ is qu_hv_rstsync_1"),
+    ("master_changed", "named instance u_canary is qu_hv_canary_h1_g10, not qu_hv_canary_h1_g05"),
+    ("renamed", "named instance u_canary .* is missing after routing"),
+    ("no_register", "no inferred register"),
 ])
 def test_bad_netlist(netlist, message):
     problems, _ = run(netlist)
@@ -38,8 +58,8 @@ def test_bad_netlist(netlist, message):
 
 
 @pytest.mark.parametrize("netlist, message", [
-    ("routed_unknown_master.v", "unknown master sg13g2_inv_1"),
-    ("routed_cut.v", "no whole module top"),
+    ("unknown_master", "unknown master sg13g2_inv_1"),
+    ("cut", "no whole module top"),
 ])
 def test_unreadable_netlist(netlist, message):
     with pytest.raises(masters.MasterError, match=message):
@@ -57,7 +77,7 @@ def test_missing_files(tmp_path):
 
 
 def test_main_fails_on_a_problem():
-    assert masters.main(["masters", str(CASES / "rtl.v"), str(CASES / "routed_master_changed.v"), "top"]) == 1
+    assert masters.main(["masters", str(CASES / "rtl.v"), str(CASES / "master_changed"), "top"]) == 1
     assert masters.main(["masters", str(CASES / "rtl.v"), str(CASES / "routed.v"), "top"]) == 0
 
 

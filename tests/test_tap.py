@@ -1,5 +1,6 @@
 import klayout.db as db
 import pytest
+from conftest import off_grid
 
 from quiet_canary import lef, tap, template
 from quiet_canary.rules import RuleError
@@ -31,13 +32,7 @@ def test_substrate_tie_psd(kit_rules, row):
 
 
 def test_shapes_on_grid(kit_rules, row):
-    canvas = tap.draw(kit_rules, row)
-    step = round(kit_rules.grid / canvas.layout.dbu)
-    for index in canvas.layout.layer_indexes():
-        for shape in canvas.cell.shapes(index).each():
-            if shape.is_box():
-                box = shape.box
-                assert all(v % step == 0 for v in (box.left, box.bottom, box.right, box.top))
+    assert off_grid(tap.draw(kit_rules, row), kit_rules.grid) == []
 
 
 def test_lef_of_tap(tmp_path, kit_rules, row):
