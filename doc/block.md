@@ -60,7 +60,7 @@ signoff's routed check reads build/block/results/qu_hv/central/base/6_final.odb 
 
 ## Results
 
-From reports/block.md, run on the tree of commit afb51f3 with this change, 8 cores:
+From reports/block.md, written by the block stage of a CI run (.ci/run on a clean clone) of commit ee0e316 on 8 cores:
 
 | figure | value |
 |---|---|
@@ -90,4 +90,4 @@ We checked the slow figure by hand from the Liberty tables. Clock to Q of qu_hv_
 
 Without a buffer, u_rstsync drives all 14 resets alone. Its Q carries 0.18 to 0.19 pF against the 0.07 pF limit, and the reset slew reaches 2.98 ns at typ and 4.58 ns at slow against 2.5 ns, so those recovery and removal figures are read past the end of the tables. The clk port carries 0.08 to 0.09 pF, over the 0.07 pF of the qu_hv_inv_1 that the SDC assumes as its driver. Both stay open in signoff/pending (block:electrical).
 
-The flow's steps took 1.1 minutes in all on 8 cores, and `make block` 1.5 minutes of wall time with the platform, the master check and the report. Global and detailed routing, the longest steps, used 2.0 to 2.3 cores' worth of CPU on this machine. Its own stage line, `stage block`, gives the figure for each CI run.
+In that CI run the flow's steps took 0.9 minutes in all, and the block stage 1.5 minutes with the platform, the master check and the report. Global and detailed routing are the longest steps. `make block` held to two cores (`taskset -c 0,1 make block NUM_CORES=2`, on ee0e316) gave the same figures in 103 s of wall time. CI prints the block stage's minutes on every run.
