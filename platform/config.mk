@@ -1,4 +1,3 @@
-# ORFS platform of the qu_hv library, assembled in build/platform by `make block`
 export PROCESS = ihp-sg13g2
 KIT_PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
 
@@ -8,8 +7,6 @@ include $(PLATFORM_DIR)/template.mk
 export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/qu_hv.lef
 export LIB_FILES = $(PLATFORM_DIR)/lib/qu_hv_typ_3p30V_25C.lib
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/qu_hv_slow_3p00V_125C.lib
-export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/qu_hv_fast_3p60V_m40C.lib
 export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 
 # Yosys maps an inferred register with asynchronous reset onto any cell with the

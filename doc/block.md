@@ -86,7 +86,7 @@ From reports/block.md, written by the block stage of a CI run (.ci/run on a clea
 
 The SPEF comes from one extraction with the flow's typical rules, and every corner reads it. The worst setup path at typ ends at an output port. At slow it runs from u_canary_g10 to held[2], because grade 10's Q rises slowly through its weak pull-down.
 
-We checked the slow figure by hand from the Liberty tables. Clock to Q of qu_hv_canary_h1_g10 (rise, 3 x 3 table) interpolates to 4.412 ns at the 2.08 ns clock slew and 16 fF that OpenSTA gives, against its 4.409 ns. The setup of qu_hv_dfrbp_1 (D rising at 0.908 ns, clock at 2.08 ns) interpolates to 0.091 ns. With OpenSTA's clock arrivals of 0.871 ns at the canary and 0.865 ns at the register and 0.25 ns of uncertainty, the slack is 10 + 0.865 - 0.25 - 0.091 - (0.871 + 4.412 + 0.001) = 5.240 ns, 5 ps from OpenSTA's 5.245 ns.
+The slow figure agrees with a calculation from the Liberty tables, interpolated linearly in both indices. Clock to Q of qu_hv_canary_h1_g10 (rise, 3 x 3 table) interpolates to 4.412 ns at the 2.08 ns clock slew and 16 fF that OpenSTA gives, against its 4.409 ns. The setup of qu_hv_dfrbp_1 (D rising at 0.908 ns, clock at 2.08 ns) interpolates to 0.091 ns. With OpenSTA's clock arrivals of 0.871 ns at the canary and 0.865 ns at the register and 0.25 ns of uncertainty, the slack is 10 + 0.865 - 0.25 - 0.091 - (0.871 + 4.412 + 0.001) = 5.240 ns, 5 ps from OpenSTA's 5.245 ns.
 
 Without a buffer, u_rstsync drives all 14 resets alone. Its Q carries 0.18 to 0.19 pF against the 0.07 pF limit, and the reset slew reaches 2.98 ns at typ and 4.58 ns at slow against 2.5 ns, so those recovery and removal figures are read past the end of the tables. The clk port carries 0.08 to 0.09 pF, over the 0.07 pF of the qu_hv_inv_1 that the SDC assumes as its driver. Both stay open in signoff/pending (block:electrical).
 
