@@ -32,6 +32,10 @@ def test_sta_no_violator_sections(sta_text):
     (lambda t: t + "worst slack max 6.203\n", "given twice"),
     (lambda t: "Error: qu_hv_central.v line 3, syntax error\n" + t, "OpenSTA reported an error"),
     (lambda t: "", "no worst max slack"),
+    (lambda t: t.replace("u_rstsync/Q                             0.07    0.19   -0.12 (VIOLATED)",
+                         "u_rstsync/Q   0.07 (VIOLATED)"), "unread line in the max capacitance section"),
+    (lambda t: t.replace("0.07    0.19   -0.12 (VIOLATED)", "0.07    n/a   -0.12 (VIOLATED)"),
+     "unread figure in the max capacitance section"),
 ])
 def test_sta_bad_output(sta_text, edit, message):
     with pytest.raises(report.ReportError, match=message):

@@ -15,7 +15,7 @@ TOP = "qu_hv_central"
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C", "fast_3p60V_m40C")
 AREA_AGREEMENT = 0.005                   # relative, ours against the flow's
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
-VIOLATOR = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \(VIOLATED\)$", re.MULTILINE)
+VIOLATOR = re.compile(r"(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \(VIOLATED\)")
 ELAPSED = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)")
 
 
@@ -43,9 +43,24 @@ def parse_sta(text):
     sections = {}
     for name in ("max slew", "max capacitance"):
         match = re.search(rf"^{name}\n(.*?)(?=^max |\Z)", text, re.MULTILINE | re.DOTALL)
-        sections[name] = [(pin, float(limit), float(value)) for pin, limit, value, _
-                          in VIOLATOR.findall(match.group(1))] if match else []
+        sections[name] = _violators(name, match.group(1)) if match else []
     return {"setup": found["max"], "hold": found["min"], "violators": sections}
+
+
+def _violators(name, body):
+    found = []
+    for line in body.splitlines():
+        if not line.strip() or line.startswith("Pin ") or set(line.strip()) == {"-"}:
+            continue
+        match = VIOLATOR.fullmatch(line.strip())
+        if not match:
+            raise ReportError(f"unread line in the {name} section: {line.strip()!r}")
+        pin, limit, value, _ = match.groups()
+        try:
+            found.append((pin, float(limit), float(value)))
+        except ValueError:
+            raise ReportError(f"unread figure in the {name} section: {line.strip()!r}") from None
+    return found
 
 
 def run_sta(corner, results, project=PROJECT):

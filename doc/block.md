@@ -56,7 +56,7 @@ signoff's routed check reads build/block/results/qu_hv/central/base/6_final.odb 
 `make block` then runs two checks of our own:
 
 - `python -m quiet_canary.block.masters` reads the named instances from block/central.v and the routed netlist 6_final.v. Every named instance must keep its master, and every other instance of a sequential cell must be qu_hv_dfrbp_1. It fails on a missing file, a netlist without the whole module, an unknown master or a netlist with no inferred register. `make block-synth` runs the same check on the synthesised netlist alone, which is where the dont_use_dropped fault is caught.
-- `python -m quiet_canary.block.report` times the routed netlist with OpenSTA (quiet_canary/block/slack.tcl) on our Liberty of each corner and the flow's extracted SPEF, and writes build/reports/block.md, whose copy is reports/block.md. It fails when OpenSTA reports an error or leaves a slack unbounded, when its counts of taps and fillers in the DEF differ from the flow's, and when its own cell area, from the instance counts and the LEF sizes, differs from the flow's by more than 0.5%.
+- `python -m quiet_canary.block.report` times the routed netlist with OpenSTA (quiet_canary/block/slack.tcl) on our Liberty of each corner and the flow's extracted SPEF, and writes build/reports/block.md, whose copy is reports/block.md. It fails when OpenSTA reports an error, leaves a slack unbounded or prints a line in its slew and capacitance report that the reader does not know, when its counts of taps and fillers in the DEF differ from the flow's, and when its own cell area, from the instance counts and the LEF sizes, differs from the flow's by more than 0.5%.
 
 ## Results
 
