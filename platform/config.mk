@@ -49,7 +49,7 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # ROUTING
 export MIN_ROUTING_LAYER = Metal2
 export MAX_ROUTING_LAYER = Metal5
-export FASTROUTE_TCL = $(PLATFORM_DIR)/fastroute.tcl
+export ROUTING_LAYER_ADJUSTMENT = 0.05
 export RCX_RULES = $(KIT_PLATFORM)/rcx_patterns.rules
 
 # FINISHING

@@ -54,10 +54,10 @@ def assemble(out, project=PROJECT, pdk_root=None, flow_home=None):
     if not layouts:
         raise PlatformError(f"no layouts in {out / 'gds'}")
     sources = sorted(path for pattern in ("*.mk", "*.tcl", "*.v") for path in (project / "platform").glob(pattern))
-    kit_files = {"lef": kit / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
-                 ".": kit / "libs.tech/klayout/tech/sg13g2.lyt",
-                 "./": flow / "platforms/ihp-sg13g2/setRC.tcl"}
-    for path in [*sources, *kit_files.values()]:
+    outside = [("lef", kit / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"),
+               (".", kit / "libs.tech/klayout/tech/sg13g2.lyt"),
+               (".", flow / "platforms/ihp-sg13g2/setRC.tcl")]
+    for path in [*sources, *(path for _, path in outside)]:
         if not path.is_file():
             raise PlatformError(f"{path} not found")
 
@@ -66,7 +66,7 @@ def assemble(out, project=PROJECT, pdk_root=None, flow_home=None):
         (platform / sub).mkdir(parents=True)
     for path in sources:
         shutil.copy(path, platform / path.name)
-    for sub, path in kit_files.items():
+    for sub, path in outside:
         shutil.copy(path, platform / sub / path.name)
     # The flow writes its own .lyt in another folder, so the layer map is named by its full path.
     lyt = platform / "sg13g2.lyt"

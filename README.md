@@ -41,7 +41,7 @@ The project needs these on the machine:
 | quiet_canary/bench/ | the retention benches, each a Python driver with its decks as plain SPICE files |
 | quiet_canary/block/ | platform assembly, the master check and the block report with its OpenSTA script |
 | cdl/, sticks/, lef/, lib/, verilog/ | generated views, each naming its generator in its first line |
-| platform/ | our ORFS platform: config.mk, the PDN, tap and routing scripts and the inverter map, with make_tracks.tcl and template.mk from the template generator |
+| platform/ | our ORFS platform: config.mk, the PDN and tap scripts and the inverter map, with make_tracks.tcl and template.mk from the template generator |
 | block/ | RTL, constraints and ORFS design configuration of the central block |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | template, synthesiser, sequential cells, characterisation, design review, controller, retention and block notes |

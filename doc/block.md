@@ -22,7 +22,7 @@ The synchroniser and the canaries are instantiated by name. The block has no con
 
 `make block` assembles build/platform with `python -m quiet_canary.block.platform` and runs OpenROAD-flow-scripts from $FLOW_HOME on it, with the design configuration in block/config.mk. The platform is made of:
 
-- our sources in platform/: config.mk, pdn.tcl, tapcell.tcl, fastroute.tcl, cells_map.v, and the two files that the template generator writes, make_tracks.tcl and template.mk;
+- our sources in platform/: config.mk, pdn.tcl, tapcell.tcl, cells_map.v, and the two files that the template generator writes, make_tracks.tcl and template.mk;
 - one library LEF merged from lef/ (the site qu_hv_site first), the three Liberty files of lib/ and the layouts in build/gds as `make drawn` left them;
 - the kit's technology LEF and its KLayout technology, whose layer map is named by its full path, because the flow writes its own copy of the .lyt elsewhere;
 - setRC.tcl of the flow's ihp-sg13g2 platform, copied at run time, and its rcx_patterns.rules, read where they lie. Both describe the kit's metal stack and not its cells.
