@@ -6,7 +6,7 @@ from pathlib import Path
 import hdl21 as h
 import ihp_hdl21
 
-FAMILIES = ["tap", "fill", "inv", "dff", "canary"]
+FAMILIES = ["tap", "fill", "inv", "gate", "tie", "dff", "canary"]
 GENERATOR = "cells/export.py (Hdl21 {version}, ihp-hdl21)"
 
 

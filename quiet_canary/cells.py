@@ -25,12 +25,19 @@ class CellSpec:
     flip_flops: tuple = ()
     dont_use: bool = False                   # instantiated by name only
     tables: str = "full"                     # grid of the characteriser
+    drive: int = 1                           # table loads in multiples of drive 1
 
 
 CELLS = [
     CellSpec("qu_hv_tap", "CORE WELLTAP"),
     *(CellSpec(fill.name(sites), "CORE SPACER") for sites in fill.SITES),
     CellSpec("qu_hv_inv_1", "CORE", {"A": "input", "Y": "output"}, {"Y": "!A"}),
+    CellSpec("qu_hv_inv_4", "CORE", {"A": "input", "Y": "output"}, {"Y": "!A"}, drive=4),
+    CellSpec("qu_hv_buf_2", "CORE", {"A": "input", "Y": "output"}, {"Y": "A"}, drive=2),
+    CellSpec("qu_hv_nand2_1", "CORE", {"A": "input", "B": "input", "Y": "output"}, {"Y": "!(A&B)"}),
+    CellSpec("qu_hv_nor2_1", "CORE", {"A": "input", "B": "input", "Y": "output"}, {"Y": "!(A|B)"}),
+    CellSpec("qu_hv_tiehi", "CORE TIEHIGH", {"Y": "output"}, {"Y": "1"}),
+    CellSpec("qu_hv_tielo", "CORE TIELOW", {"Y": "output"}, {"Y": "0"}),
     CellSpec("qu_hv_dfrbp_1", "CORE",
              {"D": "input", "CLK": "input", "RESET_N": "input", "Q": "output", "Q_N": "output"},
              {"Q": "IQ", "Q_N": "!IQ"},

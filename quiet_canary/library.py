@@ -17,8 +17,7 @@ def draw(spec, t, out):
         return DRAWN[spec.name](t.rules, t)
     cdl = out / "cdl" / f"{spec.name}.cdl"
     path = out / "sticks" / f"{spec.name}.stick"
-    sequential = bool(spec.flip_flops)
-    text = stick.write(synth.stick_of(netlist.read(cdl, spec.name), t, spec.directions, metal2=sequential),
+    text = stick.write(synth.stick_of(netlist.read(cdl, spec.name), t, spec.directions),
                        f"{GENERATOR} from cdl/{spec.name}.cdl")
     path.write_text(text)
     _, canvas = synth.layout_of(stick.read(path), t)

@@ -5,7 +5,7 @@ from .netlist import SynthError
 ROUTE_LIMIT = 10
 
 
-def stick_of(cell_netlist, t, directions, metal2=False, limit=ROUTE_LIMIT):
+def stick_of(cell_netlist, t, directions, limit=ROUTE_LIMIT):
     """Strips, order and channel of one cell. Each order, best first, is improved against the
     channel's density, breaks and wire, and the first whose channel routes is kept. Orders with
     split columns go first; those without follow when none of them routes."""
@@ -21,7 +21,7 @@ def stick_of(cell_netlist, t, directions, metal2=False, limit=ROUTE_LIMIT):
     for pairs in [split] + ([plain] if plain != split else []):
         for order in strips.orders(pairs)[:limit]:
             try:
-                return stick.build(cell_netlist, strips.improve(order, cost), t, directions, metal2)
+                return stick.build(cell_netlist, strips.improve(order, cost), t, directions, metal2=True)
             except SynthError as error:
                 failures.append(str(error))
     raise SynthError(f"no channel routes in the first {limit} orders; the best failed with: {failures[0]}")

@@ -45,6 +45,7 @@ class Template:
     column_offset: float
     rail_width: float
     rail_space: float
+    rail_run: float                          # longest strip Metal1 along a rail
     nmos_bottom: float
     nmos_max: float
     pmos_top: float
@@ -118,12 +119,19 @@ def compute(rules, inputs):
     rail_width = inputs["rail_width"]
     if rail_width < rules["m1_width"]:
         raise RuleError(f"rail_width {rail_width} is below M1.a")
-    rail_space = rules["m1_wide_space"] if rail_width > rules["m1_wide_width"] else rules["m1_space"]
+
+    # A strip's Metal1 meets a rail only with the end of a strap or a Via1 pad, whose run along
+    # the rail is far below the parallel run at which M1.e applies, so M1.b binds there.
+    facing = max(rules["cont_size"], rules["via1_size"] + 2 * rules["m1_enclose_via1"])
+    wide = rail_width > rules["m1_wide_width"] and facing > rules["m1_wide_run"]
+    rail_space = rules["m1_wide_space"] if wide else rules["m1_space"]
+    reasons["rail_space"] = "M1.e" if wide else "M1.b"
+    rail_run = facing
 
     # STRIPS FROM THE RAILS
     pad = rail_width / 2 + rail_space + rules["m1_endcap_cont"] - rules["activ_enclose_cont"]
     value, why = _worst([
-        (pad, "a contact pad keeps M1.e from the rail"),
+        (pad, f"a contact pad keeps {reasons['rail_space']} from the rail"),
         (rules["tgo_over_activ"], "TGO.a at an exposed top or bottom edge"),
         (rules["tgo_over_gate"], "TGO.c at an exposed top or bottom edge"),
         (rules["activ_space"] / 2, "Act.b across a flipped row"),
@@ -248,7 +256,7 @@ def compute(rules, inputs):
         rules=rules, tracks=tracks, height=height, site_width=column_pitch,
         track_pitch=track_pitch, track_offset=track_offset,
         column_pitch=column_pitch, column_offset=column_offset,
-        rail_width=rail_width, rail_space=rail_space,
+        rail_width=rail_width, rail_space=rail_space, rail_run=rail_run,
         nmos_bottom=nmos_bottom, nmos_max=nmos_max, pmos_top=pmos_top, pmos_max=pmos_max,
         channel=list(range(first, last + 1)), track_clearance=track_clearance,
         gap=gap, gap_min=gap_min, psd_edge=middle, nwell_edge=middle, nwell_overhang=overhang,
@@ -383,7 +391,7 @@ def doc_section(t):
         f"| site {SITE} | {_f(t.site_width)} x {_f(t.height)} um | Metal2 pitch of the kit's technology LEF |",
         f"| Metal1 tracks | {_f(t.track_offset)} + k x {_f(t.track_pitch)} um | Metal1 pitch, rails centred on tracks 0 and {t.tracks} |",
         f"| Metal2 tracks | {_f(t.column_offset)} + k x {_f(t.column_pitch)} um | one per site, on its centre |",
-        f"| rails | Metal1, {_f(t.rail_width)} um, spaced {_f(t.rail_space)} um from other Metal1 | M1.e ({_f(r['m1_wide_space'])} um above {_f(r['m1_wide_width'])} um width) |",
+        f"| rails | Metal1, {_f(t.rail_width)} um, spaced {_f(t.rail_space)} um from other Metal1 | {t.reasons['rail_space']}; strip Metal1 meets a rail along at most {_f(t.rail_run)} um, M1.e needs {_f(r['m1_wide_run'])} um |",
         f"| N strip | {_f(t.nmos_bottom)} to {_f(t.nmos_top)} um, at most {_f(t.nmos_max)} um wide | {t.reasons['strip_clearance']}; first channel track |",
         f"| P strip | {_f(t.pmos_bottom)} to {_f(t.pmos_top)} um, at most {_f(t.pmos_max)} um wide | mirror of the N strip; last channel track |",
         f"| channel | tracks {t.channel[0]} to {t.channel[-1]}, gap {_f(t.gap)} um | M1.b from strip Metal1 ({_f(t.track_clearance)} um to a track centre); least gap {_f(t.gap_min)} um from pSD.i1 + pSD.j1 |",

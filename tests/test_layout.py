@@ -209,8 +209,7 @@ def test_two_builds_give_the_same_bytes(tmp_path, inverter):
 def flip_flop():
     spec = next(spec for spec in CELLS if spec.name == "qu_hv_dfrbp_1")
     row = template.build()
-    built = synth.stick_of(netlist.read(PROJECT / "cdl" / f"{spec.name}.cdl", spec.name), row, spec.directions,
-                           metal2=True)
+    built = synth.stick_of(netlist.read(PROJECT / "cdl" / f"{spec.name}.cdl", spec.name), row, spec.directions)
     return row, built, *synth.layout_of(built, row)
 
 

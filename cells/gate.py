@@ -1,0 +1,43 @@
+import hdl21 as h
+from hdl21.prefix import µ
+from ihp_hdl21.pdk_data import IhpMosHvParams
+from ihp_hdl21.primitives.primitives import HV_NMOS, HV_PMOS
+
+# Intended sizes in micrometres, (W, L) per device
+SIZES = {
+    "qu_hv_nand2_1": {"mp_a": (1.19, 0.45), "mp_b": (1.19, 0.45), "mn_a": (1.48, 0.45), "mn_b": (1.48, 0.45)},
+    "qu_hv_nor2_1": {"mp_a": (2.38, 0.45), "mp_b": (2.38, 0.45), "mn_a": (0.74, 0.45), "mn_b": (0.74, 0.45)},
+}
+
+
+def hv(device, width, length):
+    return device(IhpMosHvParams(w=width * µ, l=length * µ))
+
+
+@h.module
+class qu_hv_nand2_1:
+    A, B = h.Inputs(2)
+    Y = h.Output()
+    VDD, VSS = h.Ports(2)
+    stack = h.Signal()
+
+    mp_a = hv(HV_PMOS, *SIZES["qu_hv_nand2_1"]["mp_a"])(d=Y, g=A, s=VDD, b=VDD)
+    mp_b = hv(HV_PMOS, *SIZES["qu_hv_nand2_1"]["mp_b"])(d=Y, g=B, s=VDD, b=VDD)
+    mn_a = hv(HV_NMOS, *SIZES["qu_hv_nand2_1"]["mn_a"])(d=Y, g=A, s=stack, b=VSS)
+    mn_b = hv(HV_NMOS, *SIZES["qu_hv_nand2_1"]["mn_b"])(d=stack, g=B, s=VSS, b=VSS)
+
+
+@h.module
+class qu_hv_nor2_1:
+    A, B = h.Inputs(2)
+    Y = h.Output()
+    VDD, VSS = h.Ports(2)
+    stack = h.Signal()
+
+    mp_a = hv(HV_PMOS, *SIZES["qu_hv_nor2_1"]["mp_a"])(d=Y, g=A, s=stack, b=VDD)
+    mp_b = hv(HV_PMOS, *SIZES["qu_hv_nor2_1"]["mp_b"])(d=stack, g=B, s=VDD, b=VDD)
+    mn_a = hv(HV_NMOS, *SIZES["qu_hv_nor2_1"]["mn_a"])(d=Y, g=A, s=VSS, b=VSS)
+    mn_b = hv(HV_NMOS, *SIZES["qu_hv_nor2_1"]["mn_b"])(d=Y, g=B, s=VSS, b=VSS)
+
+
+CELLS = [qu_hv_nand2_1, qu_hv_nor2_1]
