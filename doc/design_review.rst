@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. Their cases were worked with the kit's rules and with small ngspice runs on sg13_hv test latches, not on our cells, so each figure is a first-order estimate that our own runs replace. Rows R1 to R10 come from that review. Rows R11 to R16 come from a second reading of the plan and the specification, in which nothing was simulated.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. Their cases were worked with the kit's rules and with small ngspice runs on sg13_hv test latches, not on our cells, so each figure is a first-order estimate that our own runs replace. Rows R1 to R10 come from that review. Rows R11 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R17 to R23 come from a third reading, which ran the synthesiser in a scratch copy on static CMOS netlists that it had not been developed on and on copies of the rule table with one rule moved by a grid step.
 
 A row whose covering part is not built yet names its row in signoff/pending.
 
@@ -94,3 +94,38 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - wrong result, silently
      - For a canary a loss counts only when Q reads the flipped value after the supply returns, and the ladder figures use that DRV. The core flip-flop keeps the two-verdict rule (doc/retention.md).
      - Unit case of a canary whose nodes droop but whose Q reads the held value, which counts as kept (tests/test_retention.py).
+   * - R17
+     - A static gate whose folded fingers put its output on both strips has a cycle of vertical constraints in every order, and only cells with state could use Metal2. A three-input NAND with P devices in two fingers each failed with a cycle between A, Y and its stack node, and an AOI21 failed the same way.
+     - blocks the rest of the core
+     - Any cell may use Metal2, only where Metal1 alone does not route. Straps stay on Metal2 tracks and are LEF obstruction, and a pin crossed by a Metal2 strap is lengthened until two Metal2 tracks over it are clear.
+     - tests/test_synth.py, folded NAND3 and AOI21 cases (tests/cases/synth) and the buffer whose own strap crosses pin Y.
+   * - R18
+     - P and N stacks with no common gate order (an XOR2) left no order without a cycle, even unfolded.
+     - blocks the controller's gate set
+     - The order search breaks the diffusion where the strips disagree, the channel joins the pieces and Metal2 breaks the cycles. Lone fingers of different gates may take split columns (doc/synthesiser.md).
+     - tests/test_synth.py, XOR2 case.
+   * - R19
+     - Fingers of different widths on one contact put the active step 0.06 um from the narrower gate's poly, under Gat.d (0.07 um). Seen with a 0.5 um N finger beside a 0.74 um one.
+     - blocks the canaries
+     - Compaction keeps Gat.d between every active step and the neighbouring poly (mended with the canaries).
+     - tests/test_layout.py (nand2_mixed and mixed_stack cases) and tests/test_synth.py, a latch of six widths.
+   * - R20
+     - A strap moved to Metal2 on a strip of one contact leaves a Metal1 pad of 0.061 um2, under M1.d (0.09 um2).
+     - blocks any cell that lifts such a strap
+     - The pad grows towards the channel to M1.d (mended with the canaries).
+     - tests/test_layout.py, lifted strap on one contact.
+   * - R21
+     - A CDL whose .SUBCKT line lists VDD and VSS first gave a LEF with the signal pins first, and lvs failed port_order.
+     - wrong view
+     - LEF pins follow the CDL's port order, supplies included, and a port without a label stops the build.
+     - tests/test_synth.py, latch with its supplies first.
+   * - R22
+     - With Cnt.a one grid step smaller the build stopped with "pins and Metal2 did not settle on the Metal2 grid in 50 passes", naming no rule. Half of an odd contact size put every Metal2 target off the grid, and each pass moved it one more track.
+     - build stops with no rule named
+     - Every offset about a centre is rounded to the grid, so the targets lie on the grid. Metal2 tracks off the grid are refused by name, and a placement that still does not settle names the pins and columns that move.
+     - tests/test_synth.py, Cnt.a one grid step smaller on qu_hv_dfrbp_1, qu_hv_nand2_1 and qu_hv_inv_4.
+   * - R23
+     - The strips were spaced from the rails by M1.e (0.22 um), which applies only to parallel runs over 1.0 um, and no strip Metal1 runs along a rail that far. With M1.e one grid step smaller every strip moved and drc stayed clean.
+     - costs area, hides a mutation
+     - The template spaces the strips by M1.b, the rule that binds there, and uses M1.e only where the longest strip Metal1 along a rail passes its parallel run. The strips moved 0.04 um towards the rails, and the row stays at 14 tracks (doc/template.md).
+     - tests/test_synth.py, M1.b and M1.e each one grid step smaller and the parallel run just past the pad's width.

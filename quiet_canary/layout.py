@@ -68,6 +68,35 @@ def track_y(t, track):
     return nm(t.track_y(track))
 
 
+def around(rules, size):
+    """Offsets of the two edges of a box of size nm from its centre, on the grid, so that a box
+    centred on a grid point keeps its whole size and lands on the grid."""
+    low = -nm(rules.up(size / 2000))
+    return low, low + size
+
+
+def via_offset(rules):
+    """A column's Via1 centre from its left edge, on the grid."""
+    return nm(rules.down(rules["cont_size"] / 2))
+
+
+def metal2_width(rules):
+    return max(nm(rules["m2_width"]), nm(rules["via1_size"]) + 2 * nm(rules["m2_enclose_via1"]))
+
+
+def metal2_span(rules, ys):
+    """y range of a Metal2 strap through Via1s centred at ys, stretched to Mn.d where short."""
+    low, high = around(rules, nm(rules["via1_size"]))
+    end = nm(rules["m2_endcap_via1"])
+    low, high = min(ys) + low - end, max(ys) + high + end
+    least = nm(rules.up(rules["m2_area"] / (metal2_width(rules) / 1000)))
+    if high - low < least:
+        grow = least - (high - low)
+        below = grow // 2 // nm(rules.grid) * nm(rules.grid)
+        low, high = low - below, high + grow - below
+    return low, high
+
+
 def bar_height(rules, is_pin):
     """Pins take a Via1 with V1.c above and below; other wires are M1.a wide."""
     if is_pin:
@@ -167,6 +196,8 @@ def plan(stick, t):
             raise SynthError(f"{stick.cell}: pin {net} has no channel track")
     via, via_side = nm(rules["via1_size"]), nm(rules["m1_enclose_via1"])
     via_end = nm(rules["m1_endcap_via1"])
+    middle_of = via_offset(rules)
+    pad_x, pad_y = around(rules, via + 2 * via_side), around(rules, via + 2 * via_end)
     lifted = {(net, index) for net, index, _ in stick.metal2}
     landing = {(s.net, s.track) for s in stick.segments for net, index, _ in stick.metal2
                if s.net == net and s.low <= index <= s.high}
@@ -181,28 +212,28 @@ def plan(stick, t):
         elif net in SUPPLIES:
             raise SynthError(f"{stick.cell}: {net} on the wrong strip in column {index}")
         elif (net, index) in lifted:
-            centre = stack[0] + cont // 2 if side == "p" else stack[-1] + cont // 2
-            half_y, half_x = via // 2 + via_end, via // 2 + via_side
-            y0, y1 = centre - half_y, centre + half_y
+            centre = (stack[0] if side == "p" else stack[-1]) + middle_of
+            y0, y1 = centre + pad_y[0], centre + pad_y[1]
 
             # A pad over a single contact is short of M1.d, so it grows towards the channel
             overlap = max(0, min(y1, top) - max(y0, bottom))
-            area = 2 * half_x * (y1 - y0) + cont * (top - bottom - overlap)
+            pad_width = pad_x[1] - pad_x[0]
+            area = pad_width * (y1 - y0) + cont * (top - bottom - overlap)
             if area < nm(rules["m1_area"]) * 1000:
                 y0, y1 = min(y0, bottom), max(y1, top)
-                least = nm(rules.up(rules["m1_area"] / (2 * half_x / 1000)))
+                least = nm(rules.up(rules["m1_area"] / (pad_width / 1000)))
                 if side == "n":
                     y1 = max(y1, y0 + least)
                 else:
                     y0 = min(y0, y1 - least)
-            result.wires.append(Wire(net, (f"c{index}", cont // 2 - half_x), (f"c{index}", cont // 2 + half_x),
+            result.wires.append(Wire(net, (f"c{index}", middle_of + pad_x[0]), (f"c{index}", middle_of + pad_x[1]),
                                      y0, y1, (index, index), f"via pad {net} c{index}{side}"))
             result.vias.setdefault((net, index), []).append(centre)
         elif stick.over(net, index):
             for segment in stick.over(net, index):
                 middle = track_y(t, segment.track)
-                half = bar_height(rules, net in pins or (net, segment.track) in landing) // 2
-                bottom, top = min(bottom, middle - half), max(top, middle + half)
+                low, high = around(rules, bar_height(rules, net in pins or (net, segment.track) in landing))
+                bottom, top = min(bottom, middle + low), max(top, middle + high)
             if getattr(columns[index], other) == net and (index, other) in result.contacts:
                 far = result.contacts[(index, other)]
                 bottom, top = min(bottom, far[0] - endcap), max(top, far[-1] + cont + endcap)
@@ -227,15 +258,16 @@ def plan(stick, t):
     # CHANNEL BARS
     places = stick.nets()
     pitch = nm(t.column_pitch)
-    access = via // 2 + via_end
+    via_low, via_high = around(rules, via)
+    access = via_end - via_low
     for number, segment in enumerate(stick.segments):
         net = segment.net
         is_pin = net in pins
         height = bar_height(rules, is_pin or (net, segment.track) in landing)
-        middle, half = track_y(t, segment.track), height // 2
+        middle, (low, high) = track_y(t, segment.track), around(rules, height)
         here = sorted(i for i in places[net] if segment.low <= i <= segment.high)
         left, right = f"{net}.{number}.left", f"{net}.{number}.right"
-        bar = Wire(net, (left, 0), (right, 0), middle - half, middle + half, (here[0], here[-1]),
+        bar = Wire(net, (left, 0), (right, 0), middle + low, middle + high, (here[0], here[-1]),
                    f"bar {net} t{segment.track}")
         if is_pin:
             result.bars[net] = bar
@@ -253,8 +285,8 @@ def plan(stick, t):
                 graph.at_least(f"c{index}", right, offset + cont + endcap, "M1.c1")
             elif (net, index) in lifted:
                 result.vias[(net, index)].append(middle)
-                graph.at_least(left, f"c{index}", via_end - (cont - via) // 2, "V1.c1")
-                graph.at_least(f"c{index}", right, (cont + via) // 2 + via_end, "V1.c1")
+                graph.at_least(left, f"c{index}", via_end - middle_of - via_low, "V1.c1")
+                graph.at_least(f"c{index}", right, middle_of + via_high + via_end, "V1.c1")
             else:
                 graph.at_least(left, f"c{index}", 0, "strap")
                 graph.at_least(f"c{index}", right, cont, "strap")
@@ -290,28 +322,43 @@ def plan(stick, t):
 
     # PIN ACCESS
     first = nm(t.column_offset)
+    if first % graph.grid or pitch % graph.grid:
+        raise SynthError(f"{stick.cell}: the Metal2 tracks of the technology LEF ({first} + k x {pitch} nm) "
+                         f"leave the {graph.grid} nm grid")
+    clear = nm(rules["m2_space"]) + nm(rules["m2_endcap_via1"]) - via_low
     for _ in range(ALIGN_PASSES):
         position = graph.solve()
-        moved = False
+        moved = []
         for net in sorted(pins):
-            node = result.bars[net].left[0]
-            left = position[node]
+            bar = result.bars[net]
+            left = position[bar.left[0]]
             track = max(0, math.ceil((left + access - first) / pitch))
             wanted = first + track * pitch - access
             if wanted > left:
-                graph.at_least(ORIGIN, node, wanted, "pin on the Metal2 grid")
-                moved = True
+                graph.at_least(ORIGIN, bar.left[0], wanted, "pin on the Metal2 grid")
+                moved.append(f"pin {net}")
+                continue
+
+            # Metal2 straps that cross the pin's track take those Metal2 tracks from its access
+            x0, x1 = bar.x(position)
+            taken = {position[f"c{index}"] + middle_of for (other, index), ys in result.vias.items()
+                     if metal2_span(rules, ys)[0] < bar.y1 + clear and bar.y0 - clear < metal2_span(rules, ys)[1]}
+            free = [x for x in range(wanted + access, x1 - via_high - via_end + 1, pitch) if x not in taken]
+            if len(free) < 2:
+                graph.at_least(bar.left[0], bar.right[0], x1 - x0 + pitch, "pin access past Metal2")
+                moved.append(f"pin {net}")
         for index in columns_m2:
-            centre = position[f"c{index}"] + cont // 2
+            centre = position[f"c{index}"] + middle_of
             track = max(0, math.ceil((centre - first) / pitch))
-            wanted = first + track * pitch - cont // 2
+            wanted = first + track * pitch - middle_of
             if wanted > position[f"c{index}"]:
                 graph.at_least(ORIGIN, f"c{index}", wanted, "Metal2 on its track")
-                moved = True
+                moved.append(f"column {index}")
         if not moved:
             break
     else:
-        raise SynthError(f"{stick.cell}: pins and Metal2 did not settle on the Metal2 grid in {ALIGN_PASSES} passes")
+        raise SynthError(f"{stick.cell}: pins and Metal2 did not settle on the Metal2 grid in {ALIGN_PASSES} passes; "
+                         f"still moving: {', '.join(moved)}")
 
     site = nm(t.site_width)
     result.position = position
@@ -358,6 +405,7 @@ def draw(placed, t):
     # POLY
     endcap = nm(rules["poly_endcap"])
     pad = cont + 2 * nm(rules["poly_enclose_cont"])
+    enclose = nm(rules["poly_enclose_cont"])
     for index, column in enumerate(columns):
         if column.kind != "gate":
             continue
@@ -382,16 +430,19 @@ def draw(placed, t):
                 raise SynthError(f"{stick.cell}: gate net {net} in column {index} lies on {len(over)} tracks")
             middle = track_y(t, over[0].track)
             middles[group[0][0]] = middle
-            centre = x + contact_offset(rules, length) + cont // 2
+            contact_left = x + contact_offset(rules, length)
             if len(group) == 2:
                 canvas.box("gatpoly", um(x), um(group[1][3]), um(x + length), um(group[0][2]))
             else:
                 side, _, s_low, s_high, _ = group[0]
-                low, high = (middle - pad // 2, s_low) if side == "p" else (s_high, middle + pad // 2)
+                contact_low, contact_high = around(rules, cont)
+                low, high = (middle + contact_low - enclose, s_low) if side == "p" else \
+                    (s_high, middle + contact_high + enclose)
                 canvas.box("gatpoly", um(x), um(low), um(x + length), um(high))
-            for layer, size in (("gatpoly", pad), ("cont", cont)):
-                canvas.box(layer, um(centre - size // 2), um(middle - size // 2),
-                           um(centre + size // 2), um(middle + size // 2))
+            low, high = around(rules, cont)
+            canvas.box("cont", um(contact_left), um(middle + low), um(contact_left + cont), um(middle + high))
+            canvas.box("gatpoly", um(contact_left - enclose), um(middle + low - enclose),
+                       um(contact_left + cont + enclose), um(middle + high + enclose))
         if not joined and middles["p"] - middles["n"] - pad < nm(rules["poly_space"]):
             raise SynthError(f"{stick.cell}: the two gates of split column {index} lie closer than Gat.b")
 
@@ -401,20 +452,15 @@ def draw(placed, t):
         canvas.box("metal1", um(x0), um(wire.y0), um(x1), um(wire.y1))
 
     # VIA1 AND METAL2
-    via = nm(rules["via1_size"])
-    half_m2 = max(nm(rules["m2_width"]) // 2, via // 2 + nm(rules["m2_enclose_via1"]))
-    end_m2 = via // 2 + nm(rules["m2_endcap_via1"])
-    least = nm(rules.up(rules["m2_area"] / (2 * half_m2 / 1000)))
+    middle_of = via_offset(rules)
+    via_x = via_y = around(rules, nm(rules["via1_size"]))
+    wire_x = around(rules, metal2_width(rules))
     for (net, index), ys in sorted(placed.vias.items()):
-        centre = position[f"c{index}"] + cont // 2
+        centre = position[f"c{index}"] + middle_of
         for y in ys:
-            canvas.box("via1", um(centre - via // 2), um(y - via // 2), um(centre + via // 2), um(y + via // 2))
-        low, high = min(ys) - end_m2, max(ys) + end_m2
-        if high - low < least:
-            grow = least - (high - low)
-            below = grow // 2 // nm(rules.grid) * nm(rules.grid)
-            low, high = low - below, high + grow - below
-        canvas.box("metal2", um(centre - half_m2), um(low), um(centre + half_m2), um(high))
+            canvas.box("via1", um(centre + via_x[0]), um(y + via_y[0]), um(centre + via_x[1]), um(y + via_y[1]))
+        low, high = metal2_span(rules, ys)
+        canvas.box("metal2", um(centre + wire_x[0]), um(low), um(centre + wire_x[1]), um(high))
 
     # PINS
     pitch, first = nm(t.column_pitch), nm(t.column_offset)

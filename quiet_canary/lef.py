@@ -38,8 +38,8 @@ def read_gds(path, rules, cell_name):
     return layout, cell
 
 
-def abstract(path, rules, cell_name, lef_class, directions, site):
-    """LEF text of one cell, written from its GDS."""
+def abstract(path, rules, cell_name, lef_class, directions, site, ports):
+    """LEF text of one cell, written from its GDS, with its pins in the schematic's port order."""
     layout, cell = read_gds(path, rules, cell_name)
     dbu = layout.dbu
 
@@ -86,7 +86,10 @@ def abstract(path, rules, cell_name, lef_class, directions, site):
         "  SYMMETRY X Y ;",
         f"  SITE {site} ;",
     ]
-    order = list(directions) + list(SUPPLIES)
+    order = list(ports)
+    for name in order:
+        if name not in pins:
+            raise RuleError(f"{cell_name}: port {name} has no label in {path}")
     for name in sorted(pins, key=lambda pin: (order.index(pin) if pin in order else len(order), pin)):
         if name in SUPPLIES:
             head = ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[name]} ;", "    SHAPE ABUTMENT ;"]

@@ -50,7 +50,8 @@ def build(out, cells=None, channel_tracks=None):
             continue
         gds = out / "gds" / f"{spec.name}.gds"
         canvas.write(gds)
-        macro = lef.abstract(gds, t.rules, spec.name, spec.lef_class, spec.directions, template.SITE)
+        ports = netlist.read(out / "cdl" / f"{spec.name}.cdl", spec.name).ports
+        macro = lef.abstract(gds, t.rules, spec.name, spec.lef_class, spec.directions, template.SITE, ports)
         lef.write(out / "lef" / f"{spec.name}.lef", [macro], f"{GENERATOR} from build/gds/{spec.name}.gds")
         times[spec.name] = time.process_time() - start
     return t, times, failures

@@ -52,7 +52,7 @@ def test_no_device(kit_rules, row, sites):
 def test_lef_of_filler(tmp_path, kit_rules, row, sites, width):
     gds = tmp_path / "fill.gds"
     fill.draw(kit_rules, row, sites).write(gds)
-    text = lef.abstract(gds, kit_rules, fill.name(sites), "CORE SPACER", {}, template.SITE)
+    text = lef.abstract(gds, kit_rules, fill.name(sites), "CORE SPACER", {}, template.SITE, ["VDD", "VSS"])
     half = row.rail_width / 2
     assert "CLASS CORE SPACER ;" in text
     assert f"SIZE {width} BY {row.height:g} ;" in text

@@ -152,7 +152,7 @@ def test_cycle_is_refused_on_metal1_alone():
 
 
 def test_cycle_is_broken_by_a_metal2_strap():
-    segments, straps = route(case_stick("cycle.stick"))
+    segments, straps = route(case_stick("cycle.stick"), metal2=True)
     assert straps
     assert {s.net for s in segments} == {"A", "B", "x", "y"}
     assert overlapping(segments) == []
@@ -162,14 +162,14 @@ def test_cycle_is_broken_by_a_metal2_strap():
 def test_metal2_takes_the_strap_that_leaves_fewest_constraints(backwards, lifted):
     # lifting x leaves one constraint and lifting y two, whichever comes first
     cycle = case_stick("cycle.stick")
-    _, straps = route(mirrored(cycle) if backwards else cycle)
+    _, straps = route(mirrored(cycle) if backwards else cycle, metal2=True)
     assert straps == lifted
 
 
 def test_nets_swapping_strips_in_one_column_pair_are_refused_even_with_metal2():
     # both straps of a column share its one Metal2 track, so the P net stays above the N net
     with pytest.raises(SynthError, match="qu_hv_test_swap: .* no move to Metal2 breaks a constraint"):
-        route(case_stick("swap.stick"))
+        route(case_stick("swap.stick"), metal2=True)
 
 
 # FLIP-FLOPS

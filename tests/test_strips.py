@@ -44,7 +44,7 @@ def test_fold_keeps_a_device_at_the_strip_limit(row):
     assert [f.name for f in fingers] == ["mn", "mp_f0", "mp_f1"]
 
 
-@pytest.mark.parametrize("width, widths", [(1.615, [0.54, 0.54, 0.535]), (1.61, [0.54, 0.535, 0.535])])
+@pytest.mark.parametrize("width, widths", [(2.425, [0.81, 0.81, 0.805]), (2.42, [0.81, 0.805, 0.805])])
 def test_fold_keeps_the_whole_width_on_the_grid(row, width, widths):
     text = (f".SUBCKT c A Y VDD VSS\nxmn Y A VSS VSS sg13_hv_nmos w='{width}u' l='0.45u'\n"
             f"xmp Y A VDD VDD sg13_hv_pmos w='1.19u' l='0.45u'\n.ENDS\n")

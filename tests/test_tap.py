@@ -38,7 +38,7 @@ def test_shapes_on_grid(kit_rules, row):
 def test_lef_of_tap(tmp_path, kit_rules, row):
     gds = tmp_path / "tap.gds"
     tap.draw(kit_rules, row).write(gds)
-    text = lef.abstract(gds, kit_rules, tap.NAME, "CORE WELLTAP", {}, template.SITE)
+    text = lef.abstract(gds, kit_rules, tap.NAME, "CORE WELLTAP", {}, template.SITE, ["VDD", "VSS"])
     assert f"SIZE 1.44 BY {row.height:g} ;" in text
     assert text.count("SHAPE ABUTMENT ;") == 2
     assert "USE POWER ;" in text and "USE GROUND ;" in text
@@ -47,7 +47,7 @@ def test_lef_of_tap(tmp_path, kit_rules, row):
 
 def test_lef_missing_layout(tmp_path, kit_rules):
     with pytest.raises(RuleError, match="layout .* not found"):
-        lef.abstract(tmp_path / "absent.gds", kit_rules, tap.NAME, "CORE", {}, template.SITE)
+        lef.abstract(tmp_path / "absent.gds", kit_rules, tap.NAME, "CORE", {}, template.SITE, ["VDD", "VSS"])
 
 
 def test_lef_label_off_metal(tmp_path, kit_rules, row):
@@ -56,14 +56,14 @@ def test_lef_label_off_metal(tmp_path, kit_rules, row):
     gds = tmp_path / "tap.gds"
     canvas.write(gds)
     with pytest.raises(RuleError, match="label A lies on no Metal1"):
-        lef.abstract(gds, kit_rules, tap.NAME, "CORE", {"A": "input"}, template.SITE)
+        lef.abstract(gds, kit_rules, tap.NAME, "CORE", {"A": "input"}, template.SITE, ["A", "VDD", "VSS"])
 
 
 def test_lef_missing_pin_label(tmp_path, kit_rules, row):
     gds = tmp_path / "tap.gds"
     tap.draw(kit_rules, row).write(gds)
     with pytest.raises(RuleError, match="pin A has no label"):
-        lef.abstract(gds, kit_rules, tap.NAME, "CORE", {"A": "input"}, template.SITE)
+        lef.abstract(gds, kit_rules, tap.NAME, "CORE", {"A": "input"}, template.SITE, ["A", "VDD", "VSS"])
 
 
 def test_lef_unknown_label(tmp_path, kit_rules, row):
@@ -73,7 +73,7 @@ def test_lef_unknown_label(tmp_path, kit_rules, row):
     gds = tmp_path / "tap.gds"
     canvas.write(gds)
     with pytest.raises(RuleError, match="label Z is not a port"):
-        lef.abstract(gds, kit_rules, tap.NAME, "CORE", {}, template.SITE)
+        lef.abstract(gds, kit_rules, tap.NAME, "CORE", {}, template.SITE, ["VDD", "VSS"])
 
 
 def test_lef_obstruction(tmp_path, kit_rules, row):
@@ -81,7 +81,7 @@ def test_lef_obstruction(tmp_path, kit_rules, row):
     canvas.box("metal1", 0.5, 2.8, 0.9, 3.0)
     gds = tmp_path / "tap.gds"
     canvas.write(gds)
-    text = lef.abstract(gds, kit_rules, tap.NAME, "CORE", {}, template.SITE)
+    text = lef.abstract(gds, kit_rules, tap.NAME, "CORE", {}, template.SITE, ["VDD", "VSS"])
     assert "OBS\n    LAYER Metal1 ;\n      RECT 0.5 2.8 0.9 3 ;" in text
 
 

@@ -12,7 +12,9 @@ The row is 14 Metal1 tracks (5.88 um). The height search steps up from 3 tracks 
 
 The sequential cells set the channel at seven tracks. The synthesiser routes qu_hv_dfrbp_1 and qu_hv_rstsync_1 on all seven (tracks 3 to 9). A trial row with six channel tracks (`make row-trial TRACKS=6`) gives 13 tracks, on which qu_hv_dfrbp_1 still routes but qu_hv_rstsync_1 does not, because no order that the synthesiser finds brings its channel density below seven (Layout synthesiser, Flip-flops). With eight channel tracks the search would stop at 15. The IHP thick-oxide proposal of 17 tracks (7.14 um) would cost 21% more area per site than our 14.
 
-The strips sit against the rails. The lowest contact pad of the N strip keeps M1.e (0.22 um from a rail wider than 0.3 um) from the VSS rail, which puts the strip 0.44 um above the bottom edge. That is also more than TGO.a and TGO.c need at an exposed edge. The P strip mirrors this below VDD. Whatever height the channel does not need goes to the strip maxima, so the N strip may reach 0.77 um and the P strip 1.19 um before a device is folded.
+The strips sit against the rails. The lowest contact pad of the N strip keeps M1.b (0.18 um) from the VSS rail, which puts the strip 0.40 um above the bottom edge. That is also more than TGO.a and TGO.c need at an exposed edge. The P strip mirrors this below VDD. Whatever height the channel does not need goes to the strip maxima, so the N strip may reach 0.81 um and the P strip 1.23 um before a device is folded.
+
+The rails are wider than 0.3 um, but M1.e (0.22 um) applies only where the parallel run is longer than 1.0 um, and the strips meet a rail only with the end of a vertical strap (0.16 um) or a Via1 pad (0.21 um). M1.b is therefore the rule that binds between a strip and its rail, and the template spaces the strips by it. Until this change the template used M1.e there, which bound nowhere: with M1.e one grid step smaller every strip moved and drc stayed clean. The change moved both strips 0.04 um towards their rails and widened each strip maximum by 0.04 um. The row is 14 tracks (5.88 um) before and after, because at 13 tracks the P strip would still hold only 0.81 um against the 1.19 um of qu_hv_inv_1's device. Of the committed cells only qu_hv_canary_h1_g05 folds differently, and it became 40 sites wide in place of 42.
 
 ## Wells, implant and markers
 
@@ -85,9 +87,9 @@ Two independent runs check every width. A .op of the inverter with its input tie
 | site qu_hv_site | 0.48 x 5.88 um | Metal2 pitch of the kit's technology LEF |
 | Metal1 tracks | 0.21 + k x 0.42 um | Metal1 pitch, rails centred on tracks 0 and 14 |
 | Metal2 tracks | 0.24 + k x 0.48 um | one per site, on its centre |
-| rails | Metal1, 0.44 um, spaced 0.22 um from other Metal1 | M1.e (0.22 um above 0.3 um width) |
-| N strip | 0.44 to 1.21 um, at most 0.77 um wide | a contact pad keeps M1.e from the rail; first channel track |
-| P strip | 4.25 to 5.44 um, at most 1.19 um wide | mirror of the N strip; last channel track |
+| rails | Metal1, 0.44 um, spaced 0.18 um from other Metal1 | M1.b; strip Metal1 meets a rail along at most 0.21 um, under the 1 um run of M1.e |
+| N strip | 0.4 to 1.21 um, at most 0.81 um wide | a contact pad keeps M1.b from the rail; first channel track |
+| P strip | 4.25 to 5.48 um, at most 1.23 um wide | mirror of the N strip; last channel track |
 | channel | tracks 3 to 9, gap 3.04 um | M1.b from strip Metal1 (0.26 um to a track centre); least gap 0.8 um from pSD.i1 + pSD.j1 |
 | pSD edge | 2.73 um | pSD.j1 and pSD.i1 (0.4 um) inside the gap |
 | NWell edge | 2.73 um, overhang 0 um past the top edge | NW.d1 and NW.c1 inside DigiBnd (0.31 um) |
@@ -100,10 +102,10 @@ Rules that meet an exposed edge when a cell is checked alone between two taps:
 
 | rule | value inside DigiBnd | where | clearance kept |
 |---|---|---|---|
-| TGO.a | 0.27 um | strips at the top and bottom edges | 0.44 um |
+| TGO.a | 0.27 um | strips at the top and bottom edges | 0.4 um |
 | TGO.a | 0.27 um | ties of qu_hv_tap at every edge | 0.27 um |
-| TGO.c | 0.34 um | gates at the top and bottom edges | 0.44 um |
-| NW.c1 | 0.31 um | P strip below the top edge | 0.44 um |
+| TGO.c | 0.34 um | gates at the top and bottom edges | 0.4 um |
+| NW.c1 | 0.31 um | P strip below the top edge | 0.4 um |
 | NW.e1 | 0.24 um | NWell tie below the top edge and inside the row-end edge | 0.35 um |
 | NW.f1 | 0.24 um | substrate tie to the nearest NWell, its own row's | 2.2 um |
 
@@ -111,9 +113,9 @@ Row height search:
 
 | tracks | height | room for the P strip | holds 1x strips |
 |---|---|---|---|
-| 11 | 4.62 um | -0.07 um | no |
-| 12 | 5.04 um | 0.35 um | no |
-| 13 | 5.46 um | 0.77 um | no |
-| 14 | 5.88 um | 1.19 um | yes |
+| 11 | 4.62 um | -0.03 um | no |
+| 12 | 5.04 um | 0.39 um | no |
+| 13 | 5.46 um | 0.81 um | no |
+| 14 | 5.88 um | 1.23 um | yes |
 
 <!-- END GENERATED -->
