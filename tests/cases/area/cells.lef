@@ -15,4 +15,10 @@ END qu_hv_twice
 MACRO qu_hv_nosize
   CLASS CORE ;
 END qu_hv_nosize
+MACRO qu_hv_noby
+  SIZE 1.44 5.88 ;
+END qu_hv_noby
+MACRO qu_hv_zero
+  SIZE 0 BY 5.88 ;
+END qu_hv_zero
 END LIBRARY
