@@ -114,6 +114,13 @@ def test_pin_crossed_by_its_own_metal2_strap_is_lengthened(kit_rules):
     assert len(metal2_tracks(canvas, row, "A")) >= 2
 
 
+def test_pin_with_two_clear_tracks_keeps_its_length(kit_rules):
+    row = row_with(kit_rules)
+    _, result, canvas = drawn(PROJECT / "cdl" / "qu_hv_inv_1.cdl", {"A": "input", "Y": "output"}, row)
+    assert "pin access past Metal2" not in {edge.rule for edge in result.graph.edges}
+    assert [len(metal2_tracks(canvas, row, pin)) for pin in ("A", "Y")] == [2, 2]
+
+
 # CASE 6: A RULE ONE GRID STEP SMALLER
 @pytest.mark.parametrize("cell", ["qu_hv_dfrbp_1", "qu_hv_nand2_1", "qu_hv_inv_4"])
 def test_smaller_contact_still_settles_on_the_metal2_grid(kit_rules, cell):
