@@ -5,8 +5,8 @@ from ihp_hdl21.primitives.primitives import HV_NMOS, HV_PMOS
 
 # Intended sizes in micrometres, (W, L) per device
 SIZES = {
-    "qu_hv_nand2_1": {"mp_a": (1.19, 0.45), "mp_b": (1.19, 0.45), "mn_a": (1.48, 0.45), "mn_b": (1.48, 0.45)},
-    "qu_hv_nor2_1": {"mp_a": (2.38, 0.45), "mp_b": (2.38, 0.45), "mn_a": (0.74, 0.45), "mn_b": (0.74, 0.45)},
+    "qu_hv_nand2_1": {"mp_a": (1.23, 0.45), "mp_b": (1.23, 0.45), "mn_a": (1.2, 0.45), "mn_b": (1.2, 0.45)},
+    "qu_hv_nor2_1": {"mp_a": (2.1, 0.45), "mp_b": (2.1, 0.45), "mn_a": (0.8, 0.45), "mn_b": (0.8, 0.45)},
 }
 
 

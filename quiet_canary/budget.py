@@ -75,6 +75,8 @@ def report(records):
     total = measured
     lines.append(f"| {', '.join(cells)} | measured above | {measured / 60:.1f} |")
     for name, basis, factor, reason in PLANNED:
+        if name in cells:
+            continue
         cpu = sum(records[(basis, corner)]["cpu_s"] for corner in corners) * factor
         total += cpu
         lines.append(f"| {name} | {factor:g} x {basis} ({reason}) | {cpu / 60:.1f} |")

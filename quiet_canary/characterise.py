@@ -5,7 +5,7 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import spice
@@ -50,6 +50,13 @@ GRIDS = {
 
 class CharError(Exception):
     pass
+
+
+def scaled(grid, drive):
+    """The grid with its loads in multiples of drive 1."""
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise CharError(f"drive {drive!r} is not a whole number of at least 1")
+    return replace(grid, loads=tuple(round(load * drive, 9) for load in grid.loads))
 
 
 # STIMULUS
@@ -152,7 +159,7 @@ class Runner:
         if not self.netlist.is_file():
             raise CharError(f"no extracted netlist {self.netlist}; run signoff extract first")
         self.ports = ports(self.netlist, spec.name)
-        self.grid = GRIDS[spec.tables]
+        self.grid = scaled(GRIDS[spec.tables], spec.drive)
         self.folder = Path(folder)
         self.record = Record()
         self.serial = itertools.count()
@@ -1053,7 +1060,8 @@ def characterise(spec, corner, netlist, folder, pool):
     result = sequential_cell(runner, pool) if spec.flip_flops else combinational_cell(runner)
     record = runner.record
     grid_used = runner.grid
-    result.update(cell=spec.name, corner=corner.name, slews=list(grid_used.slews), loads=list(grid_used.loads),
+    result.update(cell=spec.name, corner=corner.name, drive=spec.drive,
+                  slews=list(grid_used.slews), loads=list(grid_used.loads),
                   constraint_slews=[grid_used.slews[i] for i in grid_used.constraint],
                   record={"runs": record.runs, "instance_ns": round(record.instance_ns, 1),
                           "cpu_s": round(record.cpu_s, 1), "wall_s": round(time.time() - start, 1),

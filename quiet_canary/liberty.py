@@ -48,12 +48,17 @@ def area(cell, lef_folder):
 
 # TEMPLATES
 def names(record):
-    """Template names of a record's axes; a single constraint slew gives scalar constraints."""
+    """Template names of a record's axes; a single constraint slew gives scalar constraints.
+    Loads scale with the drive, so the load tables of a drive above 1 carry it in their name."""
     slews, loads, constraint = record["slews"], record["loads"], record["constraint_slews"]
-    return {"delay": f"delay_{len(slews)}x{len(loads)}",
+    drive = record.get("drive")
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise ValueError(f"record of {record.get('cell', 'a cell')} has no drive of 1 or more ({drive!r})")
+    suffix = "" if drive == 1 else f"_drive{drive}"
+    return {"delay": f"delay_{len(slews)}x{len(loads)}{suffix}",
             "constraint": "scalar" if len(constraint) == 1 else f"constraint_{len(constraint)}x{len(constraint)}",
             "pin_energy": f"energy_{len(slews)}",
-            "energy": f"energy_{len(slews)}x{len(loads)}"}
+            "energy": f"energy_{len(slews)}x{len(loads)}{suffix}"}
 
 
 def templates(record):
@@ -129,16 +134,31 @@ def header(corner, records):
 
 
 # CELLS
+def leakage_lines(spec, leakage):
+    """cell_leakage_power, the mean over the states, and one leakage_power group for each state.
+    A cell without inputs has one state and nothing for a when to name, so it has
+    cell_leakage_power alone."""
+    lines = [f"    cell_leakage_power : {number(statistics.fmean(leakage.values()))};"]
+    if not any(direction == "input" for direction in spec.directions.values()):
+        if len(leakage) != 1:
+            raise ValueError(f"{spec.name} has no inputs but {len(leakage)} leakage states")
+        return lines
+    for condition, value in leakage.items():
+        if not condition.strip():
+            raise ValueError(f"{spec.name}: a leakage state has no condition")
+        lines += ["    leakage_power () {", f'      when : "{condition}";', f"      value : {number(value)};",
+                  "    }"]
+    return lines
+
+
 def cell(spec, record, lef_folder):
     loads = record["loads"]
-    leakage = record["leakage"]
+    if record.get("drive") != spec.drive:
+        raise ValueError(f"{spec.name} has drive {spec.drive}, but its record has {record.get('drive')!r}")
     lines = [f"  cell ({spec.name}) {{", f"    area : {number(area(spec.name, lef_folder))};"]
     if spec.dont_use:
         lines.append("    dont_use : true;")
-    lines.append(f"    cell_leakage_power : {number(statistics.fmean(leakage.values()))};")
-    for condition, value in leakage.items():
-        lines += ["    leakage_power () {", f'      when : "{condition}";', f"      value : {number(value)};",
-                  "    }"]
+    lines += leakage_lines(spec, record["leakage"])
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
     for flop in spec.flip_flops:

@@ -93,6 +93,18 @@ def test_drawn_canaries_give_the_rest_their_mean(cpu):
     assert f"or {3 * per_corner / budget.CORES / 60:.1f} minutes on {budget.CORES} cores" in text
 
 
+def test_measured_cell_is_not_projected_again():
+    records = _records(1.0)
+    for corner in CORNERS:
+        records[("qu_hv_inv_4", corner)] = {"runs": 4, "instance_ns": 400.0, "cpu_s": 7.0}
+    text = budget.report(records)
+    assert "4 x qu_hv_inv_1 (one arc, four times the devices)" not in text
+    assert "| qu_hv_inv_4 | typ_3p30V_25C | 4 | 400 | 7.0 | 0.0175 |" in text.splitlines()
+    per_corner = sum(CPU.values()) + 7.0 + budget.CANARIES * CANARY
+    per_corner += sum(factor * CPU[basis] for name, basis, factor, _ in budget.PLANNED if name != "qu_hv_inv_4")
+    assert f"or {3 * per_corner / budget.CORES / 60:.1f} minutes on {budget.CORES} cores" in text
+
+
 @pytest.mark.parametrize("cell", sorted(CPU))
 def test_report_missing_corner(cell):
     records = _records(1.0)

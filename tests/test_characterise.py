@@ -1,4 +1,5 @@
 import itertools
+from dataclasses import replace
 
 import pytest
 
@@ -443,11 +444,14 @@ class _Canned(characterise.Runner):
     def __init__(self, spec, netlist, folder, answer):
         super().__init__(spec, TYPICAL, netlist, folder)
         self.answer = answer
+        self.decks = []
 
     def run(self, deck, stop):
+        self.decks.append(deck)
         found = {}
         for name in deck.names:
-            measure, index = name.rsplit("_", 1)
+            # a calibration deck has one instance and bare names (d1, t2)
+            measure, index = name.rsplit("_", 1) if "_" in name else (name, "-1")
             found[name] = self.answer(measure, int(index))
         return found
 
@@ -481,6 +485,78 @@ def test_clear_table_slowest_side_state(tmp_path, delays, slowest):
     assert point[("Q_N", "rise_transition")] == pytest.approx(0.4 / 0.6)
     charged = characterise.LOADS[2] * TYPICAL.vdd ** 2
     assert point[("Q", "energy_fall")] == pytest.approx(energies[slowest] - charged)
+
+
+# LOADS SCALED TO DRIVE
+@pytest.mark.parametrize("drive", [1, 2, 4])
+def test_loads_scale_with_drive(drive):
+    for kind, grid in characterise.GRIDS.items():
+        found = characterise.scaled(grid, drive)
+        assert found.loads == pytest.approx([load * drive for load in grid.loads])
+        assert (found.slews, found.constraint, found.capacitance) == \
+            (grid.slews, grid.constraint, grid.capacitance)
+
+
+def test_drive_4_runner_has_four_times_the_loads(tmp_path):
+    one = characterise.Runner(INVERTER, TYPICAL, NETLIST, tmp_path / "one")
+    four = characterise.Runner(replace(INVERTER, drive=4), TYPICAL, NETLIST, tmp_path / "four")
+    assert one.grid.loads == characterise.LOADS
+    assert four.grid.loads == (0.004, 0.016, 0.048, 0.12, 0.28)
+    assert four.grid.slews == one.grid.slews
+
+
+@pytest.mark.parametrize("drive", [0, -2, 1.5, "4", True])
+def test_drive_that_is_no_whole_multiple(drive):
+    with pytest.raises(CharError, match="is not a whole number"):
+        characterise.scaled(characterise.GRIDS["full"], drive)
+
+
+def test_table_deck_loads_and_energy_at_drive_4(tmp_path):
+    supply = {"e1": 1.0, "e2": 2.0}                        # pJ drawn in each half of a point
+
+    def answer(measure, index):
+        if measure in supply:
+            return -supply[measure] * 1e-12 / TYPICAL.vdd
+        return {"d": 0.1e-9, "t": 0.06e-9}[measure[0]]
+
+    spec = replace(INVERTER, drive=4)
+    runner = _Canned(spec, NETLIST, tmp_path, answer)
+    found = characterise.combinational(runner, "Y", "A", runner.grid.loads)
+    loads = sorted({float(line.split()[-1][:-1]) for line in runner.decks[-1].lines if line.startswith("cy_")})
+    assert loads == pytest.approx([0.004, 0.016, 0.048, 0.12, 0.28])
+    assert any(line.startswith("cy_") and line.endswith(" 0.28p") for line in runner.decks[0].lines)
+
+    # Y falls on the first edge and rises into its load on the second
+    for column, load in enumerate(runner.grid.loads):
+        point = found["points"][(2, column, 0)]
+        assert point["fall_power"] == pytest.approx(1.0)
+        assert point["rise_power"] == pytest.approx(2.0 - load * TYPICAL.vdd ** 2)
+        assert point["cell_fall"] == pytest.approx(0.1)
+        assert point["fall_transition"] == pytest.approx(0.1)
+
+
+# TIE CELLS
+@pytest.mark.parametrize("name, condition", [("qu_hv_tiehi", "Y"), ("qu_hv_tielo", "!Y")])
+def test_tie_cell_has_one_state_and_no_arcs(tmp_path, name, condition):
+    def answer(measure, index):
+        return -2e-12 if measure == "leak" else 0.0
+
+    runner = _Canned(SPECS[name], CHAR / "ties.spice", tmp_path, answer)
+    found = characterise.combinational_cell(runner)
+    assert found["arcs"] == [] and found["constraints"] == [] and found["pins"] == {}
+    assert found["leakage"] == pytest.approx({condition: 2e-12 * TYPICAL.vdd * 1e12})
+    assert [deck.count for deck in runner.decks] == [1, 1]
+    assert any(line.startswith(".nodeset v(xdut0.hold)=") for line in runner.decks[-1].lines)
+
+
+@pytest.mark.parametrize("name, condition", [("qu_hv_tiehi", "Y"), ("qu_hv_tielo", "!Y")])
+def test_when_of_tie_cell(name, condition):
+    assert characterise.when(SPECS[name], None, {}, {}) == condition
+
+
+def test_tie_cell_without_its_netlist(tmp_path):
+    with pytest.raises(CharError, match="has no subcircuit qu_hv_tiehi"):
+        characterise.Runner(SPECS["qu_hv_tiehi"], TYPICAL, NETLIST, tmp_path)
 
 
 # PINS AND LEAKAGE

@@ -1,4 +1,5 @@
 import copy
+import difflib
 import statistics
 import subprocess
 
@@ -45,7 +46,7 @@ def _check(pin, kind, names):
 
 
 def _record(**fields):
-    return {"slews": list(SLEWS), "loads": list(LOADS), "constraint_slews": [SLEWS[i] for i in CONSTRAINT],
+    return {"drive": 1, "slews": list(SLEWS), "loads": list(LOADS), "constraint_slews": [SLEWS[i] for i in CONSTRAINT],
             "corner": TYPICAL.name, "record": {"runs": 3, "instance_ns": 120.0, "cpu_s": 4.0, "wall_s": 2.0,
                        "kinds": {"delay": {"runs": 3, "instance_ns": 120.0, "cpu_s": 4.0}}},
             "constraints": [], "widths": {}, **fields}
@@ -314,4 +315,141 @@ def test_pin_power_needs_one_value_for_each_slew(tmp_path, power):
     records = _records()
     records["qu_hv_dfrbp_1"]["pins"]["D"]["rise_power"] = power
     with pytest.raises(ValueError, match="one value for each slew"):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef"), tmp_path / "out.lib", "test records")
+
+
+# LOADS SCALED TO DRIVE
+DRIVE_4 = [round(4 * load, 9) for load in LOADS]
+
+
+def _drive_4(records):
+    stronger = copy.deepcopy(records["qu_hv_inv_1"])
+    stronger.update(cell="qu_hv_inv_4", drive=4, loads=DRIVE_4)
+    return stronger
+
+
+def _tie(level, leakage=None):
+    return _record(cell=f"qu_hv_tie{'hi' if level else 'lo'}", arcs=[], pins={},
+                   leakage=leakage or {"Y" if level else "!Y": 0.002 + level * 0.001})
+
+
+def _with_new_cells():
+    records = _records()
+    records["qu_hv_inv_4"] = _drive_4(records)
+    records["qu_hv_tiehi"] = _tie(1)
+    records["qu_hv_tielo"] = _tie(0)
+    return records
+
+
+NEW_CELLS = NAMES + ["qu_hv_inv_4", "qu_hv_tiehi", "qu_hv_tielo"]
+
+
+@pytest.fixture(scope="module")
+def grown(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("grown")
+    path = folder / "qu_hv_typ_3p30V_25C.lib"
+    liberty.write(TYPICAL, _with_new_cells(), _lef(folder / "lef", NEW_CELLS), path, "test records")
+    return path
+
+
+def test_drive_4_has_its_own_templates(grown):
+    parsed = liberty_read.parse(grown.read_text(), str(grown))
+    delay = parsed.find("lu_table_template", "delay_5x5_drive4")[0]
+    assert delay.complex["index_1"] == [[", ".join(f"{slew:g}" for slew in SLEWS)]]
+    assert delay.complex["index_2"] == [[", ".join(f"{load:g}" for load in DRIVE_4)]]
+    assert [float(load) for load in delay.complex["index_2"][0][0].split(",")] == \
+        pytest.approx([4 * load for load in LOADS])
+    energy = parsed.find("power_lut_template", "energy_5x5_drive4")[0]
+    assert energy.complex["index_2"] == delay.complex["index_2"]
+    assert parsed.find("lu_table_template", "delay_5x5")[0].complex["index_2"] == \
+        [[", ".join(f"{load:g}" for load in LOADS)]]
+    assert not parsed.find("power_lut_template", "energy_5_drive4")
+
+
+def test_drive_4_tables_name_their_templates(grown):
+    parsed = liberty_read.parse(grown.read_text(), str(grown))
+    cell = _cell(parsed, "qu_hv_inv_4")
+    y = cell.find("pin", "Y")[0]
+    assert {group.args[0] for timing in y.find("timing") for group in timing.groups} == {"delay_5x5_drive4"}
+    assert {group.args[0] for power in y.find("internal_power") for group in power.groups} == {"energy_5x5_drive4"}
+    assert y.attributes["max_capacitance"] == "0.28"
+    assert _cell(parsed, "qu_hv_inv_1").find("pin", "Y")[0].attributes["max_capacitance"] == "0.07"
+
+
+def test_existing_cells_unchanged_by_new_cells(written, grown):
+    before, after = written.read_text(), grown.read_text()
+    for name in NAMES:
+        start = before.index(f"  cell ({name})")
+        block = before[start:before.index("\n  }\n", start) + 5]
+        assert block in after
+    header, grown_header = (text[:text.index("  cell (")].splitlines() for text in (before, after))
+    opcodes = difflib.SequenceMatcher(None, header, grown_header, autojunk=False).get_opcodes()
+    assert {tag for tag, *_ in opcodes} == {"equal", "insert"}
+    added = [line for tag, _, _, start, end in opcodes if tag == "insert" for line in grown_header[start:end]]
+    assert [line for line in added if line.startswith("  ") and not line.startswith("   ")] == [
+        "  lu_table_template (delay_5x5_drive4) {", "  }", "  power_lut_template (energy_5x5_drive4) {", "  }"]
+
+
+def test_opensta_reads_new_cells_without_warning(grown):
+    test_opensta_reads_without_warning(grown)
+
+
+def test_record_of_another_drive_than_its_cell(tmp_path):
+    records = _with_new_cells()
+    records["qu_hv_inv_4"]["drive"] = 2
+    with pytest.raises(ValueError, match="qu_hv_inv_4 has drive 4, but its record has 2"):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef", NEW_CELLS), tmp_path / "out.lib", "test records")
+
+
+@pytest.mark.parametrize("drive", [None, 0, "4"])
+def test_record_without_drive(tmp_path, drive):
+    records = _with_new_cells()
+    if drive is None:
+        del records["qu_hv_inv_4"]["drive"]
+    else:
+        records["qu_hv_inv_4"]["drive"] = drive
+    with pytest.raises(ValueError, match="record of qu_hv_inv_4 has no drive"):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef", NEW_CELLS), tmp_path / "out.lib", "test records")
+
+
+def test_loads_that_differ_from_their_drive_template(tmp_path):
+    records = _with_new_cells()
+    records["qu_hv_buf_2"] = copy.deepcopy(records["qu_hv_inv_4"])
+    records["qu_hv_buf_2"].update(cell="qu_hv_buf_2", loads=[2 * load for load in LOADS])
+    with pytest.raises(ValueError, match="qu_hv_buf_2 was characterised on other axes than delay_5x5_drive4"):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef", NEW_CELLS + ["qu_hv_buf_2"]),
+                      tmp_path / "out.lib", "test records")
+    records["qu_hv_buf_2"]["drive"] = 2
+    liberty.write(TYPICAL, records, _lef(tmp_path / "lef", NEW_CELLS + ["qu_hv_buf_2"]),
+                  tmp_path / "out.lib", "test records")
+    parsed = liberty_read.read(tmp_path / "out.lib")
+    assert parsed.find("lu_table_template", "delay_5x5_drive2")
+
+
+# TIE CELLS
+@pytest.mark.parametrize("name, function, leakage", [("qu_hv_tiehi", "1", "0.003"), ("qu_hv_tielo", "0", "0.002")])
+def test_tie_cell_group(grown, name, function, leakage):
+    parsed = liberty_read.parse(grown.read_text(), str(grown))
+    cell = _cell(parsed, name)
+    assert cell.attributes["cell_leakage_power"] == leakage
+    assert cell.find("leakage_power") == []
+    assert [pin.args[0] for pin in cell.find("pin")] == ["Y"]
+    y = cell.find("pin", "Y")[0]
+    assert y.attributes["direction"] == "output"
+    assert y.attributes["function"] == function
+    assert y.find("timing") == [] and y.find("internal_power") == []
+    assert "when" not in grown.read_text()[grown.read_text().index(f"cell ({name})"):].split("  cell (")[0]
+
+
+def test_tie_cell_with_two_states(tmp_path):
+    records = _with_new_cells()
+    records["qu_hv_tiehi"] = _tie(1, {"Y": 0.003, "!Y": 0.004})
+    with pytest.raises(ValueError, match="qu_hv_tiehi has no inputs but 2 leakage states"):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef", NEW_CELLS), tmp_path / "out.lib", "test records")
+
+
+def test_leakage_state_without_condition(tmp_path):
+    records = _records()
+    records["qu_hv_inv_1"]["leakage"] = {"!A&Y": 10.0, "": 25.0}
+    with pytest.raises(ValueError, match="qu_hv_inv_1: a leakage state has no condition"):
         liberty.write(TYPICAL, records, _lef(tmp_path / "lef"), tmp_path / "out.lib", "test records")

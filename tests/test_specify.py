@@ -259,3 +259,46 @@ def test_numbers_of_a_garbled_table(values, message):
 def test_numbers_of_a_table():
     table = liberty_read.parse('library (nokit) { table (t) { values ("1, 2", "3, 4e-1"); } }\n').find("table")[0]
     assert table.numbers("values") == [[1.0, 2.0], [3.0, 0.4]]
+
+
+# LOADS SCALED TO DRIVE
+def _drive_4():
+    def rows(unit):
+        return ", ".join('"' + ", ".join(f"{unit}.{row}{column}" for column in range(1, 6)) + '"' for row in range(1, 6))
+
+    return liberty_read.parse(f"""\
+library (qu_hv_drive) {{
+  time_unit : "1ns";
+  lu_table_template (delay_5x5_drive4) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+    index_2 ("0.004, 0.016, 0.048, 0.12, 0.28");
+  }}
+  cell (qu_hv_inv_4) {{
+    pin (A) {{
+      direction : input;
+    }}
+    pin (Y) {{
+      direction : output;
+      function : "!A";
+      timing () {{
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5_drive4) {{
+          values ({rows(0)});
+        }}
+        cell_fall (delay_5x5_drive4) {{
+          values ({rows(1)});
+        }}
+      }}
+    }}
+  }}
+}}
+""", "drive.lib")
+
+
+def test_drive_4_delay_at_the_same_position():
+    # position 1 of index_2 is 16 fF here, four times the 4 fF of a drive-1 cell
+    assert specify.block(_drive_4(), "qu_hv_inv_4") == ["  specify", "    (A => Y) = (0.2200, 1.2200);",
+                                                        "  endspecify"]

@@ -15,7 +15,9 @@ Each ngspice run has its own folder under build/char/CORNER/CELL, one thread (`s
 
 The canaries take a reduced grid, because only their retention sets them apart from qu_hv_dfrbp_1 and the controller clocks them only at full supply. Their tables use every second slew and load of the full grid (0.05, 0.4 and 2.5 ns, 1, 12 and 70 fF), so delay, transition and output energy are 3 x 3 and input pin energy has three values. Setup, hold, recovery and removal are scalars, found with 0.05 ns edges on both pins, as the pulse widths are. The canaries are driven by the controller's own registers, whose edges are short. A slower data edge needs more setup, up to 0.72 ns at 2.5 ns in qu_hv_dfrbp_1's typical table against about 0 ns at 0.05 ns, and a canary driven that slowly needs margin that its Liberty does not give. quiet_canary/cells.py names the grid of each cell.
 
-Delay runs from 50 % to 50 %. Transition is the 20 % to 80 % time divided by 0.6, and the header says so with `slew_derate_from_library : 0.6`, so every slew in the tables is the 0 to 100 % time of a straight ramp. The loads suit drive strength 1, which every drawn cell has.
+Delay runs from 50 % to 50 %. Transition is the 20 % to 80 % time divided by 0.6, and the header says so with `slew_derate_from_library : 0.6`, so every slew in the tables is the 0 to 100 % time of a straight ramp. The loads above are those of drive strength 1. A cell of higher drive takes them times its drive (quiet_canary/cells.py), so qu_hv_buf_2 runs from 2 to 140 fF and qu_hv_inv_4 from 4 to 280 fF, and its delay and energy templates carry the drive in their names (`delay_5x5_drive4`).
+
+qu_hv_tiehi and qu_hv_tielo have no input and no arc. Their Liberty group holds the area, the function of Y and `cell_leakage_power` of their one state, with no `leakage_power` group, because a `when` would have nothing to name. Neither device has a voltage across it, so the leakage that the DC solution gives is at the solver's floor (below 3e-5 pW, of either sign). It is written as it is measured, and two runs of the same netlist gave the same value at every corner.
 
 ## Decks
 
@@ -45,7 +47,7 @@ The cell passes when its output has crossed half swing toward the captured value
 
 qu_hv_rstsync_1 and the canaries carry `dont_use : true`. Its two stages are two ff groups (IQ1, IQ2), as doc/sequential.md sets out.
 
-The specify block of each model takes every delay and constraint at position 1 of index_1 and position 1 of index_2, counted from 0. That is a 0.15 ns slew and 4 fF for delays, and 0.4 ns slews for constraints. On the reduced grid of the canaries it is a 0.4 ns slew and 12 fF, and their scalar constraints are taken as they are. Setup with hold and recovery with removal are written as `$setuphold` and `$recrem`, which take negative limits. Yosys 0.69 does not read `$width`, so the widths are guarded by `` `ifndef YOSYS ``.
+The specify block of each model takes every delay and constraint at position 1 of index_1 and position 1 of index_2, counted from 0. That is a 0.15 ns slew and 4 fF times the cell's drive for delays, and 0.4 ns slews for constraints. The tie cells have no specify block. On the reduced grid of the canaries it is a 0.4 ns slew and 12 fF, and their scalar constraints are taken as they are. Setup with hold and recovery with removal are written as `$setuphold` and `$recrem`, which take negative limits. Yosys 0.69 does not read `$width`, so the widths are guarded by `` `ifndef YOSYS ``.
 
 ## Agreement with signoff
 
