@@ -88,16 +88,9 @@ signoff: library
 platform: venv
 	$(PY) -m quiet_canary.block.platform $(BUILD)
 
-# The central block through ORFS. Resizing and the clock tree need a buffer, and the
-# library has none until qu_hv_buf_2 is drawn, so each of the two stages is passed
-# over and its input database stands for its output.
+# The central block through ORFS, then the master check and the report.
 block: platform
 	rm -rf $(BUILD)/block
-	$(ORFS) 3_3_place_gp
-	cp $(BLOCK_RESULTS)/3_3_place_gp.odb $(BLOCK_RESULTS)/3_4_place_resized.odb
-	$(ORFS) place
-	cp $(BLOCK_RESULTS)/3_place.odb $(BLOCK_RESULTS)/4_1_cts.odb
-	cp $(BLOCK_RESULTS)/3_place.sdc $(BLOCK_RESULTS)/4_cts.sdc
 	$(ORFS) finish
 	$(PY) -m quiet_canary.block.masters block/central.v $(BLOCK_RESULTS)/6_final.v qu_hv_central
 	$(PY) -m quiet_canary.block.report $(BUILD)

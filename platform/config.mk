@@ -15,20 +15,11 @@ export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 export DONT_USE_CELLS = qu_hv_rstsync_1 qu_hv_canary_*
 
 # SYNTHESIS
-# The library has no tie cells yet (qu_hv_tiehi, qu_hv_tielo). A constant in the
-# netlist therefore names a master that floorplan cannot find, and the run stops.
-export TIEHI_CELL_AND_PORT = qu_hv_tiehi HI
-export TIELO_CELL_AND_PORT = qu_hv_tielo LO
-export SKIP_REPAIR_TIE_FANOUT = 1
-export SYNTH_INSBUF = 0
+export TIEHI_CELL_AND_PORT = qu_hv_tiehi Y
+export TIELO_CELL_AND_PORT = qu_hv_tielo Y
+export MIN_BUF_CELL_AND_PORTS = qu_hv_buf_2 A Y
 export ABC_DRIVER_CELL = qu_hv_inv_1
 export ABC_LOAD_IN_FF = 12
-# ABC refuses a library with one combinational cell class, and qu_hv_inv_1 is the
-# only one until qu_hv_nand2_1 and qu_hv_nor2_1 are drawn. The generic inverter is
-# therefore mapped by the one cell map that the flow applies before ABC, which it
-# names for latches, and ABC is left with nothing to map.
-export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_map.v
-export CLKGATE_MAP_FILE =
 
 # FLOORPLAN
 export IO_PLACER_V = Metal2
@@ -37,14 +28,20 @@ export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
 export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
 
-# REPAIR
-# The resizer finds no buffer in the library, so the flow's timing repair is
-# replaced by buffer removal, ports are not buffered and placement is not
-# driven by timing.
-export REMOVE_ABC_BUFFERS = 1
-export DONT_BUFFER_PORTS = 1
+# PLACEMENT AND CLOCK TREE
+# The flow has no dont-touch setting, and two of its steps replace instances that
+# the RTL names. repair_tie_fanout puts a new tie cell at each load in place of
+# u_tiehi and u_tielo, and timing-driven placement begins with remove_buffers,
+# which takes out u_buf2. Both are therefore switched off. Ports are not buffered,
+# to keep the block small.
+export SKIP_REPAIR_TIE_FANOUT = 1
 export GPL_TIMING_DRIVEN = 0
-export SKIP_INCREMENTAL_REPAIR = 1
+export DONT_BUFFER_PORTS = 1
+export CTS_BUF_LIST = qu_hv_buf_2
+# The flow times the typical corner alone. On the short paths between registers the
+# hold slack at fast_3p60V_m40C is 0.11 to 0.13 ns below the typical one, so hold
+# is repaired to a 0.2 ns margin.
+export HOLD_SLACK_MARGIN = 0.2
 
 # ROUTING
 export MIN_ROUTING_LAYER = Metal2

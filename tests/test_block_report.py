@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from quiet_canary.block import report
+from quiet_canary.block import platform, report
 from quiet_canary.rules import PROJECT
 
 CASES = PROJECT / "tests" / "cases" / "block"
@@ -113,6 +113,8 @@ def fake_block(tmp_path, taps, fills):
     results.mkdir(parents=True)
     logs.mkdir(parents=True)
     (results / "6_final.def").write_text(DEF)
+    (tmp_path / "platform/lef").mkdir(parents=True)
+    (tmp_path / "platform/lef/qu_hv.lef").write_text(platform.merge_lef(sorted((PROJECT / "lef").glob("*.lef"))))
     metrics = {"finish__design__die__area": 400.0, "finish__design__core__area": 100.0,
                "finish__design__instance__area__stdcell": 16.9344,
                "finish__design__instance__utilization__stdcell": 0.169344,

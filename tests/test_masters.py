@@ -3,6 +3,7 @@ import re
 import pytest
 
 from quiet_canary.block import masters
+from quiet_canary.cells import CELLS
 from quiet_canary.rules import PROJECT
 
 CASES = PROJECT / "tests" / "cases" / "block"
@@ -85,3 +86,11 @@ def test_rtl_naming_a_kit_cell(tmp_path):
     rtl = (CASES / "rtl.v").read_text().replace("qu_hv_rstsync_1 u_sync", "sg13g2_dfrbp_1 u_sync")
     with pytest.raises(masters.MasterError, match="u_sync is of sg13g2_dfrbp_1"):
         masters.check(rtl, (CASES / "routed.v").read_text(), "top")
+
+
+def test_central_block_names_every_gate():
+    found = set(masters.named((PROJECT / "block" / "central.v").read_text(), "qu_hv_central").values())
+    inferred = {"qu_hv_dfrbp_1", "qu_hv_inv_1"}
+    row = {spec.name for spec in CELLS if spec.lef_class.split()[-1] not in ("WELLTAP", "SPACER")}
+    assert row - inferred <= found
+    assert not found & inferred

@@ -14,7 +14,7 @@ def intended_sizes(family):
     return ladder.read(PROJECT / "cells" / f"{family}.py", "SIZES")
 
 
-@pytest.mark.parametrize("family", ["inv", "dff"])
+@pytest.mark.parametrize("family", ["inv", "gate", "tie", "dff"])
 def test_exported_sizes_are_micrometres(family):
     for cell, devices in intended_sizes(family).items():
         text = (PROJECT / "cdl" / f"{cell}.cdl").read_text()

@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -52,8 +53,53 @@ def test_assemble_without_layouts(tmp_path):
         platform.assemble(tmp_path)
 
 
+def drawn(folder, cells):
+    (folder / "gds").mkdir()
+    (folder / "lef").mkdir()
+    shutil.copy(PROJECT / "lef" / platform.SITE_LEF, folder / "lef")
+    for cell in cells:
+        (folder / "gds" / f"{cell}.gds").write_bytes(b"")
+        shutil.copy(PROJECT / "lef" / f"{cell}.lef", folder / "lef")
+
+
 def test_assemble_without_kit(tmp_path):
-    (tmp_path / "gds").mkdir()
-    (tmp_path / "gds" / "qu_hv_inv_1.gds").write_bytes(b"")
+    drawn(tmp_path, ["qu_hv_inv_1"])
     with pytest.raises(platform.PlatformError, match="sg13g2_tech.lef not found"):
         platform.assemble(tmp_path, pdk_root=tmp_path / "nokit")
+
+
+def test_assemble_with_a_layout_and_no_lef(tmp_path):
+    drawn(tmp_path, ["qu_hv_inv_1", "qu_hv_buf_2"])
+    (tmp_path / "lef" / "qu_hv_buf_2.lef").unlink()
+    with pytest.raises(platform.PlatformError, match="missing .* for qu_hv_buf_2$"):
+        platform.assemble(tmp_path)
+
+
+def test_assemble_with_a_lef_and_no_layout(tmp_path):
+    drawn(tmp_path, ["qu_hv_inv_1", "qu_hv_tiehi"])
+    (tmp_path / "gds" / "qu_hv_tiehi.gds").unlink()
+    with pytest.raises(platform.PlatformError, match="missing .* for qu_hv_tiehi$"):
+        platform.assemble(tmp_path)
+
+
+def platform_setting(name):
+    for line in (PROJECT / "platform" / "config.mk").read_text().splitlines():
+        words = line.split()
+        if words[:3] == ["export", name, "="]:
+            return words[3:]
+    raise AssertionError(f"platform/config.mk does not set {name}")
+
+
+def lef_pins():
+    return {path.stem: set(re.findall(r"^  PIN (\S+)", path.read_text(), re.MULTILINE)) for path in LEF}
+
+
+@pytest.mark.parametrize("name", ["TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT", "MIN_BUF_CELL_AND_PORTS"])
+def test_platform_cells_have_their_pins(name):
+    cell, *pins = platform_setting(name)
+    assert set(pins) <= lef_pins()[cell]
+
+
+@pytest.mark.parametrize("name", ["ABC_DRIVER_CELL", "CTS_BUF_LIST"])
+def test_platform_cells_are_drawn(name):
+    assert set(platform_setting(name)) <= set(lef_pins())

@@ -43,9 +43,9 @@ def merge_lef(paths):
 
 
 def assemble(out, project=PROJECT, pdk_root=None, flow_home=None):
-    """build/platform from platform/, the committed LEF and Liberty, the drawn layouts,
-    the kit's technology LEF and KLayout technology, and the layer RC of the flow's
-    ihp-sg13g2 platform."""
+    """build/platform from platform/, the committed Liberty, the layouts and LEF of the
+    last make drawn, the kit's technology LEF and KLayout technology, and the layer RC
+    of the flow's ihp-sg13g2 platform."""
     project, out = Path(project), Path(out)
     kit = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     flow = Path(flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -53,6 +53,10 @@ def assemble(out, project=PROJECT, pdk_root=None, flow_home=None):
     layouts = sorted((out / "gds").glob("*.gds"))
     if not layouts:
         raise PlatformError(f"no layouts in {out / 'gds'}")
+    abstracts = sorted((out / "lef").glob("*.lef"))
+    unmatched = {path.stem for path in layouts} ^ {path.stem for path in abstracts if path.name != SITE_LEF}
+    if unmatched:
+        raise PlatformError(f"layout or LEF missing in {out} for {', '.join(sorted(unmatched))}")
     sources = sorted(path for pattern in ("*.mk", "*.tcl", "*.v") for path in (project / "platform").glob(pattern))
     outside = [("lef", kit / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"),
                (".", kit / "libs.tech/klayout/tech/sg13g2.lyt"),
@@ -74,7 +78,7 @@ def assemble(out, project=PROJECT, pdk_root=None, flow_home=None):
     if "<map-file>sg13g2.map</map-file>" not in lyt.read_text() or not layer_map.is_file():
         raise PlatformError(f"{lyt.name}: no layer map to point at {layer_map}")
     lyt.write_text(lyt.read_text().replace("<map-file>sg13g2.map</map-file>", f"<map-file>{layer_map}</map-file>"))
-    (platform / "lef" / "qu_hv.lef").write_text(merge_lef((project / "lef").glob("*.lef")))
+    (platform / "lef" / "qu_hv.lef").write_text(merge_lef(abstracts))
     for path in sorted((project / "lib").glob("*.lib")):
         shutil.copy(path, platform / "lib" / path.name)
     for path in layouts:

@@ -154,7 +154,7 @@ def write(out, project=PROJECT):
         raise ReportError(f"6_report.json has no {error}") from None
 
     counts = components((results / "6_final.def").read_text())
-    sizes = lef_sizes(Path(project) / "lef")
+    sizes = lef_sizes(Path(out) / "platform" / "lef")
     for kind, metric in (("CORE WELLTAP", "tap_cell"), ("CORE SPACER", "fill_cell")):
         ours = sum(count for name, count in counts.items() if sizes.get(name, (0, 0, ""))[2] == kind)
         theirs = metrics.get(f"finish__design__instance__count__class:{metric}")

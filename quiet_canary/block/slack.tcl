@@ -4,7 +4,6 @@ link_design $::env(SLACK_TOP)
 read_sdc $::env(SLACK_SDC)
 read_spef $::env(SLACK_SPEF)
 
-# No clock tree is built, so the routed clock net itself is propagated.
 set_propagated_clock [all_clocks]
 
 report_worst_slack -max -digits 3
