@@ -2,10 +2,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import liberty_read, spice
+from . import fo4, liberty_read, spice
 from .cells import CELLS
 from .characterise import (CONSTRAINT, EDGE, HIGH, LOADS, LOW, SLEWS, CharError, Model, Runner, Wave,
-                           inputs)
+                           inputs, outputs, sides)
 from .rules import PROJECT
 
 GENERATOR = "python -m quiet_canary.crosscheck"
@@ -16,6 +16,10 @@ SCAN_STEP = 0.005                            # ns between offsets
 SETTLED = 3.0                                # ns after the last edge, where Q is read
 MARGIN_NS = 0.05                             # how far the pushout limit may lie past the boundary
 ENERGY_PCT = 10
+GATE = "qu_hv_nand2_1"
+FO4_START = 0.2                              # ns, first input edge
+FO4_WINDOW = 1.5                             # ns from the end of one input edge to the next
+FO4_PCT = 5
 
 
 def table(library, cell, pin, kind, name):
@@ -91,6 +95,64 @@ def energy(runner, model, slew, load, window):
     return (-values["e"] * vdd - load * 1e-12 * vdd * vdd) * 1e12
 
 
+def within(listed, found, percent):
+    return abs(listed / found - 1) * 100 <= percent
+
+
+# GATE AT THE FO4 POINT
+def fo4_delays(runner, pins, slew, load):
+    """50 % delays in ns of the output's rise and fall, each driven from pins[edge] with the
+    other inputs in the side state that lets that pin through."""
+    found = outputs(runner.spec)
+    if len(found) != 1:
+        raise CharError(f"{runner.spec.name} has {len(found)} outputs")
+    output = found[0]
+    deck = runner.deck(f"FO4 point of {runner.spec.name}", "crosscheck")
+    instances = {}
+    stop = 0.0
+
+    for edge, pin in pins.items():
+        if pin not in instances:
+            side_states = sides(runner.spec, output, pin)
+            if len(side_states) != 1:
+                raise CharError(f"{runner.spec.name}: {pin} steers {output} in {len(side_states)} side states")
+            side, sense = side_states[0]
+            starts = {"rise": FO4_START, "fall": FO4_START + slew + FO4_WINDOW}
+            waves = {name: Wave(level) for name, level in side.items()}
+            waves[pin] = Wave(0)
+            waves[pin].to(starts["rise"], 1, slew)
+            waves[pin].to(starts["fall"], 0, slew)
+            instances[pin] = deck.add(waves, {output: load}), sense, starts
+            stop = max(stop, starts["fall"] + slew + FO4_WINDOW)
+        nets, sense, starts = instances[pin]
+        source = edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+        deck.delay(f"cell_{edge}", nets[pin], source, nets[output], edge, starts[source])
+
+    values = runner.run(deck, stop)
+    return {edge: values[f"cell_{edge}"] * 1e9 for edge in pins}
+
+
+def fo4_rows(out, corner, library):
+    """The worst rise and fall of GATE at the FO4 point, as fo4 interpolates them from Liberty,
+    against one deck that drives the pin of each."""
+    point = fo4.gates(library, (GATE,))
+    row = next(row for row in point["rows"] if row["cell"] == GATE)
+    listed = {edge: row[f"{edge}_ns"] for edge in ("rise", "fall")}
+    pins = {edge: row[f"{edge}_pin"] for edge in listed}
+
+    # a swapped edge passes unless the two figures lie further apart than the bound
+    if (max(listed.values()) / min(listed.values()) - 1) * 100 <= FO4_PCT:
+        raise CharError(f"{GATE} rise and fall at the FO4 point lie within {FO4_PCT} % of each other")
+
+    spec = next(spec for spec in CELLS if spec.name == GATE)
+    runner = Runner(spec, corner, Path(out) / "extracted" / f"{GATE}.spice",
+                    Path(out) / "crosscheck" / corner.name / GATE)
+    found = fo4_delays(runner, pins, point["slew_ns"], point["load_pf"])
+    where = f"at {point['slew_ns'] * 1e3:.1f} ps slew, {point['load_pf'] * 1e3:.2f} fF"
+    return [(f"FO4 {edge} of {GATE} from {pins[edge]} {where}", listed[edge] * 1e3, found[edge] * 1e3, "ps",
+             within(listed[edge], found[edge], FO4_PCT)) for edge in listed]
+
+
 def run(out, corner):
     spec = next(spec for spec in CELLS if spec.name == CELL)
     model = Model(spec)
@@ -108,12 +170,14 @@ def run(out, corner):
         scans = {kind: pool.submit(scan, runner, model, kind, limit, slew, slew, period)
                  for kind, limit in limits.items()}
         spent = pool.submit(energy, runner, model, SLEWS[2], load, 2.0 + 4 * delay)
+        gate = pool.submit(fo4_rows, out, corner, library)
         rows = [(f"{kind} of RESET_N to CLK, slews {slew:g} ns", limits[kind], job.result(), "ns",
                  0 <= limits[kind] - job.result() <= MARGIN_NS) for kind, job in scans.items()]
         found = spent.result()
+        gate_rows = gate.result()
     rows.append((f"Q rise energy from CLK, slew {SLEWS[2]:g} ns, load {load * 1000:g} fF", listed, found, "pJ",
-                 abs(listed / found - 1) * 100 <= ENERGY_PCT))
-    return rows
+                 within(listed, found, ENERGY_PCT)))
+    return rows + gate_rows
 
 
 def main(argv):
@@ -121,7 +185,7 @@ def main(argv):
     corner = spice.corners()[0]
     rows = run(out, corner)
     lines = [f"<!-- Generated by {GENERATOR} from build/lib and build/extracted -->",
-             f"# Second simulation of {CELL} at {corner.name}", "",
+             f"# Second simulation of {CELL} and {GATE} at {corner.name}", "",
              "| figure | Liberty | second simulation | unit | agrees |", "|---|---|---|---|---|"]
     for name, listed, found, unit, agrees in rows:
         lines.append(f"| {name} | {listed:.4g} | {found:.4g} | {unit} | {'yes' if agrees else 'no'} |")

@@ -13,14 +13,14 @@ module qu_hv_canary_h1_g05 (D, CLK, RESET_N, Q, VDD, VSS);
     else IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (1.0936, 0.5785);
-    (negedge RESET_N => (Q : 1'b0)) = 0.2195;
-    $setuphold(posedge CLK, D, 0.0393, 0.1321);
-    $recrem(posedge RESET_N, posedge CLK, -0.1801, 0.2438);
+    (posedge CLK => (Q +: D)) = (1.0958, 0.5666);
+    (negedge RESET_N => (Q : 1'b0)) = 0.2126;
+    $setuphold(posedge CLK, D, 0.0335, 0.1303);
+    $recrem(posedge RESET_N, posedge CLK, -0.1829, 0.2143);
 `ifndef YOSYS
-    $width(posedge CLK, 0.6969);
-    $width(negedge CLK, 0.3212);
-    $width(negedge RESET_N, 0.2032);
+    $width(posedge CLK, 0.6965);
+    $width(negedge CLK, 0.2824);
+    $width(negedge RESET_N, 0.1953);
 `endif
   endspecify
 endmodule

@@ -13,14 +13,14 @@ module qu_hv_canary_h1_g10 (D, CLK, RESET_N, Q, VDD, VSS);
     else IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (2.6490, 0.6480);
-    (negedge RESET_N => (Q : 1'b0)) = 0.1898;
-    $setuphold(posedge CLK, D, -0.0000, 0.1506);
-    $recrem(posedge RESET_N, posedge CLK, -0.1994, 0.2255);
+    (posedge CLK => (Q +: D)) = (2.6556, 0.6500);
+    (negedge RESET_N => (Q : 1'b0)) = 0.1901;
+    $setuphold(posedge CLK, D, -0.0001, 0.1512);
+    $recrem(posedge RESET_N, posedge CLK, -0.2000, 0.2261);
 `ifndef YOSYS
-    $width(posedge CLK, 2.6317);
-    $width(negedge CLK, 0.3765);
-    $width(negedge RESET_N, 0.2355);
+    $width(posedge CLK, 2.6390);
+    $width(negedge CLK, 0.3775);
+    $width(negedge RESET_N, 0.2362);
 `endif
   endspecify
 endmodule

@@ -7,6 +7,6 @@ module qu_hv_inv_1 (A, Y, VDD, VSS);
   inout VSS;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0782, 0.0529);
+    (A => Y) = (0.0784, 0.0530);
   endspecify
 endmodule

@@ -16,13 +16,13 @@ module qu_hv_rstsync_1 (CLK, RESET_N, Q, VDD, VSS);
     else IQ2 <= IQ1;
   assign Q = IQ2;
   specify
-    (posedge CLK => (Q : 1'b1)) = 0.5294;
-    (negedge RESET_N => (Q : 1'b0)) = 0.1866;
-    $recrem(posedge RESET_N, posedge CLK, -0.3978, 0.4055);
+    (posedge CLK => (Q : 1'b1)) = 0.5309;
+    (negedge RESET_N => (Q : 1'b0)) = 0.1870;
+    $recrem(posedge RESET_N, posedge CLK, -0.3989, 0.4064);
 `ifndef YOSYS
-    $width(posedge CLK, 0.2758);
-    $width(negedge CLK, 0.5303);
-    $width(negedge RESET_N, 0.1684);
+    $width(posedge CLK, 0.2766);
+    $width(negedge CLK, 0.5319);
+    $width(negedge RESET_N, 0.1689);
 `endif
   endspecify
 endmodule

@@ -53,20 +53,21 @@ The specify block of each model takes every delay and constraint at position 1 o
 
 signoff's arcs check simulates every delay and slew table at one grid point, the constraints at one point, pin capacitance, leakage in three states and pin energies. Its notes list what it does not simulate: the energy of Q of qu_hv_rstsync_1, and the recovery and removal of qu_hv_rstsync_1, because no input sequence that its logic check allows shows them.
 
-`make crosscheck` simulates those three figures a second time, at the typical corner, in decks of its own:
+`make crosscheck` simulates those three figures a second time, at the typical corner, in decks of its own, and with them the FO4 figure of qu_hv_nand2_1, which is read between table points:
 
 - Recovery and removal are scanned in 21 release offsets of 5 ps around the Liberty value, and Q is read 3 ns after the second clock edge, with no push-out rule. The Liberty value must lie at or up to 50 ps past the first offset from which every offset passes. A factor of 2, a sign error or the wrong clock edge moves the limit by far more than that.
 - The energy of the clock edge that raises Q is measured in one instance with its own window. It must agree with Liberty within 10 %.
+- The FO4 rise and fall of qu_hv_nand2_1 from its slower input are simulated with a straight ramp of the inverter's FO4 slew into a capacitor of the FO4 load, and must agree within 5 % with the values that `python -m quiet_canary.fo4 gates` interpolates from the typical Liberty. The rise and fall differ by more than that bound, so a swapped edge fails.
 
 The results are in reports/crosscheck.md, and the stage fails CI when they disagree.
 
 ## Budget
 
-The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck. reports/characterisation.md gives them and projects the whole library on 2 cores. In the run that wrote it (`make liberty` with the three canaries, 8 cores), the six drawn cells took 118.6 CPU minutes, and the projection is 408.3 CPU minutes, or 204.1 minutes on 2 cores, 184.1 minutes over the 20 minutes of the plan. library:characterisation_budget in signoff/pending stays open until the projection fits.
+The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck. reports/characterisation.md gives them and projects the whole library on 2 cores. In the run that wrote it (`make library` after the six combinational cells were drawn, 8 cores, with a block run and other work on the machine), the twelve characterised cells took 122.4 CPU minutes, and the projection is 410.6 CPU minutes, or 205.3 minutes on 2 cores, 185.3 minutes over the 20 minutes of the plan. The six combinational cells (qu_hv_inv_4, qu_hv_buf_2, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_tiehi and qu_hv_tielo) took 1.9 CPU minutes of that at the three corners. library:characterisation_budget in signoff/pending stays open until the projection fits.
 
-The 17 canaries that are not drawn yet are projected at the mean of the three drawn ones, 14.1 CPU minutes each over the three corners. That is 0.32 of qu_hv_dfrbp_1's 43.5 minutes, against the fifth that the plan aims at. Grade 01 costs 0.20 of the flip-flop and grade 10 0.49. Most of a canary's CPU goes to the clear-to-output deck, the pulse widths and the pins, not to the constraints, and grade 10's windows are long because they are set by its slowest Q rise, up to 3.4 ns at the typical corner.
+The 17 canaries that are not drawn yet are projected at the mean of the three drawn ones, 14.0 CPU minutes each over the three corners. That is 0.31 of qu_hv_dfrbp_1's 44.8 minutes, against the fifth that the plan aims at. Grade 01 costs 0.19 of the flip-flop and grade 10 0.48. Most of a canary's CPU goes to the clear-to-output deck, the pulse widths and the pins, not to the constraints, and grade 10's windows are long because they are set by its slowest Q rise, up to 3.4 ns at the typical corner.
 
-qu_hv_dfrbp_1 took 43.5 CPU minutes in this run against 22.1 minutes in the run before the canaries. Of its decks only the pulse widths changed, since the clear pulse is now judged at four levels of D and CLK, and that kind took 51 s of its 856 s at the typical corner. The synthesiser was slower on this machine by a similar factor (README), so we take most of the difference to be the machine's.
+In the run before this one, which characterised the six cells then drawn, qu_hv_dfrbp_1 took 43.5 CPU minutes, against 22.1 minutes in the run before the canaries. Of its decks only the pulse widths changed, since the clear pulse is now judged at four levels of D and CLK, and that kind took 51 s of its 856 s at the typical corner. The synthesiser was slower on this machine by a similar factor (README), so we take most of the difference to be the machine's.
 
 These changes were made while the characteriser was built, each measured on qu_hv_dfrbp_1 at the typical corner in trial runs on this machine:
 

@@ -5,39 +5,51 @@ Each row is one cell at one corner, from the records that the characteriser keep
 
 | cell | corner | runs | instance-ns | CPU s | CPU s per instance-ns |
 |---|---|---|---|---|---|
-| qu_hv_canary_h1_g01 | typ_3p30V_25C | 50 | 1958 | 179.5 | 0.0917 |
-| qu_hv_canary_h1_g01 | slow_3p00V_125C | 50 | 2396 | 164.4 | 0.0686 |
-| qu_hv_canary_h1_g01 | fast_3p60V_m40C | 50 | 1718 | 184.9 | 0.1076 |
-| qu_hv_canary_h1_g05 | typ_3p30V_25C | 50 | 2396 | 251.2 | 0.1048 |
-| qu_hv_canary_h1_g05 | slow_3p00V_125C | 50 | 3058 | 223.1 | 0.0730 |
-| qu_hv_canary_h1_g05 | fast_3p60V_m40C | 50 | 2032 | 238.4 | 0.1173 |
-| qu_hv_canary_h1_g10 | typ_3p30V_25C | 50 | 3842 | 420.6 | 0.1095 |
-| qu_hv_canary_h1_g10 | slow_3p00V_125C | 50 | 5297 | 396.8 | 0.0749 |
-| qu_hv_canary_h1_g10 | fast_3p60V_m40C | 50 | 3055 | 470.9 | 0.1541 |
-| qu_hv_dfrbp_1 | typ_3p30V_25C | 50 | 8322 | 856.5 | 0.1029 |
-| qu_hv_dfrbp_1 | slow_3p00V_125C | 50 | 10456 | 807.3 | 0.0772 |
-| qu_hv_dfrbp_1 | fast_3p60V_m40C | 50 | 7158 | 946.3 | 0.1322 |
-| qu_hv_inv_1 | typ_3p30V_25C | 4 | 396 | 1.7 | 0.0043 |
-| qu_hv_inv_1 | slow_3p00V_125C | 4 | 441 | 2.0 | 0.0045 |
-| qu_hv_inv_1 | fast_3p60V_m40C | 4 | 369 | 2.5 | 0.0068 |
-| qu_hv_rstsync_1 | typ_3p30V_25C | 32 | 4730 | 659.7 | 0.1395 |
-| qu_hv_rstsync_1 | slow_3p00V_125C | 32 | 5876 | 610.8 | 0.1039 |
-| qu_hv_rstsync_1 | fast_3p60V_m40C | 32 | 4096 | 698.4 | 0.1705 |
+| qu_hv_buf_2 | typ_3p30V_25C | 4 | 356 | 5.1 | 0.0143 |
+| qu_hv_buf_2 | slow_3p00V_125C | 4 | 416 | 7.2 | 0.0173 |
+| qu_hv_buf_2 | fast_3p60V_m40C | 4 | 333 | 5.8 | 0.0174 |
+| qu_hv_canary_h1_g01 | typ_3p30V_25C | 50 | 1960 | 161.2 | 0.0823 |
+| qu_hv_canary_h1_g01 | slow_3p00V_125C | 50 | 2398 | 170.1 | 0.0709 |
+| qu_hv_canary_h1_g01 | fast_3p60V_m40C | 50 | 1719 | 188.7 | 0.1098 |
+| qu_hv_canary_h1_g05 | typ_3p30V_25C | 50 | 2404 | 237.5 | 0.0988 |
+| qu_hv_canary_h1_g05 | slow_3p00V_125C | 50 | 3080 | 220.3 | 0.0715 |
+| qu_hv_canary_h1_g05 | fast_3p60V_m40C | 50 | 2036 | 251.5 | 0.1236 |
+| qu_hv_canary_h1_g10 | typ_3p30V_25C | 50 | 3848 | 427.2 | 0.1110 |
+| qu_hv_canary_h1_g10 | slow_3p00V_125C | 50 | 5307 | 405.7 | 0.0764 |
+| qu_hv_canary_h1_g10 | fast_3p60V_m40C | 50 | 3059 | 452.8 | 0.1480 |
+| qu_hv_dfrbp_1 | typ_3p30V_25C | 50 | 8331 | 930.4 | 0.1117 |
+| qu_hv_dfrbp_1 | slow_3p00V_125C | 50 | 10470 | 816.9 | 0.0780 |
+| qu_hv_dfrbp_1 | fast_3p60V_m40C | 50 | 7164 | 941.2 | 0.1314 |
+| qu_hv_inv_1 | typ_3p30V_25C | 4 | 396 | 1.9 | 0.0048 |
+| qu_hv_inv_1 | slow_3p00V_125C | 4 | 441 | 2.1 | 0.0048 |
+| qu_hv_inv_1 | fast_3p60V_m40C | 4 | 370 | 2.0 | 0.0054 |
+| qu_hv_inv_4 | typ_3p30V_25C | 4 | 395 | 5.7 | 0.0144 |
+| qu_hv_inv_4 | slow_3p00V_125C | 4 | 441 | 6.4 | 0.0145 |
+| qu_hv_inv_4 | fast_3p60V_m40C | 4 | 370 | 8.6 | 0.0233 |
+| qu_hv_nand2_1 | typ_3p30V_25C | 6 | 849 | 10.1 | 0.0119 |
+| qu_hv_nand2_1 | slow_3p00V_125C | 6 | 941 | 13.7 | 0.0146 |
+| qu_hv_nand2_1 | fast_3p60V_m40C | 6 | 797 | 12.8 | 0.0161 |
+| qu_hv_nor2_1 | typ_3p30V_25C | 6 | 842 | 11.6 | 0.0138 |
+| qu_hv_nor2_1 | slow_3p00V_125C | 6 | 948 | 9.4 | 0.0099 |
+| qu_hv_nor2_1 | fast_3p60V_m40C | 6 | 784 | 14.2 | 0.0181 |
+| qu_hv_rstsync_1 | typ_3p30V_25C | 32 | 4734 | 692.0 | 0.1462 |
+| qu_hv_rstsync_1 | slow_3p00V_125C | 32 | 5883 | 623.1 | 0.1059 |
+| qu_hv_rstsync_1 | fast_3p60V_m40C | 32 | 4100 | 710.1 | 0.1732 |
+| qu_hv_tiehi | typ_3p30V_25C | 2 | 3 | 0.2 | 0.0714 |
+| qu_hv_tiehi | slow_3p00V_125C | 2 | 3 | 0.2 | 0.0714 |
+| qu_hv_tiehi | fast_3p60V_m40C | 2 | 3 | 0.1 | 0.0357 |
+| qu_hv_tielo | typ_3p30V_25C | 2 | 3 | 0.2 | 0.0714 |
+| qu_hv_tielo | slow_3p00V_125C | 2 | 3 | 0.2 | 0.0714 |
+| qu_hv_tielo | fast_3p60V_m40C | 2 | 3 | 0.1 | 0.0357 |
 
-The three corners took 118.6 CPU minutes in all.
+The three corners took 122.4 CPU minutes in all.
 
 ## Projection of the whole library
 
 | cells | basis | CPU min, 3 corners |
 |---|---|---|
-| qu_hv_canary_h1_g01, qu_hv_canary_h1_g05, qu_hv_canary_h1_g10, qu_hv_dfrbp_1, qu_hv_inv_1, qu_hv_rstsync_1 | measured above | 118.6 |
-| qu_hv_inv_4 | 4 x qu_hv_inv_1 (one arc, four times the devices) | 0.4 |
-| qu_hv_buf_2 | 2 x qu_hv_inv_1 (one arc, two stages) | 0.2 |
-| qu_hv_nand2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.4 |
-| qu_hv_nor2_1 | 4 x qu_hv_inv_1 (two arcs, four devices) | 0.4 |
-| qu_hv_tiehi | 0.5 x qu_hv_inv_1 (leakage only) | 0.1 |
-| qu_hv_tielo | 0.5 x qu_hv_inv_1 (leakage only) | 0.1 |
-| qu_hv_sync2_1 | 1.5 x qu_hv_rstsync_1 (the reset synchroniser plus setup and hold of D) | 49.2 |
-| 17 canaries not drawn | the mean of qu_hv_canary_h1_g01, qu_hv_canary_h1_g05, qu_hv_canary_h1_g10 | 238.9 |
+| qu_hv_buf_2, qu_hv_canary_h1_g01, qu_hv_canary_h1_g05, qu_hv_canary_h1_g10, qu_hv_dfrbp_1, qu_hv_inv_1, qu_hv_inv_4, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_rstsync_1, qu_hv_tiehi, qu_hv_tielo | measured above | 122.4 |
+| qu_hv_sync2_1 | 1.5 x qu_hv_rstsync_1 (the reset synchroniser plus setup and hold of D) | 50.6 |
+| 17 canaries not drawn | the mean of qu_hv_canary_h1_g01, qu_hv_canary_h1_g05, qu_hv_canary_h1_g10 | 237.5 |
 
-The whole library needs 408.3 CPU minutes, or 204.1 minutes on 2 cores if the pool keeps both busy. The budget is 20 minutes, so the projection is 184.1 minutes over it.
+The whole library needs 410.6 CPU minutes, or 205.3 minutes on 2 cores if the pool keeps both busy. The budget is 20 minutes, so the projection is 185.3 minutes over it.
