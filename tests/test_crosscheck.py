@@ -19,7 +19,7 @@ OFFSETS = [0.1, 0.2, 0.3, 0.4, 0.5]
 RECOVERY, REMOVAL, ENERGY = 0.32, 0.15, 0.33     # the figures of crosscheck.lib that run compares
 TYPICAL = (CROSS / "typical.lib").read_text()
 RISE, FALL = 228.0, 129.0                        # ps, FO4 figures of qu_hv_nand2_1 in typical.lib
-LOG = (CROSS / "fo4.log").read_text()
+LOG = (CROSS / "fo4.txt").read_text()
 LOGGED = {"rise": "2.273951e-10", "fall": "1.312146e-10"}
 
 
