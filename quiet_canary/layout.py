@@ -339,7 +339,7 @@ def plan(stick, t):
                 moved.append(f"pin {net}")
                 continue
 
-            # Metal2 straps that cross the pin's track take those Metal2 tracks from its access
+            # A Metal2 strap within a Via1 landing and M2.b of the pin takes its track from the pin
             x0, x1 = bar.x(position)
             taken = {position[f"c{index}"] + middle_of for (other, index), ys in result.vias.items()
                      if metal2_span(rules, ys)[0] < bar.y1 + clear and bar.y0 - clear < metal2_span(rules, ys)[1]}

@@ -55,6 +55,7 @@ Each column has one x node, and each channel wire has a node at each end. Every 
 | M1.d | a channel wire's length | M1.d over the wire height |
 | pin access | a pin wire's length | one Metal2 pitch plus a Via1 with V1.c1 at both ends |
 | pin on the Metal2 grid | cell edge and a pin wire's left end | first Via1 landing on a Metal2 track |
+| pin access past Metal2 | a pin wire's two ends | one Metal2 pitch longer while fewer than two Metal2 tracks over it are clear of Metal2 straps |
 | V1.c1 | a channel wire and a Via1 on it | V1.c1 beyond the Via1 |
 | Metal2 track | two columns with Metal2 straps | one Metal2 pitch, so each has its own track |
 | Metal2 on its track | cell edge and a column with a Metal2 strap | Via1 centre on a Metal2 track |
@@ -63,7 +64,7 @@ Heights need no graph. Strips sit where the template puts them, contacts are sta
 
 A contact's active is as tall as the wider of its two gates. Beside the narrower gate the active then steps, and its corner must keep Gat.d (0.07 um) from that gate's poly, which Cnt.f alone leaves at 0.06 um. In an uncontacted diffusion between gates of different W, the step lies at the diffusion's node, Act.c from the wider gate and Gat.d from the narrower. After the longest path, each pin wire's left end is moved to the next place where a Via1 lands on a Metal2 track, each Metal2 strap to the next Metal2 track, and the graph is solved again, until nothing moves. Every node only moves right, so this ends.
 
-A Metal2 strap that crosses a pin wire takes that Metal2 track from the pin, whichever net it carries, because a router sees the strap only as obstruction. Where fewer than two Metal2 tracks over a pin are clear of every strap, the pin wire is lengthened by one Metal2 pitch and the graph is solved again. In qu_hv_buf_2 the strap of Y crosses pin Y, which therefore reaches three tracks and keeps two.
+A Metal2 strap that crosses a pin wire, or comes within a Via1 landing and M2.b of it, takes that Metal2 track from the pin, whichever net it carries, because a router sees the strap only as obstruction. Where fewer than two Metal2 tracks over a pin are clear of every strap, the pin wire is lengthened by one Metal2 pitch and the graph is solved again. In qu_hv_buf_2 the strap of Y crosses pin Y, which therefore reaches three tracks and keeps two.
 
 Each offset that places a box about a centre (a Via1 on its track, a contact on its gate's track, a pad about a Via1) is rounded to the manufacturing grid, and the box keeps its full size. The alignment targets are then on the grid, so a contact or Via1 of an odd number of nanometres still settles. Before this, a Cnt.a one grid step smaller put every Metal2 target half a grid step off, each pass moved it one more track, and the build stopped after 50 passes without naming a rule. Metal2 tracks that the technology LEF puts off the grid are refused with that message.
 
