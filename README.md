@@ -52,7 +52,7 @@ The project needs these on the machine:
 
 qu_hv_tap, the fillers qu_hv_fill_1, _2 and _4, the combinational cells qu_hv_inv_1, qu_hv_inv_4, qu_hv_buf_2, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_tiehi and qu_hv_tielo, and the sequential cells qu_hv_dfrbp_1, qu_hv_rstsync_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. The tap and the twelve cells with devices pass signoff's drc, abutment, lvs, pex and lef checks, and the twelve cells with devices also pass original and logic. The fillers pass drc, abutment, lvs and lef, and original leaves them out because they hold no device. The twelve cells with devices are characterised at the three corners, the canaries on a reduced grid and the wider drives with their loads scaled, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs, the grade-swap fault by canary_h1_order and the dont-use fault by the master check of `make block-synth`. The central block (doc/block.md) places and routes every row cell in our rows through OpenROAD-flow-scripts, with a clock tree of qu_hv_buf_2, and passes signoff's routed check, DRC and LVS. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
 
-The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.fo4` on lib/qu_hv_typ_3p30V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
+The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.fo4` on lib/qu_hv_typ_3p30V_25C.lib, as the `make library` run on the tree of commit cff893c wrote it, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
 
 | cell | FO4 delay | input capacitance |
 |---|---|---|
@@ -60,7 +60,7 @@ The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner,
 | sg13g2_inv_1 (1.2 V) | 61.3 ps | 2.87 fF |
 | ratio | 2.64 | 1.53 |
 
-The two-input gates are sized so that their worst rise and worst fall over both inputs lie within 25% of qu_hv_inv_1's at the inverter's FO4 point (263.0 ps input slew, 17.52 fF load), from `python -m quiet_canary.fo4 gates lib/qu_hv_typ_3p30V_25C.lib`. tests/test_fo4.py holds both gates to that bound on the committed Liberty, and `make crosscheck` simulates the NAND's two figures again.
+The two-input gates are sized so that their worst rise and worst fall over both inputs lie within 25% of qu_hv_inv_1's at the inverter's FO4 point (263.0 ps input slew, 17.52 fF load), from `python -m quiet_canary.fo4 gates lib/qu_hv_typ_3p30V_25C.lib` on the same Liberty. tests/test_fo4.py holds both gates to that bound on the committed Liberty, and `make crosscheck` simulates the NAND's two figures again.
 
 | cell | W of P, N (um) | worst rise | worst fall | rise / inverter | fall / inverter |
 |---|---|---|---|---|---|
@@ -88,4 +88,4 @@ The two-input gates are sized so that their worst rise and worst fall over both 
 | qu_hv_canary_h1_g10 | 72 sites, 34.56 um | 203.21 um2 | sg13g2_dfrbp_1 | 3.862 | 2.656 / 0.650 ns | 21.82 to 32.87 s |
 | whole library | | | | | | 32.50 to 38.96 s |
 
-The areas and the ratios to the kit's 1.2 V cell of the same function come from reports/area.md, which `make library` writes from our LEF and the kit's. The kit has no reset synchroniser or canary, so those are compared with sg13g2_dfrbp_1. Clock to Q is read from lib/qu_hv_typ_3p30V_25C.lib at a 0.4 ns clock slew and a 12 fF load, a point of both the full grid and the canaries' reduced grid. A canary's Q rises from the weak pull-down of slave_n, so its rise slows as the grade rises. The times are CPU seconds from three runs of `/usr/bin/time taskset -c 7 .venv/bin/python -m quiet_canary.library DIR` on the tree of this change, while the machine ran a block flow beside them, and /usr/bin/time gave 32.43 to 38.93 s of user time for the same runs. A cell's time covers its order search, channel routing, compaction, GDS and LEF. The whole-library time is that of the process, with Python's imports, the rule table and the template included. The goal of 10 s on one core is missed, most of it by the order improvement of qu_hv_canary_h1_g10, whose time varied from 21.8 to 32.9 s between the three runs, and stays open in signoff/pending.
+The areas and the ratios to the kit's 1.2 V cell of the same function come from reports/area.md, which `make library` writes from our LEF and the kit's. The kit has no reset synchroniser or canary, so those are compared with sg13g2_dfrbp_1. Clock to Q is read from lib/qu_hv_typ_3p30V_25C.lib at a 0.4 ns clock slew and a 12 fF load, a point of both the full grid and the canaries' reduced grid. A canary's Q rises from the weak pull-down of slave_n, so its rise slows as the grade rises. The times are CPU seconds from three runs of `/usr/bin/time taskset -c 7 .venv/bin/python -m quiet_canary.library DIR` on the tree of commit 5c65b6a, while the machine ran a block flow beside them, and /usr/bin/time gave 32.43 to 38.93 s of user time for the same runs. A cell's time covers its order search, channel routing, compaction, GDS and LEF. The whole-library time is that of the process, with Python's imports, the rule table and the template included. The goal of 10 s on one core is missed, most of it by the order improvement of qu_hv_canary_h1_g10, whose time varied from 21.8 to 32.9 s between the three runs, and stays open in signoff/pending.

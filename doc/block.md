@@ -76,7 +76,7 @@ A unit test checks that block/central.v names every drawn row cell other than th
 
 ## Results
 
-From reports/block.md, written by the block stage of `make block` on the tree after the six combinational cells were added, on 8 cores:
+From reports/block.md, written by the block stage of the clean-clone CI run of 5b31472, on 8 cores:
 
 | figure | value |
 |---|---|
@@ -111,4 +111,4 @@ The SPEF comes from one extraction with the flow's typical rules, and every corn
 
 No pin is over its slew or capacitance limit at any corner. The reset reaches its registers through up to three of the inserted buffers, and the clk port drives one qu_hv_buf_2 in place of the 16 sinks.
 
-The flow's steps took 1.2 minutes in all, and the block stage 1.8 minutes with the platform, the master check and the report. Pin access in global routing (24 s) and detailed routing (31 s) are the longest steps. CI prints the block stage's minutes on every run.
+In the CI run of 5b31472 the flow's steps took 1.3 minutes in all, and the block stage 1.9 minutes with the platform, the master check and the report. Global routing with its pin access (22 s) and detailed routing (34 s) are the longest steps. CI prints the block stage's minutes on every run.

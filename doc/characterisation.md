@@ -63,7 +63,7 @@ The results are in reports/crosscheck.md, and the stage fails CI when they disag
 
 ## Budget
 
-The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck. reports/characterisation.md gives them and projects the whole library on 2 cores. In the run that wrote it (`make library` after the six combinational cells were drawn, 8 cores, with a block run and other work on the machine), the twelve characterised cells took 122.4 CPU minutes, and the projection is 410.6 CPU minutes, or 205.3 minutes on 2 cores, 185.3 minutes over the 20 minutes of the plan. The six combinational cells (qu_hv_inv_4, qu_hv_buf_2, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_tiehi and qu_hv_tielo) took 1.9 CPU minutes of that at the three corners. library:characterisation_budget in signoff/pending stays open until the projection fits.
+The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck. reports/characterisation.md gives them and projects the whole library on 2 cores. In the run that wrote it (`make library` on the tree of commit cff893c, 8 cores, with other work on the machine), the twelve characterised cells took 122.4 CPU minutes, and the projection is 410.6 CPU minutes, or 205.3 minutes on 2 cores, 185.3 minutes over the 20 minutes of the plan. The six combinational cells (qu_hv_inv_4, qu_hv_buf_2, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_tiehi and qu_hv_tielo) took 1.9 CPU minutes of that at the three corners. library:characterisation_budget in signoff/pending stays open until the projection fits.
 
 The 17 canaries that are not drawn yet are projected at the mean of the three drawn ones, 14.0 CPU minutes each over the three corners. That is 0.31 of qu_hv_dfrbp_1's 44.8 minutes, against the fifth that the plan aims at. Grade 01 costs 0.19 of the flip-flop and grade 10 0.48. Most of a canary's CPU goes to the clear-to-output deck, the pulse widths and the pins, not to the constraints, and grade 10's windows are long because they are set by its slowest Q rise, up to 3.4 ns at the typical corner.
 
