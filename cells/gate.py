@@ -1,17 +1,11 @@
 import hdl21 as h
-from hdl21.prefix import µ
-from ihp_hdl21.pdk_data import IhpMosHvParams
-from ihp_hdl21.primitives.primitives import HV_NMOS, HV_PMOS
+from inv import HV_NMOS, HV_PMOS, hv
 
 # Intended sizes in micrometres, (W, L) per device
 SIZES = {
     "qu_hv_nand2_1": {"mp_a": (1.23, 0.45), "mp_b": (1.23, 0.45), "mn_a": (1.2, 0.45), "mn_b": (1.2, 0.45)},
     "qu_hv_nor2_1": {"mp_a": (2.1, 0.45), "mp_b": (2.1, 0.45), "mn_a": (0.8, 0.45), "mn_b": (0.8, 0.45)},
 }
-
-
-def hv(device, width, length):
-    return device(IhpMosHvParams(w=width * µ, l=length * µ))
 
 
 @h.module

@@ -1,17 +1,11 @@
 import hdl21 as h
-from hdl21.prefix import µ
-from ihp_hdl21.pdk_data import IhpMosHvParams
-from ihp_hdl21.primitives.primitives import HV_NMOS, HV_PMOS
+from inv import HV_NMOS, HV_PMOS, hv
 
 # Intended sizes in micrometres, (W, L) per device
 SIZES = {
     "qu_hv_tiehi": {"mp_y": (1.19, 0.45), "mn_hold": (0.74, 0.45)},
     "qu_hv_tielo": {"mn_y": (0.74, 0.45), "mp_hold": (1.19, 0.45)},
 }
-
-
-def hv(device, width, length):
-    return device(IhpMosHvParams(w=width * µ, l=length * µ))
 
 
 # The output device's gate is held by a device that the output itself turns on. Leakage
