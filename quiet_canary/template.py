@@ -391,7 +391,7 @@ def doc_section(t):
         f"| site {SITE} | {_f(t.site_width)} x {_f(t.height)} um | Metal2 pitch of the kit's technology LEF |",
         f"| Metal1 tracks | {_f(t.track_offset)} + k x {_f(t.track_pitch)} um | Metal1 pitch, rails centred on tracks 0 and {t.tracks} |",
         f"| Metal2 tracks | {_f(t.column_offset)} + k x {_f(t.column_pitch)} um | one per site, on its centre |",
-        f"| rails | Metal1, {_f(t.rail_width)} um, spaced {_f(t.rail_space)} um from other Metal1 | {t.reasons['rail_space']}; strip Metal1 meets a rail along at most {_f(t.rail_run)} um, under the {_f(r['m1_wide_run'])} um run of M1.e |",
+        f"| rails | Metal1, {_f(t.rail_width)} um, spaced {_f(t.rail_space)} um from other Metal1 | {t.reasons['rail_space']}; strip Metal1 meets a rail along at most {_f(t.rail_run)} um, {'over' if t.reasons['rail_space'] == 'M1.e' else 'under'} the {_f(r['m1_wide_run'])} um run of M1.e |",
         f"| N strip | {_f(t.nmos_bottom)} to {_f(t.nmos_top)} um, at most {_f(t.nmos_max)} um wide | {t.reasons['strip_clearance']}; first channel track |",
         f"| P strip | {_f(t.pmos_bottom)} to {_f(t.pmos_top)} um, at most {_f(t.pmos_max)} um wide | mirror of the N strip; last channel track |",
         f"| channel | tracks {t.channel[0]} to {t.channel[-1]}, gap {_f(t.gap)} um | M1.b from strip Metal1 ({_f(t.track_clearance)} um to a track centre); least gap {_f(t.gap_min)} um from pSD.i1 + pSD.j1 |",

@@ -166,6 +166,15 @@ def test_m1_e_applies_just_past_its_parallel_run(kit_rules, rule, step, space):
     assert row.rail_space == kit_rules[space]
 
 
+def test_template_note_names_the_rule_that_spaces_the_rails(kit_rules):
+    pad = kit_rules["via1_size"] + 2 * kit_rules["m1_enclose_via1"]
+    runs = round((pad - kit_rules["m1_wide_run"]) / kit_rules.grid)
+    assert "| M1.b; strip Metal1 meets a rail along at most 0.21 um, under the" in \
+        template.doc_section(row_with(kit_rules, "m1_wide_run", runs))
+    assert "| M1.e; strip Metal1 meets a rail along at most 0.21 um, over the" in \
+        template.doc_section(row_with(kit_rules, "m1_wide_run", runs - 1))
+
+
 def test_m1_e_run_is_the_wider_of_strap_and_pad(kit_rules):
     pad = kit_rules["via1_size"] + 2 * kit_rules["m1_enclose_via1"]
     wider_contact = round((pad - kit_rules["cont_size"]) / kit_rules.grid) + 1
