@@ -1,9 +1,12 @@
 import itertools
 import json
+import math
+import os
 import re
 import sys
 import threading
 import time
+from collections import deque
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -16,15 +19,19 @@ from .spice import SpiceError
 SLEWS = (0.05, 0.15, 0.4, 1.0, 2.5)          # ns, 0 to 100 % of the swing
 LOADS = (0.001, 0.004, 0.012, 0.03, 0.07)    # pF, for drive strength 1
 CONSTRAINT = (0, 2, 4)                       # positions in SLEWS of the 3 x 3 tables
-STEPS = 8                                    # bisection steps after the bracket
-PUSHOUT = 1.1                                # clock-to-output limit while bisecting
+PUSHOUT = 1.1                                # clock-to-output limit of a constraint
+TOLERANCE = 0.0005                           # ns, widest last bracket of a constraint search
+ROUNDS = 12                                  # most rounds of one constraint search
+OPENING = 2                                  # offsets between the bracket's ends in the first round
+OFFSETS = 3                                  # offsets of each later round
+NEAR = 16                                    # interpolation from a bracket this many times narrower than the first
 EDGE = SLEWS[0]                              # edges that no table indexes
 NARROWEST = EDGE / 5                         # ns, low end of the pulse-width brackets
 SETTLE = 0.5                                 # ns after an edge that no measure reads
 CALIBRATION = 30.0                           # ns window of the slowest table point
 STEP_PS = 100                                # largest time step
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
-SEARCH = "klu method=gear reltol=1e-3 chgtol=1e-16"   # bisections judge levels only, at ngspice's trtol
+SEARCH = "klu method=gear reltol=1e-3 chgtol=1e-16"   # constraint searches, at ngspice's trtol
 MARGIN = 0.1                                 # ns past the last measure
 MIDDLE = 1                                   # slew position of the pin capacitance
 
@@ -39,17 +46,23 @@ class Grid:
     loads: tuple
     constraint: tuple                        # positions in slews; one position gives scalar constraints
     capacitance: int                         # slew position of the pin capacitance
+    energy: tuple                            # slew positions of the input pin energy
 
 
 # Canaries are clocked only at full supply, so a corner of each axis and the middle serve them
 GRIDS = {
-    "full": Grid(SLEWS, LOADS, CONSTRAINT, MIDDLE),
-    "reduced": Grid(SLEWS[::2], LOADS[::2], (0,), 1),
+    "full": Grid(SLEWS, LOADS, CONSTRAINT, MIDDLE, tuple(range(len(SLEWS)))),
+    # the controller's own registers drive a canary, with short edges
+    "reduced": Grid(SLEWS[::2], LOADS[::2], (0,), 1, (0,)),
 }
 
 
 class CharError(Exception):
     pass
+
+
+# the constraint searches of every key, which start no jobs of their own
+LEAVES = ThreadPoolExecutor(max_workers=256)
 
 
 def scaled(grid, drive):
@@ -87,11 +100,13 @@ class Deck:
         self.head = [f"* {title}", spice.header(corner, netlist)]
         self.lines, self.names = [], []
         self.count = 0
+        self.optional = []                   # measures that may fail, read as None
         self.analysis = "tran"
         self.options = OPTIONS
 
-    def add(self, waves, loads=None, probes=()):
-        """An instance driven by waves {pin: Wave}; returns its net names."""
+    def add(self, waves, loads=None, probes=(), start=None):
+        """An instance driven by waves {pin: Wave}, its internal nodes set to start {node: volts}
+        before the transient; returns its net names."""
         index = self.count
         self.count += 1
         nets = {port: f"{port.lower()}_{index}" for port in self.ports}
@@ -102,6 +117,9 @@ class Deck:
             self.lines.append(f"v{pin.lower()}_{index} {nets[pin]} 0 {wave.pwl(self.corner.vdd)}")
         for pin, load in (loads or {}).items():
             self.lines.append(f"c{pin.lower()}_{index} {nets[pin]} 0 {load:g}p")
+        if start:
+            self.lines.append(".nodeset " + " ".join(f"v(xdut{index}.{node})={volts:.6g}"
+                                                    for node, volts in start.items()))
         nets["index"] = index
         return nets
 
@@ -162,6 +180,7 @@ class Runner:
         self.grid = scaled(GRIDS[spec.tables], spec.drive)
         self.folder = Path(folder)
         self.record = Record()
+        self.starts = {}                     # (state, levels) of a sequential cell: node voltages
         self.serial = itertools.count()
         self.lock = threading.Lock()
 
@@ -170,13 +189,20 @@ class Runner:
         deck.kind = kind
         return deck
 
+    def start(self, state, levels):
+        """Node voltages of state at levels, from the states deck."""
+        key = (tuple(sorted(state.items())), tuple(sorted(levels.items())))
+        if key not in self.starts:
+            raise CharError(f"{self.spec.name}: the states deck did not write {dict(state)} at {dict(levels)}")
+        return self.starts[key]
+
     def run(self, deck, stop):
         with self.lock:
             number = next(self.serial)
         folder = self.folder / f"run{number:03d}"
         stop = stop + MARGIN if deck.analysis == "tran" else 0.0
         try:
-            values, cpu = spice.run(deck.text(stop), folder, deck.names)
+            values, cpu = spice.run(deck.text(stop), folder, deck.names, optional=deck.optional)
         except SpiceError as error:
             raise CharError(f"{self.spec.name} at {self.corner.name}: {error}") from None
         self.record.add(deck.kind, deck.count, stop, cpu)
@@ -286,13 +312,6 @@ def least(values):
     if not values:
         raise CharError("no value to pick the least of")
     return min(values)
-
-
-def middle(values):
-    """Halfway between the least and the largest of values, for transitions over side states,
-    so that the table lies as close as it can to every side state's slew."""
-    values = list(values)
-    return (least(values) + worst(values)) / 2
 
 
 # COMBINATIONAL ARCS
@@ -445,6 +464,13 @@ class Script:
         self.time = start + width + EDGE + self.window
         return start
 
+    def begin(self, levels):
+        """Inputs at levels from time 0, for an instance that starts in its state by .nodeset."""
+        for pin, level in levels.items():
+            if pin not in self.waves:
+                raise CharError(f"{self.model.spec.name} has no input {pin}")
+            self.waves[pin] = Wave(level)
+
     def write(self, state):
         """Cleared, then clocked until the ff groups hold state."""
         model = self.model
@@ -473,15 +499,86 @@ def loaded(model, load):
     return {pin: load for pin in outputs(model.spec)}
 
 
+def written(model):
+    """Input levels at the end of the write sequence."""
+    levels = {pin: 0 for pin in inputs(model.spec)}
+    levels[model.clear] = 1
+    if model.data:
+        levels[model.data] = 1
+    return levels
+
+
+def reach(model, state, levels):
+    """A state of the write sequence and the input moves, one pin at a time, that take the cell
+    from it to state at levels, the fewest moves first; None where no moves do."""
+    pins = inputs(model.spec)
+
+    def key(at, where):
+        return tuple(sorted(at.items())), tuple(where[pin] for pin in pins)
+
+    queue, seen = deque(), set()
+    for first in model.states():
+        queue.append((first, written(model), first, []))
+        seen.add(key(first, written(model)))
+    while queue:
+        at, where, first, moves = queue.popleft()
+        if at == state and where == levels:
+            return first, moves
+        for pin in pins:
+            moved = {**where, pin: 1 - where[pin]}
+            after = model.step(at, moved, where[model.clock])
+            if key(after, moved) not in seen:
+                seen.add(key(after, moved))
+                queue.append((after, moved, first, moves + [(pin, moved[pin])]))
+    return None
+
+
+def write_states(runner, model, window):
+    """Every state at every input level that reaches it, written once in a transient of its own;
+    the node voltages read back 2 ns after the last move start the other decks' instances by
+    .nodeset, in place of a write sequence of their own."""
+    internal = nodes(runner.netlist, runner.spec.name, runner.ports)
+    wanted = []
+    for state in model.states():
+        for levels in itertools.product((0, 1), repeat=len(inputs(model.spec))):
+            levels = dict(zip(inputs(model.spec), levels))
+            route = reach(model, state, levels)
+            if route is not None:
+                wanted.append((state, levels, route))
+
+    def fill(deck, case):
+        state, levels, (first, moves) = wanted[case]
+        script = Script(model, window)
+        script.write(first)
+        for pin, level in moves:
+            script.set(pin, level)
+        settled = script.time + LEAK_SETTLE
+        nets = deck.add(script.waves)
+        i = nets["index"]
+        for k, node in enumerate(internal):
+            deck.measure(f"n{k}_{i}", f"find v(xdut{i}.{node}) at={settled:.6g}n")
+        return {case: i}, settled
+
+    found = decks(runner, "state", "states", list(range(len(wanted))), fill)
+    for case, (i, values) in sorted(found.items()):
+        state, levels, _ = wanted[case]
+        key = (tuple(sorted(state.items())), tuple(sorted(levels.items())))
+        runner.starts[key] = {node: values[f"n{k}_{i}"] for k, node in enumerate(internal)}
+
+
 def clock_table(runner, model, loads):
     """Clock-to-output tables, their energies and the clock pin's own energy."""
     vdd = runner.corner.vdd
     states = model.states()
     slews = runner.grid.slews
 
-    def place(deck, window, slew, load):
-        script = Script(model, window, pad=slews[-1])
-        script.write(states[-2])
+    def place(deck, window, slew, load, started=True):
+        script = Script(model, window)
+        levels = written(model)
+        if started:
+            script.begin(levels)
+        else:
+            script.write(states[-2])
         events = []
         start = script.set(model.clock, 1, slew, aligned=True)
         events.append(("up", start, script.time, output_edges(model, states[-2], states[-1])))
@@ -490,7 +587,7 @@ def clock_table(runner, model, loads):
             script.set(model.data, 0, wait=SETTLE)
             start = script.set(model.clock, 1, slew, aligned=True)
             events.append(("down", start, script.time, output_edges(model, states[-1], states[0])))
-        nets = deck.add(script.waves, loaded(model, load))
+        nets = deck.add(script.waves, loaded(model, load), start=runner.start(states[-2], levels) if started else None)
         return nets, events, script.time
 
     def measure(deck, nets, events, tag):
@@ -502,24 +599,24 @@ def clock_table(runner, model, loads):
             deck.measure(f"e_{name}_{tag}", f"integ i(vvdd_{i}) from={start:.6g}n to={end:.6g}n")
 
     deck = runner.deck(f"{model.clock} calibration", "delay")
-    nets, events, stop = place(deck, CALIBRATION, slews[-1], loads[-1])
+    nets, events, stop = place(deck, CALIBRATION, slews[-1], loads[-1], started=False)
     measure(deck, nets, events, "c")
     values = runner.run(deck, stop)
     slowest = worst(values[f"d_{name}_{pin.lower()}_c"] + values[f"t_{name}_{pin.lower()}_c"]
                   for name, _, _, edges in events for pin in edges)
     window = 1.5 * slowest * 1e9 + SETTLE
+    write_states(runner, model, window)
 
-    deck = runner.deck(f"{model.clock} to outputs, {len(slews)} x {len(loads)} points", "delay")
-    placed, stop = {}, 0.0
-    for (s, slew), (c, load) in itertools.product(enumerate(slews), enumerate(loads)):
-        nets, events, end = place(deck, window, slew, load)
+    def fill(deck, key):
+        s, c = key
+        nets, events, end = place(deck, window, slews[s], loads[c])
         measure(deck, nets, events, str(nets["index"]))
-        placed[(s, c)] = (nets["index"], events, load)
-        stop = max(stop, end)
-    values = runner.run(deck, stop)
+        return {key: (nets["index"], events, loads[c])}, end
 
+    found = decks(runner, f"{model.clock} to outputs", "delay",
+                  list(itertools.product(range(len(slews)), range(len(loads)))), fill)
     result = {"window": window, "points": {}}
-    for (s, c), (i, events, load) in placed.items():
+    for (s, c), ((i, events, load), values) in found.items():
         point = {}
         for name, start, end, edges in events:
             energy = -values[f"e_{name}_{i}"] * vdd
@@ -533,109 +630,223 @@ def clock_table(runner, model, loads):
     return result
 
 
+def decks(runner, title, kind, keys, fill):
+    """Table decks, one for each table point. fill(deck, key) adds the point's instances and
+    returns ({entry key: entry}, stop); the result maps each entry key to (entry, values of its deck)."""
+
+    def one(key):
+        deck = runner.deck(f"{title} at {key}", kind)
+        placed, stop = fill(deck, key)
+        values = runner.run(deck, stop)
+        return {name: (entry, values) for name, entry in placed.items()}
+
+    found = {}
+    for job in [LEAVES.submit(one, key) for key in keys]:
+        found.update(job.result())
+    return found
+
+
 def clear_table(runner, model, loads, window):
-    """Clear-to-output tables. At each point each output takes the slowest delay over the side
-    states, the middle of their transitions, and the energy of the slowest side state."""
+    """Clear-to-output tables of every side state, each state's own delay, transition and energy."""
     vdd = runner.corner.vdd
     slews = runner.grid.slews
     full = model.states()[-1]
     sides = clear_sides(model)
     edges = output_edges(model, full, {name: 0 for name in full})
 
-    deck = runner.deck(f"{model.clear} to outputs, {len(slews)} x {len(loads)} points, {len(sides)} side states",
-                       "clear")
-    placed, stop = {}, 0.0
-    for (s, slew), (c, load), (k, side) in itertools.product(enumerate(slews), enumerate(loads), enumerate(sides)):
-        script = Script(model, window, pad=slews[-1])
-        script.write(full)
-        for pin, level in side.items():
-            script.set(pin, level, wait=SETTLE)
-        fall = script.set(model.clear, 0, slew, aligned=True)
-        nets = deck.add(script.waves, loaded(model, load))
-        i = nets["index"]
-        for pin, edge in edges.items():
-            deck.delay(f"d_{pin.lower()}_{i}", nets[model.clear], "fall", nets[pin], edge, fall)
-            deck.slew(f"t_{pin.lower()}_{i}", nets[pin], edge, fall)
-        deck.measure(f"e_fall_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={script.time:.6g}n")
-        placed[(s, c, k)] = i
-        stop = max(stop, script.time)
-    values = runner.run(deck, stop)
+    def fill(deck, key):
+        s, c = key
+        slew, load = slews[s], loads[c]
+        placed, stop = {}, 0.0
+        for k, side in enumerate(sides):
+            script = Script(model, window)
+            levels = {**written(model), **side}
+            script.begin(levels)
+            fall = script.set(model.clear, 0, slew)
+            nets = deck.add(script.waves, loaded(model, load), start=runner.start(full, levels))
+            i = nets["index"]
+            for pin, edge in edges.items():
+                deck.delay(f"d_{pin.lower()}_{i}", nets[model.clear], "fall", nets[pin], edge, fall)
+                deck.slew(f"t_{pin.lower()}_{i}", nets[pin], edge, fall)
+            deck.measure(f"e_fall_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={script.time:.6g}n")
+            placed[(s, c, k)] = i
+            stop = max(stop, script.time)
+        return placed, stop
 
-    points, chosen = {}, {pin: [] for pin in edges}
-    for s, c in itertools.product(range(len(slews)), range(len(loads))):
+    found = decks(runner, f"{model.clear} to outputs, {len(sides)} side states", "clear",
+                  list(itertools.product(range(len(slews)), range(len(loads)))), fill)
+    points = {}
+    for (s, c, k), (i, values) in found.items():
         charged = sum(loads[c] * 1e-12 * vdd * vdd for edge in edges.values() if edge == "rise")
-        point = {}
+        point = {(model.clear, "energy_fall"): (-values[f"e_fall_{i}"] * vdd - charged) * 1e12}
         for pin, edge in edges.items():
-            name = pin.lower()
-            slowest = max(range(len(sides)), key=lambda k: (values[f"d_{name}_{placed[(s, c, k)]}"], -k))
-            chosen[pin].append(slowest)
-            i = placed[(s, c, slowest)]
-            point[(pin, f"cell_{edge}")] = values[f"d_{name}_{i}"] * 1e9
-            point[(pin, f"{edge}_transition")] = middle(values[f"t_{name}_{placed[(s, c, k)]}"]
-                                                        for k in range(len(sides))) * 1e9 / 0.6
-            point[(pin, "energy_fall")] = (-values[f"e_fall_{i}"] * vdd - charged) * 1e12
-        points[(s, c)] = point
-    return {"edges": edges, "points": points,
-            "side": {pin: [" ".join(f"{name}={level}" for name, level in sides[k].items()) for k in ks]
-                     for pin, ks in chosen.items()}}
+            point[(pin, f"cell_{edge}")] = values[f"d_{pin.lower()}_{i}"] * 1e9
+            point[(pin, f"{edge}_transition")] = values[f"t_{pin.lower()}_{i}"] * 1e9 / 0.6
+        points[(s, c, k)] = point
+    return {"edges": edges, "sides": sides, "points": points}
 
 
-# BISECTION
-def bisect(runner, title, brackets, place, kind="constraint", steps=STEPS):
-    """Least passing value at each point, every point in one deck per step.
+def slowest(points, pin, edge, rows, columns, states):
+    """At each table point, the side state whose delay is the largest, the first on a tie."""
+    return [[max(range(states), key=lambda k: (points[(s, c, k)][(pin, f"cell_{edge}")], -k))
+             for c in range(columns)] for s in range(rows)]
 
-    place(deck, key, value) adds an instance and returns (judge, stop); judge(values) says
-    whether the cell worked. The low end of each bracket must fail and the high end pass."""
-    deck, judges, stop = runner.deck(f"{title}, bracket ends", kind), {}, 0.0
-    deck.options = SEARCH
-    for key, (low, high) in brackets.items():
-        judge_low, end_low = place(deck, key, low)
-        judge_high, end_high = place(deck, key, high)
-        judges[key] = (judge_low, judge_high)
-        stop = max(stop, end_low, end_high)
-    values = runner.run(deck, stop)
-    for key, (judge_low, judge_high) in judges.items():
+
+# CONSTRAINT SEARCH
+class Bracket:
+    """A search on a continuous figure of the offset. margin(offset) is the figure less its
+    limit: above zero, or infinite where the output never moved, the cell fails; at or below
+    zero it works; it falls as the offset grows. Each round narrows the bracket between the
+    largest failing and the least working offset, and the result is read between its ends."""
+
+    def __init__(self, where, low, high):
+        if not high > low:
+            raise CharError(f"{where}: the bracket {low:.4g} to {high:.4g} ns is empty")
+        self.where = where
+        self.low, self.high = low, high
+        self.samples = {}
+        self.guess = None
+        self.opening = high - low
+        self.narrowing = True                # the last round at least halved the bracket
+
+    def first(self):
+        """The bracket's ends and OPENING offsets evenly between them."""
+        width = self.high - self.low
+        return [self.low, *(self.low + width * k / (OPENING + 1) for k in range(1, OPENING + 1)), self.high]
+
+    def take(self, offsets, margins):
+        """Margins of simulated offsets. The first round must fail at the low end and work at the high end."""
+        opening = not self.samples
+        for offset, margin in zip(offsets, margins, strict=True):
+            if margin is None or math.isnan(margin):
+                raise CharError(f"{self.where}: no figure at {offset:.6g} ns")
+            self.samples[offset] = margin
+        if opening:
+            low, high = self.samples.get(self.low), self.samples.get(self.high)
+            if low is None or high is None or low <= 0 or high > 0:
+                raise CharError(f"{self.where}: the bracket {self.low:.4g} to {self.high:.4g} ns does not "
+                                f"change verdict (low end {'works' if low is not None and low <= 0 else 'fails'}, "
+                                f"high end {'works' if high is not None and high <= 0 else 'fails'})")
+        inside = sorted(offset for offset in self.samples if self.low <= offset <= self.high)
+        high = next(offset for offset in inside if self.samples[offset] <= 0)
+        low = max(offset for offset in inside if offset < high and self.samples[offset] > 0)
+        self.narrowing = opening or (high - low) <= (self.high - self.low) / 2
+        self.low, self.high = low, high
+
+    @property
+    def width(self):
+        return self.high - self.low
+
+    @property
+    def done(self):
+        return self.width < TOLERANCE
+
+    def estimate(self):
+        """Root of the margin: inverse quadratic through the bracket's ends and the nearest finite
+        offset beside them, else the line through the ends."""
+        low, high = self.samples[self.low], self.samples[self.high]
+        line = self.low + self.width * low / (low - high)
+        beside = [offset for offset in self.samples if not self.low <= offset <= self.high
+                  and math.isfinite(self.samples[offset])]
+        if not beside:
+            return line
+        third = min(beside, key=lambda offset: min(abs(offset - self.low), abs(offset - self.high)))
+        points = [(self.samples[x], x) for x in (self.low, self.high, third)]
+        if len({margin for margin, _ in points}) < 3:
+            return line
+        guess = sum(x * math.prod(-other / (margin - other) for other, _ in points if other != margin)
+                    for margin, x in points)
+        return guess if self.low < guess < self.high else line
+
+    def next(self):
+        """Offsets of the next round: OFFSETS evenly inside the bracket while its low end has no
+        finite margin or the last round did not halve it, else a guess with one offset each side."""
+        width = self.width
+        if not math.isfinite(self.samples[self.low]) or not self.narrowing or width > self.opening / NEAR:
+            offsets = [self.low + width * k / (OFFSETS + 1) for k in range(1, OFFSETS + 1)]
+        else:
+            guess = self.estimate()
+            spread = width / 8 if self.guess is None else max(TOLERANCE / 4, 2 * abs(guess - self.guess))
+            spread = min(spread, width / 4)
+            self.guess = guess
+            edge = width / 16
+            offsets = [min(max(x, self.low + edge), self.high - edge) for x in (guess - spread, guess, guess + spread)]
+        offsets = sorted({round(x, 9) for x in offsets} - set(self.samples))
+        return offsets or [self.low + width / 2]
+
+    def value(self):
+        """The offset where the line between the bracket's ends crosses zero, or the working end
+        where the failing end has no finite margin."""
+        if not self.done:
+            raise CharError(f"{self.where}: the bracket is {self.width * 1e3:.3g} ps wide, "
+                            f"not under {TOLERANCE * 1e3:g} ps")
+        low, high = self.samples[self.low], self.samples[self.high]
+        if not math.isfinite(low):
+            return self.high
+        return self.low + self.width * low / (low - high)
+
+
+def solve(where, low, high, simulate, rounds=ROUNDS):
+    """Least working offset in low to high; simulate(number, offsets) gives their margins."""
+    bracket = Bracket(where, low, high)
+    offsets = bracket.first()
+    for number in range(rounds):
+        bracket.take(offsets, simulate(number, offsets))
+        if bracket.done:
+            return bracket.value()
+        offsets = bracket.next()
+    raise CharError(f"{where}: the bracket is still {bracket.width * 1e3:.3g} ps wide after {rounds} rounds")
+
+
+def search(runner, title, brackets, place, kind="constraint"):
+    """Least working offset at each key, each key in decks of its own, one a round.
+
+    place(deck, key, offset) adds an instance and returns (margin, stop); margin(values) is its
+    figure less the limit."""
+
+    def one(key):
         low, high = brackets[key]
-        if judge_low(values) or not judge_high(values):
-            raise CharError(f"{runner.spec.name} at {runner.corner.name}: {title} at {key}: the bracket "
-                            f"{low:.4g} to {high:.4g} ns does not change state "
-                            f"(low end {'passes' if judge_low(values) else 'fails'}, "
-                            f"high end {'passes' if judge_high(values) else 'fails'})")
 
-    brackets = dict(brackets)
-    for step in range(steps):
-        deck, judges, stop = runner.deck(f"{title}, step {step + 1} of {steps}", kind), {}, 0.0
-        deck.options = SEARCH
-        for key, (low, high) in brackets.items():
-            judges[key], end = place(deck, key, (low + high) / 2)
-            stop = max(stop, end)
-        values = runner.run(deck, stop)
-        for key, (low, high) in brackets.items():
-            middle = (low + high) / 2
-            brackets[key] = (low, middle) if judges[key](values) else (middle, high)
-    return {key: high for key, (low, high) in brackets.items()}
+        def simulate(number, offsets):
+            deck, margins, stop = runner.deck(f"{title} at {key}, round {number + 1}", kind), [], 0.0
+            deck.options = SEARCH
+            for offset in offsets:
+                margin, end = place(deck, key, offset)
+                margins.append(margin)
+                stop = max(stop, end)
+            values = runner.run(deck, stop)
+            return [margin(values) for margin in margins]
+
+        return solve(f"{runner.spec.name} at {runner.corner.name}: {title} at {key}", low, high, simulate)
+
+    jobs = {key: LEAVES.submit(one, key) for key in brackets}
+    return {key: job.result() for key, job in jobs.items()}
 
 
-def crossed(deck, nets, pin, level, at, end):
-    """A judge: pin has passed half swing toward level at time at, and settled there by end."""
+def pushed(deck, nets, pin, level, edge, limit, end):
+    """A margin: the delay from edge to pin's half-swing crossing toward level, less limit.
+    It is infinite where pin has not crossed, or has not settled within 10 % of the rail by end."""
     vdd = deck.corner.vdd
     i = nets["index"]
-    deck.measure(f"at_{i}", f"find v({nets[pin]}) at={at:.6g}n")
+    deck.measure(f"cross_{i}", f"when v({nets[pin]})={vdd / 2:g} {'rise' if level else 'fall'}=1 td={edge:.6g}n")
+    deck.optional.append(f"cross_{i}")
     deck.measure(f"end_{i}", f"find v({nets[pin]}) at={end:.6g}n")
-    if level:
-        return lambda values: values[f"at_{i}"] > vdd / 2 and values[f"end_{i}"] > HIGH * vdd
-    return lambda values: values[f"at_{i}"] < vdd / 2 and values[f"end_{i}"] < LOW * vdd
+
+    def margin(values):
+        crossing, final = values[f"cross_{i}"], values[f"end_{i}"]
+        settled = final > HIGH * vdd if level else final < LOW * vdd
+        if crossing is None or not settled:
+            return math.inf
+        return crossing * 1e9 - edge - limit
+    return margin
 
 
-def stayed(deck, nets, pin, level, start, end):
-    """A judge: pin stayed within 10 % of the rail of level from start to end."""
+def peak(deck, nets, pin, start, end):
+    """A margin: the highest level of pin from start to end, less 10 % of the swing, in volts."""
     vdd = deck.corner.vdd
     i = nets["index"]
-    if level:
-        deck.measure(f"min_{i}", f"min v({nets[pin]}) from={start:.6g}n to={end:.6g}n")
-        return lambda values: values[f"min_{i}"] > HIGH * vdd
-    deck.measure(f"max_{i}", f"max v({nets[pin]}) from={start:.6g}n to={end:.6g}n")
-    return lambda values: values[f"max_{i}"] < LOW * vdd
+    deck.measure(f"peak_{i}", f"max v({nets[pin]}) from={start:.6g}n to={end:.6g}n")
+    return lambda values: values[f"peak_{i}"] - LOW * vdd
 
 
 class Timing:
@@ -653,7 +864,8 @@ class Timing:
 
 
 def setup_hold(runner, timing, kind):
-    """setup_rising or hold_rising of the data pin, rise and fall constraints on the grid's points."""
+    """setup_rising or hold_rising of the data pin, rise and fall constraints on the grid's points:
+    the data offset at which clock-to-output delay has grown by PUSHOUT."""
     model = timing.model
     slews, positions = runner.grid.slews, runner.grid.constraint
     light = loaded(model, runner.grid.loads[0])
@@ -662,31 +874,28 @@ def setup_hold(runner, timing, kind):
         d = timing.delay(clock, new if kind == "setup" else 1 - new)
         brackets[(data, clock, new)] = (-d, 2 * d + slews[data] / 2)
 
-    span = max(high for low, high in brackets.values()) + slews[positions[-1]] / 2
-    before = max(-low for low, high in brackets.values()) + slews[positions[-1]] / 2
-
     def place(deck, key, value):
         data, clock, new = key
         data_slew, clock_slew = slews[data], slews[clock]
         low, high = brackets[key]
         captured = new if kind == "setup" else 1 - new
         script = Script(model, timing.window)
-        script.write({name: 1 - captured for name in model.names()})
-        script.set(model.data, 1 - new, wait=SETTLE)
+        state, levels = {name: 1 - captured for name in model.names()}, {**written(model), model.data: 1 - new}
+        script.begin(levels)
         if kind == "setup":
-            edge = script.time + span
+            edge = script.time + high + data_slew / 2 + clock_slew / 2
             data_start = edge - value - data_slew / 2
         else:
-            edge = script.time + before
+            edge = script.time - low + data_slew / 2 + clock_slew / 2
             data_start = edge + value - data_slew / 2
         script.waves[model.data].to(data_start, new, data_slew)
         script.waves[model.clock].to(edge - clock_slew / 2, 1, clock_slew)
         d = timing.delay(clock, captured)
-        end = edge + (PUSHOUT * d if kind == "setup" else max(PUSHOUT * d, span)) + timing.window
-        nets = deck.add(script.waves, light)
-        return crossed(deck, nets, timing.output, captured, edge + PUSHOUT * d, end), end
+        end = max(edge + PUSHOUT * d, data_start + data_slew) + timing.window
+        nets = deck.add(script.waves, light, start=runner.start(state, levels))
+        return pushed(deck, nets, timing.output, captured, edge, PUSHOUT * d, end), end
 
-    found = bisect(runner, f"{kind} of {model.data}", brackets, place)
+    found = search(runner, f"{kind} of {model.data}", brackets, place)
     return {"rise_constraint": {(data, clock): found[(data, clock, 1)] for data, clock in
                                 itertools.product(positions, positions)},
             "fall_constraint": {(data, clock): found[(data, clock, 0)] for data, clock in
@@ -695,7 +904,10 @@ def setup_hold(runner, timing, kind):
 
 def recovery_removal(runner, timing, kind):
     """recovery_rising or removal_rising of the clear pin on the grid's points. A cell of n stages
-    shows the edge that the release met on its output n edges later."""
+    shows the edge that the release met on its output n edges later. Recovery is the release
+    offset at which that edge's delay has grown by PUSHOUT; removal has no output edge on its
+    working side, so it is the offset at which the output's peak after the edge falls to 10 %
+    of the swing."""
     model = timing.model
     slews, positions = runner.grid.slews, runner.grid.constraint
     light = loaded(model, runner.grid.loads[0])
@@ -704,9 +916,6 @@ def recovery_removal(runner, timing, kind):
     for release, clock in itertools.product(positions, positions):
         d = timing.delay(clock, 1)
         brackets[(release, clock)] = (-d, 2 * d + slews[release] / 2)
-
-    span = max(high for low, high in brackets.values()) + slews[positions[-1]] / 2
-    before = max(-low for low, high in brackets.values()) + slews[positions[-1]] / 2
 
     def place(deck, key, value):
         release, clock = key
@@ -718,12 +927,12 @@ def recovery_removal(runner, timing, kind):
             waves[model.data].to(start, 1, EDGE)
         ready = start + EDGE + SETTLE
         if kind == "recovery":
-            edge = ready + span
+            edge = ready + high + release_slew / 2 + clock_slew / 2
             waves[model.clear].to(edge - value - release_slew / 2, 1, release_slew)
         else:
-            edge = ready + before
+            edge = ready - low + release_slew / 2 + clock_slew / 2
             waves[model.clear].to(edge + value - release_slew / 2, 1, release_slew)
-        period = span + slews[positions[-1]] + timing.window
+        period = high - low + release_slew + clock_slew + timing.window
         edges = [edge + n * period for n in range(stages)]
         for at in edges:
             waves[model.clock].to(at - clock_slew / 2, 1, clock_slew)
@@ -732,10 +941,10 @@ def recovery_removal(runner, timing, kind):
         end = edges[-1] + PUSHOUT * d + timing.window
         nets = deck.add(waves, light)
         if kind == "recovery":
-            return crossed(deck, nets, timing.output, 1, edges[-1] + PUSHOUT * d, end), end
-        return stayed(deck, nets, timing.output, 0, edge, end), end
+            return pushed(deck, nets, timing.output, 1, edges[-1], PUSHOUT * d, end), end
+        return peak(deck, nets, timing.output, edge, end), end
 
-    found = bisect(runner, f"{kind} of {model.clear}", brackets, place)
+    found = search(runner, f"{kind} of {model.clear}", brackets, place)
     return {"rise_constraint": found}
 
 
@@ -746,8 +955,9 @@ def clear_sides(model):
 
 
 def pulse_widths(runner, timing):
-    """Least high and low clock pulse, and least clear pulse over the levels of the other inputs,
-    at the fastest edge."""
+    """Least high and low clock pulse, at which the delay of the edge it ends has grown by
+    PUSHOUT, and least clear pulse over the levels of the other inputs, after which the output
+    stays within 10 % of ground, at the fastest edge."""
     model = timing.model
     light = loaded(model, runner.grid.loads[0])
     states = model.states()
@@ -755,35 +965,33 @@ def pulse_widths(runner, timing):
     d = timing.delay(0, 1)
     keys = ["clock_high", "clock_low"] + [("clear_low", k) for k in range(len(sides))]
     brackets = {key: (NARROWEST, 3 * d) for key in keys}
+    first = states[-3] if len(states) > 2 else states[0]
+    before_low = model.step(first, {**written(model), model.clock: 1} | ({model.data: 0} if model.data else {}), 0)
 
     def place(deck, key, value):
         script = Script(model, timing.window)
         if key == "clock_high":
-            script.write(states[-2])
+            levels = written(model)
+            script.begin(levels)
             start = script.pulse(model.clock, 1, value)
-            nets = deck.add(script.waves, light)
+            nets = deck.add(script.waves, light, start=runner.start(states[-2], levels))
             edge = start + EDGE / 2
         elif key == "clock_low":
-            script.write(states[-3] if len(states) > 2 else states[0])
-            if model.data:
-                script.set(model.data, 0, wait=SETTLE)
-            script.set(model.clock, 1)
-            if model.data:
-                script.set(model.data, 1, wait=SETTLE)
+            # the clock rose on data 0, so the pulse's rising end moves the output
+            levels = {**written(model), model.clock: 1}
+            script.begin(levels)
             edge = script.pulse(model.clock, 0, value) + EDGE / 2 + value
-            nets = deck.add(script.waves, light)
+            nets = deck.add(script.waves, light, start=runner.start(before_low, levels))
         else:
-            script.write(states[-1])
-            for pin, level in sides[key[1]].items():
-                script.set(pin, level, wait=SETTLE)
+            levels = {**written(model), **sides[key[1]]}
+            script.begin(levels)
             script.pulse(model.clear, 0, value)
-            nets = deck.add(script.waves, light)
-            return stayed(deck, nets, timing.output, 0, script.time - timing.window / 2, script.time), \
-                script.time
+            nets = deck.add(script.waves, light, start=runner.start(states[-1], levels))
+            return peak(deck, nets, timing.output, script.time - timing.window / 2, script.time), script.time
         end = edge + PUSHOUT * d + timing.window
-        return crossed(deck, nets, timing.output, 1, edge + PUSHOUT * d, end), end
+        return pushed(deck, nets, timing.output, 1, edge, PUSHOUT * d, end), end
 
-    found = bisect(runner, "pulse widths", brackets, place, "width")
+    found = search(runner, "pulse widths", brackets, place, "width")
     return {"clock_high": found["clock_high"], "clock_low": found["clock_low"],
             "clear_low": worst(found[("clear_low", k)] for k in range(len(sides)))}
 
@@ -817,11 +1025,14 @@ def situations(model):
     return found
 
 
-def prepare(script, model, state, levels):
+def prepare(script, runner, model, state, levels):
+    """Inputs at levels, a sequential cell started in state by .nodeset; returns the start."""
     if model is not None:
-        script.write(state)
-    for pin in sorted(levels, key=lambda pin: model is not None and pin == model.clock):
+        script.begin(levels)
+        return runner.start(state, levels)
+    for pin in levels:
         script.set(pin, levels[pin], wait=SETTLE)
+    return None
 
 
 def when(spec, model, state, levels):
@@ -864,9 +1075,9 @@ def nodes(netlist, cell, ports):
 
 
 def pins_and_leakage(runner, model, window):
-    """Capacitance and energy of each input pin, and leakage of each state. A state is written
-    in a transient; its node voltages then seed a DC solution, from which the leakage is read,
-    because currents in a transient take microseconds to settle to leakage."""
+    """Capacitance and energy of each input pin, and leakage of each state. Each state has a
+    transient of its own, from which its node voltages are read back to seed a DC solution, and
+    the leakage is read there, because currents in a transient take microseconds to settle."""
     spec, vdd = runner.spec, runner.corner.vdd
     if model is None:
         cases = [({}, dict(zip(inputs(spec), levels)))
@@ -874,13 +1085,14 @@ def pins_and_leakage(runner, model, window):
     else:
         cases = situations(model)
     internal = nodes(runner.netlist, spec.name, runner.ports)
-    slews, capacitance = runner.grid.slews, runner.grid.capacitance
+    slews, capacitance, energy = runner.grid.slews, runner.grid.capacitance, runner.grid.energy
+    toggled = sorted({capacitance, *energy})
 
-    # write, read back, toggle
-    deck, placed, stop = runner.deck("pin capacitance, pin energy and states", "pins"), [], 0.0
-    for state, levels in cases:
+    # start, read back, toggle: one deck for each state
+    def fill(deck, case):
+        state, levels = cases[case]
         script = Script(model, window, spec)
-        prepare(script, model, state, levels)
+        start = prepare(script, runner, model, state, levels)
         settled = script.time + LEAK_SETTLE
         script.time = settled + SETTLE
         toggles = {}
@@ -894,13 +1106,13 @@ def pins_and_leakage(runner, model, window):
             else:
                 quiet = all(evaluate(spec.function[out], levels) == evaluate(spec.function[out], {**levels, pin: 1})
                             for out in outputs(spec))
-            edges = []
-            for index, slew in enumerate(slews):
-                rise = script.set(pin, 1, slew, wait=SETTLE)
-                fall = script.set(pin, 0, slew, wait=SETTLE)
-                edges.append((rise, fall, script.time))
+            edges = {}
+            for index in toggled:
+                rise = script.set(pin, 1, slews[index], wait=SETTLE)
+                fall = script.set(pin, 0, slews[index], wait=SETTLE)
+                edges[index] = (rise, fall, script.time)
             toggles[pin] = (edges, quiet)
-        nets = deck.add(script.waves)
+        nets = deck.add(script.waves, start=start)
         i = nets["index"]
         for k, node in enumerate(internal):
             deck.measure(f"n{k}_{i}", f"find v(xdut{i}.{node}) at={settled:.6g}n")
@@ -911,29 +1123,33 @@ def pins_and_leakage(runner, model, window):
             deck.measure(f"qf_{pin.lower()}_{i}", f"integ i({source}) from={fall:.6g}n to={end:.6g}n")
             if not quiet:
                 continue
-            for index, (rise, fall, end) in enumerate(edges):
+            for index in energy:
+                rise, fall, end = edges[index]
                 deck.measure(f"er{index}_{pin.lower()}_{i}", f"integ i(vvdd_{i}) from={rise:.6g}n to={fall:.6g}n")
                 deck.measure(f"ef{index}_{pin.lower()}_{i}", f"integ i(vvdd_{i}) from={fall:.6g}n to={end:.6g}n")
-        placed.append((state, levels, i, toggles))
-        stop = max(stop, script.time)
-    values = runner.run(deck, stop)
+        return {case: (i, toggles)}, script.time
+
+    found = decks(runner, "pin capacitance, pin energy and state", "pins", list(range(len(cases))), fill)
+    placed = [(*cases[case], i, toggles, values) for case, ((i, toggles), values) in sorted(found.items())]
 
     # leakage from DC
     dc = runner.deck("leakage of each state", "pins")
     dc.analysis = "dc"
-    for state, levels, i, _ in placed:
-        nets = dc.add({pin: Wave(level) for pin, level in levels.items()})
-        dc.lines.append(".nodeset " + " ".join(f"v(xdut{i}.{node})={values[f'n{k}_{i}']:.6g}"
-                                               for k, node in enumerate(internal)))
-        dc.measure(f"leak_{i}", f"find i(vvdd_{nets['index']}) at=0")
+    instances = []
+    for state, levels, i, _, values in placed:
+        nets = dc.add({pin: Wave(level) for pin, level in levels.items()},
+                      start={node: values[f"n{k}_{i}"] for k, node in enumerate(internal)})
+        j = nets["index"]
+        instances.append(j)
+        dc.measure(f"leak_{j}", f"find i(vvdd_{j}) at=0")
         for pin, level in levels.items():
             if level:
-                dc.measure(f"leak_{pin.lower()}_{i}", f"find i(v{pin.lower()}_{i}) at=0")
+                dc.measure(f"leak_{pin.lower()}_{j}", f"find i(v{pin.lower()}_{j}) at=0")
     found = runner.run(dc, 0.0)
 
     leakage, pins = {}, {pin: [] for pin in inputs(spec)}
-    for state, levels, i, toggles in placed:
-        current = -found[f"leak_{i}"] - sum(found[f"leak_{pin.lower()}_{i}"] for pin, level in levels.items() if level)
+    for (state, levels, i, toggles, values), j in zip(placed, instances):
+        current = -found[f"leak_{j}"] - sum(found[f"leak_{pin.lower()}_{j}"] for pin, level in levels.items() if level)
         power = current * vdd * 1e12
         condition = when(spec, model, state, levels)
         leakage[condition] = worst([leakage.get(condition, power), power])
@@ -943,11 +1159,11 @@ def pins_and_leakage(runner, model, window):
                      "fall_capacitance": values[f"qf_{name}_{i}"] / vdd * 1e12}
             if quiet:
                 entry["rise_power"] = [(-values[f"er{index}_{name}_{i}"] * vdd
-                                        - current * vdd * (fall - rise) * 1e-9) * 1e12
-                                       for index, (rise, fall, end) in enumerate(edges)]
+                                        - current * vdd * (edges[index][1] - edges[index][0]) * 1e-9) * 1e12
+                                       for index in energy]
                 entry["fall_power"] = [(-values[f"ef{index}_{name}_{i}"] * vdd
-                                        - current * vdd * (end - fall) * 1e-9) * 1e12
-                                       for index, (rise, fall, end) in enumerate(edges)]
+                                        - current * vdd * (edges[index][2] - edges[index][1]) * 1e-9) * 1e12
+                                       for index in energy]
             pins[pin].append(entry)
     for pin, entries in pins.items():
         if not entries:
@@ -956,7 +1172,7 @@ def pins_and_leakage(runner, model, window):
                  for name in ("rise_capacitance", "fall_capacitance")}
         quiet = [entry for entry in entries if "rise_power" in entry]
         for name in ("rise_power", "fall_power") if quiet else ():
-            found[name] = [worst(entry[name][index] for entry in quiet) for index in range(len(slews))]
+            found[name] = [worst(entry[name][index] for entry in quiet) for index in range(len(energy))]
         pins[pin] = found
     return {"leakage": leakage, "pins": pins}
 
@@ -966,6 +1182,28 @@ def grid(points, name, rows, columns, pick=worst):
     """A table from points keyed by (row, column, ...), the worst over the rest of the key."""
     return [[pick(value[name] for key, value in points.items() if key[:2] == (row, column))
              for column in range(columns)] for row in range(rows)]
+
+
+def slowest_state(points, delay, name, rows, columns):
+    """A table of name at each point's slowest side state: the one whose delay is the largest,
+    the first of them on a tie. points are keyed by (row, column, state)."""
+    table = []
+    for row in range(rows):
+        table.append([])
+        for column in range(columns):
+            states = sorted(key[2] for key in points if key[:2] == (row, column))
+            if not states:
+                raise CharError(f"no side state at point ({row}, {column})")
+            k = max(states, key=lambda k: (points[(row, column, k)][delay], -k))
+            table[-1].append(points[(row, column, k)][name])
+    return table
+
+
+def condition(side):
+    """when and sdf_cond of one side state."""
+    when = "&".join(pin if level else f"!{pin}" for pin, level in side.items())
+    sdf = " && ".join(f"{pin} == 1'b{level}" for pin, level in side.items())
+    return when, sdf
 
 
 def combinational_cell(runner):
@@ -978,8 +1216,8 @@ def combinational_cell(runner):
                 continue
             found = combinational(runner, output, pin, loads)
             names = [name for name in next(iter(found["points"].values()))]
-            tables = {name: grid(found["points"], name, len(slews), len(loads),
-                                 middle if name.endswith("_transition") else worst)
+            tables = {name: grid(found["points"], name, len(slews), len(loads)) if name.startswith("cell_") else
+                      slowest_state(found["points"], "cell_" + name.split("_")[0], name, len(slews), len(loads))
                       for name in names if not name.endswith("_power")}
             power = {name: grid(found["points"], name, len(slews), len(loads))
                      for name in names if name.endswith("_power")}
@@ -996,7 +1234,8 @@ def sequential_cell(runner, pool):
     model = Model(spec)
     clock = clock_table(runner, model, loads)
     points = clock["points"]
-    light = [points[(s, 0)] for s in range(len(slews))]
+    # the constraint decks' window, from the light load at the slews that they clock with
+    light = [points[(s, 0)] for s in positions]
     window = 1.5 * worst(value for point in light for key, value in point.items()
                        if isinstance(key, tuple) and key[1].startswith(("cell_", "rise_t", "fall_t"))) + SETTLE
     timing = Timing(model, clock, window)
@@ -1026,13 +1265,20 @@ def sequential_cell(runner, pool):
                      "tables": tables, "power": power})
     clear = done["clear"]
     for pin, edge in clear["edges"].items():
-        tables = {name: grid(clear["points"], (pin, name), len(slews), len(loads))
-                  for name in (f"cell_{edge}", f"{edge}_transition")}
-        power = {"fall_power": grid(clear["points"], (pin, "energy_fall"), len(slews), len(loads))} \
-            if pin == timing.output else {}
-        arcs.append({"pin": pin, "related": model.clear, "type": "clear" if edge == "fall" else "preset",
-                     "sense": "positive_unate" if edge == "fall" else "negative_unate",
-                     "tables": tables, "power": power})
+        names = (f"cell_{edge}", f"{edge}_transition")
+        shape = (len(slews), len(loads))
+        kind = {"type": "clear" if edge == "fall" else "preset",
+                "sense": "positive_unate" if edge == "fall" else "negative_unate"}
+        tables = {name: slowest_state(clear["points"], (pin, f"cell_{edge}"), (pin, name), *shape) for name in names}
+        power = {"fall_power": slowest_state(clear["points"], (pin, f"cell_{edge}"), (model.clear, "energy_fall"),
+                                             *shape)} if pin == timing.output else {}
+        arcs.append({"pin": pin, "related": model.clear, **kind, "tables": tables, "power": power})
+        for k, side in enumerate(clear["sides"]):
+            when, sdf = condition(side)
+            tables = {name: [[clear["points"][(s, c, k)][(pin, name)] for c in range(shape[1])]
+                             for s in range(shape[0])] for name in names}
+            arcs.append({"pin": pin, "related": model.clear, **kind, "when": when, "sdf_cond": sdf,
+                         "tables": tables, "power": {}})
 
     def constraint_grid(found):
         return [[found[(row, column)] for column in positions] for row in positions]
@@ -1047,7 +1293,6 @@ def sequential_cell(runner, pool):
                             "tables": {name: constraint_grid(found) for name, found in done[kind].items()}})
     widths = done["widths"]
     return {"arcs": arcs, "constraints": constraints,
-            "clear_side": clear["side"],
             "widths": {model.clock: {"rise_constraint": widths["clock_high"],
                                      "fall_constraint": widths["clock_low"]},
                        model.clear: {"fall_constraint": widths["clear_low"]}},
@@ -1063,6 +1308,7 @@ def characterise(spec, corner, netlist, folder, pool):
     result.update(cell=spec.name, corner=corner.name, drive=spec.drive,
                   slews=list(grid_used.slews), loads=list(grid_used.loads),
                   constraint_slews=[grid_used.slews[i] for i in grid_used.constraint],
+                  energy_slews=[grid_used.slews[i] for i in grid_used.energy],
                   record={"runs": record.runs, "instance_ns": round(record.instance_ns, 1),
                           "cpu_s": round(record.cpu_s, 1), "wall_s": round(time.time() - start, 1),
                           "kinds": {kind: {"runs": runs, "instance_ns": round(ns, 1), "cpu_s": round(cpu, 2)}
@@ -1087,6 +1333,7 @@ def main(argv):
     specs = [spec for spec in CELLS if spec.function and (not names or spec.name in names)]
     if names and len(specs) != len(names):
         raise SystemExit(f"unknown cells among {names}")
+    begun = time.time()
     with ThreadPoolExecutor(max_workers=64) as pool:
         jobs = {(spec.name, corner.name): pool.submit(
                     characterise, spec, corner, out / "extracted" / f"{spec.name}.spice",
@@ -1105,6 +1352,9 @@ def main(argv):
             record = result["record"]
             print(f"{cell} at {corner}: {record['runs']} runs, {record['instance_ns']} instance-ns, "
                   f"{record['cpu_s']} s of CPU")
+    (out / "char" / "run.json").write_text(json.dumps(
+        {"cores": len(os.sched_getaffinity(0)), "wall_s": round(time.time() - begun, 1),
+         "cells": [spec.name for spec in specs]}) + "\n")
     return 1 if failed else 0
 
 

@@ -1,10 +1,11 @@
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import fo4, liberty_read, spice
 from .cells import CELLS
-from .characterise import (CONSTRAINT, EDGE, HIGH, LOADS, LOW, SLEWS, CharError, Model, Runner, Wave,
+from .characterise import (CONSTRAINT, EDGE, HIGH, LOADS, LOW, PUSHOUT, SLEWS, CharError, Model, Runner, Wave,
                            inputs, outputs, sides)
 from .rules import PROJECT
 
@@ -16,6 +17,10 @@ SCAN_STEP = 0.005                            # ns between offsets
 SETTLED = 3.0                                # ns after the last edge, where Q is read
 MARGIN_NS = 0.05                             # how far the pushout limit may lie past the boundary
 ENERGY_PCT = 10
+FLOP = "qu_hv_dfrbp_1"
+SETUP_SCAN = 21                              # data offsets of the setup and hold scans
+SETUP_STEP = 0.001                           # ns between them
+SETUP_PS = 2                                 # how far the Liberty value may lie from the crossing
 GATE = "qu_hv_nand2_1"
 FO4_START = 0.2                              # ns, first input edge
 FO4_WINDOW = 1.5                             # ns from the end of one input edge to the next
@@ -72,6 +77,51 @@ def scan(runner, model, kind, centre, clock_slew, release_slew, period):
     high = [values[f"q_{k}"] > HIGH * vdd for k in range(SCAN)]
     passes = high if kind == "recovery" else [not value for value in high]
     return boundary(passes, offsets)
+
+
+def pushout_scan(runner, model, kind, listed, slew, delay, period):
+    """Data offsets in steps of SETUP_STEP around the listed setup or hold of D's rising edge, at
+    slew on D and CLK, and the offset where clock-to-output delay crosses PUSHOUT times the light
+    load delay, interpolated between the two offsets beside it."""
+    deck = runner.deck(f"{kind} scan of {model.data}", "crosscheck")
+    vdd = runner.corner.vdd
+    offsets = [listed + (k - SETUP_SCAN // 2) * SETUP_STEP for k in range(SETUP_SCAN)]
+    captured = 1 if kind == "setup" else 0
+    for k, offset in enumerate(offsets):
+        waves = {pin: Wave(0) for pin in inputs(model.spec)}
+        waves[model.clear].to(0.2, 1, EDGE)
+        time = 0.2 + EDGE + 0.5
+        if not captured:
+            # a one is clocked in first, so that the judged edge brings Q down
+            waves[model.data].to(time, 1, EDGE)
+            waves[model.clock].to(time + 0.5, 1, EDGE)
+            waves[model.clock].to(time + 0.5 + period / 2, 0, EDGE)
+            waves[model.data].to(time + 0.5 + period / 2, 0, EDGE)
+            time += period
+        edge = time + 1.0 + slew + abs(listed) + SETUP_SCAN * SETUP_STEP
+        data = edge - offset if kind == "setup" else edge + offset
+        waves[model.data].to(data - slew / 2, 1, slew)
+        waves[model.clock].to(edge - slew / 2, 1, slew)
+        nets = deck.add(waves, {"Q": LOADS[0], "Q_N": LOADS[0]})
+        deck.measure(f"q_{k}", f"when v({nets['Q']})={vdd / 2:g} {'rise' if captured else 'fall'}=1 td={edge:.6g}n")
+        deck.optional.append(f"q_{k}")
+        stop = edge + 3 * delay + slew
+    values = runner.run(deck, stop)
+    delays = [math.inf if values[f"q_{k}"] is None else values[f"q_{k}"] * 1e9 - edge for k in range(SETUP_SCAN)]
+    return crossing(offsets, delays, PUSHOUT * delay, kind)
+
+
+def crossing(offsets, delays, limit, kind):
+    """The offset where delay falls through limit, between the last offset above it and the
+    next; an offset with no output edge has an infinite delay, and the crossing is then the next."""
+    above = [k for k, delay in enumerate(delays) if delay > limit]
+    if not above or above[-1] == len(delays) - 1 or delays[0] <= limit:
+        raise CharError(f"{kind} scan: the delay does not cross {limit * 1e3:.1f} ps once between "
+                        f"{offsets[0]:.4g} and {offsets[-1]:.4g} ns")
+    k = above[-1]
+    if not math.isfinite(delays[k]):
+        return offsets[k + 1]
+    return offsets[k] + (offsets[k + 1] - offsets[k]) * (delays[k] - limit) / (delays[k] - delays[k + 1])
 
 
 def energy(runner, model, slew, load, window):
@@ -153,6 +203,24 @@ def fo4_rows(out, corner, library):
              within(listed[edge], found[edge], FO4_PCT)) for edge in listed]
 
 
+def setup_hold_rows(out, corner, library):
+    """Setup and hold of D's rising edge at the middle point of qu_hv_dfrbp_1's tables, against
+    a scan of data offsets in 1 ps steps."""
+    spec = next(spec for spec in CELLS if spec.name == FLOP)
+    model = Model(spec)
+    runner = Runner(spec, corner, Path(out) / "extracted" / f"{FLOP}.spice",
+                    Path(out) / "crosscheck" / corner.name / FLOP)
+    slew = SLEWS[CONSTRAINT[POINT]]
+    rows = []
+    for kind, edge in (("setup", "cell_rise"), ("hold", "cell_fall")):
+        listed = table(library, FLOP, "D", f"{kind}_rising", "rise_constraint")[POINT][POINT]
+        delay = table(library, FLOP, "Q", "rising_edge", edge)[CONSTRAINT[POINT]][0]
+        found = pushout_scan(runner, model, kind, listed, slew, delay, 2 * (delay + slew) + 2.0)
+        rows.append((f"{kind} of D rising to CLK, slews {slew:g} ns, at {PUSHOUT:g} x clock-to-Q", listed * 1e3,
+                     found * 1e3, "ps", abs(listed - found) * 1e3 <= SETUP_PS))
+    return rows
+
+
 def run(out, corner):
     spec = next(spec for spec in CELLS if spec.name == CELL)
     model = Model(spec)
@@ -171,13 +239,14 @@ def run(out, corner):
                  for kind, limit in limits.items()}
         spent = pool.submit(energy, runner, model, SLEWS[2], load, 2.0 + 4 * delay)
         gate = pool.submit(fo4_rows, out, corner, library)
+        flop = pool.submit(setup_hold_rows, out, corner, library)
         rows = [(f"{kind} of RESET_N to CLK, slews {slew:g} ns", limits[kind], job.result(), "ns",
                  0 <= limits[kind] - job.result() <= MARGIN_NS) for kind, job in scans.items()]
         found = spent.result()
         gate_rows = gate.result()
     rows.append((f"Q rise energy from CLK, slew {SLEWS[2]:g} ns, load {load * 1000:g} fF", listed, found, "pJ",
                  within(listed, found, ENERGY_PCT)))
-    return rows + gate_rows
+    return rows + flop.result() + gate_rows
 
 
 def main(argv):
@@ -185,7 +254,7 @@ def main(argv):
     corner = spice.corners()[0]
     rows = run(out, corner)
     lines = [f"<!-- Generated by {GENERATOR} from build/lib and build/extracted -->",
-             f"# Second simulation of {CELL} and {GATE} at {corner.name}", "",
+             f"# Second simulation of {CELL}, {FLOP} and {GATE} at {corner.name}", "",
              "| figure | Liberty | second simulation | unit | agrees |", "|---|---|---|---|---|"]
     for name, listed, found, unit, agrees in rows:
         lines.append(f"| {name} | {listed:.4g} | {found:.4g} | {unit} | {'yes' if agrees else 'no'} |")

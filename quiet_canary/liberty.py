@@ -57,7 +57,7 @@ def names(record):
     suffix = "" if drive == 1 else f"_drive{drive}"
     return {"delay": f"delay_{len(slews)}x{len(loads)}{suffix}",
             "constraint": "scalar" if len(constraint) == 1 else f"constraint_{len(constraint)}x{len(constraint)}",
-            "pin_energy": f"energy_{len(slews)}",
+            "pin_energy": f"energy_{len(record['energy_slews'])}",
             "energy": f"energy_{len(slews)}x{len(loads)}{suffix}"}
 
 
@@ -73,7 +73,7 @@ def templates(record):
                         "  }"],
         name["pin_energy"]: ["  power_lut_template ({}) {{",
                              "    variable_1 : input_transition_time;",
-                             f"    index_1 ({row(slews)});",
+                             f"    index_1 ({row(record['energy_slews'])});",
                              "  }"],
         name["energy"]: ["  power_lut_template ({}) {{",
                          "    variable_1 : input_transition_time;",
@@ -209,8 +209,8 @@ def input_pin(pin, record, clock):
         lines.append("      }")
     if "rise_power" in found:
         for name in ("rise_power", "fall_power"):
-            if not isinstance(found[name], list) or len(found[name]) != len(record["slews"]):
-                raise ValueError(f"pin {pin}: {name} needs one value for each slew")
+            if not isinstance(found[name], list) or len(found[name]) != len(record["energy_slews"]):
+                raise ValueError(f"pin {pin}: {name} needs one value for each slew of its energy table")
         lines += ["      internal_power () {",
                   *group("rise_power", template["pin_energy"], found["rise_power"], "        "),
                   *group("fall_power", template["pin_energy"], found["fall_power"], "        "), "      }"]
@@ -223,8 +223,12 @@ def output_pin(spec, pin, record, loads):
     for arc in record["arcs"]:
         if arc["pin"] != pin:
             continue
-        lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
-                  f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['type']};"]
+        lines += ["      timing () {", f'        related_pin : "{arc["related"]}";']
+        if ("when" in arc) != ("sdf_cond" in arc):
+            raise ValueError(f"{spec.name} pin {pin}: an arc from {arc['related']} has only one of when and sdf_cond")
+        if "when" in arc:
+            lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["sdf_cond"]}";']
+        lines += [f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['type']};"]
         for name, table in arc["tables"].items():
             lines += group(name, template["delay"], table, "        ")
         lines.append("      }")

@@ -141,10 +141,16 @@ def block(library, cell):
     scale = SCALE[unit]
 
     paths, checks, widths = [], {}, []
+    conditional, default = set(), set()
     for pin in matches[0].find("pin"):
         name = pin.args[0]
         for timing in pin.find("timing"):
             kind = timing.attributes.get("timing_type", "combinational")
+            if "when" in timing.attributes:
+                # a state's own arc; the default arc beside it is written
+                conditional.add((name, timing.attributes.get("related_pin", ""), kind))
+                continue
+            default.add((name, timing.attributes.get("related_pin", ""), kind))
             related_pins = timing.attributes.get("related_pin", "").split()
             if not related_pins:
                 raise ValueError(f"{cell} pin {name}: {kind} arc has no related_pin")
@@ -162,6 +168,8 @@ def block(library, cell):
                 else:
                     raise ValueError(f"{where}: timing_type {kind} is not written to specify")
 
+    for name, related, kind in sorted(conditional - default):
+        raise ValueError(f"{cell} pin {name}: {kind} arcs from {related} have a when each and no default arc")
     lines = paths + _checks(cell, checks)
     # Yosys stops at $width ("Unsupported specify rule type"), so the widths are hidden from it
     if widths:

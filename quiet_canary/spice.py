@@ -15,7 +15,7 @@ FAILED = re.compile(r"^\s*error:\s*measure\s+([^\s=]+)|^\s*\.?meas\w*\s+\w+\s+([
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # One ngspice process a core; every thread of the characteriser takes a slot.
-SLOTS = threading.BoundedSemaphore(os.cpu_count() or 1)
+SLOTS = threading.BoundedSemaphore(len(os.sched_getaffinity(0)) or 1)
 
 
 class SpiceError(Exception):
@@ -71,9 +71,11 @@ def header(corner, netlist):
     return conditions(corner) + f"\n.include {netlist.resolve()}"
 
 
-def parse(text, names):
+def parse(text, names, optional=()):
     """Values of the measures and prints named, from ngspice's output. Each must be printed
-    once, as a number, and must not have failed."""
+    once, as a number, and must not have failed; one named in optional may have failed, and
+    is then None."""
+    optional = {name.lower() for name in optional}
     printed, failed = {}, set()
     for line in text.splitlines():
         match = FAILED.match(line)
@@ -87,6 +89,9 @@ def parse(text, names):
     for name in names:
         key = name.lower()
         if key in failed:
+            if key in optional and key not in printed:
+                values[name] = None
+                continue
             raise SpiceError(f"{name} failed in ngspice")
         found = printed.get(key, [])
         if not found:
@@ -99,7 +104,7 @@ def parse(text, names):
     return values
 
 
-def run(deck, folder, names, binary="ngspice"):
+def run(deck, folder, names, binary="ngspice", optional=()):
     """Runs one deck in its own folder; returns the measures named and the CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -124,4 +129,4 @@ def run(deck, folder, names, binary="ngspice"):
         error = SpiceError(f"ngspice failed in {folder}: {first}")
         error.cpu = cpu
         raise error
-    return parse(output, names), cpu
+    return parse(output, names, optional), cpu

@@ -11,6 +11,7 @@ CORNERS = [corner.name for corner in spice.corners()]
 KINDS = {"delay": 25.0, "clear": 25.0, "constraint": 9.0, "width": 1.0, "pins": 1.0}
 CANARY = 21.0                                # KINDS weighted by budget.CANARY
 CPU = {"qu_hv_inv_1": 10.0, "qu_hv_dfrbp_1": sum(KINDS.values()), "qu_hv_rstsync_1": 20.0}
+RUN = {"cores": 2, "wall_s": 600.0}
 
 
 def _kinds(unit=1.0):
@@ -60,7 +61,7 @@ def test_canary_ignores_other_kinds():
 
 # REPORT
 def test_report_rows_and_total():
-    text = budget.report(_records(1.0))
+    text = budget.report(_records(1.0), RUN)
     lines = text.splitlines()
     assert "| qu_hv_dfrbp_1 | slow_3p00V_125C | 10 | 1000 | 61.0 | 0.0610 |" in lines
     assert f"The three corners took {3 * sum(CPU.values()) / 60:.1f} CPU minutes in all." in lines
@@ -71,7 +72,7 @@ def test_report_rows_and_total():
 @pytest.mark.parametrize("share, over", [(1.001, True), (0.999, False)])
 def test_report_against_budget(share, over):
     unit = share * budget.BUDGET_MIN / _wall_minutes(1.0)
-    text = budget.report(_records(unit))
+    text = budget.report(_records(unit), RUN)
     assert ("minutes over it." in text) is over
     assert ("minutes are left." in text) is not over
     assert f"The budget is {budget.BUDGET_MIN} minutes" in text
@@ -84,7 +85,7 @@ def test_drawn_canaries_give_the_rest_their_mean(cpu):
     for name, value in zip(names, cpu):
         for corner in CORNERS:
             records[(name, corner)] = {"runs": 5, "instance_ns": 500.0, "cpu_s": value}
-    text = budget.report(records)
+    text = budget.report(records, RUN)
     rest = budget.CANARIES - 2
     assert (f"| {rest} canaries not drawn | the mean of qu_hv_canary_h1_g01, qu_hv_canary_h1_g10 "
             f"| {rest * 3 * 45.0 / 60:.1f} |") in text
@@ -97,7 +98,7 @@ def test_measured_cell_is_not_projected_again():
     records = _records(1.0)
     for corner in CORNERS:
         records[("qu_hv_inv_4", corner)] = {"runs": 4, "instance_ns": 400.0, "cpu_s": 7.0}
-    text = budget.report(records)
+    text = budget.report(records, RUN)
     assert "4 x qu_hv_inv_1 (one arc, four times the devices)" not in text
     assert "| qu_hv_inv_4 | typ_3p30V_25C | 4 | 400 | 7.0 | 0.0175 |" in text.splitlines()
     per_corner = sum(CPU.values()) + 7.0 + budget.CANARIES * CANARY
@@ -110,21 +111,21 @@ def test_report_missing_corner(cell):
     records = _records(1.0)
     del records[(cell, CORNERS[-1])]
     with pytest.raises(KeyError):
-        budget.report(records)
+        budget.report(records, RUN)
 
 
 def test_report_flip_flop_without_kinds():
     records = _records(1.0)
     del records[("qu_hv_dfrbp_1", CORNERS[0])]["kinds"]["width"]
     with pytest.raises(ValueError, match="lacks width"):
-        budget.report(records)
+        budget.report(records, RUN)
 
 
 def test_report_cpu_without_instance_ns():
     records = _records(1.0)
     records[("qu_hv_inv_1", CORNERS[0])]["instance_ns"] = 0.0
     with pytest.raises((ValueError, ZeroDivisionError)):
-        budget.report(records)
+        budget.report(records, RUN)
 
 
 # LOADING RECORDS
@@ -159,3 +160,46 @@ def test_load_garbled_record(tmp_path):
     (tmp_path / "char" / CORNERS[0] / "qu_hv_inv_1.json").write_text('{"cell": "qu_hv_inv_1", "rec')
     with pytest.raises(json.JSONDecodeError):
         budget.load(tmp_path)
+
+
+def test_report_names_the_run():
+    text = budget.report(_records(1.0), {"cores": 2, "wall_s": 750.0})
+    assert "one run of the characteriser with 2 cores, and as many ngspice processes at a time, " \
+           "which took 12.5 minutes." in text
+
+
+def test_report_each_cell_against_the_flip_flop():
+    lines = budget.report(_records(1.0), RUN).splitlines()
+    assert f"| qu_hv_rstsync_1 | {3 * 20.0 / 60:.2f} | {20.0 / 61.0:.2f} |" in lines
+    assert f"| qu_hv_dfrbp_1 | {3 * 61.0 / 60:.2f} | 1.00 |" in lines
+
+
+@pytest.mark.parametrize("first, second", [(25.0, 9.0), (9.0, 25.0)])
+def test_report_kinds_of_deck_largest_first(first, second):
+    records = _records(1.0)
+    for corner in CORNERS:
+        kinds = records[("qu_hv_dfrbp_1", corner)]["kinds"]
+        kinds["delay"]["cpu_s"], kinds["constraint"]["cpu_s"] = first, second
+    lines = budget.report(records, RUN).splitlines()
+    start = lines.index("| kind | runs | CPU min, 3 corners | share |")
+    rows = [line.split(" | ")[0].strip("| ") for line in lines[start + 2:start + 7]]
+    assert rows[:2] == (["delay", "clear"] if first > second else ["clear", "constraint"])
+    total = 3 * (first + second + 25.0 + 1.0 + 1.0)
+    assert f"| clear | 3 | {3 * 25.0 / 60:.1f} | {100 * 75.0 / total:.1f} % |" in lines
+
+
+def test_load_run(tmp_path):
+    (tmp_path / "char").mkdir()
+    (tmp_path / "char" / "run.json").write_text('{"cores": 2, "wall_s": 612.5}')
+    assert budget.load_run(tmp_path) == {"cores": 2, "wall_s": 612.5}
+
+
+@pytest.mark.parametrize("text, message", [(None, "no record of the characterisation run"),
+                                           ('{"cores": 2}', "lacks cores or wall_s"),
+                                           ('{"cores": "2", "wall_s": 1}', "lacks cores or wall_s")])
+def test_load_run_missing_or_garbled(tmp_path, text, message):
+    (tmp_path / "char").mkdir()
+    if text is not None:
+        (tmp_path / "char" / "run.json").write_text(text)
+    with pytest.raises(SystemExit, match=message):
+        budget.load_run(tmp_path)

@@ -1,4 +1,6 @@
 import itertools
+import math
+import re
 from dataclasses import replace
 
 import pytest
@@ -321,84 +323,131 @@ def test_clear_sides_set_the_clock_first():
     assert characterise.clear_sides(Model(SYNCHRONISER)) == [{"CLK": 0}, {"CLK": 1}]
 
 
-@pytest.mark.parametrize("widths", [(0.1, 0.2, 0.15, 0.12), (0.2, 0.1, 0.12, 0.15)])
-def test_clear_pulse_width_is_the_widest_over_the_sides(monkeypatch, widths):
-    class Timing:
-        model = Model(FLIP_FLOP)
-        window = 1.0
-
-        def delay(self, slew, level):
-            return 0.5
-
-    def canned(runner, title, brackets, place, kind):
-        assert sorted(key for key in brackets if key[0] == "clear_low") == [("clear_low", k) for k in range(4)]
-        return {"clock_high": 0.3, "clock_low": 0.25, **{("clear_low", k): w for k, w in enumerate(widths)}}
-
-    monkeypatch.setattr(characterise, "bisect", canned)
-    runner = type("R", (), {"grid": characterise.GRIDS["full"]})()
-    assert characterise.pulse_widths(runner, Timing()) == {"clock_high": 0.3, "clock_low": 0.25, "clear_low": 0.2}
+# CONSTRAINT SEARCH
+def _delay_margin(critical, limit=0.66, tau=0.03, delay=0.6):
+    """Clock-to-output delay less limit against offset: no output edge below critical, and a
+    logarithmic rise towards it."""
+    def margin(offset):
+        if offset <= critical:
+            return math.inf
+        found = delay + tau * math.log(1 + 0.05 / (offset - critical))
+        return math.inf if found > 3 * delay else found - limit
+    return margin
 
 
-# BISECTION
-class _Deck:
-    def __init__(self):
-        self.points = []
+def _peak_margin(middle, width=0.01, vdd=3.3):
+    """Peak of an output that should stay low, less 10 % of the swing: high below middle."""
+    return lambda offset: vdd / (1 + math.exp((offset - middle) / width)) - characterise.LOW * vdd
 
 
-class _Runner:
-    """Passes an instance when its value reaches the threshold of its key."""
+def _solve(margin, low=-0.6, high=1.3):
+    offsets = []
 
-    spec = INVERTER
-    corner = TYPICAL
+    def simulate(number, batch):
+        offsets.append(batch)
+        return [margin(offset) for offset in batch]
 
-    def __init__(self, thresholds):
-        self.thresholds = thresholds
-        self.runs = 0
-
-    def deck(self, title, kind=None):
-        return _Deck()
-
-    def run(self, deck, stop):
-        self.runs += 1
-        return {f"pass_{i}": value >= self.thresholds[key] for i, (key, value) in enumerate(deck.points)}
+    return characterise.solve("test", low, high, simulate), offsets
 
 
-def _place(deck, key, value):
-    i = len(deck.points)
-    deck.points.append((key, value))
-    return (lambda values: values[f"pass_{i}"]), 1.0
+def _root(margin, low, high):
+    """The offset where margin crosses zero, by plain bisection to far below the tolerance."""
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (low, middle) if margin(middle) <= 0 else (middle, high)
+    return high
 
 
-@pytest.mark.parametrize("thresholds", [{"a": 0.3, "b": 0.7}, {"a": 0.7, "b": 0.3}])
-def test_bisect_converges(thresholds):
-    runner = _Runner(thresholds)
-    found = characterise.bisect(runner, "test", {"a": (0.0, 1.0), "b": (0.0, 1.0)}, _place, steps=8)
-    for key, threshold in thresholds.items():
-        assert threshold <= found[key] <= threshold + 1.0 / 2 ** 8
-    assert runner.runs == 9
+@pytest.mark.parametrize("critical", [-0.3, 0.0, 0.21, 0.9])
+def test_search_on_delay_ends_within_the_tolerance(critical):
+    margin = _delay_margin(critical)
+    found, rounds = _solve(margin)
+    assert found == pytest.approx(_root(margin, -0.6, 1.3), abs=characterise.TOLERANCE)
+    assert len(rounds) <= characterise.ROUNDS
+    assert rounds[0][0] == -0.6 and rounds[0][-1] == 1.3
 
 
-def test_bisect_low_end_just_fails():
-    found = characterise.bisect(_Runner({"a": 0.3}), "test", {"a": (0.2999, 1.0)}, _place, steps=4)
-    assert 0.3 <= found["a"] <= 0.3 + 0.7001 / 2 ** 4
+@pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1)])
+def test_search_of_two_keys_either_order(first, second):
+    for critical in (first, second):
+        found, _ = _solve(_delay_margin(critical))
+        assert found == pytest.approx(_root(_delay_margin(critical), -0.6, 1.3), abs=characterise.TOLERANCE)
 
 
-def test_bisect_low_end_passes():
-    with pytest.raises(CharError, match="does not change state .*low end passes"):
-        characterise.bisect(_Runner({"a": 0.3}), "test", {"a": (0.3, 1.0)}, _place)
+def test_search_moves_smoothly_with_the_figure():
+    # a shift of the figure far below one bracket moves the result by as much, not by a step
+    base, _ = _solve(_delay_margin(0.2))
+    moved, _ = _solve(_delay_margin(0.2 + 1e-5))
+    assert moved - base == pytest.approx(1e-5, abs=2e-6)
 
 
-def test_bisect_high_end_fails():
-    with pytest.raises(CharError, match="does not change state .*high end fails"):
-        characterise.bisect(_Runner({"a": 0.3}), "test", {"a": (0.0, 0.2999)}, _place)
+def test_removal_search_lands_where_the_output_stays_low():
+    # Q peaks above 10 % of the swing up to +151 ps, while its edge would pass half swing at +88 ps
+    peak = _peak_margin(0.151 - 0.01 * math.log(3.3 / (0.1 * 3.3) - 1))
+    found, _ = _solve(peak, -0.5, 1.5)
+    assert found == pytest.approx(0.151, abs=characterise.TOLERANCE)
+    assert peak(found + characterise.TOLERANCE) <= 0
 
 
-# JUDGES
+@pytest.mark.parametrize("low, high, message", [
+    (0.5, 1.3, "low end works, high end works"), (-0.6, 0.05, "low end fails, high end fails")])
+def test_bracket_that_does_not_change_verdict(low, high, message):
+    with pytest.raises(CharError, match=f"does not change verdict .*{message}"):
+        _solve(_delay_margin(0.1), low, high)
+
+
+@pytest.mark.parametrize("width, done", [(0.00049, True), (0.00051, False)])
+def test_last_bracket_just_under_and_just_over_the_tolerance(width, done):
+    bracket = characterise.Bracket("test", 0.1, 0.1 + width)
+    bracket.take([0.1, 0.1 + width], [0.002, -0.001])
+    if done:
+        assert bracket.value() == pytest.approx(0.1 + width * 2 / 3)
+    else:
+        with pytest.raises(CharError, match="ps wide, not under 0.5 ps"):
+            bracket.value()
+
+
+def test_search_that_does_not_end_in_its_rounds():
+    with pytest.raises(CharError, match="still .* ps wide after 3 rounds"):
+        characterise.solve("test", -0.6, 1.3, lambda n, batch: [_delay_margin(0.1)(x) for x in batch], rounds=3)
+
+
+@pytest.mark.parametrize("bad", [None, math.nan])
+def test_search_without_a_figure(bad):
+    with pytest.raises(CharError, match="no figure at"):
+        characterise.solve("test", -0.6, 1.3, lambda n, batch: [bad] * len(batch))
+
+
+def test_empty_bracket():
+    with pytest.raises(CharError, match="is empty"):
+        characterise.Bracket("test", 0.3, 0.3)
+
+
+def test_clear_pulse_width_is_the_widest_over_the_sides(monkeypatch):
+    for widths in ((0.1, 0.2, 0.15, 0.12), (0.2, 0.1, 0.12, 0.15)):
+        class Timing:
+            model = Model(FLIP_FLOP)
+            window = 1.0
+
+            def delay(self, slew, level):
+                return 0.5
+
+        def canned(runner, title, brackets, place, kind):
+            assert sorted(key for key in brackets if key[0] == "clear_low") == [("clear_low", k) for k in range(4)]
+            return {"clock_high": 0.3, "clock_low": 0.25, **{("clear_low", k): w for k, w in enumerate(widths)}}
+
+        monkeypatch.setattr(characterise, "search", canned)
+        runner = type("R", (), {"grid": characterise.GRIDS["full"]})()
+        assert characterise.pulse_widths(runner, Timing()) == \
+            {"clock_high": 0.3, "clock_low": 0.25, "clear_low": 0.2}
+
+
+# MARGINS
 class _Measures:
     corner = TYPICAL
 
     def __init__(self):
-        self.names = []
+        self.names, self.optional = [], []
 
     def measure(self, name, text):
         self.names.append(name)
@@ -409,32 +458,49 @@ HIGH = characterise.HIGH * TYPICAL.vdd
 LOW = characterise.LOW * TYPICAL.vdd
 
 
-@pytest.mark.parametrize("level, at, end, passes", [
-    (1, HALF, HIGH + 1e-3, False), (1, HALF + 1e-3, HIGH, False), (1, HALF + 1e-3, HIGH + 1e-3, True),
-    (0, HALF, LOW - 1e-3, False), (0, HALF - 1e-3, LOW, False), (0, HALF - 1e-3, LOW - 1e-3, True),
+@pytest.mark.parametrize("level, crossing, end, margin", [
+    (1, 1.7e-9, HIGH + 1e-3, 0.7 - 0.66), (1, 1.5e-9, HIGH + 1e-3, 0.5 - 0.66), (1, 1.5e-9, HIGH, math.inf),
+    (1, None, HIGH + 1e-3, math.inf), (0, 1.6e-9, LOW - 1e-3, 0.6 - 0.66), (0, 1.6e-9, LOW, math.inf),
+    (0, None, LOW - 1e-3, math.inf),
 ])
-def test_crossed_limits(level, at, end, passes):
-    judge = characterise.crossed(_Measures(), {"Q": "q_0", "index": 0}, "Q", level, 1.0, 2.0)
-    assert judge({"at_0": at, "end_0": end}) is passes
+def test_pushed_margin(level, crossing, end, margin):
+    measures = _Measures()
+    found = characterise.pushed(measures, {"Q": "q_0", "index": 0}, "Q", level, 1.0, 0.66, 3.0)
+    assert measures.optional == ["cross_0"]
+    assert found({"cross_0": crossing, "end_0": end}) == pytest.approx(margin)
 
 
-@pytest.mark.parametrize("level, extreme, passes", [
-    (1, HIGH, False), (1, HIGH + 1e-3, True), (0, LOW, False), (0, LOW - 1e-3, True),
-])
-def test_stayed_limits(level, extreme, passes):
-    judge = characterise.stayed(_Measures(), {"Q": "q_0", "index": 0}, "Q", level, 1.0, 2.0)
-    assert judge({"min_0": extreme, "max_0": extreme}) is passes
+@pytest.mark.parametrize("extreme, works", [(LOW, True), (LOW + 1e-3, False), (0.0, True)])
+def test_peak_margin(extreme, works):
+    found = characterise.peak(_Measures(), {"Q": "q_0", "index": 0}, "Q", 1.0, 2.0)
+    assert (found({"peak_0": extreme}) <= 0) is works
 
 
-# MIDDLE OF SIDE STATES
-@pytest.mark.parametrize("values", [[0.2, 0.6], [0.6, 0.2], [0.6, 0.25, 0.2]])
-def test_middle_either_order(values):
-    assert characterise.middle(iter(values)) == pytest.approx(0.4)
+# SLOWEST SIDE STATE AND CONDITIONS
+@pytest.mark.parametrize("delays, chosen", [((0.3, 0.5), 1), ((0.5, 0.3), 0), ((0.4, 0.4), 0)])
+def test_slowest_state_either_order(delays, chosen):
+    points = {(0, 0, k): {"cell_fall": delay, "fall_transition": 10.0 + k} for k, delay in enumerate(delays)}
+    assert characterise.slowest_state(points, "cell_fall", "fall_transition", 1, 1) == [[10.0 + chosen]]
+    assert characterise.slowest_state(points, "cell_fall", "cell_fall", 1, 1) == [[max(delays)]]
 
 
-def test_middle_of_nothing():
-    with pytest.raises(CharError, match="no value"):
-        characterise.middle([])
+def test_slowest_state_of_a_missing_point():
+    with pytest.raises(CharError, match=r"no side state at point \(0, 1\)"):
+        characterise.slowest_state({(0, 0, 0): {"d": 1.0}}, "d", "d", 1, 2)
+
+
+@pytest.mark.parametrize("spec", [FLIP_FLOP, SYNCHRONISER])
+def test_when_of_each_clear_state_holds_in_that_state_alone(spec):
+    model = Model(spec)
+    sides = characterise.clear_sides(model)
+    for side in sides:
+        when, sdf = characterise.condition(side)
+        assert [characterise.evaluate(when, other) for other in sides] == [other == side for other in sides]
+        assert sdf == " && ".join(f"{pin} == 1'b{level}" for pin, level in side.items())
+        # the clear moves every output to its cleared level in this state
+        cleared = model.step(model.states()[-1], {**side, model.clear: 0}, side.get(model.clock, 0))
+        assert model.outputs(cleared) != model.outputs(model.states()[-1])
+        assert all(value == 0 for value in cleared.values())
 
 
 # CANNED RUNS
@@ -446,13 +512,18 @@ class _Canned(characterise.Runner):
         self.answer = answer
         self.decks = []
 
+    def start(self, state, levels):
+        return {"master": 0.0}
+
     def run(self, deck, stop):
         self.decks.append(deck)
+        # a deck of one state is answered as that state's instance
+        case = re.search(r" at (\d+)$", deck.head[0])
         found = {}
         for name in deck.names:
             # a calibration deck has one instance and bare names (d1, t2)
             measure, index = name.rsplit("_", 1) if "_" in name else (name, "-1")
-            found[name] = self.answer(measure, int(index))
+            found[name] = self.answer(measure, int(case.group(1)) if case else int(index))
         return found
 
 
@@ -462,9 +533,10 @@ SIDES = ["CLK=0 D=0", "CLK=0 D=1", "CLK=1 D=0", "CLK=1 D=1"]
 @pytest.mark.parametrize("delays, slowest", [
     ([0.3, 0.5, 0.4, 0.2], 1), ([0.3, 0.4, 0.5, 0.2], 2), ([0.5, 0.3, 0.5, 0.2], 0),
 ])
-def test_clear_table_slowest_side_state(tmp_path, delays, slowest):
+def test_clear_table_keeps_each_side_state(tmp_path, delays, slowest):
     slews = [0.2, 0.6, 0.3, 0.4]
     energies = [1.1, 1.2, 1.3, 1.4]
+    shape = (len(characterise.SLEWS), len(characterise.LOADS))
 
     def answer(measure, index):
         side = index % len(SIDES)
@@ -477,14 +549,25 @@ def test_clear_table_slowest_side_state(tmp_path, delays, slowest):
     runner = _Canned(FLIP_FLOP, CHAR / "qu_hv_dfrbp_1.spice", tmp_path, answer)
     found = characterise.clear_table(runner, Model(FLIP_FLOP), characterise.LOADS, 1.0)
     assert found["edges"] == {"Q": "fall", "Q_N": "rise"}
-    assert found["side"] == {pin: [SIDES[slowest]] * 25 for pin in ("Q", "Q_N")}
+    assert [" ".join(f"{pin}={level}" for pin, level in side.items()) for side in found["sides"]] == SIDES
+    # one deck for each table point, holding its side states
+    assert len(runner.decks) == shape[0] * shape[1]
+    assert all(deck.count == len(SIDES) for deck in runner.decks)
 
+    # each state keeps its own figures
+    for k in range(len(SIDES)):
+        point = found["points"][(3, 2, k)]
+        assert point[("Q", "cell_fall")] == pytest.approx(delays[k])
+        assert point[("Q_N", "rise_transition")] == pytest.approx(slews[k] / 0.6)
+
+    # the default arc takes the slowest state's delay, transition and energy, not a middle
+    points = found["points"]
+    assert characterise.slowest_state(points, ("Q_N", "cell_rise"), ("Q_N", "rise_transition"), *shape)[3][2] == \
+        pytest.approx(slews[slowest] / 0.6)
     # Q_N rises into the load, so its charge is taken off the supply energy
-    point = found["points"][(3, 2)]
-    assert point[("Q", "cell_fall")] == pytest.approx(delays[slowest])
-    assert point[("Q_N", "rise_transition")] == pytest.approx(0.4 / 0.6)
     charged = characterise.LOADS[2] * TYPICAL.vdd ** 2
-    assert point[("Q", "energy_fall")] == pytest.approx(energies[slowest] - charged)
+    assert characterise.slowest_state(points, ("Q", "cell_fall"), ("RESET_N", "energy_fall"), *shape)[3][2] == \
+        pytest.approx(energies[slowest] - charged)
 
 
 # LOADS SCALED TO DRIVE
@@ -659,3 +742,66 @@ def test_when_of_inverter_without_its_pin():
 def test_when_of_flip_flop_without_clock():
     with pytest.raises(CharError):
         characterise.when(FLIP_FLOP, Model(FLIP_FLOP), {"IQ": 1}, {"D": 1, "RESET_N": 1})
+
+
+# STATES BY .NODESET
+@pytest.mark.parametrize("state, levels, moves", [
+    ({"IQ": 1}, {"D": 0, "CLK": 1, "RESET_N": 1}, 2),
+    ({"IQ": 0}, {"D": 1, "CLK": 1, "RESET_N": 1}, 3),
+    ({"IQ": 0}, {"D": 1, "CLK": 0, "RESET_N": 0}, 1),
+])
+def test_reach_of_flip_flop(state, levels, moves):
+    model = Model(FLIP_FLOP)
+    first, found = characterise.reach(model, state, levels)
+    assert len(found) == moves
+    at, where = first, characterise.written(model)
+    for pin, level in found:
+        moved = {**where, pin: level}
+        at, where = model.step(at, moved, where["CLK"]), moved
+    assert (at, where) == (state, levels)
+
+
+def test_cleared_state_cannot_hold_a_one():
+    assert characterise.reach(Model(FLIP_FLOP), {"IQ": 1}, {"D": 1, "CLK": 0, "RESET_N": 0}) is None
+
+
+def test_reach_of_synchroniser_after_one_edge():
+    model = Model(SYNCHRONISER)
+    first, moves = characterise.reach(model, {"IQ1": 1, "IQ2": 0}, {"CLK": 1, "RESET_N": 1})
+    assert (first, moves) == ({"IQ1": 0, "IQ2": 0}, [("CLK", 1)])
+
+
+def test_start_that_the_states_deck_did_not_write(tmp_path):
+    runner = characterise.Runner(FLIP_FLOP, TYPICAL, CHAR / "qu_hv_dfrbp_1.spice", tmp_path)
+    with pytest.raises(CharError, match="the states deck did not write"):
+        runner.start({"IQ": 1}, {"D": 1, "CLK": 0, "RESET_N": 1})
+
+
+def test_nodeset_of_an_instance(tmp_path):
+    deck = characterise.Deck("qu_hv_inv_1", ["A", "Y", "VDD", "VSS"], TYPICAL, NETLIST, "test")
+    deck.add({"A": Wave(1)}, start={"n1": 3.3, "n2": 0.0})
+    assert ".nodeset v(xdut0.n1)=3.3 v(xdut0.n2)=0" in deck.lines
+
+
+# OPTIONAL MEASURES
+def test_optional_measure_that_failed_is_none():
+    assert spice.parse(MEASURES, ["d1_0", "d2_0"], optional=["d2_0"]) == {"d1_0": pytest.approx(1.840025e-10),
+                                                                          "d2_0": None}
+
+
+@pytest.mark.parametrize("name, message", [("d3_0", "not printed"), ("t2_0", "printed as")])
+def test_optional_measure_missing_or_garbled(name, message):
+    with pytest.raises(SpiceError, match=message):
+        spice.parse(MEASURES, [name], optional=[name])
+
+
+def test_truncated_output_fails():
+    cut = MEASURES[:MEASURES.index("t1_0")]
+    with pytest.raises(SpiceError, match="t1_0 not printed"):
+        spice.parse(cut, ["d1_0", "t1_0"], optional=["t1_0"])
+
+
+# GRIDS
+def test_reduced_grid_has_one_pin_energy_slew():
+    assert characterise.GRIDS["reduced"].energy == (0,)
+    assert characterise.GRIDS["full"].energy == tuple(range(len(characterise.SLEWS)))

@@ -47,6 +47,7 @@ def _check(pin, kind, names):
 
 def _record(**fields):
     return {"drive": 1, "slews": list(SLEWS), "loads": list(LOADS), "constraint_slews": [SLEWS[i] for i in CONSTRAINT],
+            "energy_slews": list(SLEWS),
             "corner": TYPICAL.name, "record": {"runs": 3, "instance_ns": 120.0, "cpu_s": 4.0, "wall_s": 2.0,
                        "kinds": {"delay": {"runs": 3, "instance_ns": 120.0, "cpu_s": 4.0}}},
             "constraints": [], "widths": {}, **fields}
@@ -201,7 +202,7 @@ def _reduced(record):
     """The record on every other slew and load, with its constraints at the fastest edges."""
     reduced = copy.deepcopy(record)
     reduced.update(cell="qu_hv_canary_h1_g01", slews=list(SLEWS[::2]), loads=list(LOADS[::2]),
-                   constraint_slews=[SLEWS[0]])
+                   constraint_slews=[SLEWS[0]], energy_slews=[SLEWS[0]])
     for arc in reduced["arcs"]:
         for tables in (arc["tables"], arc["power"]):
             for name, table in tables.items():
@@ -210,7 +211,7 @@ def _reduced(record):
         check["tables"] = {name: [[table[0][0]]] for name, table in check["tables"].items()}
     for pin in reduced["pins"].values():
         for name in ("rise_power", "fall_power"):
-            pin[name] = pin[name][::2]
+            pin[name] = pin[name][:1]
     reduced["arcs"] = [arc for arc in reduced["arcs"] if arc["pin"] != "Q_N"]
     reduced["leakage"] = {when.replace("&Q_N", "").replace("&!Q_N", ""): value
                           for when, value in reduced["leakage"].items()}
@@ -233,7 +234,9 @@ def test_reduced_grid_has_its_own_templates(mixed):
     assert delay.complex["index_1"] == [[", ".join(f"{slew:g}" for slew in SLEWS[::2])]]
     assert delay.complex["index_2"] == [[", ".join(f"{load:g}" for load in LOADS[::2])]]
     assert parsed.find("lu_table_template", "delay_5x5")
-    assert parsed.find("power_lut_template", "energy_3")
+    energy = parsed.find("power_lut_template", "energy_1")[0]
+    assert energy.complex["index_1"] == [[f"{SLEWS[0]:g}"]]
+    assert not parsed.find("power_lut_template", "energy_3")
     assert not parsed.find("lu_table_template", "constraint_1x1")
 
 
@@ -452,4 +455,47 @@ def test_leakage_state_without_condition(tmp_path):
     records = _records()
     records["qu_hv_inv_1"]["leakage"] = {"!A&Y": 10.0, "": 25.0}
     with pytest.raises(ValueError, match="qu_hv_inv_1: a leakage state has no condition"):
+        liberty.write(TYPICAL, records, _lef(tmp_path / "lef"), tmp_path / "out.lib", "test records")
+
+
+# CLEAR ARCS OF EACH SIDE STATE
+def _with_states(states):
+    records = _records()
+    arcs = records["qu_hv_dfrbp_1"]["arcs"]
+    for pin, edge in (("Q", "fall"), ("Q_N", "rise")):
+        for when, sdf in states:
+            arc = _clear_arc(pin, edge, False)
+            arc.update(when=when, sdf_cond=sdf)
+            arcs.append(arc)
+    return records
+
+
+@pytest.fixture(scope="module")
+def conditional(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("conditional")
+    path = folder / "qu_hv_typ_3p30V_25C.lib"
+    states = [("!CLK&!D", "CLK == 1'b0 && D == 1'b0"), ("CLK&D", "CLK == 1'b1 && D == 1'b1")]
+    liberty.write(TYPICAL, _with_states(states), _lef(folder / "lef"), path, "test records")
+    return path
+
+
+def test_state_arcs_carry_when_and_sdf_cond(conditional):
+    parsed = liberty_read.parse(conditional.read_text(), str(conditional))
+    q = _cell(parsed, "qu_hv_dfrbp_1").find("pin", "Q")[0]
+    clears = [timing for timing in q.find("timing") if timing.attributes["timing_type"] == "clear"]
+    assert [(timing.attributes.get("when"), timing.attributes.get("sdf_cond")) for timing in clears] == [
+        (None, None), ("!CLK&!D", "CLK == 1'b0 && D == 1'b0"), ("CLK&D", "CLK == 1'b1 && D == 1'b1")]
+    # the energy stays on the default arc alone
+    assert [power.attributes["related_pin"] for power in q.find("internal_power")] == ["CLK", "RESET_N"]
+
+
+def test_opensta_reads_state_arcs_without_warning(conditional):
+    test_opensta_reads_without_warning(conditional)
+
+
+@pytest.mark.parametrize("field", ["when", "sdf_cond"])
+def test_state_arc_with_only_one_of_when_and_sdf_cond(tmp_path, field):
+    records = _with_states([("!CLK&!D", "CLK == 1'b0 && D == 1'b0")])
+    del records["qu_hv_dfrbp_1"]["arcs"][-1][field]
+    with pytest.raises(ValueError, match="qu_hv_dfrbp_1 pin Q_N: an arc from RESET_N has only one of when and sdf_cond"):
         liberty.write(TYPICAL, records, _lef(tmp_path / "lef"), tmp_path / "out.lib", "test records")

@@ -1,3 +1,4 @@
+import copy
 import shutil
 import subprocess
 
@@ -302,3 +303,32 @@ def test_drive_4_delay_at_the_same_position():
     # position 1 of index_2 is 16 fF here, four times the 4 fF of a drive-1 cell
     assert specify.block(_drive_4(), "qu_hv_inv_4") == ["  specify", "    (A => Y) = (0.2200, 1.2200);",
                                                         "  endspecify"]
+
+
+# CONDITIONAL ARCS
+def _conditional(typical, when):
+    """A copy of the clear arc of Q with a when of its own, placed beside the default arc."""
+    pin = _pin(typical, "qu_hv_dfrbp_1", "Q")
+    timing = copy.deepcopy(_arc(typical, "qu_hv_dfrbp_1", "Q", "clear"))
+    timing.attributes["when"] = when
+    timing.find("cell_fall")[0].complex["values"] = [["9, 9, 9, 9, 9"] * 5]
+    pin.groups.append(timing)
+    return pin
+
+
+def test_a_state_arc_beside_the_default_is_left_out(typical):
+    _conditional(typical, '"D&!CLK"')
+    assert specify.block(typical, "qu_hv_dfrbp_1") == EXPECTED["qu_hv_dfrbp_1"]
+
+
+def test_state_arcs_without_a_default_are_refused(typical):
+    pin = _conditional(typical, '"D&!CLK"')
+    pin.groups.remove(_arc_default(pin))
+    with pytest.raises(ValueError, match="qu_hv_dfrbp_1 pin Q: clear arcs from RESET_N have a when each and no default"):
+        specify.block(typical, "qu_hv_dfrbp_1")
+
+
+def _arc_default(pin):
+    [timing] = [timing for timing in pin.find("timing")
+                if timing.attributes["timing_type"] == "clear" and "when" not in timing.attributes]
+    return timing

@@ -146,4 +146,50 @@ library (qu_hv_typ_3p30V_25C) {
       }
     }
   }
+  cell (qu_hv_dfrbp_1) {
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_N";
+    }
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ("0.01, 0.02, 0.03", "0.04, 0.05, 0.06", "0.07, 0.08, 0.09");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ("0.11, 0.12, 0.13", "0.14, 0.17, 0.16", "0.17, 0.18, 0.19");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (RESET_N) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ("0.5, 0.6, 0.7", "0.8, 0.9, 1.0", "1.1, 1.2, 1.3");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.4, 0.5, 0.6", "0.7, 0.8, 0.9", "1.0, 1.1, 1.2");
+        }
+      }
+    }
+  }
 }
