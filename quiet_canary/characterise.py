@@ -33,6 +33,7 @@ STEP_PS = 100                                # largest time step
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 SEARCH = "klu method=gear reltol=1e-3 chgtol=1e-16"   # constraint searches, at ngspice's trtol
 MARGIN = 0.1                                 # ns past the last measure
+STATE_WAIT = 10.0                            # ns after each edge of the states decks, unloaded
 MIDDLE = 1                                   # slew position of the pin capacitance
 
 HIGH, LOW = 0.9, 0.1                         # a settled output, as a share of VDD
@@ -118,6 +119,7 @@ class Deck:
         for pin, load in (loads or {}).items():
             self.lines.append(f"c{pin.lower()}_{index} {nets[pin]} 0 {load:g}p")
         if start:
+            # seeds only: the instance starts at the DC solution of its state, floating nodes included
             self.lines.append(".nodeset " + " ".join(f"v(xdut{index}.{node})={volts:.6g}"
                                                     for node, volts in start.items()))
         nets["index"] = index
@@ -472,11 +474,11 @@ class Script:
             self.waves[pin] = Wave(level)
 
     def write(self, state):
-        """Cleared, then clocked until the ff groups hold state."""
+        """Cleared, then clocked on data high until the ff groups hold state."""
         model = self.model
         self.set(model.clear, 1, wait=SETTLE)
         current = {name: 0 for name in model.names()}
-        if model.data:
+        if model.data and current != state:
             self.set(model.data, 1, wait=SETTLE)
         for _ in range(len(model.flops)):
             if current == state:
@@ -499,11 +501,21 @@ def loaded(model, load):
     return {pin: load for pin in outputs(model.spec)}
 
 
-def written(model):
-    """Input levels at the end of the write sequence."""
+def ready(model):
+    """Input levels before a measured clock edge: the clear released, data high, the clock low."""
     levels = {pin: 0 for pin in inputs(model.spec)}
     levels[model.clear] = 1
     if model.data:
+        levels[model.data] = 1
+    return levels
+
+
+def written(model, state):
+    """Input levels at the end of the write sequence of state: data is raised only when a clock
+    edge is needed to reach it."""
+    levels = {pin: 0 for pin in inputs(model.spec)}
+    levels[model.clear] = 1
+    if model.data and any(state.values()):
         levels[model.data] = 1
     return levels
 
@@ -518,8 +530,8 @@ def reach(model, state, levels):
 
     queue, seen = deque(), set()
     for first in model.states():
-        queue.append((first, written(model), first, []))
-        seen.add(key(first, written(model)))
+        queue.append((first, written(model, first), first, []))
+        seen.add(key(first, written(model, first)))
     while queue:
         at, where, first, moves = queue.popleft()
         if at == state and where == levels:
@@ -533,10 +545,10 @@ def reach(model, state, levels):
     return None
 
 
-def write_states(runner, model, window):
-    """Every state at every input level that reaches it, written once in a transient of its own;
-    the node voltages read back 2 ns after the last move start the other decks' instances by
-    .nodeset, in place of a write sequence of their own."""
+def write_states(runner, model):
+    """Every state at every input level that reaches it, written once in a transient of its own
+    with STATE_WAIT after each edge; the node voltages read back 2 ns later seed the DC solution
+    (.nodeset) from which the other decks' instances start, in place of a write sequence of their own."""
     internal = nodes(runner.netlist, runner.spec.name, runner.ports)
     wanted = []
     for state in model.states():
@@ -548,7 +560,7 @@ def write_states(runner, model, window):
 
     def fill(deck, case):
         state, levels, (first, moves) = wanted[case]
-        script = Script(model, window)
+        script = Script(model, STATE_WAIT)
         script.write(first)
         for pin, level in moves:
             script.set(pin, level)
@@ -574,11 +586,14 @@ def clock_table(runner, model, loads):
 
     def place(deck, window, slew, load, started=True):
         script = Script(model, window)
-        levels = written(model)
+        levels = ready(model)
         if started:
             script.begin(levels)
         else:
             script.write(states[-2])
+            for pin, level in levels.items():
+                if script.waves[pin].level != level:
+                    script.set(pin, level, wait=SETTLE)
         events = []
         start = script.set(model.clock, 1, slew, aligned=True)
         events.append(("up", start, script.time, output_edges(model, states[-2], states[-1])))
@@ -605,7 +620,7 @@ def clock_table(runner, model, loads):
     slowest = worst(values[f"d_{name}_{pin.lower()}_c"] + values[f"t_{name}_{pin.lower()}_c"]
                   for name, _, _, edges in events for pin in edges)
     window = 1.5 * slowest * 1e9 + SETTLE
-    write_states(runner, model, window)
+    write_states(runner, model)
 
     def fill(deck, key):
         s, c = key
@@ -660,7 +675,7 @@ def clear_table(runner, model, loads, window):
         placed, stop = {}, 0.0
         for k, side in enumerate(sides):
             script = Script(model, window)
-            levels = {**written(model), **side}
+            levels = {**ready(model), **side}
             script.begin(levels)
             fall = script.set(model.clear, 0, slew)
             nets = deck.add(script.waves, loaded(model, load), start=runner.start(full, levels))
@@ -880,7 +895,7 @@ def setup_hold(runner, timing, kind):
         low, high = brackets[key]
         captured = new if kind == "setup" else 1 - new
         script = Script(model, timing.window)
-        state, levels = {name: 1 - captured for name in model.names()}, {**written(model), model.data: 1 - new}
+        state, levels = {name: 1 - captured for name in model.names()}, {**ready(model), model.data: 1 - new}
         script.begin(levels)
         if kind == "setup":
             edge = script.time + high + data_slew / 2 + clock_slew / 2
@@ -966,24 +981,24 @@ def pulse_widths(runner, timing):
     keys = ["clock_high", "clock_low"] + [("clear_low", k) for k in range(len(sides))]
     brackets = {key: (NARROWEST, 3 * d) for key in keys}
     first = states[-3] if len(states) > 2 else states[0]
-    before_low = model.step(first, {**written(model), model.clock: 1} | ({model.data: 0} if model.data else {}), 0)
+    before_low = model.step(first, {**ready(model), model.clock: 1} | ({model.data: 0} if model.data else {}), 0)
 
     def place(deck, key, value):
         script = Script(model, timing.window)
         if key == "clock_high":
-            levels = written(model)
+            levels = ready(model)
             script.begin(levels)
             start = script.pulse(model.clock, 1, value)
             nets = deck.add(script.waves, light, start=runner.start(states[-2], levels))
             edge = start + EDGE / 2
         elif key == "clock_low":
             # the clock rose on data 0, so the pulse's rising end moves the output
-            levels = {**written(model), model.clock: 1}
+            levels = {**ready(model), model.clock: 1}
             script.begin(levels)
             edge = script.pulse(model.clock, 0, value) + EDGE / 2 + value
             nets = deck.add(script.waves, light, start=runner.start(before_low, levels))
         else:
-            levels = {**written(model), **sides[key[1]]}
+            levels = {**ready(model), **sides[key[1]]}
             script.begin(levels)
             script.pulse(model.clear, 0, value)
             nets = deck.add(script.waves, light, start=runner.start(states[-1], levels))

@@ -6,14 +6,14 @@ from pathlib import Path
 from . import fo4, liberty_read, spice
 from .cells import CELLS
 from .characterise import (CONSTRAINT, EDGE, HIGH, LOADS, LOW, PUSHOUT, SLEWS, CharError, Model, Runner, Wave,
-                           inputs, outputs, sides)
+                           inputs, outputs, sides, write_states)
 from .rules import PROJECT
 
 GENERATOR = "python -m quiet_canary.crosscheck"
 CELL = "qu_hv_rstsync_1"
 POINT = 1                                    # middle of the 3 x 3 constraint table
 SCAN = 21                                    # release offsets of the scan
-SCAN_STEP = 0.005                            # ns between offsets
+SCAN_STEP = 0.001                            # ns between offsets
 SETTLED = 3.0                                # ns after the last edge, where Q is read
 MARGIN_NS = 0.05                             # how far the pushout limit may lie past the boundary
 ENERGY_PCT = 10
@@ -52,6 +52,13 @@ def boundary(passes, offsets):
     return offsets[first]
 
 
+def placed(limit, first):
+    """A searched limit lies within SETUP_PS of the first offset from which every scanned offset
+    passes, or at most MARGIN_NS past it. The limit is the boundary itself, not the passing end of
+    a bracket, so it may lie either side of the scan's step."""
+    return first - SETUP_PS * 1e-3 <= limit <= first + MARGIN_NS
+
+
 def scan(runner, model, kind, centre, clock_slew, release_slew, period):
     """Release offsets around centre, Q read long after the edge that shows the release."""
     deck = runner.deck(f"{kind} scan of {model.clear}", "crosscheck")
@@ -79,34 +86,27 @@ def scan(runner, model, kind, centre, clock_slew, release_slew, period):
     return boundary(passes, offsets)
 
 
-def pushout_scan(runner, model, kind, listed, slew, delay, period):
+def pushout_scan(runner, model, kind, listed, slew, delay):
     """Data offsets in steps of SETUP_STEP around the listed setup or hold of D's rising edge, at
     slew on D and CLK, and the offset where clock-to-output delay crosses PUSHOUT times the light
-    load delay, interpolated between the two offsets beside it."""
+    load delay, interpolated between the two offsets beside it. Each instance starts in its state
+    from the characteriser's states decks, as the searched instances do."""
     deck = runner.deck(f"{kind} scan of {model.data}", "crosscheck")
     vdd = runner.corner.vdd
     offsets = [listed + (k - SETUP_SCAN // 2) * SETUP_STEP for k in range(SETUP_SCAN)]
     captured = 1 if kind == "setup" else 0
+    state = {name: 1 - captured for name in model.names()}
+    levels = {model.clear: 1, model.clock: 0, model.data: 0}
+    edge = 0.2 + slew + abs(listed) + SETUP_SCAN * SETUP_STEP
     for k, offset in enumerate(offsets):
-        waves = {pin: Wave(0) for pin in inputs(model.spec)}
-        waves[model.clear].to(0.2, 1, EDGE)
-        time = 0.2 + EDGE + 0.5
-        if not captured:
-            # a one is clocked in first, so that the judged edge brings Q down
-            waves[model.data].to(time, 1, EDGE)
-            waves[model.clock].to(time + 0.5, 1, EDGE)
-            waves[model.clock].to(time + 0.5 + period / 2, 0, EDGE)
-            waves[model.data].to(time + 0.5 + period / 2, 0, EDGE)
-            time += period
-        edge = time + 1.0 + slew + abs(listed) + SETUP_SCAN * SETUP_STEP
+        waves = {pin: Wave(level) for pin, level in levels.items()}
         data = edge - offset if kind == "setup" else edge + offset
         waves[model.data].to(data - slew / 2, 1, slew)
         waves[model.clock].to(edge - slew / 2, 1, slew)
-        nets = deck.add(waves, {"Q": LOADS[0], "Q_N": LOADS[0]})
+        nets = deck.add(waves, {"Q": LOADS[0], "Q_N": LOADS[0]}, start=runner.start(state, levels))
         deck.measure(f"q_{k}", f"when v({nets['Q']})={vdd / 2:g} {'rise' if captured else 'fall'}=1 td={edge:.6g}n")
         deck.optional.append(f"q_{k}")
-        stop = edge + 3 * delay + slew
-    values = runner.run(deck, stop)
+    values = runner.run(deck, edge + 3 * delay + slew)
     delays = [math.inf if values[f"q_{k}"] is None else values[f"q_{k}"] * 1e9 - edge for k in range(SETUP_SCAN)]
     return crossing(offsets, delays, PUSHOUT * delay, kind)
 
@@ -211,11 +211,12 @@ def setup_hold_rows(out, corner, library):
     runner = Runner(spec, corner, Path(out) / "extracted" / f"{FLOP}.spice",
                     Path(out) / "crosscheck" / corner.name / FLOP)
     slew = SLEWS[CONSTRAINT[POINT]]
+    write_states(runner, model)
     rows = []
     for kind, edge in (("setup", "cell_rise"), ("hold", "cell_fall")):
         listed = table(library, FLOP, "D", f"{kind}_rising", "rise_constraint")[POINT][POINT]
         delay = table(library, FLOP, "Q", "rising_edge", edge)[CONSTRAINT[POINT]][0]
-        found = pushout_scan(runner, model, kind, listed, slew, delay, 2 * (delay + slew) + 2.0)
+        found = pushout_scan(runner, model, kind, listed, slew, delay)
         rows.append((f"{kind} of D rising to CLK, slews {slew:g} ns, at {PUSHOUT:g} x clock-to-Q", listed * 1e3,
                      found * 1e3, "ps", abs(listed - found) * 1e3 <= SETUP_PS))
     return rows
@@ -241,7 +242,7 @@ def run(out, corner):
         gate = pool.submit(fo4_rows, out, corner, library)
         flop = pool.submit(setup_hold_rows, out, corner, library)
         rows = [(f"{kind} of RESET_N to CLK, slews {slew:g} ns", limits[kind], job.result(), "ns",
-                 0 <= limits[kind] - job.result() <= MARGIN_NS) for kind, job in scans.items()]
+                 placed(limits[kind], job.result())) for kind, job in scans.items()]
         found = spent.result()
         gate_rows = gate.result()
     rows.append((f"Q rise energy from CLK, slew {SLEWS[2]:g} ns, load {load * 1000:g} fF", listed, found, "pJ",

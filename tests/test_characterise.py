@@ -747,14 +747,15 @@ def test_when_of_flip_flop_without_clock():
 # STATES BY .NODESET
 @pytest.mark.parametrize("state, levels, moves", [
     ({"IQ": 1}, {"D": 0, "CLK": 1, "RESET_N": 1}, 2),
-    ({"IQ": 0}, {"D": 1, "CLK": 1, "RESET_N": 1}, 3),
+    ({"IQ": 0}, {"D": 1, "CLK": 1, "RESET_N": 1}, 2),
+    ({"IQ": 0}, {"D": 0, "CLK": 0, "RESET_N": 1}, 0),
     ({"IQ": 0}, {"D": 1, "CLK": 0, "RESET_N": 0}, 1),
 ])
 def test_reach_of_flip_flop(state, levels, moves):
     model = Model(FLIP_FLOP)
     first, found = characterise.reach(model, state, levels)
     assert len(found) == moves
-    at, where = first, characterise.written(model)
+    at, where = first, characterise.written(model, first)
     for pin, level in found:
         moved = {**where, pin: level}
         at, where = model.step(at, moved, where["CLK"]), moved
@@ -777,10 +778,21 @@ def test_start_that_the_states_deck_did_not_write(tmp_path):
         runner.start({"IQ": 1}, {"D": 1, "CLK": 0, "RESET_N": 1})
 
 
-def test_nodeset_of_an_instance(tmp_path):
+@pytest.mark.parametrize("analysis, card", [("tran", ".nodeset"), ("dc", ".nodeset")])
+def test_start_of_an_instance(analysis, card):
     deck = characterise.Deck("qu_hv_inv_1", ["A", "Y", "VDD", "VSS"], TYPICAL, NETLIST, "test")
+    deck.analysis = analysis
     deck.add({"A": Wave(1)}, start={"n1": 3.3, "n2": 0.0})
-    assert ".nodeset v(xdut0.n1)=3.3 v(xdut0.n2)=0" in deck.lines
+    assert f"{card} v(xdut0.n1)=3.3 v(xdut0.n2)=0" in deck.lines
+
+
+@pytest.mark.parametrize("state, data", [({"IQ": 0}, 0), ({"IQ": 1}, 1)])
+def test_write_raises_data_only_to_clock_a_one_in(state, data):
+    model = Model(FLIP_FLOP)
+    script = characterise.Script(model, 1.0)
+    script.write(state)
+    assert script.waves["D"].level == data == characterise.written(model, state)["D"]
+    assert script.waves["RESET_N"].level == 1 and script.waves["CLK"].level == 0
 
 
 # OPTIONAL MEASURES

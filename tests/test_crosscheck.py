@@ -129,6 +129,7 @@ def second_simulation(tmp_path, monkeypatch):
         monkeypatch.setattr(crosscheck, "scan",
                             lambda runner, model, kind, centre, *rest: centre - early.get(kind, 0.0))
         monkeypatch.setattr(crosscheck, "energy", lambda *args: found)
+        monkeypatch.setattr(crosscheck, "write_states", lambda runner, model: None)
         monkeypatch.setattr(crosscheck, "pushout_scan",
                             lambda runner, model, kind, listed, *rest: listed - early.get(kind, 0.0))
         (tmp_path / "ngspice.log").write_text(_logged() if log is None else log)
@@ -152,7 +153,7 @@ def test_run_reads_the_figures(second_simulation):
 
 # early is how far the scanned boundary lies before the Liberty limit
 @pytest.mark.parametrize("early, agrees", [
-    (0.0, True), (0.049, True), (0.051, False), (-0.001, False),
+    (0.0, True), (0.049, True), (0.051, False), (-0.0019, True), (-0.0021, False),
 ])
 @pytest.mark.parametrize("kind", ["recovery", "removal"])
 def test_run_margin_of_constraint(second_simulation, kind, early, agrees):
