@@ -13,14 +13,14 @@ module qu_hv_canary_h1_g01 (D, CLK, RESET_N, Q, VDD, VSS);
     else IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.6260, 0.5845);
-    (negedge RESET_N => (Q : 1'b0)) = 0.2729;
-    $setuphold(posedge CLK, D, 0.0407, 0.1778);
-    $recrem(posedge RESET_N, posedge CLK, -0.0564, 0.1778);
+    (posedge CLK => (Q +: D)) = (0.6236, 0.5846);
+    (negedge RESET_N => (Q : 1'b0)) = 0.2726;
+    $setuphold(posedge CLK, D, 0.0397, 0.1749);
+    $recrem(posedge RESET_N, posedge CLK, -0.0538, 0.1731);
 `ifndef YOSYS
-    $width(posedge CLK, 0.2665);
-    $width(negedge CLK, 0.3167);
-    $width(negedge RESET_N, 0.1829);
+    $width(posedge CLK, 0.2621);
+    $width(negedge CLK, 0.3144);
+    $width(negedge RESET_N, 0.1850);
 `endif
   endspecify
 endmodule

@@ -13,14 +13,14 @@ module qu_hv_canary_h1_g05 (D, CLK, RESET_N, Q, VDD, VSS);
     else IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (1.0958, 0.5666);
-    (negedge RESET_N => (Q : 1'b0)) = 0.2126;
-    $setuphold(posedge CLK, D, 0.0335, 0.1303);
-    $recrem(posedge RESET_N, posedge CLK, -0.1829, 0.2143);
+    (posedge CLK => (Q +: D)) = (1.0935, 0.5667);
+    (negedge RESET_N => (Q : 1'b0)) = 0.2124;
+    $setuphold(posedge CLK, D, 0.0284, 0.1280);
+    $recrem(posedge RESET_N, posedge CLK, -0.1919, 0.2118);
 `ifndef YOSYS
-    $width(posedge CLK, 0.6965);
-    $width(negedge CLK, 0.2824);
-    $width(negedge RESET_N, 0.1953);
+    $width(posedge CLK, 0.6921);
+    $width(negedge CLK, 0.2741);
+    $width(negedge RESET_N, 0.1940);
 `endif
   endspecify
 endmodule

@@ -13,14 +13,14 @@ module qu_hv_canary_h1_g10 (D, CLK, RESET_N, Q, VDD, VSS);
     else IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (2.6556, 0.6500);
-    (negedge RESET_N => (Q : 1'b0)) = 0.1901;
-    $setuphold(posedge CLK, D, -0.0001, 0.1512);
-    $recrem(posedge RESET_N, posedge CLK, -0.2000, 0.2261);
+    (posedge CLK => (Q +: D)) = (2.6518, 0.6500);
+    (negedge RESET_N => (Q : 1'b0)) = 0.1897;
+    $setuphold(posedge CLK, D, -0.0028, 0.1468);
+    $recrem(posedge RESET_N, posedge CLK, -0.2109, 0.2122);
 `ifndef YOSYS
-    $width(posedge CLK, 2.6390);
-    $width(negedge CLK, 0.3775);
-    $width(negedge RESET_N, 0.2362);
+    $width(posedge CLK, 2.6133);
+    $width(negedge CLK, 0.3672);
+    $width(negedge RESET_N, 0.2343);
 `endif
   endspecify
 endmodule

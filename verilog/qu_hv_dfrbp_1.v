@@ -15,16 +15,16 @@ module qu_hv_dfrbp_1 (D, CLK, RESET_N, Q, Q_N, VDD, VSS);
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.5716, 0.5982);
-    (negedge RESET_N => (Q : 1'b0)) = 0.1902;
-    (posedge CLK => (Q_N -: D)) = (0.4724, 0.3524);
-    (negedge RESET_N => (Q_N : 1'b1)) = 0.5100;
-    $setuphold(posedge CLK, D, 0.0720, 0.3215);
-    $recrem(posedge RESET_N, posedge CLK, -0.1403, 0.2080);
+    (posedge CLK => (Q +: D)) = (0.5689, 0.5983);
+    (negedge RESET_N => (Q : 1'b0)) = 0.1899;
+    (posedge CLK => (Q_N -: D)) = (0.4724, 0.3508);
+    (negedge RESET_N => (Q_N : 1'b1)) = 0.5132;
+    $setuphold(posedge CLK, D, 0.0711, 0.3147);
+    $recrem(posedge RESET_N, posedge CLK, -0.1398, 0.2023);
 `ifndef YOSYS
-    $width(posedge CLK, 0.3190);
-    $width(negedge CLK, 0.2634);
-    $width(negedge RESET_N, 0.1830);
+    $width(posedge CLK, 0.3164);
+    $width(negedge CLK, 0.2586);
+    $width(negedge RESET_N, 0.1831);
 `endif
   endspecify
 endmodule

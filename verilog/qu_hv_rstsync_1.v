@@ -16,13 +16,13 @@ module qu_hv_rstsync_1 (CLK, RESET_N, Q, VDD, VSS);
     else IQ2 <= IQ1;
   assign Q = IQ2;
   specify
-    (posedge CLK => (Q : 1'b1)) = 0.5309;
-    (negedge RESET_N => (Q : 1'b0)) = 0.1870;
-    $recrem(posedge RESET_N, posedge CLK, -0.3989, 0.4064);
+    (posedge CLK => (Q : 1'b1)) = 0.5304;
+    (negedge RESET_N => (Q : 1'b0)) = 0.1847;
+    $recrem(posedge RESET_N, posedge CLK, -0.4006, 0.4008);
 `ifndef YOSYS
-    $width(posedge CLK, 0.2766);
-    $width(negedge CLK, 0.5319);
-    $width(negedge RESET_N, 0.1689);
+    $width(posedge CLK, 0.2751);
+    $width(negedge CLK, 0.5280);
+    $width(negedge RESET_N, 0.1632);
 `endif
   endspecify
 endmodule
