@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. Their cases were worked with the kit's rules and with small ngspice runs on sg13_hv test latches, not on our cells, so each figure is a first-order estimate that our own runs replace. Rows R1 to R10 come from that review. Rows R11 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R17 to R23 come from a third reading, which ran the synthesiser in a scratch copy on static CMOS netlists that it had not been developed on and on copies of the rule table with one rule moved by a grid step.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. Their cases were worked with the kit's rules and with small ngspice runs on sg13_hv test latches, not on our cells, so each figure is a first-order estimate that our own runs replace. Rows R1 to R10 come from that review. Rows R11 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R17 to R23 come from a third reading, which ran the synthesiser in a scratch copy on static CMOS netlists that it had not been developed on and on copies of the rule table with one rule moved by a grid step. Rows R24 to R26 come from a review of the characteriser's cost and of its constraint searches, which read the characteriser's records of a clean-clone CI run and the committed typical Liberty.
 
 A row whose covering part is not built yet names its row in signoff/pending.
 
@@ -129,3 +129,18 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - costs area, hides a mutation
      - The template spaces the strips by M1.b, the rule that binds there, and uses M1.e only where the longest strip Metal1 along a rail passes its parallel run. The strips moved 0.04 um towards the rails, and the row stays at 14 tracks (doc/template.md).
      - tests/test_synth.py, M1.b and M1.e each one grid step smaller and the parallel run just past the pad's width.
+   * - R24
+     - The characteriser's records projected 410.6 CPU minutes for the whole library, 205.3 minutes on 2 cores against the 20 of the plan. The constraint bisections took two thirds of qu_hv_dfrbp_1's CPU, and every instance wrote its own state by clock edges before its measured edge.
+     - blocks CI on 2 cores
+     - Each state is written once and every later instance starts in it by .nodeset; table points run in decks of their own; constraints are searched by interpolation; a canary's pin energy has one slew. The budget is measured by `make liberty` pinned to two cores.
+     - reports/characterisation.md, from the two-core run that doc/characterisation.md names; library:characterisation_budget while the projection is over.
+   * - R25
+     - A bisection's result jumps by a whole step on a tiny change of arithmetic: two hold values of qu_hv_dfrbp_1 moved by 6.3 and 11.7 ps when trtol changed, against the 1 % or 0.5 ps that rebuilt allows. Instances that share a deck share its time steps, so a grouping chosen at run time from the machine would move the results with it.
+     - wrong result on another machine
+     - Constraints are solved on a continuous figure by interpolation, ending with a bracket under 0.5 ps and read between its ends. How instances are grouped into decks is fixed in the source, chosen once from CPU seconds measured by splitting decks (doc/characterisation.md).
+     - tests/test_characterise.py: searches end within 0.5 ps of the root, a shift of the figure far below a step moves the result by as much, a last bracket just over 0.5 ps is refused; rebuilt in every CI run.
+   * - R26
+     - Removal and the width of a clear pulse have no output edge on their working side. A search on clock-to-output delay would put removal at +88 ps on the committed typical Liberty, against the +151 ps at which Q really stays low.
+     - wrong result
+     - Removal and the clear pulse width are solved on the peak of Q after the edge, for 10 % of the swing.
+     - tests/test_characterise.py, a removal search that must land where Q stays low; `make crosscheck` scans qu_hv_rstsync_1's removal in 5 ps steps.

@@ -85,7 +85,7 @@ The timing groups of qu_hv_rstsync_1 are these:
 | CLK | min_pulse_width | high and low |
 | RESET_N | min_pulse_width | low |
 
-Q rises only on a clock edge and falls only through the clear, and each delay arc has one direction. There is no setup or hold, because the cell has no data pin. Recovery and removal belong to stage 1, which decides on which edge the release enters. A violation shows on Q one edge later than in a flip-flop. The recovery and removal bisections must therefore run for two rising edges after the release and judge Q after the second.
+Q rises only on a clock edge and falls only through the clear, and each delay arc has one direction. There is no setup or hold, because the cell has no data pin. Recovery and removal belong to stage 1, which decides on which edge the release enters. A violation shows on Q one edge later than in a flip-flop. The recovery and removal searches must therefore run for two rising edges after the release and judge Q after the second.
 
 The Verilog model has a reg for each group and one always block for each reg:
 
