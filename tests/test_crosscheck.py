@@ -130,6 +130,8 @@ def second_simulation(tmp_path, monkeypatch):
                             lambda runner, model, kind, centre, *rest: centre - early.get(kind, 0.0))
         monkeypatch.setattr(crosscheck, "energy", lambda *args: found)
         monkeypatch.setattr(crosscheck, "write_states", lambda runner, model: None)
+        (tmp_path / "empty_pending").write_text("# OPEN ITEMS\n")
+        monkeypatch.setattr(crosscheck, "PENDING", tmp_path / "empty_pending")
         monkeypatch.setattr(crosscheck, "pushout_scan",
                             lambda runner, model, kind, listed, *rest: listed - early.get(kind, 0.0))
         (tmp_path / "ngspice.log").write_text(_logged() if log is None else log)
@@ -152,15 +154,22 @@ def test_run_reads_the_figures(second_simulation):
 
 
 # early is how far the scanned boundary lies before the Liberty limit
+def _rows(second_simulation, kind, early, other):
+    """Rows of run with one figure's scan moved by early, keyed by the figure's first word; the
+    other figure of its pair still agrees."""
+    rows = {row[0].split()[0]: row for row in crosscheck.run(*second_simulation({kind: early}))}
+    assert rows[other][4] is True
+    return rows
+
+
 @pytest.mark.parametrize("early, agrees", [
-    (0.0, True), (0.049, True), (0.051, False), (-0.0019, True), (-0.0021, False),
+    (0.0, True), (0.049, True), (0.051, False), (-0.001, False),
 ])
 @pytest.mark.parametrize("kind", ["recovery", "removal"])
 def test_run_margin_of_constraint(second_simulation, kind, early, agrees):
-    rows = {row[0].split()[0]: row for row in crosscheck.run(*second_simulation({kind: early}))}
-    other = "removal" if kind == "recovery" else "recovery"
+    rows = _rows(second_simulation, kind, early, "removal" if kind == "recovery" else "recovery")
     assert rows[kind][4] is agrees
-    assert rows[other][4] is True
+    assert rows[kind][5] == f"crosscheck:{kind}:{CELL}"
 
 
 @pytest.mark.parametrize("ratio, agrees", [
@@ -326,11 +335,34 @@ def test_fo4_deck_in_ngspice(tmp_path):
                                            (0.0021, False), (-0.0021, False)])
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_run_setup_and_hold_within_2_ps(second_simulation, kind, early, agrees):
-    rows = {row[0].split()[0]: row for row in crosscheck.run(*second_simulation({kind: early}))}
-    other = "hold" if kind == "setup" else "setup"
+    rows = _rows(second_simulation, kind, early, "hold" if kind == "setup" else "setup")
     assert rows[kind][4] is agrees
-    assert rows[other][4] is True
     assert rows[kind][0].startswith(f"{kind} of D rising to CLK, slews 0.4 ns, at 1.1 x clock-to-Q")
+
+
+# MISSES LISTED IN SIGNOFF/PENDING
+@pytest.mark.parametrize("early, rows, status, word", [
+    (0.0, [], 0, "yes"),
+    (-0.001, [], 1, "no"),
+    (-0.001, [f"crosscheck:removal:{CELL}  one step short"], 0, f"no, listed in signoff/pending as crosscheck:removal:{CELL}"),
+    (0.0, [f"crosscheck:removal:{CELL}  one step short"], 1, f"yes, listed in signoff/pending as crosscheck:removal:{CELL}"),
+    (0.0, ["crosscheck:removal:nokit_cell  no such figure"], 1, "yes"),
+])
+def test_main_with_misses_listed(second_simulation, monkeypatch, capsys, early, rows, status, word):
+    out, _ = second_simulation({"removal": early})
+    (out / "pending").write_text("\n".join(["# OPEN ITEMS", "library:cell:nokit  not drawn", *rows]) + "\n")
+    monkeypatch.setattr(crosscheck, "PENDING", out / "pending")
+    assert crosscheck.main(["crosscheck", str(out)]) == status
+    line = next(line for line in (out / "reports" / "crosscheck.md").read_text().splitlines()
+                if line.startswith("| removal"))
+    assert line.endswith(f"| {word} |")
+
+
+def test_main_without_the_list_of_open_items(second_simulation, monkeypatch):
+    out, _ = second_simulation()
+    monkeypatch.setattr(crosscheck, "PENDING", out / "nothing")
+    with pytest.raises(CharError, match="no list of open items"):
+        crosscheck.main(["crosscheck", str(out)])
 
 
 SCANNED = [0.045 + 0.001 * k for k in range(11)]

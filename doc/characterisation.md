@@ -117,13 +117,12 @@ signoff's arcs check simulates every delay and slew table at one grid point, the
 
 `make crosscheck` simulates those three figures a second time, at the typical corner, in decks of its own, and with them one setup and one hold point of qu_hv_dfrbp_1, against the continuous search, and the FO4 figure of qu_hv_nand2_1, which is read between table points:
 
-- Recovery and removal are scanned in 21 release offsets of 1 ps around the Liberty value, and Q is read 3 ns after the second clock edge, with no push-out rule. The Liberty value must lie within 2 ps before, or at most 50 ps past, the first offset from which every offset passes, and a scan that does not change state within its 20 ps fails. A factor of 2, a sign error or the wrong clock edge moves the limit by far more than that. Both limits of qu_hv_rstsync_1 lie where its first stage turns metastable, and the search now gives that boundary itself rather than the passing end of a bisection bracket, so it may lie on either side of the scan's 1 ps step. Until this change the scan ran in 5 ps steps and the Liberty value had to lie at or past the first passing offset. In `make crosscheck` on the committed Liberty (the two-core run of 89e959f), recovery lay on the scan's boundary and removal 1.0 ps before it, and setup and hold lay 1.0 and 0.9 ps from their scans' crossings (reports/crosscheck.md).
-
+- Recovery and removal are scanned in 21 release offsets of 1 ps around the Liberty value, and Q is read 3 ns after the second clock edge, with no push-out rule. The Liberty value must lie at or at most 50 ps past the first offset from which every offset passes, and a scan that does not change state within its 20 ps fails. Until this change the scan ran in 5 ps steps. A factor of 2, a sign error or the wrong clock edge moves the limit by far more than that. Both limits of qu_hv_rstsync_1 lie where its first stage turns metastable, and the search now gives that boundary itself rather than the passing end of a bisection bracket. In `make crosscheck` on the committed Liberty (the two-core run of 89e959f), recovery lay on the scan's boundary, and removal 1.0 ps short of it: 0.4008 against 0.4018 ns. That miss stays in signoff/pending as crosscheck:removal:qu_hv_rstsync_1. A row of the crosscheck that disagrees fails the stage unless signoff/pending lists it, and a listed row that agrees fails it too. Setup and hold lay 1.0 and 0.9 ps from their scans' crossings (reports/crosscheck.md).
 - The energy of the clock edge that raises Q is measured in one instance with its own window. It must agree with Liberty within 10 %.
 - Setup and hold of D's rising edge of qu_hv_dfrbp_1, at the middle point of their tables (0.4 ns on D and CLK), are scanned in 21 data offsets of 1 ps around the Liberty value, with no search. Each instance starts in its state from the characteriser's states decks, as the searched instances do, because the floating node above moves these figures by up to 7 ps with the way the state was reached. The offset where clock-to-output delay crosses 1.1 times the Liberty's light-load delay is read between the two offsets beside it. The Liberty value must lie within 2 ps of it. A factor of 2, a swapped sense or a swapped edge moves the crossing far out of the scan, which then fails.
 - The FO4 rise and fall of qu_hv_nand2_1 from its slower input are simulated with a straight ramp of the inverter's FO4 slew into a capacitor of the FO4 load, and must agree within 5 % with the values that `python -m quiet_canary.fo4 gates` interpolates from the typical Liberty. The rise and fall differ by more than that bound, so a swapped edge fails.
 
-The results are in reports/crosscheck.md, and the stage fails CI when they disagree.
+The results are in reports/crosscheck.md, and the stage fails CI when a figure disagrees that signoff/pending does not list.
 
 ## Budget
 

@@ -4,7 +4,7 @@
 | figure | Liberty | second simulation | unit | agrees |
 |---|---|---|---|---|
 | recovery of RESET_N to CLK, slews 0.4 ns | -0.4006 | -0.4006 | ns | yes |
-| removal of RESET_N to CLK, slews 0.4 ns | 0.4008 | 0.4018 | ns | yes |
+| removal of RESET_N to CLK, slews 0.4 ns | 0.4008 | 0.4018 | ns | no, listed in signoff/pending as crosscheck:removal:qu_hv_rstsync_1 |
 | Q rise energy from CLK, slew 0.4 ns, load 12 fF | 0.4686 | 0.4591 | pJ | yes |
 | setup of D rising to CLK, slews 0.4 ns, at 1.1 x clock-to-Q | 19.75 | 20.75 | ps | yes |
 | hold of D rising to CLK, slews 0.4 ns, at 1.1 x clock-to-Q | 177.2 | 178.1 | ps | yes |
