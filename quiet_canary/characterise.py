@@ -437,18 +437,17 @@ class Model:
 
 
 class Script:
-    """Waves of one instance, laid out along a time cursor. An aligned edge takes at least pad,
-    so that the instances of one deck switch together and share the simulator's short steps."""
+    """Waves of one instance, laid out along a time cursor."""
 
-    def __init__(self, model, window, spec=None, pad=0.0):
-        self.model, self.window, self.pad = model, window, pad
+    def __init__(self, model, window, spec=None):
+        self.model, self.window = model, window
         self.waves = {pin: Wave(0) for pin in inputs(spec or model.spec)}
         self.time = 0.2
 
-    def set(self, pin, level, slew=EDGE, wait=None, aligned=False):
+    def set(self, pin, level, slew=EDGE, wait=None):
         start = self.time
         self.waves[pin].to(start, level, slew)
-        self.time = start + (max(slew, self.pad) if aligned else slew) + (self.window if wait is None else wait)
+        self.time = start + slew + (self.window if wait is None else wait)
         return start
 
     def pulse(self, pin, level, width):
@@ -595,12 +594,12 @@ def clock_table(runner, model, loads):
                 if script.waves[pin].level != level:
                     script.set(pin, level, wait=SETTLE)
         events = []
-        start = script.set(model.clock, 1, slew, aligned=True)
+        start = script.set(model.clock, 1, slew)
         events.append(("up", start, script.time, output_edges(model, states[-2], states[-1])))
-        script.set(model.clock, 0, slew, aligned=True)
+        script.set(model.clock, 0, slew)
         if model.data:
             script.set(model.data, 0, wait=SETTLE)
-            start = script.set(model.clock, 1, slew, aligned=True)
+            start = script.set(model.clock, 1, slew)
             events.append(("down", start, script.time, output_edges(model, states[-1], states[0])))
         nets = deck.add(script.waves, loaded(model, load), start=runner.start(states[-2], levels) if started else None)
         return nets, events, script.time
