@@ -143,4 +143,4 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - Removal and the width of a clear pulse have no output edge on their working side. A search on clock-to-output delay would put removal at +88 ps on the committed typical Liberty, against the +151 ps at which Q really stays low.
      - wrong result
      - Removal and the clear pulse width are solved on the peak of Q after the edge, for 10 % of the swing.
-     - tests/test_characterise.py, a removal search that must land where Q stays low; `make crosscheck` scans qu_hv_rstsync_1's removal in 5 ps steps.
+     - tests/test_characterise.py, a removal search that must land where Q stays low; `make crosscheck` scans qu_hv_rstsync_1's removal in 1 ps steps, and finds it 1.0 ps short (pending: crosscheck:removal:qu_hv_rstsync_1).
