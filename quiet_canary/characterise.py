@@ -700,12 +700,6 @@ def clear_table(runner, model, loads, window):
     return {"edges": edges, "sides": sides, "points": points}
 
 
-def slowest(points, pin, edge, rows, columns, states):
-    """At each table point, the side state whose delay is the largest, the first on a tie."""
-    return [[max(range(states), key=lambda k: (points[(s, c, k)][(pin, f"cell_{edge}")], -k))
-             for c in range(columns)] for s in range(rows)]
-
-
 # CONSTRAINT SEARCH
 class Bracket:
     """A search on a continuous figure of the offset. margin(offset) is the figure less its
