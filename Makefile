@@ -22,7 +22,7 @@ library: drawn characterise verilog
 drawn: venv
 	$(HDL_PY) cells/export.py $(BUILD)/cdl
 	$(PY) -m quiet_canary.library $(BUILD)
-	$(PY) -m quiet_canary.area $(BUILD)
+	$(PY) -m quiet_canary.views.area $(BUILD)
 
 extract: drawn
 	signoff extract $(CONFIG)
@@ -39,16 +39,16 @@ characterise: extract
 
 liberty: venv
 	rm -rf $(BUILD)/char
-	$(PY) -m quiet_canary.characterise $(BUILD)
-	$(PY) -m quiet_canary.liberty $(BUILD)
-	$(PY) -m quiet_canary.budget $(BUILD)
+	$(PY) -m quiet_canary.char.characterise $(BUILD)
+	$(PY) -m quiet_canary.views.liberty $(BUILD)
+	$(PY) -m quiet_canary.char.budget $(BUILD)
 
 verilog: venv
-	$(PY) -m quiet_canary.verilog $(BUILD)
+	$(PY) -m quiet_canary.views.verilog $(BUILD)
 
 # Second simulation of figures that signoff's arcs check does not simulate.
 crosscheck: venv
-	$(PY) -m quiet_canary.crosscheck $(BUILD)
+	$(PY) -m quiet_canary.char.crosscheck $(BUILD)
 
 # Copy the generated views over the committed ones, after a change of source.
 views: library
@@ -121,7 +121,7 @@ sizing: venv
 # The bench exports the CDL itself, so it does not wait on the drawn views.
 ratio: venv
 	$(HDL_PY) cells/export.py $(BUILD)/cdl
-	$(PY) -m quiet_canary.ratio $(BUILD)
+	$(PY) -m quiet_canary.bench.ratio $(BUILD)
 
 venv: $(VENV)/.done $(HDL_VENV)/.done
 

@@ -58,7 +58,7 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - L alone spans about 148 mV of DRV on a bare latch at tt, short of the 150 mV that ten 15 mV steps need. PMOS narrower than 0.3 um and NMOS L between 1 and 2 um move the DRV the wrong way, and grading by L alone would let the W-swap fault pass.
      - wrong result
      - W and L both rise or fall with the grade, PMOS W stays at 0.3 um or more, no NMOS L step crosses 1 to 2 um, L may reach 16 um or become a stack, and the table is scanned on the schematic at tt and ss first.
-     - The h1 table in cells/canary.py, whose rules quiet_canary/ladder.py checks in the unit tests, and its schematic scan in reports/sizing.md. canary_h1_order and canary_h0_order rows, and the grade-swap fault tests/faults/grade_swap.patch, which signoff plants in a copy with grades 01, 05 and 10 drawn and which canary_h1_order must catch.
+     - The h1 table in cells/canary.py, whose rules quiet_canary/bench/ladder.py checks in the unit tests, and its schematic scan in reports/sizing.md. canary_h1_order and canary_h0_order rows, and the grade-swap fault tests/faults/grade_swap.patch, which signoff plants in a copy with grades 01, 05 and 10 drawn and which canary_h1_order must catch.
    * - R10
      - Tau fitted in picosecond windows understates it. On a test flip-flop the decade windows from 0.1 ps to 100 ps gave 73, 57 and 28 ps against 84 and 81 ps in the femtosecond windows.
      - wrong result

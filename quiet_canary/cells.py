@@ -1,7 +1,7 @@
 import re
 from dataclasses import dataclass, field
 
-from . import fill
+from .synth import fill
 
 CANARY_NAME = re.compile(r"qu_hv_canary_(h[01])_g(\d+)$")  # bank and grade
 

@@ -3,9 +3,11 @@ import time
 from functools import partial
 from pathlib import Path
 
-from . import fill, lef, netlist, stick, synth, tap, template
+from . import template
 from .cells import CELLS
 from .rules import PROJECT, load
+from .synth import fill, netlist, stick, synthesise, tap
+from .views import lef
 
 GENERATOR = "python -m quiet_canary.library"
 DRAWN = {tap.NAME: tap.draw, **{fill.name(sites): partial(fill.draw, sites=sites) for sites in fill.SITES}}
@@ -17,10 +19,10 @@ def draw(spec, t, out):
         return DRAWN[spec.name](t.rules, t)
     cdl = out / "cdl" / f"{spec.name}.cdl"
     path = out / "sticks" / f"{spec.name}.stick"
-    text = stick.write(synth.stick_of(netlist.read(cdl, spec.name), t, spec.directions),
+    text = stick.write(synthesise.stick_of(netlist.read(cdl, spec.name), t, spec.directions),
                        f"{GENERATOR} from cdl/{spec.name}.cdl")
     path.write_text(text)
-    _, canvas = synth.layout_of(stick.read(path), t)
+    _, canvas = synthesise.layout_of(stick.read(path), t)
     return canvas
 
 

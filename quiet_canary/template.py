@@ -4,9 +4,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import fill, tap
 from . import rules as rule_table
 from .rules import PROJECT, RuleError
+from .synth import fill, tap
 
 INPUTS = PROJECT / "template" / "inputs.toml"
 SITE = "qu_hv_site"

@@ -9,10 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import spice
 from ..cells import CANARY_NAME
-from ..netlist import SynthError, statements
-from ..spice import SpiceError
+from ..char import spice
+from ..char.spice import SpiceError
+from ..corner import CornerError, specified
+from ..synth.netlist import SynthError, statements
 
 GENERATOR = "python -m quiet_canary.bench.retention"
 HERE = Path(__file__).resolve().parent
@@ -630,7 +631,7 @@ def own_run(kind, build, paths, names):
         print(f"{corner.name}: " + ", ".join(f"{name} {value:.1f}" for name, value in result.items()), flush=True)
         return record(setting, result, brackets, refused)
 
-    chosen = [corner for corner in spice.corners() if corner.name in names]
+    chosen = [corner for corner in specified() if corner.name in names]
     with ThreadPoolExecutor(max_workers=len(chosen) or 1) as pool:
         records = list(pool.map(one, chosen))
     if len(records) != len(names):
@@ -670,7 +671,7 @@ def main(argv):
                 paths = sorted((build / "sizing" / "cdl").glob("*.cdl"))
             own_run(kind, build, paths, names)
             return 0
-    except (BenchError, SpiceError) as error:
+    except (BenchError, CornerError, SpiceError) as error:
         print(f"retention: {error}", file=sys.stderr)
         return 1
     print("usage: python -m quiet_canary.bench.retention signoff | extracted BUILD [CORNER...] | "

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy
 
-from .. import spice
-from ..spice import SpiceError
+from ..char import spice
+from ..char.spice import SpiceError
 from . import retention
 from .retention import BenchError, Slot, fill
 

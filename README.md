@@ -37,8 +37,11 @@ The project needs these on the machine:
 | cells/ | Hdl21 sources of the cells and their CDL export |
 | rules/ | the rule table, with a citation for each rule |
 | template/ | design inputs of the row template and the generated template |
-| quiet_canary/ | rule loader, template, layout synthesiser (CDL reader, strips, stick diagrams, compaction, drawing), LEF writer, characteriser, Liberty and Verilog writers, the inverter ratio bench and the check of the canary sizing table |
-| quiet_canary/bench/ | the retention benches, each a Python driver with its decks as plain SPICE files |
+| quiet_canary/ | what every room uses: the rule table, the row template, the cell list, the specification's corners, and the library run that draws every cell |
+| quiet_canary/synth/ | the layout synthesiser: CDL reader, strips, stick diagrams, compaction, layout, drawing, rows, tap and fillers |
+| quiet_canary/views/ | the views: LEF, Liberty and Verilog writers, the specify block, the Liberty reader and the area report |
+| quiet_canary/char/ | the characteriser, its ngspice driver, the second simulation and the budget report |
+| quiet_canary/bench/ | the benches: retention with its cross-check, the inverter ratio, FO4 and the check of the canary sizing table; decks as plain SPICE files |
 | quiet_canary/block/ | platform assembly, the master check and the block report with its OpenSTA script |
 | cdl/, sticks/, lef/, lib/, verilog/ | generated views, each naming its generator in its first line |
 | platform/ | our ORFS platform: config.mk, the PDN and tap scripts and the inverter map, with make_tracks.tcl and template.mk from the template generator |
@@ -52,7 +55,7 @@ The project needs these on the machine:
 
 qu_hv_tap, the fillers qu_hv_fill_1, _2 and _4, the combinational cells qu_hv_inv_1, qu_hv_inv_4, qu_hv_buf_2, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_tiehi and qu_hv_tielo, and the sequential cells qu_hv_dfrbp_1, qu_hv_rstsync_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. The tap and the twelve cells with devices pass signoff's drc, abutment, lvs, pex and lef checks, and the twelve cells with devices also pass original and logic. The fillers pass drc, abutment, lvs and lef, and original leaves them out because they hold no device. The twelve cells with devices are characterised at the three corners, the canaries on a reduced grid and the wider drives with their loads scaled, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs, the grade-swap fault by canary_h1_order and the dont-use fault by the master check of `make block-synth`. The central block (doc/block.md) places and routes every row cell in our rows through OpenROAD-flow-scripts, with a clock tree of qu_hv_buf_2, and passes signoff's routed check, DRC and LVS. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
 
-The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.fo4` on lib/qu_hv_typ_3p30V_25C.lib, as the `make library` run on the tree of commit cff893c wrote it, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
+The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.bench.fo4` on lib/qu_hv_typ_3p30V_25C.lib, as the `make library` run on the tree of commit cff893c wrote it, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
 
 | cell | FO4 delay | input capacitance |
 |---|---|---|
@@ -60,7 +63,7 @@ The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner,
 | sg13g2_inv_1 (1.2 V) | 61.3 ps | 2.87 fF |
 | ratio | 2.64 | 1.53 |
 
-The two-input gates are sized so that their worst rise and worst fall over both inputs lie within 25% of qu_hv_inv_1's at the inverter's FO4 point (263.0 ps input slew, 17.52 fF load), from `python -m quiet_canary.fo4 gates lib/qu_hv_typ_3p30V_25C.lib` on the same Liberty. tests/test_fo4.py holds both gates to that bound on the committed Liberty, and `make crosscheck` simulates the NAND's two figures again.
+The two-input gates are sized so that their worst rise and worst fall over both inputs lie within 25% of qu_hv_inv_1's at the inverter's FO4 point (263.0 ps input slew, 17.52 fF load), from `python -m quiet_canary.bench.fo4 gates lib/qu_hv_typ_3p30V_25C.lib` on the same Liberty. tests/test_fo4.py holds both gates to that bound on the committed Liberty, and `make crosscheck` simulates the NAND's two figures again.
 
 | cell | W of P, N (um) | worst rise | worst fall | rise / inverter | fall / inverter |
 |---|---|---|---|---|---|

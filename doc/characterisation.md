@@ -1,6 +1,17 @@
 # Characterisation
 
-The characteriser (quiet_canary/characterise.py) drives ngspice on the netlists that `signoff extract` writes to build/extracted, with the kit's sg13_hv models (cornerMOShv.lib, sections mos_tt, mos_ss and mos_ff) at the three locked corners. quiet_canary/liberty.py writes lib/qu_hv_CORNER.lib from its records, and quiet_canary/verilog.py writes each cell's model with a specify block from the typical Liberty. `make library` runs all of it, and `make views` copies the views over the committed ones.
+The characteriser (quiet_canary/char/) drives ngspice on the netlists that `signoff extract` writes to build/extracted, with the kit's sg13_hv models (cornerMOShv.lib, sections mos_tt, mos_ss and mos_ff) at the three locked corners. quiet_canary/views/liberty.py writes lib/qu_hv_CORNER.lib from its records, and quiet_canary/views/verilog.py writes each cell's model with a specify block from the typical Liberty. `make library` runs all of it, and `make views` copies the views over the committed ones.
+
+The characteriser's modules follow its steps, and `python -m quiet_canary.char.characterise` runs them:
+
+| module | step |
+|---|---|
+| stimulus.py | table grids, search settings, input waves, decks and the runner that keeps the records |
+| logic.py | Liberty functions, side states, the combinational arcs and the reduction of points to tables |
+| sequential.py | the ff groups stepped as Liberty reads them, the states decks and the clock and clear arcs |
+| constraint.py | the constraint search: setup, hold, recovery, removal and the pulse widths |
+| pins.py | pin capacitance, pin energy and the leakage of each state |
+| characterise.py | one cell at one corner, and the run over the library |
 
 Each ngspice run has its own folder under build/char/CORNER/CELL, one thread (`set num_threads=1` in the folder's .spiceinit), and a slot of a pool that runs as many ngspice processes as there are cores. Every run uses `.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1` and a largest step of 100 ps.
 
@@ -102,10 +113,10 @@ For qu_hv_rstsync_1 the judged edge is the second after the release, as doc/sequ
 
 | view | written from | by |
 |---|---|---|
-| lib/qu_hv_CORNER.lib | build/char/CORNER/CELL.json, areas from build/lef | python -m quiet_canary.liberty |
-| verilog/CELL.v | build/lib/qu_hv_typ_3p30V_25C.lib | python -m quiet_canary.verilog |
-| reports/characterisation.md | the records in build/char | python -m quiet_canary.budget |
-| reports/crosscheck.md | build/lib and build/extracted | python -m quiet_canary.crosscheck |
+| lib/qu_hv_CORNER.lib | build/char/CORNER/CELL.json, areas from build/lef | python -m quiet_canary.views.liberty |
+| verilog/CELL.v | build/lib/qu_hv_typ_3p30V_25C.lib | python -m quiet_canary.views.verilog |
+| reports/characterisation.md | the records in build/char | python -m quiet_canary.char.budget |
+| reports/crosscheck.md | build/lib and build/extracted | python -m quiet_canary.char.crosscheck |
 
 qu_hv_rstsync_1 and the canaries carry `dont_use : true`. Its two stages are two ff groups (IQ1, IQ2), as doc/sequential.md sets out.
 
@@ -120,7 +131,7 @@ signoff's arcs check simulates every delay and slew table at one grid point, the
 - Recovery and removal are scanned in 21 release offsets of 1 ps around the Liberty value, and Q is read 3 ns after the second clock edge, with no push-out rule. The Liberty value must lie at or at most 50 ps past the first offset from which every offset passes, and a scan that does not change state within its 20 ps fails. Until this change the scan ran in 5 ps steps. A factor of 2, a sign error or the wrong clock edge moves the limit by far more than that. Both limits of qu_hv_rstsync_1 lie where its first stage turns metastable, and the search now gives that boundary itself rather than the passing end of a bisection bracket. In `make crosscheck` on the committed Liberty (the two-core run of 89e959f), recovery lay on the scan's boundary, and removal 1.0 ps short of it: 0.4008 against 0.4018 ns. That miss stays in signoff/pending as crosscheck:removal:qu_hv_rstsync_1. A row of the crosscheck that disagrees fails the stage unless signoff/pending lists it, and a listed row that agrees fails it too. Setup and hold lay 1.0 and 0.9 ps from their scans' crossings (reports/crosscheck.md).
 - The energy of the clock edge that raises Q is measured in one instance with its own window. It must agree with Liberty within 10 %.
 - Setup and hold of D's rising edge of qu_hv_dfrbp_1, at the middle point of their tables (0.4 ns on D and CLK), are scanned in 21 data offsets of 1 ps around the Liberty value, with no search. Each instance starts in its state from the characteriser's states decks, as the searched instances do, because the floating node above moves these figures by up to 7 ps with the way the state was reached. The offset where clock-to-output delay crosses 1.1 times the Liberty's light-load delay is read between the two offsets beside it. The Liberty value must lie within 2 ps of it. A factor of 2, a swapped sense or a swapped edge moves the crossing far out of the scan, which then fails.
-- The FO4 rise and fall of qu_hv_nand2_1 from its slower input are simulated with a straight ramp of the inverter's FO4 slew into a capacitor of the FO4 load, and must agree within 5 % with the values that `python -m quiet_canary.fo4 gates` interpolates from the typical Liberty. The rise and fall differ by more than that bound, so a swapped edge fails.
+- The FO4 rise and fall of qu_hv_nand2_1 from its slower input are simulated with a straight ramp of the inverter's FO4 slew into a capacitor of the FO4 load, and must agree within 5 % with the values that `python -m quiet_canary.bench.fo4 gates` interpolates from the typical Liberty. The rise and fall differ by more than that bound, so a swapped edge fails.
 
 The results are in reports/crosscheck.md, and the stage fails CI when a figure disagrees that signoff/pending does not list.
 

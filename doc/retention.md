@@ -138,7 +138,7 @@ retention_check also bisects qu_hv_dfrbp_1 for both held values with the hold do
 
 ## Canary sizing
 
-An h1 canary is qu_hv_dfrbp_1 without Q_N and with its slave latch skewed against a held 1 on both halves. The pull-up of slave (mp_slave_hold, mp_slave_clock) and the pull-down of slave_n (mn_slave_nand, mn_slave_reset) are weak devices, narrow and longer than the minimum. The devices that leak against them (mn_slave_clock and mn_slave_hold on slave, mp_slave_nand and mp_slave_reset on slave_n) are wide at L = 0.45 um. Both halves are skewed so that a canary that has lost its 1 also powers up to 0 and fails to its own side, and so that the ladder spans about 135 mV within eight times the flip-flop's widths. The table is H1 in cells/canary.py, and quiet_canary/ladder.py checks its rules in the unit tests.
+An h1 canary is qu_hv_dfrbp_1 without Q_N and with its slave latch skewed against a held 1 on both halves. The pull-up of slave (mp_slave_hold, mp_slave_clock) and the pull-down of slave_n (mn_slave_nand, mn_slave_reset) are weak devices, narrow and longer than the minimum. The devices that leak against them (mn_slave_clock and mn_slave_hold on slave, mp_slave_nand and mp_slave_reset on slave_n) are wide at L = 0.45 um. Both halves are skewed so that a canary that has lost its 1 also powers up to 0 and fails to its own side, and so that the ladder spans about 135 mV within eight times the flip-flop's widths. The table is H1 in cells/canary.py, and quiet_canary/bench/ladder.py checks its rules in the unit tests.
 
 | grade | weak W, um | weak L, um | strong NMOS W, um | strong PMOS W, um |
 |---|---|---|---|---|

@@ -111,7 +111,7 @@ Both models agree with the transistors for these reasons:
 
 ## Probe
 
-We probed the modelling once with signoff 1.6c in a scratch folder outside the repository, with a configuration of kind models (kit ihp-sg13g2, the three corners of the specification without including the locked file, schematic cdl/qu_hv_rstsync_1.cdl, Verilog from quiet_canary/verilog.py). The trial Liberty covered the typical corner only, with the groups and arcs above and rough numbers in its tables. The command was `signoff run probe.toml --only logic,liberty -v`.
+We probed the modelling once with signoff 1.6c in a scratch folder outside the repository, with a configuration of kind models (kit ihp-sg13g2, the three corners of the specification without including the locked file, schematic cdl/qu_hv_rstsync_1.cdl, Verilog from quiet_canary/views/verilog.py). The trial Liberty covered the typical corner only, with the groups and arcs above and rough numbers in its tables. The command was `signoff run probe.toml --only logic,liberty -v`.
 
 | item | result |
 |---|---|
