@@ -56,9 +56,9 @@ The NWell of qu_hv_fill_1 is narrower than NW.a (0.62 um) on its own. It only pa
 
 ## Inverter P to N ratio
 
-qu_hv_inv_1 has Wn = 0.74 um and L = 0.45 um, and we give it Wp = 1.19 um, a P to N ratio of 1.61. This is the widest P device that the P strip holds in one finger. The ratio is chosen from one DC run and one FO4 run of the schematic at tt, 3.3 V and 25 C. Both come from `make ratio`, which runs `python -m quiet_canary.bench.ratio` on the exported CDL and writes reports/inverter_ratio.md.
+qu_hv_inv_1 has Wn = 0.74 um and L = 0.45 um, and we give it Wp = 1.19 um, a P to N ratio of 1.61. It was the widest P device that the P strip held in one finger when the ratio was chosen. Since the template spaces the strips by M1.b, the P strip holds 1.23 um, no width of the sweep lies between 1.19 and 1.23 um, and the choice is the same (reports/inverter_ratio.md, from `make ratio` on commit 4ea1fa2). The ratio is chosen from one DC run and one FO4 run of the schematic at tt, 3.3 V and 25 C. Both come from `make ratio`, which runs `python -m quiet_canary.bench.ratio` on the exported CDL and writes reports/inverter_ratio.md.
 
-The mean FO4 delay is almost flat over the middle of the sweep. It stays between 157.3 and 158.0 ps from 0.93 to 1.48 um, and 1.19 um is only 6 fs faster than 1.12 um. The least delay alone cannot decide between the unfolded widths, and the rule therefore takes the least mean FO4 delay among the widths that fit the P strip unfolded, counts every width within 1% of it as equally fast, and of these chooses the one whose VM lies nearest VDD/2. Going from the provisional 1.12 um to 1.19 um costs no area, because the row height already gives the P strip 1.19 um.
+The mean FO4 delay is almost flat over the middle of the sweep. It stays between 157.3 and 158.0 ps from 0.93 to 1.48 um, and 1.19 um is only 6 fs faster than 1.12 um. The least delay alone cannot decide between the unfolded widths, and the rule therefore takes the least mean FO4 delay among the widths that fit the P strip unfolded, counts every width within 1% of it as equally fast, and of these chooses the one whose VM lies nearest VDD/2. Going from the provisional 1.12 um to 1.19 um costs no area, because the row height already gives the P strip more than 1.19 um.
 
 | Wp (um) | fingers | VM (V) | tpLH (ps) | tpHL (ps) | mean FO4 (ps) |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 # Inverter P to N ratio
 
-The runs simulate the schematic of qu_hv_inv_1 at tt, 3.3 V and 25 C with the kit's cornerMOShv.lib (mos_tt). Wn is 0.74 um and L is 0.45 um. Only Wp is swept, in copies of the exported subcircuit, which carries Wp = 1.19 um. A Wp above the P strip's 1.19 um is folded into the fewest fingers (ng) that fit the strip. Every ngspice run has its own folder under build/ratio/. Only the tt corner was run. The schematic has no wiring, and its diffusion areas are the kit's estimates from w and ng.
+The runs simulate the schematic of qu_hv_inv_1 at tt, 3.3 V and 25 C with the kit's cornerMOShv.lib (mos_tt). Wn is 0.74 um and L is 0.45 um. Only Wp is swept, in copies of the exported subcircuit, which carries Wp = 1.19 um. A Wp above the P strip's 1.23 um is folded into the fewest fingers (ng) that fit the strip. Every ngspice run has its own folder under build/ratio/. Only the tt corner was run. The schematic has no wiring, and its diffusion areas are the kit's estimates from w and ng.
 
 ## DC run
 
@@ -51,6 +51,6 @@ In build/ratio/op every variant has its input tied to its output, and its .op vo
 
 ## Choice
 
-Among the widths that fit the P strip unfolded (up to 1.19 um), those within 1% of the least mean FO4 delay count as equally fast, and of these the one with VM nearest VDD/2 is chosen. The least delay alone points at 1.19 um, 6 fs ahead of 1.12 um.
+Among the widths that fit the P strip unfolded (up to 1.23 um), those within 1% of the least mean FO4 delay count as equally fast, and of these the one with VM nearest VDD/2 is chosen. The least delay alone points at 1.19 um, 6 fs ahead of 1.12 um.
 
 Chosen: Wp = 1.19 um (Wp/Wn = 1.61), mean FO4 delay 157.4 ps, VM 1.437 V.
