@@ -3,7 +3,7 @@ import math
 
 from .logic import evaluate, inputs, outputs, worst
 from .stimulus import (EDGE, HIGH, LEAVES, LOW, NARROWEST, NEAR, OFFSETS, OPENING, PUSHOUT, ROUNDS, SEARCH,
-                     SETTLE, TOLERANCE, CharError, Wave)
+                       SETTLE, TOLERANCE, WIDENINGS, CharError, Wave)
 from .sequential import Script, clear_sides, loaded, ready
 
 
@@ -100,12 +100,26 @@ class Bracket:
         return self.low + self.width * low / (low - high)
 
 
-def solve(where, low, high, simulate, rounds=ROUNDS):
-    """Least working offset in low to high; simulate(number, offsets) gives their margins."""
+def solve(where, low, high, simulate, rounds=ROUNDS, widenings=WIDENINGS):
+    """Least working offset in low to high; simulate(number, offsets) gives their margins. A first
+    bracket whose ends agree is widened by its own width on the side that should have changed,
+    because a slow input edge moves the boundary past a bracket set by the delay alone."""
     bracket = Bracket(where, low, high)
     offsets = bracket.first()
     for number in range(rounds):
-        bracket.take(offsets, simulate(number, offsets))
+        margins = simulate(number, offsets)
+        if not bracket.samples and widenings:
+            ends = dict(zip(offsets, margins))
+            works = [ends[x] is not None and ends[x] <= 0 for x in (bracket.low, bracket.high)]
+            fails = [ends[x] is not None and ends[x] > 0 for x in (bracket.low, bracket.high)]
+            if all(works) or all(fails):
+                widenings -= 1
+                width = bracket.width
+                bracket = Bracket(where, bracket.low - width, bracket.high) if all(works) else \
+                    Bracket(where, bracket.low, bracket.high + width)
+                offsets = bracket.first()
+                continue
+        bracket.take(offsets, margins)
         if bracket.done:
             return bracket.value()
         offsets = bracket.next()
@@ -179,10 +193,12 @@ class Timing:
 
 def setup_hold(runner, timing, kind):
     """setup_rising or hold_rising of the data pin, rise and fall constraints on the grid's points:
-    the data offset at which clock-to-output delay has grown by PUSHOUT."""
+    the data offset at which clock-to-output delay has grown by PUSHOUT. A cell of n stages shows
+    the captured value on its output n edges later, and that edge is judged."""
     model = timing.model
     slews, positions = runner.grid.slews, runner.grid.constraint
     light = loaded(model, runner.grid.loads[0])
+    stages = len(model.flops)
     brackets = {}
     for data, clock, new in itertools.product(positions, positions, (1, 0)):
         d = timing.delay(clock, new if kind == "setup" else 1 - new)
@@ -203,11 +219,16 @@ def setup_hold(runner, timing, kind):
             edge = script.time - low + data_slew / 2 + clock_slew / 2
             data_start = edge + value - data_slew / 2
         script.waves[model.data].to(data_start, new, data_slew)
-        script.waves[model.clock].to(edge - clock_slew / 2, 1, clock_slew)
+        period = high - low + data_slew + clock_slew + timing.window
+        edges = [edge + n * period for n in range(stages)]
+        for at in edges[:-1]:
+            script.waves[model.clock].to(at - clock_slew / 2, 1, clock_slew)
+            script.waves[model.clock].to(at + period / 2 - clock_slew / 2, 0, clock_slew)
+        script.waves[model.clock].to(edges[-1] - clock_slew / 2, 1, clock_slew)
         d = timing.delay(clock, captured)
-        end = max(edge + PUSHOUT * d, data_start + data_slew) + timing.window
+        end = max(edges[-1] + PUSHOUT * d, data_start + data_slew) + timing.window
         nets = deck.add(script.waves, light, start=runner.start(state, levels))
-        return pushed(deck, nets, timing.output, captured, edge, PUSHOUT * d, end), end
+        return pushed(deck, nets, timing.output, captured, edges[-1], PUSHOUT * d, end), end
 
     found = search(runner, f"{kind} of {model.data}", brackets, place)
     return {"rise_constraint": {(data, clock): found[(data, clock, 1)] for data, clock in
@@ -273,8 +294,8 @@ def pulse_widths(runner, timing):
     d = timing.delay(0, 1)
     keys = ["clock_high", "clock_low"] + [("clear_low", k) for k in range(len(sides))]
     brackets = {key: (NARROWEST, 3 * d) for key in keys}
-    first = states[-3] if len(states) > 2 else states[0]
-    before_low = model.step(first, {**ready(model), model.clock: 1} | ({model.data: 0} if model.data else {}), 0)
+    # one edge short of the last state, so the rising end of a low pulse moves the output
+    before_low = states[-2]
 
     def place(deck, key, value):
         script = Script(model, timing.window)

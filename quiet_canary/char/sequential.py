@@ -215,9 +215,20 @@ def clock_table(runner, model, loads):
         events.append(("up", start, script.time, output_edges(model, states[-2], states[-1])))
         script.set(model.clock, 0, slew)
         if model.data:
+            # data 0 reaches the outputs of a cell of n stages on the n-th edge
             script.set(model.data, 0, wait=SETTLE)
-            start = script.set(model.clock, 1, slew)
-            events.append(("down", start, script.time, output_edges(model, states[-1], states[0])))
+            state, low = states[-1], {**levels, model.data: 0, model.clock: 1}
+            for _ in model.flops:
+                start = script.set(model.clock, 1, slew)
+                after = model.step(state, low, 0)
+                edges = output_edges(model, state, after)
+                if edges:
+                    events.append(("down", start, script.time, edges))
+                    break
+                state = after
+                script.set(model.clock, 0, slew)
+            else:
+                raise CharError(f"{model.spec.name}: data 0 never reaches an output")
         nets = deck.add(script.waves, loaded(model, load), start=runner.start(states[-2], levels) if started else None)
         return nets, events, script.time
 

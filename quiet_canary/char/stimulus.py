@@ -13,6 +13,7 @@ CONSTRAINT = (0, 2, 4)                       # positions in SLEWS of the 3 x 3 t
 PUSHOUT = 1.1                                # clock-to-output limit of a constraint
 TOLERANCE = 0.0005                           # ns, widest last bracket of a constraint search
 ROUNDS = 12                                  # most rounds of one constraint search
+WIDENINGS = 2                                # most widenings of a first bracket whose ends agree
 OPENING = 2                                  # offsets between the bracket's ends in the first round
 OFFSETS = 3                                  # offsets of each later round
 NEAR = 16                                    # interpolation from a bracket this many times narrower than the first

@@ -47,19 +47,26 @@ def _table(timing, kind, where, scale, required=True):
 
 
 def _data(cell, pin):
-    """The input pin that a register output follows on a clock edge, and the path polarity."""
+    """The input pin that a register output follows on a clock edge, through a chain of ff
+    groups where one stage samples the next, and the path polarity."""
     output = VARIABLE.fullmatch(pin.attributes.get("function", ""))
     if not output:
         return None
     directions = {other.args[0]: other.attributes.get("direction") for other in cell.find("pin")}
-    for flop in cell.find("ff"):
-        if output.group(2) not in flop.args[:2]:
-            continue
-        source = VARIABLE.fullmatch(flop.attributes.get("next_state", ""))
-        if not source or directions.get(source.group(2)) != "input":
+    flops = cell.find("ff")
+    name, inverted, seen = output.group(2), output.group(1) == "!", set()
+    while name not in seen:
+        seen.add(name)
+        flop = next((flop for flop in flops if name in flop.args[:2]), None)
+        if flop is None:
             return None
-        inverted = (output.group(1) == "!") ^ (flop.args.index(output.group(2)) == 1) ^ (source.group(1) == "!")
-        return source.group(2), "-" if inverted else "+"
+        source = VARIABLE.fullmatch(flop.attributes.get("next_state", ""))
+        if not source:
+            return None
+        inverted ^= (flop.args.index(name) == 1) ^ (source.group(1) == "!")
+        name = source.group(2)
+        if directions.get(name) == "input":
+            return name, "-" if inverted else "+"
     return None
 
 

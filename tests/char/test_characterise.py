@@ -391,9 +391,34 @@ def test_removal_search_lands_where_the_output_stays_low():
     assert peak(found + stimulus.TOLERANCE) <= 0
 
 
+# the root of _delay_margin(0.1) lies at 0.1546 ns
 @pytest.mark.parametrize("low, high, message", [
     (0.5, 1.3, "low end works, high end works"), (-0.6, 0.05, "low end fails, high end fails")])
 def test_bracket_that_does_not_change_verdict(low, high, message):
+    with pytest.raises(CharError, match=f"does not change verdict .*{message}"):
+        constraint.solve("test", low, high, lambda n, batch: [_delay_margin(0.1)(x) for x in batch], widenings=0)
+
+
+@pytest.mark.parametrize("low, high, widened", [
+    (0.5, 1.3, (-0.3, 1.3)), (-0.6, 0.05, (-0.6, 0.7)), (0.9, 1.3, (-0.3, 1.3))])
+def test_bracket_whose_ends_agree_is_widened(low, high, widened):
+    opened = []
+
+    def simulate(number, offsets):
+        opened.append((round(min(offsets), 9), round(max(offsets), 9)))
+        return [_delay_margin(0.1)(x) for x in offsets]
+
+    found = constraint.solve("test", low, high, simulate)
+    assert found == pytest.approx(_root(_delay_margin(0.1), -0.6, 1.9), abs=stimulus.TOLERANCE)
+    assert widened in opened[:3]
+
+
+@pytest.mark.parametrize("low, high, message", [
+    # 1.1 to 1.9, then 0.3 to 1.9, and the low end still works
+    (1.5, 1.9, "low end works, high end works"),
+    # -0.6 to -0.4, then -0.6 to -0.2, and the high end still fails
+    (-0.6, -0.5, "low end fails, high end fails")])
+def test_bracket_still_agreeing_after_two_widenings(low, high, message):
     with pytest.raises(CharError, match=f"does not change verdict .*{message}"):
         _solve(_delay_margin(0.1), low, high)
 
@@ -819,3 +844,96 @@ def test_truncated_output_fails():
 def test_reduced_grid_has_one_pin_energy_slew():
     assert stimulus.GRIDS["reduced"].energy == (0,)
     assert stimulus.GRIDS["full"].energy == tuple(range(len(stimulus.SLEWS)))
+
+
+# CELLS OF TWO STAGES WITH DATA
+TWO_STAGES = SPECS["qu_hv_sync2_1"]
+
+
+def _rises(deck, pin, index):
+    """Start times of the rising edges of one instance's input, in ns."""
+    line = next(line for line in deck.lines if line.startswith(f"v{pin.lower()}_{index} "))
+    body = line.split("pwl(", 1)[1].rstrip(")")
+    points = [(float(time), float(level)) for time, level in re.findall(r"(\S+)n (\S+)", body)]
+    return [start for (start, low), (_, high) in zip(points, points[1:]) if high > low]
+
+
+@pytest.mark.parametrize("spec, netlist, edge", [
+    (FLIP_FLOP, "qu_hv_dfrbp_1.spice", 1), (TWO_STAGES, "qu_hv_sync2_1.spice", 2),
+])
+def test_data_0_is_measured_on_the_edge_that_shows_it(tmp_path, spec, netlist, edge):
+    class Runner(_Canned):
+        def run(self, deck, stop):
+            self.decks.append(deck)
+            return {name: 0.3e-9 for name in deck.names}
+
+    runner = Runner(spec, CHAR / netlist, tmp_path, None)
+    sequential.clock_table(runner, Model(spec), runner.grid.loads)
+    deck = runner.decks[-1]
+    falls = [line for line in deck.lines if line.startswith(".meas tran d_down_q_0 ")]
+    assert len(falls) == 1
+    after = float(re.search(r"td=(\S+)n", falls[0]).group(1))
+    # the rise that raises Q, then data 0 shows on Q at the given edge after it
+    assert after == pytest.approx(_rises(deck, "CLK", 0)[edge])
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("spec, netlist", [(FLIP_FLOP, "qu_hv_dfrbp_1.spice"), (TWO_STAGES, "qu_hv_sync2_1.spice")])
+def test_data_constraint_is_judged_on_the_last_stage(tmp_path, monkeypatch, kind, spec, netlist):
+    model = Model(spec)
+    runner = _Canned(spec, CHAR / netlist, tmp_path, lambda measure, index: 0.0)
+    clock = {"points": {(slew, 0): {("Q", "cell_rise"): 0.3, ("Q", "cell_fall"): 0.25}
+                        for slew in range(len(stimulus.SLEWS))}}
+    timing = constraint.Timing(model, clock, 1.0)
+    placed = []
+
+    def canned(runner, title, brackets, place, kind="constraint"):
+        deck = runner.deck(title, kind)
+        key = next(iter(brackets))
+        place(deck, key, 0.1)
+        placed.append(deck)
+        return {key: 0.1 for key in brackets}
+
+    monkeypatch.setattr(constraint, "search", canned)
+    constraint.setup_hold(runner, timing, kind)
+    deck = placed[0]
+    rises = _rises(deck, "CLK", 0)
+    assert len(rises) == len(spec.flip_flops)
+    crossing = next(line for line in deck.lines if line.startswith(".meas tran cross_0 "))
+    edge = float(re.search(r"td=(\S+)n", crossing).group(1))
+    assert edge == pytest.approx(rises[-1] + stimulus.SLEWS[0] / 2)
+
+
+@pytest.mark.parametrize("spec, state", [
+    (FLIP_FLOP, {"IQ": 0}), (SYNCHRONISER, {"IQ1": 1, "IQ2": 0}), (TWO_STAGES, {"IQ1": 1, "IQ2": 0}),
+])
+def test_low_clock_pulse_starts_one_edge_short_of_the_last_state(monkeypatch, spec, state):
+    started = []
+
+    class Runner:
+        grid = stimulus.GRIDS["full"]
+
+        def start(self, state, levels):
+            started.append((state, levels))
+            return {}
+
+    class Timing:
+        model = Model(spec)
+        window = 1.0
+        output = "Q"
+
+        def delay(self, slew, level):
+            return 0.5
+
+    def canned(runner, title, brackets, place, kind):
+        deck = type("D", (), {"corner": TYPICAL, "names": [], "optional": [],
+                              "add": lambda self, waves, loads, start: {"Q": "q", "index": 0},
+                              "measure": lambda self, name, text: None})()
+        place(deck, "clock_low", 0.3)
+        return {"clock_high": 0.3, "clock_low": 0.3, **{key: 0.2 for key in brackets if key[0] == "clear_low"}}
+
+    monkeypatch.setattr(constraint, "search", canned)
+    constraint.pulse_widths(Runner(), Timing())
+    assert started[-1][0] == state
+    after = Timing.model.step(state, {**started[-1][1], "CLK": 1}, 0)
+    assert Timing.model.outputs(after) != Timing.model.outputs(state)

@@ -332,3 +332,25 @@ def _arc_default(pin):
     [timing] = [timing for timing in pin.find("timing")
                 if timing.attributes["timing_type"] == "clear" and "when" not in timing.attributes]
     return timing
+
+
+# A CHAIN OF STAGES
+@pytest.mark.parametrize("first, second, polarity", [
+    (("IQ1", "IQ1N"), "IQ1", "+"), (("IQ1", "IQ1N"), "!IQ1", "-"), (("IQ1", "IQ1N"), "IQ1N", "-")])
+def test_edge_path_follows_a_chain_of_stages_to_its_input(typical, first, second, polarity):
+    cell = typical.find("cell", "qu_hv_dfrbp_1")[0]
+    [stage] = cell.find("ff")
+    head = copy.deepcopy(stage)
+    head.args = list(first)
+    stage.attributes["next_state"] = second
+    cell.groups.append(head)
+    found = specify.block(typical, "qu_hv_dfrbp_1")
+    assert f"    (posedge CLK => (Q {polarity}: D)) = (0.4120, 0.4470);" in found
+
+
+def test_edge_path_of_a_chain_that_loops_has_no_input(typical):
+    cell = typical.find("cell", "qu_hv_dfrbp_1")[0]
+    [stage] = cell.find("ff")
+    stage.attributes["next_state"] = "IQ"
+    with pytest.raises(ValueError, match="follows no input pin"):
+        specify.block(typical, "qu_hv_dfrbp_1")
