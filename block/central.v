@@ -2,9 +2,11 @@
 module qu_hv_central (
     input  wire       clk,
     input  wire       rst_n,
+    input  wire       req,
     output wire [7:0] phase,
     output wire [2:0] canary,
-    output wire       parity
+    output wire       parity,
+    output wire       req_sync
 );
 
   wire       rst_sync_n;
@@ -17,6 +19,9 @@ module qu_hv_central (
 
   // RESET RELEASE
   qu_hv_rstsync_1 u_rstsync (.CLK(clk), .RESET_N(rst_n), .Q(rst_sync_n));
+
+  // ASYNCHRONOUS REQUEST
+  qu_hv_sync2_1 u_sync2 (.D(req), .CLK(clk), .RESET_N(rst_sync_n), .Q(req_sync));
 
   // JOHNSON COUNTER
   always @(posedge clk or negedge rst_sync_n)

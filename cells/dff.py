@@ -47,6 +47,34 @@ SIZES = {
         "mn_slave2_clock": (0.74, 0.45), "mn_slave2_hold": (0.74, 0.45),
         "mp_q": (1.19, 0.45), "mn_q": (0.74, 0.45),
     },
+    "qu_hv_sync2_1": {
+        "mp_clkb": (1.19, 0.45), "mn_clkb": (0.74, 0.45),
+        "mp_clkp": (1.19, 0.45), "mn_clkp": (0.74, 0.45),
+        "mn_master1_pass": (0.74, 0.45), "mp_master1_pass": (1.19, 0.45),
+        # the reset pull-up only loads master1_n while the pair resolves
+        "mp_master1_nand": (1.19, 0.45), "mp_master1_reset": (0.3, 0.45),
+        "mn_master1_nand": (0.74, 0.45), "mn_master1_reset": (0.74, 0.45),
+        "mp_master1_hold": (1.19, 0.45), "mp_master1_clock": (1.19, 0.45),
+        "mn_master1_clock": (0.74, 0.45), "mn_master1_hold": (0.74, 0.45),
+        # narrow, so that slave1 hangs on master1 through a high resistance
+        "mn_slave1_pass": (0.3, 0.45), "mp_slave1_pass": (0.3, 0.45),
+        "mp_slave1_nand": (1.19, 0.45), "mp_slave1_reset": (1.19, 0.45),
+        "mn_slave1_nand": (0.74, 0.45), "mn_slave1_reset": (0.74, 0.45),
+        "mp_slave1_hold": (1.19, 0.45), "mp_slave1_clock": (1.19, 0.45),
+        "mn_slave1_clock": (0.74, 0.45), "mn_slave1_hold": (0.74, 0.45),
+        "mp_q1": (1.19, 0.45), "mn_q1": (0.74, 0.45),
+        "mn_master2_pass": (0.74, 0.45), "mp_master2_pass": (1.19, 0.45),
+        "mp_master2_nand": (1.19, 0.45), "mp_master2_reset": (1.19, 0.45),
+        "mn_master2_nand": (0.74, 0.45), "mn_master2_reset": (0.74, 0.45),
+        "mp_master2_hold": (1.19, 0.45), "mp_master2_clock": (1.19, 0.45),
+        "mn_master2_clock": (0.74, 0.45), "mn_master2_hold": (0.74, 0.45),
+        "mn_slave2_pass": (0.74, 0.45), "mp_slave2_pass": (1.19, 0.45),
+        "mp_slave2_nand": (1.19, 0.45), "mp_slave2_reset": (1.19, 0.45),
+        "mn_slave2_nand": (0.74, 0.45), "mn_slave2_reset": (0.74, 0.45),
+        "mp_slave2_hold": (1.19, 0.45), "mp_slave2_clock": (1.19, 0.45),
+        "mn_slave2_clock": (0.74, 0.45), "mn_slave2_hold": (0.74, 0.45),
+        "mp_q": (1.19, 0.45), "mn_q": (0.74, 0.45),
+    },
 }
 
 
@@ -115,6 +143,14 @@ RSTSYNC = [
     *inverter("Q", "slave2_n", "q"),
 ]
 
+SYNC2 = [
+    *CLOCK,
+    *flip_flop("1", "D"),
+    *inverter("q1", "slave1_n", "q1"),
+    *flip_flop("2", "q1"),
+    *inverter("Q", "slave2_n", "q"),
+]
+
 
 # MODULES
 def net(module, name):
@@ -142,5 +178,6 @@ def cell(name, inputs, outputs, devices, sizes=None):
 
 qu_hv_dfrbp_1 = cell("qu_hv_dfrbp_1", ["D", "CLK", "RESET_N"], ["Q", "Q_N"], DFRBP)
 qu_hv_rstsync_1 = cell("qu_hv_rstsync_1", ["CLK", "RESET_N"], ["Q"], RSTSYNC)
+qu_hv_sync2_1 = cell("qu_hv_sync2_1", ["D", "CLK", "RESET_N"], ["Q"], SYNC2)
 
-CELLS = [qu_hv_dfrbp_1, qu_hv_rstsync_1]
+CELLS = [qu_hv_dfrbp_1, qu_hv_rstsync_1, qu_hv_sync2_1]

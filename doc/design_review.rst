@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. Their cases were worked with the kit's rules and with small ngspice runs on sg13_hv test latches, not on our cells, so each figure is a first-order estimate that our own runs replace. Rows R1 to R10 come from that review. Rows R11 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R17 to R23 come from a third reading, which ran the synthesiser in a scratch copy on static CMOS netlists that it had not been developed on and on copies of the rule table with one rule moved by a grid step. Rows R24 to R26 come from a review of the characteriser's cost and of its constraint searches, which read the characteriser's records of a clean-clone CI run and the committed typical Liberty.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. Their cases were worked with the kit's rules and with small ngspice runs on sg13_hv test latches, not on our cells, so each figure is a first-order estimate that our own runs replace. Rows R1 to R10 come from that review. Rows R11 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R17 to R23 come from a third reading, which ran the synthesiser in a scratch copy on static CMOS netlists that it had not been developed on and on copies of the rule table with one rule moved by a grid step. Rows R24 to R26 come from a review of the characteriser's cost and of its constraint searches, which read the characteriser's records of a clean-clone CI run and the committed typical Liberty. Rows R34 and R35 come from a review of the plan's cost figures against those records.
 
 A row whose covering part is not built yet names its row in signoff/pending.
 
@@ -23,7 +23,7 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - Reading Q after the ramp back returns the latch's power-up preference. On the test latch at tt a held 0 lost at 0.03 V still reads 0, so its bracket never flips, and a held 1 kept at 0.09 V reads lost with a 1 us ramp.
      - blocks the library
      - Two verdicts, the storage nodes at the end of the hold and Q after the ramp back. A state is kept only when both agree, and every disagreement is listed as a miss. The core flip-flop is bisected for each held value.
-     - Unit cases for both verdicts in tests/test_retention.py, and the list of disagreements in reports/retention.md.
+     - Unit cases for both verdicts in tests/bench/test_retention.py, and the list of disagreements in reports/retention.md.
    * - R3
      - One time step sized for the 0.1 s hold leaves the latch at its metastable point after the ramp. With a 50 us step Q reads 1.31 V for both held values, and the held 1 bisects to about three times its true DRV.
      - wrong result
@@ -88,47 +88,47 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - qu_hv_rstsync_1 must hold its 1 through the dip, but no row bounds its DRV. If its DRV is 60 mV above the core's, the controller may settle where it is lost, and the reset that follows clears target and every flip-flop it drives, while all four ladder rows pass.
      - wrong result, silently
      - qu_hv_rstsync_1 and qu_hv_sync2_1 are bisected for both held values, and the core DRV of the above-core figures is the largest DRV of every non-canary sequential cell (doc/retention.md).
-     - retention.core_mv takes both held values of qu_hv_dfrbp_1 and qu_hv_rstsync_1, and the above-core rows use it. qu_hv_sync2_1 joins it once drawn (pending: review:R15).
+     - retention.core_mv takes both held values of qu_hv_dfrbp_1, qu_hv_rstsync_1 and qu_hv_sync2_1, and the above-core rows use it. Each of them keeps a held value only while every one of its slave latches keeps the sign (reports/retention.md).
    * - R16
      - The two-verdict rule is cautious for the core but optimistic for a canary, which must fail visibly. An h1 canary whose high node droops to 0.4 Vhold has lost by the node verdict, yet Q reads 1 after the ramp, so the controller sees no failure while the bench records a DRV above the core.
      - wrong result, silently
      - For a canary a loss counts only when Q reads the flipped value after the supply returns, and the ladder figures use that DRV. The core flip-flop keeps the two-verdict rule (doc/retention.md).
-     - Unit case of a canary whose nodes droop but whose Q reads the held value, which counts as kept (tests/test_retention.py).
+     - Unit case of a canary whose nodes droop but whose Q reads the held value, which counts as kept (tests/bench/test_retention.py).
    * - R17
      - A static gate whose folded fingers put its output on both strips has a cycle of vertical constraints in every order, and only cells with state could use Metal2. A three-input NAND with P devices in two fingers each failed with a cycle between A, Y and its stack node, and an AOI21 failed the same way.
      - blocks the rest of the core
      - Any cell may use Metal2, only where Metal1 alone does not route. Straps stay on Metal2 tracks and are LEF obstruction, and a pin crossed by a Metal2 strap is lengthened until two Metal2 tracks over it are clear.
-     - tests/test_synth.py, folded NAND3 and AOI21 cases (tests/cases/synth) and the buffer whose own strap crosses pin Y.
+     - tests/synth/test_synthesise.py, folded NAND3 and AOI21 cases (tests/cases/synth) and the buffer whose own strap crosses pin Y.
    * - R18
      - P and N stacks with no common gate order (an XOR2) left no order without a cycle, even unfolded.
      - blocks the controller's gate set
      - The order search breaks the diffusion where the strips disagree, the channel joins the pieces and Metal2 breaks the cycles. Lone fingers of different gates may take split columns (doc/synthesiser.md).
-     - tests/test_synth.py, XOR2 case.
+     - tests/synth/test_synthesise.py, XOR2 case.
    * - R19
      - Fingers of different widths on one contact put the active step 0.06 um from the narrower gate's poly, under Gat.d (0.07 um). Seen with a 0.5 um N finger beside a 0.74 um one.
      - blocks the canaries
      - Compaction keeps Gat.d between every active step and the neighbouring poly (mended with the canaries).
-     - tests/test_layout.py (nand2_mixed and mixed_stack cases) and tests/test_synth.py, a latch of six widths.
+     - tests/synth/test_layout.py (nand2_mixed and mixed_stack cases) and tests/synth/test_synthesise.py, a latch of six widths.
    * - R20
      - A strap moved to Metal2 on a strip of one contact leaves a Metal1 pad of 0.061 um2, under M1.d (0.09 um2).
      - blocks any cell that lifts such a strap
      - The pad grows towards the channel to M1.d (mended with the canaries).
-     - tests/test_layout.py, lifted strap on one contact.
+     - tests/synth/test_layout.py, lifted strap on one contact.
    * - R21
      - A CDL whose .SUBCKT line lists VDD and VSS first gave a LEF with the signal pins first, and lvs failed port_order.
      - wrong view
      - LEF pins follow the CDL's port order, supplies included, and a port without a label stops the build.
-     - tests/test_synth.py, latch with its supplies first.
+     - tests/synth/test_synthesise.py, latch with its supplies first.
    * - R22
      - With Cnt.a one grid step smaller the build stopped with "pins and Metal2 did not settle on the Metal2 grid in 50 passes", naming no rule. Half of an odd contact size put every Metal2 target off the grid, and each pass moved it one more track.
      - build stops with no rule named
      - Every offset about a centre is rounded to the grid, so the targets lie on the grid. Metal2 tracks off the grid are refused by name, and a placement that still does not settle names the pins and columns that move.
-     - tests/test_synth.py, Cnt.a one grid step smaller on qu_hv_dfrbp_1, qu_hv_nand2_1 and qu_hv_inv_4.
+     - tests/synth/test_synthesise.py, Cnt.a one grid step smaller on qu_hv_dfrbp_1, qu_hv_nand2_1 and qu_hv_inv_4.
    * - R23
      - The strips were spaced from the rails by M1.e (0.22 um), which applies only to parallel runs over 1.0 um, and no strip Metal1 runs along a rail that far. With M1.e one grid step smaller every strip moved and drc stayed clean.
      - costs area, hides a mutation
      - The template spaces the strips by M1.b, the rule that binds there, and uses M1.e only where the longest strip Metal1 along a rail passes its parallel run. The strips moved 0.04 um towards the rails, and the row stays at 14 tracks (doc/template.md).
-     - tests/test_synth.py, M1.b and M1.e each one grid step smaller and the parallel run just past the pad's width.
+     - tests/synth/test_synthesise.py, M1.b and M1.e each one grid step smaller and the parallel run just past the pad's width.
    * - R24
      - The characteriser's records projected 410.6 CPU minutes for the whole library, 205.3 minutes on 2 cores against the 20 of the plan. The constraint bisections took two thirds of qu_hv_dfrbp_1's CPU, and every instance wrote its own state by clock edges before its measured edge.
      - blocks CI on 2 cores
@@ -138,9 +138,19 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - A bisection's result jumps by a whole step on a tiny change of arithmetic: two hold values of qu_hv_dfrbp_1 moved by 6.3 and 11.7 ps when trtol changed, against the 1 % or 0.5 ps that rebuilt allows. Instances that share a deck share its time steps, so a grouping chosen at run time from the machine would move the results with it.
      - wrong result on another machine
      - Constraints are solved on a continuous figure by interpolation, ending with a bracket under 0.5 ps and read between its ends. How instances are grouped into decks is fixed in the source, chosen once from CPU seconds measured by splitting decks (doc/characterisation.md).
-     - tests/test_characterise.py: searches end within 0.5 ps of the root, a shift of the figure far below a step moves the result by as much, a last bracket just over 0.5 ps is refused; rebuilt in every CI run.
+     - tests/char/test_characterise.py: searches end within 0.5 ps of the root, a shift of the figure far below a step moves the result by as much, a last bracket just over 0.5 ps is refused; rebuilt in every CI run.
    * - R26
      - Removal and the width of a clear pulse have no output edge on their working side. A search on clock-to-output delay would put removal at +88 ps on the committed typical Liberty, against the +151 ps at which Q really stays low.
      - wrong result
      - Removal and the clear pulse width are solved on the peak of Q after the edge, for 10 % of the swing.
-     - tests/test_characterise.py, a removal search that must land where Q stays low; `make crosscheck` scans qu_hv_rstsync_1's removal in 1 ps steps, and finds it 1.0 ps short (pending: crosscheck:removal:qu_hv_rstsync_1).
+     - tests/char/test_characterise.py, a removal search that must land where Q stays low; `make crosscheck` scans qu_hv_rstsync_1's removal in 1 ps steps, and finds it 1.0 ps short (pending: crosscheck:removal:qu_hv_rstsync_1).
+   * - R34
+     - The estimate of a canary's characterisation counted its clear table once. Four side states at each of 9 points give 36 clear points, so a canary takes about 84 points a corner and the 20 canaries about 84 CPU minutes, twice the estimate. A deck of 25 points cost 54 s against 29 s with one point a deck.
+     - blocks CI
+     - Points are counted from the arc rules. A point runs in a deck of its own unless its instances' edges coincide and sharing is measured to pay, and the canaries' reduced grid is the lever (doc/characterisation.md).
+     - reports/characterisation.md, with the runs and CPU of every cell at every corner and of every kind of deck, from the characteriser's own records.
+   * - R35
+     - The plan's CI table did not add up. Counted for the whole library it comes to about 315 CPU minutes, most of them signoff's re-simulation of 23 sequential cells, which is about 157 minutes on 2 cores and past the landing limit there.
+     - work stops landing on a 2-core machine
+     - The table gives counted and aimed figures side by side, and the aim is about 240 CPU minutes. Every issue that adds a sequential cell reports its CPU, and the two-core figure stays in signoff/pending while it is over 60 minutes.
+     - .ci/run prints the wall and CPU minutes of every stage and of the whole run (tests/test_ci.py), and signoff/pending holds ci:two_cores with the run's CPU minutes over two.

@@ -10,9 +10,9 @@ export LIB_FILES = $(PLATFORM_DIR)/lib/qu_hv_typ_3p30V_25C.lib
 export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 
 # Yosys maps an inferred register with asynchronous reset onto any cell with the
-# pins of qu_hv_dfrbp_1, so the canaries and the synchroniser are kept from it
+# pins of qu_hv_dfrbp_1, so the canaries and the synchronisers are kept from it
 # here as well as in Liberty.
-export DONT_USE_CELLS = qu_hv_rstsync_1 qu_hv_canary_*
+export DONT_USE_CELLS = qu_hv_rstsync_1 qu_hv_sync2_1 qu_hv_canary_*
 
 # SYNTHESIS
 export TIEHI_CELL_AND_PORT = qu_hv_tiehi Y

@@ -24,6 +24,7 @@ COUNTERPART = {
     "qu_hv_tielo": "sg13g2_tielo",
     "qu_hv_dfrbp_1": "sg13g2_dfrbp_1",
     "qu_hv_rstsync_1": "sg13g2_dfrbp_1",
+    "qu_hv_sync2_1": "sg13g2_dfrbp_1",
     "qu_hv_canary_h1_g01": "sg13g2_dfrbp_1",
     "qu_hv_canary_h1_g05": "sg13g2_dfrbp_1",
     "qu_hv_canary_h1_g10": "sg13g2_dfrbp_1",

@@ -107,7 +107,9 @@ The first round simulates both ends of the bracket and two offsets between them.
 
 The search ends when the bracket is under 0.5 ps, and writes the offset where the line between its ends reaches the limit, so that the result moves smoothly with the simulator's arithmetic rather than by a bisection step. A search that has not ended after 12 rounds stops with an error. In the two-core run of 89e959f, a search of qu_hv_dfrbp_1 at the typical corner took 6.8 rounds and 21 offsets on average, and at most 9 rounds: setup and hold 6.3 to 6.7 rounds, recovery 5.6, removal 7.8 and the pulse widths 8.3, because a peak is flat on both sides of its step. The search decks run at ngspice's default trtol, because they judge one crossing.
 
-For qu_hv_rstsync_1 the judged edge is the second after the release, as doc/sequential.md explains.
+A cell of n ff groups in a chain shows a captured value on its output n edges later. Recovery, removal, setup and hold are therefore judged on the output after the n-th rising edge, and the falling clock-to-output arc is measured on the edge at which data 0 first moves an output. For qu_hv_rstsync_1 and qu_hv_sync2_1 that is the second edge, as doc/sequential.md explains. The low clock pulse starts one edge short of the last written state, so that the rising end of the pulse moves the output in a cell of any number of stages.
+
+A first bracket whose two ends give the same verdict is widened by its own width on the side that should have changed verdict, at most twice, before the search stops with an error. A slow input edge moves the boundary past a bracket set from the delay alone. The recovery of qu_hv_sync2_1 at the 2.5 ns release slew needed this, because its release starts 1.25 ns before the offset that the bracket is set from. No search of another cell widens its bracket, so their results are unchanged.
 
 ## Views
 
@@ -139,7 +141,7 @@ The results are in reports/crosscheck.md, and the stage fails CI when a figure d
 
 The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck, and writes the cores and wall time of the whole run to build/char/run.json. reports/characterisation.md gives them, each cell's share of qu_hv_dfrbp_1, the CPU by kind of deck, and a projection of the whole library on 2 cores.
 
-The committed report comes from `taskset -c 0,1 make liberty` on commit 89e959f, on this 8-core machine with nothing else running (the unit tests shared it for their first 17 s). The twelve characterised cells took 39.7 minutes of wall time and 78.8 CPU minutes:
+The committed report comes from `taskset -c 3,4,5,6,7 make liberty BUILD=build/full` on the tree of the change that added qu_hv_sync2_1, on five cores of this machine while the retention bench and the development runs of the tau bench used the other three. The thirteen characterised cells took 36.8 minutes of wall time and 162.7 CPU minutes. Busy cores raise the CPU of a run, and qu_hv_dfrbp_1 took 27.6 CPU minutes there. The run before it, `taskset -c 0,1 make liberty` on commit 89e959f with nothing else on the machine, took 39.7 minutes and 78.8 CPU minutes for the twelve cells it had:
 
 | cell | CPU min, 3 corners | share of qu_hv_dfrbp_1 |
 |---|---|---|
@@ -150,7 +152,9 @@ The committed report comes from `taskset -c 0,1 make liberty` on commit 89e959f,
 | qu_hv_canary_h1_g10 | 14.3 | 0.58 |
 | the seven combinational cells | 2.0 | |
 
-The projection adds qu_hv_sync2_1 at 1.5 times qu_hv_rstsync_1 and the 17 canaries not drawn at the mean of the three drawn ones: 268.7 CPU minutes, or 134.3 minutes on 2 cores, against the 20 of the plan. library:characterisation_budget stays in signoff/pending.
+That run projected qu_hv_sync2_1 at 1.5 times qu_hv_rstsync_1, which is 38.1 CPU minutes. Measured, it took 74.3 CPU minutes, 2.69 times qu_hv_dfrbp_1 and about twice its share. At the typical corner 84 % of it went to the setup and hold searches (1288 of 1534 CPU s). Each of them runs two clock edges and finds its limit where stage 1 stays undecided for most of a clock period, so its decks simulate long resolution tails. The share stays open in signoff/pending.
+
+With the 17 canaries not drawn at the mean of the three drawn ones, the whole library now needs 335.1 CPU minutes, or 167.5 minutes on 2 cores, against the 20 of the plan. library:characterisation_budget stays in signoff/pending.
 
 Before these changes, the run that wrote the report of cff893c (8 cores, other work on the machine) took 122.4 CPU minutes for the same twelve cells and projected 410.6. CPU by kind of deck, over qu_hv_dfrbp_1, qu_hv_rstsync_1 and grades 01 and 10 at the typical corner in that run, and over every cell and corner in the two-core run:
 

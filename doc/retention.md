@@ -56,7 +56,7 @@ A latch that resolves from near its metastable point can stop ngspice with a tim
 
 ## Core DRV
 
-The core DRV of the above-core figures is the largest DRV over every non-canary sequential cell and both held values: qu_hv_dfrbp_1, qu_hv_rstsync_1 and, once drawn, qu_hv_sync2_1. qu_hv_rstsync_1 must keep its 1 through a dip, or it resets the controller and every flip-flop it drives.
+The core DRV of the above-core figures is the largest DRV over every non-canary sequential cell and both held values: qu_hv_dfrbp_1, qu_hv_rstsync_1 and qu_hv_sync2_1. qu_hv_rstsync_1 must keep its 1 through a dip, or it resets the controller and every flip-flop it drives.
 
 | figure | definition |
 |---|---|
@@ -74,7 +74,7 @@ A flip-flop whose first bracket does not change state, or whose final bracket is
 
 ## Results on the extracted netlists
 
-From the run of `make retention` that wrote reports/retention.md. DRV in mV.
+From the run of `python -m quiet_canary.bench.retention extracted build` (the command of `make retention`) that wrote reports/retention.md, on the extracted netlists of the change that added qu_hv_sync2_1. DRV in mV.
 
 | cell | held | typ_3p30V_25C | slow_3p00V_125C |
 |---|---|---|---|
@@ -82,10 +82,14 @@ From the run of `make retention` that wrote reports/retention.md. DRV in mV.
 | qu_hv_dfrbp_1 | 0 | 110 | 180 |
 | qu_hv_rstsync_1 | 1 | 115 | 185 |
 | qu_hv_rstsync_1 | 0 | 110 | 180 |
+| qu_hv_sync2_1 | 1 | 120 | 185 |
+| qu_hv_sync2_1 | 0 | 100 | 160 |
 | core | | 120 | 190 |
 | qu_hv_canary_h1_g01 | 1 | 140 | 215 |
-| qu_hv_canary_h1_g05 | 1 | 210 | 285 |
+| qu_hv_canary_h1_g05 | 1 | 215 | 285 |
 | qu_hv_canary_h1_g10 | 1 | 285 | 355 |
+
+The core DRV is the largest of the six core rows. qu_hv_sync2_1 ties qu_hv_dfrbp_1 at the typical corner and lies 5 mV below it at the slow corner, so adding it left the core DRV where it was. Grade 05 at the typical corner moved from 210 to 215 mV against the run before qu_hv_sync2_1 joined. That is one bisection step. We did not trace it further. The bench's decks changed when qu_hv_sync2_1 joined them, and instances that share a deck share its time steps.
 
 | figure | typ_3p30V_25C | slow_3p00V_125C | limit |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Sequential cells
 
-qu_hv_dfrbp_1 and qu_hv_rstsync_1 are built in cells/dff.py from one latch description, and both stages of the reset synchroniser reuse the flip-flop's latches. Every device has L = 0.45 um, and W is 0.74 um for NMOS and 1.19 um for PMOS.
+qu_hv_dfrbp_1, qu_hv_rstsync_1 and qu_hv_sync2_1 are built in cells/dff.py from one latch description, and the stages of both synchronisers reuse the flip-flop's latches. Every device has L = 0.45 um, and W is 0.74 um for NMOS and 1.19 um for PMOS, except for three devices of the first stage of qu_hv_sync2_1.
 
 ## qu_hv_dfrbp_1
 
@@ -42,6 +42,33 @@ While RESET_N is low both stages are cleared as in the flip-flop, and Q is 0. Af
 
 The cell carries dont_use in Liberty and goes into the platform's DONT_USE_CELLS, because synthesis must never map a register onto it. It is instantiated by name only. The Liberty writer sets dont_use from quiet_canary/cells.py, and platform/config.mk lists it with the canaries (doc/block.md).
 
+## qu_hv_sync2_1
+
+The two-stage synchroniser takes an asynchronous request into the clock domain. Both stages are the flip-flop's, share one pair of clock inverters and carry the stage number in their nets, as in qu_hv_rstsync_1. Stage 1 samples D through its transmission gate, q1 = !slave1_n drives the transmission gate of stage 2, and Q = !slave2_n. A value on D reaches Q on the second rising edge, so stage 1 has a full clock period to resolve before stage 2 samples q1.
+
+| port | direction | function |
+|---|---|---|
+| D | input | asynchronous data |
+| CLK | input | clock |
+| RESET_N | input | asynchronous reset, active low |
+| Q | output | IQ2 |
+| VDD, VSS | supply | |
+
+RESET_N clears both stages, and the controller releases it through qu_hv_rstsync_1. The cell carries dont_use and is listed in DONT_USE_CELLS, as the reset synchroniser is.
+
+Its Liberty has the two ff groups of the state model below and the timing groups of qu_hv_rstsync_1, with two more. CLK to Q has a falling arc as well as a rising one, measured on the second edge after D falls. D has setup_rising and hold_rising to CLK, and like recovery and removal they are judged on Q after the second edge (doc/characterisation.md). Their limits therefore lie close to the balance point of stage 1, where it stays undecided for most of a clock period, not where a flip-flop's clock-to-output delay has grown by a tenth. At the specify point of the typical Liberty they are 37 ps of setup and 235 ps of hold, and recovery and removal are -474 and 474 ps. The Verilog model's path from CLK to Q names D as its data source, which the specify writer finds by following IQ2 back through IQ1.
+
+### Sizing for a short resolution time constant
+
+A value that arrives at the clock edge leaves master1 and master1_n near their balance point when CLK rises. The master latch then resolves as a pair of cross-coupled gain stages, and the deviation from balance grows as exp(t / tau) with tau about the capacitance on the pair's nodes over the transconductance of its gates. We shorten tau by taking load off the pair and leave its gain stages at the flip-flop's sizes:
+
+| device | flip-flop | stage 1 of qu_hv_sync2_1 | why |
+|---|---|---|---|
+| mp_master1_reset | 1.19 / 0.45 | 0.3 / 0.45 | off while RESET_N is high, so its drain only loads master1_n |
+| mn_slave1_pass, mp_slave1_pass | 0.74, 1.19 / 0.45 | 0.3 / 0.45 | while CLK is high slave1 hangs on master1 through this gate, and a narrow gate keeps slave1's capacitance off the pair |
+
+Wider gain stages were also tried. Doubling the eight devices of the master latch folds them, and the synthesiser then needs 9 channel tracks where the row has 7, so the cell could not be drawn.
+
 ## Canary flip-flops
 
 qu_hv_canary_h1_g01, _g05 and _g10 are the flip-flop without Q_N, built in cells/canary.py from the same latch description with the sizes of one row of the h1 sizing table. Only the eight devices of the slave latch change with the grade, and the topology is the same in every grade. The weak devices hold the 1 on slave (mp_slave_hold, mp_slave_clock) and the 0 on slave_n (mn_slave_nand, mn_slave_reset). The opposing devices leak against them (mn_slave_clock, mn_slave_hold into slave, mp_slave_nand, mp_slave_reset into slave_n). The retention note gives the table, the reasons for its rows and the ladder that the grades make.
@@ -71,9 +98,11 @@ Each stage is one Liberty ff group and one Verilog reg. quiet_canary/cells.py ho
 | qu_hv_dfrbp_1 | IQ, IQN | CLK | D | !RESET_N |
 | qu_hv_rstsync_1 | IQ1, IQ1N | CLK | 1 | !RESET_N |
 | qu_hv_rstsync_1 | IQ2, IQ2N | CLK | IQ1 | !RESET_N |
+| qu_hv_sync2_1 | IQ1, IQ1N | CLK | D | !RESET_N |
+| qu_hv_sync2_1 | IQ2, IQ2N | CLK | IQ1 | !RESET_N |
 | qu_hv_canary_h1_gNN | IQ, IQN | CLK | D | !RESET_N |
 
-IQ1 reaches no pin. Neither cell has a preset.
+IQ1 reaches no pin of either synchroniser. No cell has a preset.
 
 The timing groups of qu_hv_rstsync_1 are these:
 

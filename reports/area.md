@@ -2,7 +2,7 @@
 # Cell area
 
 Each cell's area is its LEF size, compared with the kit's 1.2 V cell of the same function, which is built on thin-oxide devices. The tap and the fillers have no logic function and are not listed.
-The kit has no cell of the function of qu_hv_rstsync_1, qu_hv_canary_h1_g01, qu_hv_canary_h1_g05 or qu_hv_canary_h1_g10, so these are compared with sg13g2_dfrbp_1.
+The kit has no cell of the function of qu_hv_rstsync_1, qu_hv_sync2_1, qu_hv_canary_h1_g01, qu_hv_canary_h1_g05 or qu_hv_canary_h1_g10, so these are compared with sg13g2_dfrbp_1.
 
 | cell | size (um) | area (um2) | kit cell | kit area (um2) | area / kit area |
 |---|---|---|---|---|---|
@@ -15,6 +15,7 @@ The kit has no cell of the function of qu_hv_rstsync_1, qu_hv_canary_h1_g01, qu_
 | qu_hv_tielo | 2.4 x 5.88 | 14.11 | sg13g2_tielo | 7.26 | 1.944 |
 | qu_hv_dfrbp_1 | 16.32 x 5.88 | 95.96 | sg13g2_dfrbp_1 | 52.62 | 1.824 |
 | qu_hv_rstsync_1 | 27.36 x 5.88 | 160.88 | sg13g2_dfrbp_1 | 52.62 | 3.057 |
+| qu_hv_sync2_1 | 28.32 x 5.88 | 166.52 | sg13g2_dfrbp_1 | 52.62 | 3.165 |
 | qu_hv_canary_h1_g01 | 15.36 x 5.88 | 90.32 | sg13g2_dfrbp_1 | 52.62 | 1.716 |
 | qu_hv_canary_h1_g05 | 19.2 x 5.88 | 112.90 | sg13g2_dfrbp_1 | 52.62 | 2.146 |
 | qu_hv_canary_h1_g10 | 34.56 x 5.88 | 203.21 | sg13g2_dfrbp_1 | 52.62 | 3.862 |
