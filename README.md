@@ -63,7 +63,7 @@ The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner,
 | sg13g2_inv_1 (1.2 V) | 61.3 ps | 2.87 fF |
 | ratio | 2.64 | 1.53 |
 
-The two-input gates are sized so that their worst rise and worst fall over both inputs lie within 25% of qu_hv_inv_1's at the inverter's FO4 point (263.0 ps input slew, 17.52 fF load), from `python -m quiet_canary.bench.fo4 gates lib/qu_hv_typ_3p30V_25C.lib` on the same Liberty. tests/test_fo4.py holds both gates to that bound on the committed Liberty, and `make crosscheck` simulates the NAND's two figures again.
+The two-input gates are sized so that their worst rise and worst fall over both inputs lie within 25% of qu_hv_inv_1's at the inverter's FO4 point (263.0 ps input slew, 17.52 fF load), from `python -m quiet_canary.bench.fo4 gates lib/qu_hv_typ_3p30V_25C.lib` on the same Liberty. tests/bench/test_fo4.py holds both gates to that bound on the committed Liberty, and `make crosscheck` simulates the NAND's two figures again.
 
 | cell | W of P, N (um) | worst rise | worst fall | rise / inverter | fall / inverter |
 |---|---|---|---|---|---|

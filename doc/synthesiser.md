@@ -68,7 +68,7 @@ A Metal2 strap that crosses a pin wire, or comes within a Via1 landing and M2.b 
 
 Each offset that places a box about a centre (a Via1 on its track, a contact on its gate's track, a pad about a Via1) is rounded to the manufacturing grid, and the box keeps its full size. The alignment targets are then on the grid, so a contact or Via1 of an odd number of nanometres still settles. Before this, a Cnt.a one grid step smaller put every Metal2 target half a grid step off, each pass moved it one more track, and the build stopped after 50 passes without naming a rule. Metal2 tracks that the technology LEF puts off the grid are refused with that message.
 
-The solved placement is checked against every edge before it is drawn, and a shortfall stops the build with the rule's name. tests/test_layout.py makes each edge bind in a small case, moves it one grid step closer and expects the rule to be named, and widens the rule's table value by one grid step and expects the layout to move.
+The solved placement is checked against every edge before it is drawn, and a shortfall stops the build with the rule's name. tests/synth/test_layout.py makes each edge bind in a small case, moves it one grid step closer and expects the rule to be named, and widens the rule's table value by one grid step and expects the layout to move.
 
 ## LEF pins
 
