@@ -14,7 +14,7 @@ ORFS_ARGS := --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDI
 ORFS := $(MAKE) $(ORFS_ARGS) WORK_HOME=$(CURDIR)/$(BUILD)/block
 
 .PHONY: library drawn extract schematics characterise liberty verilog crosscheck views test unit signoff venv clean \
-	ratio row-trial retention sizing platform block block-synth
+	ratio row-trial retention sizing tau platform block block-synth
 
 library: drawn characterise verilog
 
@@ -64,6 +64,7 @@ views: library
 	test ! -f $(BUILD)/reports/crosscheck.md || cp $(BUILD)/reports/crosscheck.md reports/
 	test ! -f $(BUILD)/reports/retention.md || cp $(BUILD)/reports/retention.md reports/
 	test ! -f $(BUILD)/reports/sizing.md || cp $(BUILD)/reports/sizing.md reports/
+	test ! -f $(BUILD)/reports/tau.md || cp $(BUILD)/reports/tau.md reports/
 	test ! -f $(BUILD)/reports/block.md || cp $(BUILD)/reports/block.md reports/
 	$(PY) -m quiet_canary.template $(BUILD) --doc
 
@@ -111,6 +112,10 @@ row-trial: drawn
 # DRVs of the sequential cells on their extracted netlists, at the corners of the ladder rows.
 retention: extract
 	$(PY) -m quiet_canary.bench.retention extracted $(BUILD)
+
+# Resolution time constant of qu_hv_sync2_1's first stage, and of qu_hv_dfrbp_1 as one, on the extracted netlists.
+tau: extract
+	$(PY) -m quiet_canary.bench.tau extracted $(BUILD)
 
 # Scan of the canary sizing table on the schematic, beside the core flip-flops.
 sizing: venv

@@ -63,7 +63,7 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - Tau fitted in picosecond windows understates it. On a test flip-flop the decade windows from 0.1 ps to 100 ps gave 73, 57 and 28 ps against 84 and 81 ps in the femtosecond windows.
      - wrong result
      - The windows are fixed at 1 to 10 fs and 10 to 100 fs, and the balance point is bisected to under 0.1 fs.
-     - tau_agreement row, at most 10%, and a unit test of the fit on synthetic delays with a known tau (pending: bench:tau, review:R10).
+     - The tau bench (quiet_canary/bench/tau.py) and its tau_agreement row, at most 10%, at every corner, with the taus and residuals in reports/tau.md. tests/bench/test_tau.py fits synthetic delays with a known tau in each window and refuses a window of too few points and a bracket just over 0.1 fs.
    * - R11
      - Short sleeps walk the target down. A 1 ms dip ends before any canary decays, so no grade fails and the target drops one code. After enough short or aborted sleeps the target lies below the core DRV, and the next long sleep loses the core and the controller's own target register. Every retention row still passes, because each uses the 0.1 s hold.
      - wrong result, silently

@@ -12,6 +12,7 @@ quiet-canary is qu_hv, a thick-oxide (3.3 V) standard-cell library for IHP SG13G
 | `make views` | copies the views just built over the committed ones in cdl/, sticks/, lef/, lib/, verilog/, template/, platform/ and reports/ |
 | `make ratio` | runs the DC and FO4 benches that chose the P to N ratio of qu_hv_inv_1 and writes reports/inverter_ratio.md |
 | `make retention` | bisects the DRV of every drawn flip-flop on its extracted netlist at the typical and slow corners and writes reports/retention.md (doc/retention.md) |
+| `make tau` | fits the resolution time constant of qu_hv_sync2_1's first stage, and of qu_hv_dfrbp_1 as a first stage, at the three corners and writes reports/tau.md (doc/sequential.md) |
 | `make sizing` | scans the ten h1 grades of the canary sizing table on the schematic, beside the core flip-flops, and writes reports/sizing.md |
 | `make block` | assembles the ORFS platform in build/platform, places and routes the central block (block/central.v) with OpenROAD-flow-scripts, checks that every inferred register is qu_hv_dfrbp_1 and every named instance keeps its master, and writes reports/block.md with OpenSTA's slack at the three corners (doc/block.md) |
 | `make block-synth` | synthesises the central block alone and runs the same master check on its netlist; the dont-use fault runs it |

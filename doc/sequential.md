@@ -69,6 +69,38 @@ A value that arrives at the clock edge leaves master1 and master1_n near their b
 
 Wider gain stages were also tried. Doubling the eight devices of the master latch folds them, and the synthesiser then needs 9 channel tracks where the row has 7, so the cell could not be drawn.
 
+We chose these sizes from growth fits on the schematic at tt, 3.3 V and 25 C, run once in a scratch folder outside the repository. The flip-flop's master latch gave 68.6 ps, the two narrowed devices 58.0 ps, and the doubled latch with them 51.6 ps. The extracted cells, measured by the tau bench, keep most of that gain:
+
+| corner | qu_hv_sync2_1, 1 to 10 fs | 10 to 100 fs | qu_hv_dfrbp_1 as a first stage, 1 to 10 fs | 10 to 100 fs |
+|---|---|---|---|---|
+| typ_3p30V_25C | 61.0 | 56.5 | 71.5 | 68.2 |
+| slow_3p00V_125C | 91.7 | 84.9 | 106.7 | 102.7 |
+| fast_3p60V_m40C | 45.3 | 43.0 | 53.2 | 51.4 |
+
+Tau in ps, from reports/tau.md, which the run of `python -m quiet_canary.bench.tau extracted build` (the command of `make tau`) wrote on the extracted netlists of the change that added the cell. qu_hv_sync2_1 resolves about 15 % faster than the flip-flop at every corner. Its clock to q1 is longer, 731 against 569 ps to 90 % of the stage output at the typical corner with data 200 ps ahead of balance, most likely because the narrow slave pass gate slows the copy into slave1.
+
+### Resolution time constant
+
+The tau bench (quiet_canary/bench/tau.py, decks tau_delay.sp and tau_growth.sp) finds the data offset at which stage 1 balances by bisection to a bracket under 0.1 fs, samples clock-to-output delay at 1 to 100 fs from it on the captured side, and fits tau as minus the slope of delay against ln(delta) in the windows 1 to 10 fs and 10 to 100 fs. The delay is read on q1, the node that stage 2 samples, so its delay is the resolution time that counts for a failure. It is read at 90 % of VDD, because q1 sits at 55 to 63 % of VDD while the latch balances. The two windows agree within 5.3 to 8.0 %, which meets the tau_agreement row at every corner. signoff runs the bench on qu_hv_sync2_1 at each corner, and `make tau` runs it for both cells.
+
+A second method fits no delays. The master latch is held with CLK high, started by `.ic` 1 mV either way of its balance point, which a DC sweep of a source forcing master1 finds, and the growth of the split is fitted from 5 to 200 mV. It gives 68.0 ps at the typical corner, 20 % above the delay windows, and misses the 10 % of our tau_growth_agreement row, which stays in signoff/pending. The master latches of the final bracket's two ends, read inside the delay runs, part at the same 68.0 ps. So the growth fit agrees with the latch's own regeneration, and the slope of the delay is the shorter figure. We have not found why. Reading q1 at 90 % in place of 50 % moved the window taus by 0.3 ps at most. A factor of 2 in either method, or a growth fit on a node that is not the latch's, shows as a miss in the unit tests of the bench.
+
+### Mean time between failures
+
+A value that arrives within a window of the balance point leaves q1 unresolved after a resolution time t. With the fit of the 1 to 10 fs window, delay = a - tau ln(delta), the failing window is 2 exp((a - t) / tau) with delta in seconds, taking the missed side of balance as alike to the captured side, which alone was measured. For a clock f_clk and an asynchronous request that changes f_data times a second,
+
+    MTBF = 1 / (f_clk f_data 2 exp((a - t) / tau)),    t = 1 / f_clk - t_cq - t_setup
+
+where t_cq is q1's delay with data 200 ps ahead of balance and t_setup of stage 2 is taken as 0. For the always-on 1 MHz clock and a 100 kHz request, from reports/tau.md:
+
+| corner | tau, ps | a, ps | t, ns | log10 MTBF, s |
+|---|---|---|---|---|
+| typ_3p30V_25C | 61.0 | -724.7 | 999.27 | 7114 |
+| slow_3p00V_125C | 91.7 | -975.4 | 998.83 | 4725 |
+| fast_3p60V_m40C | 45.3 | -586.4 | 999.48 | 9583 |
+
+At 1 MHz stage 1 has almost a microsecond to resolve, thousands of time constants, so failures are beyond any lifetime at every corner.
+
 ## Canary flip-flops
 
 qu_hv_canary_h1_g01, _g05 and _g10 are the flip-flop without Q_N, built in cells/canary.py from the same latch description with the sizes of one row of the h1 sizing table. Only the eight devices of the slave latch change with the grade, and the topology is the same in every grade. The weak devices hold the 1 on slave (mp_slave_hold, mp_slave_clock) and the 0 on slave_n (mn_slave_nand, mn_slave_reset). The opposing devices leak against them (mn_slave_clock, mn_slave_hold into slave, mp_slave_nand, mp_slave_reset into slave_n). The retention note gives the table, the reasons for its rows and the ladder that the grades make.
