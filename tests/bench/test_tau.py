@@ -139,7 +139,7 @@ def _setting(tmp_path):
     return tau.Setting("typ_3p30V_25C", VDD, "* header", tmp_path / "cells.spice", tmp_path)
 
 
-@pytest.mark.parametrize("log, captured", [("captured.log", True), ("missed.log", False)])
+@pytest.mark.parametrize("log, captured", [("captured.txt", True), ("missed.txt", False)])
 def test_delay_run_reads_ngspice(monkeypatch, tmp_path, log, captured):
     _from_log(monkeypatch, (TAU / log).read_text())
     setting = _setting(tmp_path)
@@ -164,13 +164,13 @@ def test_delay_run_reads_ngspice(monkeypatch, tmp_path, log, captured):
      BenchError, "still unresolved"),
 ])
 def test_garbled_or_truncated_output(monkeypatch, tmp_path, change, error, message):
-    _from_log(monkeypatch, change((TAU / "captured.log").read_text()))
+    _from_log(monkeypatch, change((TAU / "captured.txt").read_text()))
     with pytest.raises(error, match=message):
         tau.delay_run(_setting(tmp_path), DFRBP, PORTS, 0, tmp_path / "run")
 
 
 def test_captured_run_without_delay(monkeypatch, tmp_path):
-    text = (TAU / "captured.log").read_text()
+    text = (TAU / "captured.txt").read_text()
     _from_log(monkeypatch, re.sub(r"^delay .*$", "Error: measure  delay  trig(TARG) : out of interval", text,
                                   flags=re.M))
     with pytest.raises(BenchError, match="delay was not measured"):
