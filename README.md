@@ -54,7 +54,7 @@ The project needs these on the machine:
 
 ## Status
 
-qu_hv_tap, the fillers qu_hv_fill_1, _2 and _4, the combinational cells qu_hv_inv_1, qu_hv_inv_4, qu_hv_buf_2, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_tiehi and qu_hv_tielo, and the sequential cells qu_hv_dfrbp_1, qu_hv_rstsync_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. The tap and the twelve cells with devices pass signoff's drc, abutment, lvs, pex and lef checks, and the twelve cells with devices also pass original and logic. The fillers pass drc, abutment, lvs and lef, and original leaves them out because they hold no device. The twelve cells with devices are characterised at the three corners, the canaries on a reduced grid and the wider drives with their loads scaled, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs, the grade-swap fault by canary_h1_order and the dont-use fault by the master check of `make block-synth`. The central block (doc/block.md) places and routes every row cell in our rows through OpenROAD-flow-scripts, with a clock tree of qu_hv_buf_2, and passes signoff's routed check, DRC and LVS. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
+qu_hv_tap, the fillers qu_hv_fill_1, _2 and _4, the combinational cells qu_hv_inv_1, qu_hv_inv_4, qu_hv_buf_2, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_tiehi and qu_hv_tielo, and the sequential cells qu_hv_dfrbp_1, qu_hv_rstsync_1, qu_hv_sync2_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. The tap and the thirteen cells with devices pass signoff's drc, abutment, lvs, pex and lef checks, and the thirteen cells with devices also pass original and logic. The fillers pass drc, abutment, lvs and lef, and original leaves them out because they hold no device. The thirteen cells with devices are characterised at the three corners, the canaries on a reduced grid and the wider drives with their loads scaled, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs, the grade-swap fault by canary_h1_order and the dont-use fault by the master check of `make block-synth`. The central block (doc/block.md) places and routes every row cell in our rows through OpenROAD-flow-scripts, with a clock tree of qu_hv_buf_2, and passes signoff's routed check, DRC and LVS. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The tau bench fits the resolution time constant of qu_hv_sync2_1's first stage in two femtosecond windows at every corner, and a second method by the growth of the held latch misses its 10 % at the typical corner (doc/sequential.md). The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the 20 minutes of the plan (reports/characterisation.md).
 
 The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.bench.fo4` on lib/qu_hv_typ_3p30V_25C.lib, as the `make library` run on the tree of commit cff893c wrote it, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
 
@@ -85,11 +85,12 @@ The two-input gates are sized so that their worst rise and worst fall over both 
 | qu_hv_nor2_1 | 9 sites, 4.32 um | 25.40 um2 | sg13g2_nor2_1 | 3.500 | | 0.013 to 0.019 s |
 | qu_hv_tiehi | 5 sites, 2.4 um | 14.11 um2 | sg13g2_tiehi | 1.944 | | 0.006 to 0.008 s |
 | qu_hv_tielo | 5 sites, 2.4 um | 14.11 um2 | sg13g2_tielo | 1.944 | | 0.006 to 0.008 s |
-| qu_hv_dfrbp_1 | 34 sites, 16.32 um | 95.96 um2 | sg13g2_dfrbp_1 | 1.824 | 0.663 / 0.679 ns | 0.47 to 0.81 s |
+| qu_hv_dfrbp_1 | 34 sites, 16.32 um | 95.96 um2 | sg13g2_dfrbp_1 | 1.824 | 0.660 / 0.679 ns | 0.47 to 0.81 s |
 | qu_hv_rstsync_1 | 57 sites, 27.36 um | 160.88 um2 | sg13g2_dfrbp_1 | 3.057 | 0.632 ns (rise only) | 3.39 to 6.20 s |
-| qu_hv_canary_h1_g01 | 32 sites, 15.36 um | 90.32 um2 | sg13g2_dfrbp_1 | 1.716 | 0.626 / 0.585 ns | 0.38 to 0.66 s |
-| qu_hv_canary_h1_g05 | 40 sites, 19.2 um | 112.90 um2 | sg13g2_dfrbp_1 | 2.146 | 1.096 / 0.567 ns | 1.20 to 2.41 s |
-| qu_hv_canary_h1_g10 | 72 sites, 34.56 um | 203.21 um2 | sg13g2_dfrbp_1 | 3.862 | 2.656 / 0.650 ns | 21.82 to 32.87 s |
+| qu_hv_sync2_1 | 59 sites, 28.32 um | 166.52 um2 | sg13g2_dfrbp_1 | 3.165 | 0.651 / 0.812 ns | 4.9 s, one run |
+| qu_hv_canary_h1_g01 | 32 sites, 15.36 um | 90.32 um2 | sg13g2_dfrbp_1 | 1.716 | 0.624 / 0.585 ns | 0.38 to 0.66 s |
+| qu_hv_canary_h1_g05 | 40 sites, 19.2 um | 112.90 um2 | sg13g2_dfrbp_1 | 2.146 | 1.093 / 0.567 ns | 1.20 to 2.41 s |
+| qu_hv_canary_h1_g10 | 72 sites, 34.56 um | 203.21 um2 | sg13g2_dfrbp_1 | 3.862 | 2.652 / 0.650 ns | 21.82 to 32.87 s |
 | whole library | | | | | | 32.50 to 38.96 s |
 
-The areas and the ratios to the kit's 1.2 V cell of the same function come from reports/area.md, which `make library` writes from our LEF and the kit's. The kit has no reset synchroniser or canary, so those are compared with sg13g2_dfrbp_1. Clock to Q is read from lib/qu_hv_typ_3p30V_25C.lib at a 0.4 ns clock slew and a 12 fF load, a point of both the full grid and the canaries' reduced grid. A canary's Q rises from the weak pull-down of slave_n, so its rise slows as the grade rises. The times are CPU seconds from three runs of `/usr/bin/time taskset -c 7 .venv/bin/python -m quiet_canary.library DIR` on the tree of commit 5c65b6a, while the machine ran a block flow beside them, and /usr/bin/time gave 32.43 to 38.93 s of user time for the same runs. A cell's time covers its order search, channel routing, compaction, GDS and LEF. The whole-library time is that of the process, with Python's imports, the rule table and the template included. The goal of 10 s on one core is missed, most of it by the order improvement of qu_hv_canary_h1_g10, whose time varied from 21.8 to 32.9 s between the three runs, and stays open in signoff/pending.
+The areas and the ratios to the kit's 1.2 V cell of the same function come from reports/area.md, which `make library` writes from our LEF and the kit's. The kit has no synchroniser or canary, so those are compared with sg13g2_dfrbp_1. Clock to Q is read from lib/qu_hv_typ_3p30V_25C.lib at a 0.4 ns clock slew and a 12 fF load, a point of both the full grid and the canaries' reduced grid. A canary's Q rises from the weak pull-down of slave_n, so its rise slows as the grade rises. The times are CPU seconds from three runs of `/usr/bin/time taskset -c 7 .venv/bin/python -m quiet_canary.library DIR` on the tree of commit 5c65b6a, while the machine ran a block flow beside them, and /usr/bin/time gave 32.43 to 38.93 s of user time for the same runs. A cell's time covers its order search, channel routing, compaction, GDS and LEF. The whole-library time is that of the process, with Python's imports, the rule table and the template included. The goal of 10 s on one core is missed, most of it by the order improvement of qu_hv_canary_h1_g10, whose time varied from 21.8 to 32.9 s between the three runs, and stays open in signoff/pending. qu_hv_sync2_1 came later, and its time is from the one `make drawn` of the change that added it, on a machine busy with other runs. The clock-to-Q figures were read again from the Liberty of that change. qu_hv_sync2_1's Q falls on the second edge after D falls.
