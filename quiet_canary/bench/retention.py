@@ -1,5 +1,6 @@
 import itertools
 import json
+import math
 import os
 import re
 import string
@@ -533,7 +534,8 @@ def joined(paths, folder):
     return target
 
 
-def from_signoff():
+def signoff_environment():
+    """Corner, supply, header line, netlist and run folder that signoff hands a bench."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -544,10 +546,16 @@ def from_signoff():
         raise BenchError(f"signoff did not set {error}") from None
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    if not corner or not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"signoff set SIGNOFF_CORNER {corner!r} and SIGNOFF_VDD {vdd!r}")
     for path in (netlist, header):
         if not path.is_file():
             raise BenchError(f"no file {path}")
-    return Setting(corner, vdd, f".include {header.resolve()}", netlist.resolve(), folder / "runs")
+    return corner, vdd, f".include {header.resolve()}", netlist.resolve(), folder / "runs"
+
+
+def from_signoff():
+    return Setting(*signoff_environment())
 
 
 def own(corner, paths, folder):

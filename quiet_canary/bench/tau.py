@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ import numpy
 from ..char import spice
 from ..char.spice import SpiceError
 from ..corner import CornerError, specified
-from .retention import RAIL, BenchError, fill, joined, level, subcircuits
+from .retention import RAIL, BenchError, fill, joined, level, signoff_environment, subcircuits
 
 GENERATOR = "python -m quiet_canary.bench.tau"
 HERE = Path(__file__).resolve().parent
@@ -496,22 +495,7 @@ def figures(result):
 
 # SETTINGS
 def from_signoff():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as error:
-        raise BenchError(f"signoff did not set {error}") from None
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    if not corner or not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"signoff set SIGNOFF_CORNER {corner!r} and SIGNOFF_VDD {vdd!r}")
-    for path in (netlist, header):
-        if not path.is_file():
-            raise BenchError(f"no file {path}")
-    return Setting(corner, vdd, f".include {header.resolve()}", netlist.resolve(), folder / "runs")
+    return Setting(*signoff_environment())
 
 
 def own(corner, paths, folder):
