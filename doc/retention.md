@@ -112,7 +112,7 @@ We have not found the cause of the shift. One candidate is the folding of the op
 
 Every miss of that run is a held value lost by its nodes but read as kept, mostly held 0 below the DRV, where the ramp back returns the latch's power-up preference (design review R2). The core rule decides these on the node verdict.
 
-At fast_3p60V_m40C, in the run of `python -m quiet_canary.bench.retention extracted build fast_3p60V_m40C` on the extracted netlists of this change, both core flip-flops with either held value and grades 01 and 05 kept their state at 20 mV, the low end of the first bracket, through the 0.1 s hold. Only grade 10 has a DRV there, 30 mV. At -40 C a storage node keeps its charge above the dipped supply for far longer than the hold, so the DRV at that corner is below the bracket. retention_step stays open there in signoff/pending, and the stretch rows canary_h1_order_fast and canary_h0_order_fast have no figure to print. A trial with the bracket taken down to 0 mV did not help: several flip-flops then kept their state at 0 mV, where the charge on the nodes, not the supply, holds it.
+At fast_3p60V_m40C, in the run of `python -m quiet_canary.bench.retention extracted build fast_3p60V_m40C` on the extracted netlists of this change, both core flip-flops with either held value and grades 01 and 05 kept their state at 20 mV, the low end of the first bracket, through the 0.1 s hold. Only grade 10 has a DRV there, 30 mV. At -40 C a storage node keeps its charge above the dipped supply for far longer than the hold, so the DRV at that corner is below the bracket. retention_step stays open there in signoff/pending, and the stretch rows canary_h1_order_fast and canary_h0_order_fast have no figure to print. A trial with the bracket taken down to 0 mV did not help: several flip-flops then kept their state at 0 mV, where the charge on the nodes, not the supply, holds it. Since qu_hv_sync2_1 joined the bench, the fast corner does not get that far. In the CI run of that change, the ramp back of qu_hv_rstsync_1 in the first bisection step stopped with a time step too small on slave1 at all three solver settings, and the bench exited with an error at that corner. retention_step stays open in signoff/pending with this reason.
 
 ## DC cross-check
 
