@@ -8,7 +8,8 @@ from ..rules import PROJECT
 
 GENERATOR = "python -m quiet_canary.char.budget"
 CORES = 2
-BUDGET_MIN = 20                              # characterisation, 3 corners, on 2 cores
+AIM_MIN = 130                                # CPU minutes, the whole library at 3 corners
+CANARY_AIM_MIN = 80                          # CPU minutes of it for the canaries
 CANARIES = 20
 
 # Cells of the plan not characterised yet, each as a multiple of a measured cell's decks.
@@ -56,6 +57,13 @@ def canary(record):
     if missing:
         raise ValueError(f"flip-flop record lacks {', '.join(sorted(missing))}")
     return sum(kinds[kind]["cpu_s"] * share for kind, share in CANARY.items())
+
+
+def against(what, minutes, aim):
+    """A projection in CPU minutes against its aim, in words."""
+    if minutes > aim:
+        return f"{what} is {aim} CPU minutes, so the projection is {minutes - aim:.1f} CPU minutes over it."
+    return f"{what} is {aim} CPU minutes, so {aim - minutes:.1f} CPU minutes are left."
 
 
 def report(records, run):
@@ -120,11 +128,12 @@ def report(records, run):
         basis = "qu_hv_dfrbp_1 by kind of deck: delay and clear x 9/25, constraints x 1/9, widths and pins x 1"
     total += count * per_canary
     lines.append(f"| {count} canaries not drawn | {basis} | {count * per_canary / 60:.1f} |")
+    canaries = count * per_canary + sum(records[(cell, corner)]["cpu_s"] for cell in drawn for corner in corners)
     wall = total / CORES / 60
     lines += ["", f"The whole library needs {total / 60:.1f} CPU minutes, or {wall:.1f} minutes on {CORES} "
-              f"cores if the pool keeps both busy. The budget is {BUDGET_MIN} minutes"
-              + (f", so the projection is {wall - BUDGET_MIN:.1f} minutes over it." if wall > BUDGET_MIN
-                 else f", so {BUDGET_MIN - wall:.1f} minutes are left."), ""]
+              f"cores if the pool keeps both busy. " + against("The aim", total / 60, AIM_MIN), "",
+              f"The {CANARIES} canaries take {canaries / 60:.1f} CPU minutes of it. "
+              + against("Their aim", canaries / 60, CANARY_AIM_MIN), ""]
     return "\n".join(lines)
 
 

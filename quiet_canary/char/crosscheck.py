@@ -15,7 +15,7 @@ from .sequential import Model, write_states
 GENERATOR = "python -m quiet_canary.char.crosscheck"
 PENDING = PROJECT / "signoff" / "pending"
 CELL = "qu_hv_rstsync_1"
-POINT = 1                                    # middle of the 3 x 3 constraint table
+POINT = 1                                    # middle of a 3 x 3 constraint table, the slew of a scalar one
 SCAN = 21                                    # release offsets of the scan
 SCAN_STEP = 0.001                            # ns between offsets
 SETTLED = 3.0                                # ns after the last edge, where Q is read
@@ -46,6 +46,15 @@ def table(library, cell, pin, kind, name):
             if tables:
                 return tables[0].numbers("values")
     raise CharError(f"{cell} pin {pin} has no {kind} {name} table")
+
+
+def middle(rows, what):
+    """The value at the middle point of a 3 x 3 constraint table, or the one value of a scalar."""
+    if len(rows) == 1 and len(rows[0]) == 1:
+        return rows[0][0]
+    if len(rows) == len(CONSTRAINT) and all(len(row) == len(CONSTRAINT) for row in rows):
+        return rows[POINT][POINT]
+    raise CharError(f"{what} is neither scalar nor {len(CONSTRAINT)} x {len(CONSTRAINT)}")
 
 
 def boundary(passes, offsets):
@@ -234,8 +243,8 @@ def run(out, corner):
     slew = SLEWS[CONSTRAINT[POINT]]
     delay = table(library, CELL, "Q", "rising_edge", "cell_rise")[CONSTRAINT[POINT]][0]
     period = 2 * (delay + slew) + 2.0
-    limits = {kind: table(library, CELL, "RESET_N", f"{kind}_rising", "rise_constraint")[POINT][POINT]
-              for kind in ("recovery", "removal")}
+    limits = {kind: middle(table(library, CELL, "RESET_N", f"{kind}_rising", "rise_constraint"),
+                           f"{kind} of {CELL}") for kind in ("recovery", "removal")}
     load = LOADS[2]
     listed = table(library, CELL, "Q", "power", "rise_power")[2][2]
     with ThreadPoolExecutor() as pool:

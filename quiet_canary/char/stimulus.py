@@ -48,6 +48,8 @@ GRIDS = {
     "full": Grid(SLEWS, LOADS, CONSTRAINT, MIDDLE, tuple(range(len(SLEWS)))),
     # the controller's own registers drive a canary, with short edges
     "reduced": Grid(SLEWS[::2], LOADS[::2], (0,), 1, (0,)),
+    # an asynchronous input, timed once at the middle slew of both pins
+    "scalar": Grid(SLEWS, LOADS, (CONSTRAINT[1],), MIDDLE, tuple(range(len(SLEWS)))),
 }
 
 

@@ -30,10 +30,14 @@ def _records(unit):
     return records
 
 
-def _wall_minutes(unit):
+def _cpu_minutes(unit):
     per_corner = sum(CPU.values()) + budget.CANARIES * CANARY
     per_corner += sum(factor * CPU[basis] for _, basis, factor, _ in budget.PLANNED)
-    return len(CORNERS) * per_corner * unit / budget.CORES / 60
+    return len(CORNERS) * per_corner * unit / 60
+
+
+def _wall_minutes(unit):
+    return _cpu_minutes(unit) / budget.CORES
 
 
 # CANARY
@@ -71,12 +75,32 @@ def test_report_rows_and_total():
 
 
 @pytest.mark.parametrize("share, over", [(1.001, True), (0.999, False)])
-def test_report_against_budget(share, over):
-    unit = share * budget.BUDGET_MIN / _wall_minutes(1.0)
+def test_report_against_aim(share, over):
+    unit = share * budget.AIM_MIN / _cpu_minutes(1.0)
     text = budget.report(_records(unit), RUN)
-    assert ("minutes over it." in text) is over
-    assert ("minutes are left." in text) is not over
-    assert f"The budget is {budget.BUDGET_MIN} minutes" in text
+    line = next(line for line in text.splitlines() if line.startswith("The whole library needs"))
+    assert ("CPU minutes over it." in line) is over
+    assert ("CPU minutes are left." in line) is not over
+    assert f"The aim is {budget.AIM_MIN} CPU minutes" in line
+
+
+@pytest.mark.parametrize("share, over", [(1.001, True), (0.999, False)])
+def test_report_canaries_against_their_aim(share, over):
+    unit = share * budget.CANARY_AIM_MIN / (len(CORNERS) * budget.CANARIES * CANARY / 60)
+    text = budget.report(_records(unit), RUN)
+    line = next(line for line in text.splitlines() if line.startswith(f"The {budget.CANARIES} canaries take"))
+    assert f"{budget.CANARY_AIM_MIN * share:.1f} CPU minutes of it" in line
+    assert ("CPU minutes over it." in line) is over
+    assert ("CPU minutes are left." in line) is not over
+
+
+def test_report_canaries_count_the_drawn_ones():
+    records = _records(1.0)
+    for corner in CORNERS:
+        records[("qu_hv_canary_h1_g01", corner)] = {"runs": 5, "instance_ns": 500.0, "cpu_s": 60.0}
+    text = budget.report(records, RUN)
+    total = 3 * (60.0 + (budget.CANARIES - 1) * 60.0) / 60
+    assert f"The {budget.CANARIES} canaries take {total:.1f} CPU minutes of it." in text
 
 
 @pytest.mark.parametrize("cpu", [(30.0, 60.0), (60.0, 30.0)])

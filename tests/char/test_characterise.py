@@ -891,17 +891,17 @@ def test_data_constraint_is_judged_on_the_last_stage(tmp_path, monkeypatch, kind
         deck = runner.deck(title, kind)
         key = next(iter(brackets))
         place(deck, key, 0.1)
-        placed.append(deck)
+        placed.append((deck, key))
         return {key: 0.1 for key in brackets}
 
     monkeypatch.setattr(constraint, "search", canned)
     constraint.setup_hold(runner, timing, kind)
-    deck = placed[0]
+    deck, key = placed[0]
     rises = _rises(deck, "CLK", 0)
     assert len(rises) == len(spec.flip_flops)
     crossing = next(line for line in deck.lines if line.startswith(".meas tran cross_0 "))
     edge = float(re.search(r"td=(\S+)n", crossing).group(1))
-    assert edge == pytest.approx(rises[-1] + stimulus.SLEWS[0] / 2)
+    assert edge == pytest.approx(rises[-1] + runner.grid.slews[key[1]] / 2)
 
 
 @pytest.mark.parametrize("spec, state", [
@@ -937,3 +937,13 @@ def test_low_clock_pulse_starts_one_edge_short_of_the_last_state(monkeypatch, sp
     assert started[-1][0] == state
     after = Timing.model.step(state, {**started[-1][1], "CLK": 1}, 0)
     assert Timing.model.outputs(after) != Timing.model.outputs(state)
+
+
+def test_asynchronous_input_cells_have_scalar_constraints_at_the_middle_slew():
+    grid = stimulus.GRIDS["scalar"]
+    assert [grid.slews[position] for position in grid.constraint] == [0.4]
+    assert grid.slews == stimulus.SLEWS and grid.loads == stimulus.LOADS
+    assert grid.energy == stimulus.GRIDS["full"].energy and grid.capacitance == stimulus.GRIDS["full"].capacitance
+    tables = {spec.name: spec.tables for spec in CELLS}
+    assert tables["qu_hv_sync2_1"] == tables["qu_hv_rstsync_1"] == "scalar"
+    assert tables["qu_hv_dfrbp_1"] == "full"

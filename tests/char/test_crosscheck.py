@@ -67,6 +67,35 @@ def test_table_value(pin, kind, name, row, column, value):
     assert crosscheck.table(LIBRARY, CELL, pin, kind, name)[row][column] == pytest.approx(value)
 
 
+@pytest.mark.parametrize("rows, value", [
+    ([[0.4]], 0.4),
+    ([[0.21, 0.22, 0.23], [0.31, 0.32, 0.33], [0.41, 0.42, 0.43]], 0.32),
+])
+def test_middle_of_a_constraint(rows, value):
+    assert crosscheck.middle(rows, "recovery") == value
+
+
+@pytest.mark.parametrize("rows", [[[0.1, 0.2], [0.3, 0.4]], [[0.1, 0.2, 0.3]], [[0.1], [0.2], [0.3]], []])
+def test_middle_of_another_shape(rows):
+    with pytest.raises(CharError, match="recovery is neither scalar nor 3 x 3"):
+        crosscheck.middle(rows, "recovery")
+
+
+def test_run_reads_a_scalar_constraint(second_simulation, tmp_path):
+    """qu_hv_rstsync_1 has scalar recovery and removal; the crosscheck reads their one value."""
+    out, corner = second_simulation()
+    path = out / "lib" / f"qu_hv_{corner.name}.lib"
+    text = path.read_text()
+    for kind, value in (("recovery", RECOVERY), ("removal", REMOVAL)):
+        start = text.index(f"timing_type : {kind}_rising;")
+        end = text.index("}", start)
+        text = text[:start] + text[start:end].split("rise_constraint")[0] + \
+            f'rise_constraint (scalar) {{\n          values ("{value + 0.001:g}");\n        ' + text[end:]
+    path.write_text(text)
+    rows = crosscheck.run(out, corner)
+    assert [row[1] for row in rows[:2]] == pytest.approx([RECOVERY + 0.001, REMOVAL + 0.001])
+
+
 def test_table_is_of_its_cell():
     assert crosscheck.table(LIBRARY, "qu_hv_inv_1", "Y", "", "cell_rise")[2] == pytest.approx([0.7, 0.8, 0.9])
 

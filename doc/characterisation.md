@@ -33,6 +33,8 @@ The canaries take a reduced grid, because only their retention sets them apart f
 | pulse widths | one value each, 0.05 ns edges | as for the full grid; a slowly clocked cell sees wide pulses |
 | pin capacitance | at 0.4 ns | the middle slew of the grid |
 
+qu_hv_sync2_1 and qu_hv_rstsync_1 keep the full 5 x 5 delay tables and take scalar setup, hold, recovery and removal, each at 0.4 ns on both pins. That is the middle of the constraint axis and the point that the specify block took from their 3 x 3 tables, so their Verilog models keep the same limits. D of the synchroniser and RESET_N of the reset synchroniser are asynchronous by function and are false paths in every block (block/central.sdc declares both), so no timer reads their constraints on a path that it times. RESET_N of the synchroniser is not a false path. In the controller it is released by qu_hv_rstsync_1 on the same clock, so its scalar recovery and removal are timed (design review R42). A release edge slower than 0.4 ns needs more recovery than the scalar gives. The searches of these two cells took most of the characterisation's CPU with 3 x 3 tables, because each judges Q after the second clock edge.
+
 quiet_canary/cells.py names the grid of each cell.
 
 Delay runs from 50 % to 50 %. Transition is the 20 % to 80 % time divided by 0.6, and the header says so with `slew_derate_from_library : 0.6`, so every slew in the tables is the 0 to 100 % time of a straight ramp. The loads above are those of drive strength 1. A cell of higher drive takes them times its drive (quiet_canary/cells.py), so qu_hv_buf_2 runs from 2 to 140 fF and qu_hv_inv_4 from 4 to 280 fF, and its delay and energy templates carry the drive in their names (`delay_5x5_drive4`).
@@ -139,22 +141,19 @@ The results are in reports/crosscheck.md, and the stage fails CI when a figure d
 
 ## Budget
 
-The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck, and writes the cores and wall time of the whole run to build/char/run.json. reports/characterisation.md gives them, each cell's share of qu_hv_dfrbp_1, the CPU by kind of deck, and a projection of the whole library on 2 cores.
+The characteriser records, for each cell and corner, its runs, its instance-nanoseconds (instances times simulated time) and the CPU seconds of its ngspice processes, by kind of deck, and writes the cores and wall time of the whole run to build/char/run.json. reports/characterisation.md gives them, each cell's share of qu_hv_dfrbp_1, the CPU by kind of deck, and a projection of the whole library against the plan's aim.
 
-The committed report comes from `taskset -c 3,4,5,6,7 make liberty BUILD=build/full` on the tree of the change that added qu_hv_sync2_1, on five cores of this machine while the retention bench and the development runs of the tau bench used the other three. The thirteen characterised cells took 36.8 minutes of wall time and 162.7 CPU minutes. Busy cores raise the CPU of a run, and qu_hv_dfrbp_1 took 27.6 CPU minutes there. The run before it, `taskset -c 0,1 make liberty` on commit 89e959f with nothing else on the machine, took 39.7 minutes and 78.8 CPU minutes for the twelve cells it had:
+The committed report comes from `taskset -c 0-3 .venv/bin/python -m quiet_canary.char.characterise build` on the tree of the change that gave the two synchronisers scalar constraints, on four cores of this machine while the development runs of the tau and retention benches used the other four. The thirteen characterised cells took 23.8 minutes of wall time and 93.6 CPU minutes (5631 CPU s of user and system time for the whole process, which includes the Python driver). qu_hv_dfrbp_1 took 29.3 CPU minutes there, against 27.6 in the five-core run of the change that added qu_hv_sync2_1, because busy cores raise the CPU of a run.
 
-| cell | CPU min, 3 corners | share of qu_hv_dfrbp_1 |
-|---|---|---|
-| qu_hv_dfrbp_1 | 24.6 | 1.00 |
-| qu_hv_rstsync_1 | 25.4 | 1.03 |
-| qu_hv_canary_h1_g01 | 5.5 | 0.22 |
-| qu_hv_canary_h1_g05 | 7.0 | 0.29 |
-| qu_hv_canary_h1_g10 | 14.3 | 0.58 |
-| the seven combinational cells | 2.0 | |
+| cell | CPU min, 3 corners, 3 x 3 constraints | scalar constraints | share of qu_hv_dfrbp_1, scalar |
+|---|---|---|---|
+| qu_hv_sync2_1 | 74.3 | 20.3 | 0.69 |
+| qu_hv_rstsync_1 | 28.1 | 9.1 | 0.31 |
+| every other cell | 60.3 | 64.2 | |
 
-That run projected qu_hv_sync2_1 at 1.5 times qu_hv_rstsync_1, which is 38.1 CPU minutes. Measured, it took 74.3 CPU minutes, 2.69 times qu_hv_dfrbp_1 and about twice its share. At the typical corner 84 % of it went to the setup and hold searches (1288 of 1534 CPU s). Each of them runs two clock edges and finds its limit where stage 1 stays undecided for most of a clock period, so its decks simulate long resolution tails. The share stays open in signoff/pending.
+The first column is the five-core run of the change that added qu_hv_sync2_1 (162.7 CPU minutes in all), and the second is the four-core run above. qu_hv_sync2_1's constraint searches fell from 84 % of its CPU at the typical corner to 126 runs and 7.1 CPU minutes at three corners, and it now costs less than the 38.1 CPU minutes (1.5 times qu_hv_rstsync_1) that the projection before it had given it. What is left of the whole run is mostly qu_hv_dfrbp_1's 3 x 3 constraint tables (22.1 CPU minutes) and the pulse-width searches of every flip-flop (21.5).
 
-With the 17 canaries not drawn at the mean of the three drawn ones, the whole library now needs 335.1 CPU minutes, or 167.5 minutes on 2 cores, against the 20 of the plan. library:characterisation_budget stays in signoff/pending.
+The plan now aims at about 130 CPU minutes of characterisation for the whole library, of which 80 for the twenty canaries. With the 17 canaries not drawn at the mean of the three drawn ones, the whole library needs 276.9 CPU minutes, and the twenty canaries 215.7 of them. library:characterisation_budget stays in signoff/pending.
 
 Before these changes, the run that wrote the report of cff893c (8 cores, other work on the machine) took 122.4 CPU minutes for the same twelve cells and projected 410.6. CPU by kind of deck, over qu_hv_dfrbp_1, qu_hv_rstsync_1 and grades 01 and 10 at the typical corner in that run, and over every cell and corner in the two-core run:
 
