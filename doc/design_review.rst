@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. Their cases were worked with the kit's rules and with small ngspice runs on sg13_hv test latches, not on our cells, so each figure is a first-order estimate that our own runs replace. Rows R1 to R10 come from that review. Rows R11 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R17 to R23 come from a third reading, which ran the synthesiser in a scratch copy on static CMOS netlists that it had not been developed on and on copies of the rule table with one rule moved by a grid step. Rows R24 to R26 come from a review of the characteriser's cost and of its constraint searches, which read the characteriser's records of a clean-clone CI run and the committed typical Liberty. Rows R34 and R35 come from a review of the plan's cost figures against those records.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. Their cases were worked with the kit's rules and with small ngspice runs on sg13_hv test latches, not on our cells, so each figure is a first-order estimate that our own runs replace. Rows R1 to R10 come from that review. Rows R11 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. Rows R17 to R23 come from a third reading, which ran the synthesiser in a scratch copy on static CMOS netlists that it had not been developed on and on copies of the rule table with one rule moved by a grid step. Rows R24 to R26 come from a review of the characteriser's cost and of its constraint searches, which read the characteriser's records of a clean-clone CI run and the committed typical Liberty. Rows R27, R28, R34 and R35 come from a review of the plan's cost figures against those records. Rows R37, R38 and R40 to R42 come from a review of a clean-clone CI run timed by stage and by check, and of the tau bench's figures against its growth method.
 
 A row whose covering part is not built yet names its row in signoff/pending.
 
@@ -154,3 +154,38 @@ A row whose covering part is not built yet names its row in signoff/pending.
      - work stops landing on a 2-core machine
      - The table gives counted and aimed figures side by side, and the aim is about 240 CPU minutes. Every issue that adds a sequential cell reports its CPU, and the two-core figure stays in signoff/pending while it is over 60 minutes.
      - .ci/run prints the wall and CPU minutes of every stage and of the whole run (tests/test_ci.py), and signoff/pending holds ci:two_cores with the run's CPU minutes over two.
+   * - R27
+     - Grouping constraint decks by their measured cost makes the constraints follow the machine. Near the push-out point of a hold on the schematic at tt the delay falls 0.44 ps per ps, so a 0.2 ps change of delay from other instances' time steps moves a setup near 0 ps by 0.5 ps, the whole of rebuilt's tolerance.
+     - rebuilt fails now and then
+     - The grouping of instances into decks is fixed in the source, chosen once from the characteriser's records, and never follows the cores or the load.
+     - rebuilt in every CI run; the deck table of doc/characterisation.md names each grouping and the runs that chose it.
+   * - R28
+     - Cheaper constraint decks alone do not close the characterisation budget. Decks of one instance save about 28 % overall, and the projection stays near 128 CPU minutes against the 40 then planned.
+     - blocks CI
+     - Canaries take a reduced grid at about a fifth of a core flip-flop's cost each, and the two synchronisers take scalar constraints. The plan now aims at about 130 CPU minutes for the whole library, 80 of them for the twenty canaries.
+     - reports/characterisation.md, with each cell's share of qu_hv_dfrbp_1 (canaries 0.22 to 0.60) and the projection against both aims (pending: library:characterisation_budget).
+   * - R37
+     - The plan's CI table undercounted the benches. The tau bench alone is 3 corners x 43 runs x 16 s, 34.4 CPU minutes, and the retention bench 6 flip-flops x 3 corners x 43 s, 12.9, against one spec row of 35. The 18 tau runs within 100 fs of balance cannot be shortened and cost 14.4, so the tau lever cannot reach a third.
+     - misleads every cost decision
+     - Each bench row of the table comes from the bench's own record. The tau bench aims at half of its cost.
+     - reports/tau.md gives the runs and CPU of every corner; CI prints the CPU of every stage.
+   * - R38
+     - The whole library cannot land on a machine with 2 cores. At the aimed costs it needs about 310 CPU minutes, 155 minutes on 2 cores against the 120 after which a run does not land, and signoff's own arcs for twenty canaries need about 100 CPU minutes whatever the project does.
+     - the second ring stops landing on 2 cores
+     - None that keeps every check. The budget is bound to the statement of work's 60 minutes on 8 cores (about 400 CPU minutes), the canary levers are sized, and the two-core limit is written down.
+     - ci:two_cores in signoff/pending with the measured CPU minutes of the last clean-clone run; every canary issue reports its CPU.
+   * - R40
+     - Interpolating the master split to zero does not find balance. With a 50 mV split at the balance point and a gain of 0.15 mV/fs, the zero of the raw split lies 333 fs from balance, 3,300 widths of the final bracket, and the windows would read 0.8 and 6.9 ps.
+     - the tau row fails, or reports the search
+     - The bracket is defined by outcome, and its two ends must resolve opposite ways. The split only proposes the next offset, measured from the split of the held latch at its DC balance point, and a bisection step is taken whenever a proposal does not halve the bracket.
+     - tests/bench/test_tau.py: a split offset by 50 mV at balance still ends with opposite outcomes, a proposal that does not halve the bracket is replaced by a bisection, a split on one rail bisects, ends that agree stop the run, a final bracket just over 0.1 fs fails. The tau row of signoff at three corners.
+   * - R41
+     - A 0.1 to 1 fs window lies inside the uncertainty of a 0.1 fs bracket, which leaves its offsets uncertain by up to 50 %. A true 68 ps can fit as 58 or 86 ps, and an MTBF from the larger tau would be off by about e^31 at a 10 ns resolution time.
+     - the study cannot answer its question
+     - The study window is fitted at the typical corner only, after the bracket is narrowed to 0.01 fs, from both ends of the bracket, and gates nothing. MTBF takes the growth tau, anchored at the points of the 1 to 10 fs window, and a study fit never sets it.
+     - reports/tau.md, with the three window taus beside the growth tau at the typical corner (study 62.46 and 60.86 ps from the two ends of a 0.007 fs bracket, against 60.38, 56.47 and a growth tau of 68.01 ps); a unit case in which a study fit cannot set the MTBF.
+   * - R42
+     - RESET_N of qu_hv_sync2_1 was taken for a false path like D. In the controller it is released by qu_hv_rstsync_1 on the same clock.
+     - minor
+     - Its scalar recovery and removal stay timed. Only D of the synchroniser and RESET_N of the reset synchroniser are false paths (block/central.sdc).
+     - OpenSTA's slack of the central block at the three corners (reports/block.md); the recovery and removal of qu_hv_rstsync_1 by a 1 ps scan in `make crosscheck`.

@@ -73,33 +73,43 @@ We chose these sizes from growth fits on the schematic at tt, 3.3 V and 25 C, ru
 
 | corner | qu_hv_sync2_1, 1 to 10 fs | 10 to 100 fs | qu_hv_dfrbp_1 as a first stage, 1 to 10 fs | 10 to 100 fs |
 |---|---|---|---|---|
-| typ_3p30V_25C | 61.0 | 56.5 | 71.5 | 68.2 |
-| slow_3p00V_125C | 91.7 | 84.9 | 106.7 | 102.7 |
-| fast_3p60V_m40C | 45.3 | 43.0 | 53.2 | 51.4 |
+| typ_3p30V_25C | 60.4 | 56.5 | 70.9 | 68.2 |
+| slow_3p00V_125C | 90.7 | 84.8 | 107.2 | 102.8 |
+| fast_3p60V_m40C | 45.4 | 43.0 | 53.2 | 51.4 |
 
-Tau in ps, from reports/tau.md, which the run of `python -m quiet_canary.bench.tau extracted build` (the command of `make tau`) wrote on the extracted netlists of the change that added the cell. qu_hv_sync2_1 resolves about 15 % faster than the flip-flop at every corner. Its clock to q1 is longer, 731 against 569 ps to 90 % of the stage output at the typical corner with data 200 ps ahead of balance, most likely because the narrow slave pass gate slows the copy into slave1.
+Tau in ps, from reports/tau.md, which the run of `python -m quiet_canary.bench.tau extracted build` (the command of `make tau`) wrote on the extracted netlists of issue 31's change. qu_hv_sync2_1 resolves about 15 % faster than the flip-flop at every corner. Its clock to q1 is longer, 731 against 569 ps to 90 % of the stage output at the typical corner with data 200 ps ahead of balance, most likely because the narrow slave pass gate slows the copy into slave1.
 
 ### Resolution time constant
 
-The tau bench (quiet_canary/bench/tau.py, decks tau_delay.sp and tau_growth.sp) finds the data offset at which stage 1 balances by bisection to a bracket under 0.1 fs, samples clock-to-output delay at 1 to 100 fs from it on the captured side, and fits tau as minus the slope of delay against ln(delta) in the windows 1 to 10 fs and 10 to 100 fs. The delay is read on q1, the node that stage 2 samples, so its delay is the resolution time that counts for a failure. It is read at 90 % of VDD, because q1 sits at 55 to 63 % of VDD while the latch balances. The two windows agree within 5.3 to 8.0 %, which meets the tau_agreement row at every corner. signoff runs the bench on qu_hv_sync2_1 at each corner, and `make tau` runs it for both cells.
+The tau bench (quiet_canary/bench/tau.py, decks tau_delay.sp and tau_growth.sp) finds the data offset at which stage 1 balances to a final bracket under 0.1 fs, samples clock-to-output delay at 1 to 100 fs from the bracket's middle on the captured side, and fits tau as minus the slope of delay against ln(delta) in the windows 1 to 10 fs and 10 to 100 fs. The delay is read on q1, the node that stage 2 samples, so its delay is the resolution time that counts for a failure. It is read at 90 % of VDD, because q1 sits at 55 to 63 % of VDD while the latch balances. The two windows agree within 5.5 to 7.0 %, which meets the tau_agreement row at every corner. signoff runs the bench on qu_hv_sync2_1 at each corner, and `make tau` runs it for both cells.
 
-A second method fits no delays. The master latch is held with CLK high, started by `.ic` 1 mV either way of its balance point, which a DC sweep of a source forcing master1 finds, and the growth of the split is fitted from 5 to 200 mV. It gives 68.0 ps at the typical corner, 20 % above the delay windows, and misses the 10 % of our tau_growth_agreement row, which stays in signoff/pending. The master latches of the final bracket's two ends, read inside the delay runs, part at the same 68.0 ps. So the growth fit agrees with the latch's own regeneration, and the slope of the delay is the shorter figure. We have not found why. Reading q1 at 90 % in place of 50 % moved the window taus by 0.3 ps at most. A factor of 2 in either method, or a growth fit on a node that is not the latch's, shows as a miss in the unit tests of the bench.
+The search for balance is defined by outcome. It starts from -1 and +1 ns, whose runs must resolve opposite ways, and each run replaces the end of the bracket that resolved its way; ends that resolve the same way stop the bench, and so does a bracket still 0.1 fs wide after 50 runs. The split of master1, v(master1) - v(master1_n) read every 50 ps after the clock edge, only proposes the next offset. It is measured from its value at the held latch's DC balance point, found by the DC sweep below, which runs first: that value is 0.09 to 0.14 V on qu_hv_sync2_1 across the corners, because the two gates of the latch loop differ, and a split taken from zero puts the proposal far from balance (review R40). A proposal is the zero of the measured split on the line through two runs at their latest common reading within 1 V of the balance split. The balanced latch's own split settles towards the DC value only as the latch settles, so that zero moves towards balance from reading to reading by a steady ratio, and over three readings the proposal is their limit (Aitken's); for runs 100 fs below and 1 fs above balance at the typical corner, the latest zero lay 1.8 fs from balance and the limit 0.02 fs. The next run goes half of the proposal's likely error past it, and at least a quarter of the target width, on the side that replaces the bracket end farther from it. A bisection step is taken instead whenever that run would not halve the bracket on the verdict expected, the proposal falls outside the bracket, no two runs have splits clear of the rails at a common reading, or two proposals in a row resolved the unexpected way. In the run of the report the search took 17, 15 and 20 runs with its two ends at the typical, slow and fast corners, 6, 8 and 6 of them proposals, where the bisection took 27.
+
+Runs far from balance are shorter. A search run is read once its master latch has resolved past 80 % of VDD and q1 sits at a rail, at a time planned from the nearest resolved run (its resolution time, moved by its growth tau times ln of the ratio of the two distances from the estimated balance, plus four growth taus) and no earlier than 1.5 times the earliest that a captured run's output settled; a run read too early is read again at twice the time. Cut short, a run ends exactly as the full one would up to its end. Far runs also take a cheaper solver, whose balance lies elsewhere by far less than their distance from it: a largest step of 10 ps from 15 fs (it moved the balance by 0.7 fs at the typical corner and 1.5 fs at the slow one), reltol = 1e-5 with it from 300 fs (5, 9 and under 1 fs at the typical, slow and fast corners), and reltol = 1e-4, abstol = 1e-13, vntol = 1e-7, chgtol = 1e-16 from 1 ps (9, 16 and 22 fs). Both ends of the final bracket always run with the samples' solver. The 13 window samples keep the full transient, options and step, read 6 ns after the edge, and cost 15 to 19 CPU s each; the nominal run at 200 ps is read 2 ns after the edge with the 10 ps step.
+
+The bench of qu_hv_sync2_1 therefore made 33, 31 and 36 ngspice runs at the typical, slow and fast corners and took 293, 288 and 332 CPU s, against 43 runs and 672.7, 686.6 and 697.8 CPU s before (44, 42 and 48 %). The window samples, alike before and after, ran at 16.2, 15.3 and 18.5 CPU s in this run against 15.6, 16.0 and 16.2 s a run before, so in window samples the bench costs 42 to 44 % of its old self. The 13 samples are about 70 % of what is left. The signoff form (`signoff sim signoff/qu_hv.toml tau --corner typ_3p30V_25C`) took 3.6 minutes for its one corner on two cores, 33 runs and 335 CPU s on a busier machine whose window samples ran at 19.1 s (41 % in window samples); `make tau`, both cells at three corners with the study, took 12.7 minutes.
+
+The window taus moved by up to 1.0 % against the bench before (60.95 to 60.38 ps at the typical corner, 91.67 to 90.74 at the slow one, 45.27 to 45.35 at the fast one, and under 0.2 % in the 10 to 100 fs window). Each move is that of the bracket's middle: the samples sit at fixed offsets from it, balance may lie anywhere in a bracket, and moving every sample by 0.01 fs changes the 1 to 10 fs tau by 0.37 % and the 10 to 100 fs tau by 0.04 %. The middles moved by +0.025, +0.027 and -0.005 fs; at the slow corner a search in development that ended on a bracket 0.002 fs wide put the middle 0.018 fs above the old one and gave 91.05 ps, so the old bracket's middle, 0.060 fs wide, lay about 0.02 fs below balance at the typical and slow corners.
+
+A second method fits no delays. The master latch is held with CLK high, started by `.ic` 1 mV either way of its balance point, which a DC sweep of a source forcing master1 finds, and the growth of the split is fitted from 5 to 200 mV. It gives 68.0 ps at the typical corner, 20.4 % above the 56.5 ps of the 10 to 100 fs window, and misses the 10 % of our tau_growth_agreement row, which stays in signoff/pending. The master latches of the final bracket's two ends, read inside the delay runs, part at 67.7 ps. So the growth fit agrees with the latch's own regeneration, and the slope of the delay is the shorter figure. We have not found why. Reading q1 at 90 % in place of 50 % moved the window taus by 0.3 ps at most. A factor of 2 in either method, or a growth fit on a node that is not the latch's, shows as a miss in the unit tests of the bench.
+
+A third window, 0.1 to 1 fs (0.1, 0.15, 0.2, 0.3, 0.5, 0.7 and 1 fs), is a study that gates nothing, run at the typical corner in `make tau` only and not in signoff, to keep the cost of CI down. The bracket is first narrowed to under 0.01 fs, because with a 0.1 fs bracket the 0.1 fs sample would be uncertain by up to 50 % (review R41), and the window is fitted twice, with delta measured from the bracket's low end and from its high end. In the run of the report the bracket narrowed to 0.007 fs and the window gave 62.5 ps from the low end and 60.9 ps from the high end, beside 60.4 and 56.5 ps in the 1 to 10 and 10 to 100 fs windows and 68.0 ps of growth; it took 8 more runs and 117 CPU s. So the window tau rises only a little as delta falls from 10 to 0.1 fs, and stays well short of the growth tau. The trial at review that found 66 to 78 ps below 0.5 fs did so on a bracket 0.06 fs wide, whose uncertainty takes over there. Even at 0.007 fs the two fits differ by 1.6 ps, since half the bracket is 3.5 % of the 0.1 fs delta. ngspice's noise did not stop the narrowing: outcomes stayed ordered down to brackets of 2 to 7 as in every run of the study, though within a few attoseconds of balance the zero of the split and the balance by outcome part by up to 0.01 fs, so the last steps there are bisections.
 
 ### Mean time between failures
 
-A value that arrives within a window of the balance point leaves q1 unresolved after a resolution time t. With the fit of the 1 to 10 fs window, delay = a - tau ln(delta), the failing window is 2 exp((a - t) / tau) with delta in seconds, taking the missed side of balance as alike to the captured side, which alone was measured. For a clock f_clk and an asynchronous request that changes f_data times a second,
+A value that arrives within a window of the balance point leaves q1 unresolved after a resolution time t. With delay = a - tau ln(delta), the failing window is 2 exp((a - t) / tau) with delta in seconds, taking the missed side of balance as alike to the captured side, which alone was measured. A synchroniser fails after a long resolution time, where the latch sits nearer balance than any window reaches, and the window taus fall as delta grows, so tau is the growth tau, and a is anchored at the points of the 1 to 10 fs window: the mean over them of delay + tau ln(delta). A study fit never sets either (a unit test holds this). For a clock f_clk and an asynchronous request that changes f_data times a second,
 
     MTBF = 1 / (f_clk f_data 2 exp((a - t) / tau)),    t = 1 / f_clk - t_cq - t_setup
 
 where t_cq is q1's delay with data 200 ps ahead of balance and t_setup of stage 2 is taken as 0. For the always-on 1 MHz clock and a 100 kHz request, from reports/tau.md:
 
-| corner | tau, ps | a, ps | t, ns | log10 MTBF, s |
-|---|---|---|---|---|
-| typ_3p30V_25C | 61.0 | -724.7 | 999.27 | 7114 |
-| slow_3p00V_125C | 91.7 | -975.4 | 998.83 | 4725 |
-| fast_3p60V_m40C | 45.3 | -586.4 | 999.48 | 9583 |
+| corner | tau (growth), ps | a, ps | RMS of the 1 to 10 fs points about the line, ps | t, ns | log10 MTBF, s |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | 68.0 | -961.1 | 6.0 | 999.27 | 6376 |
+| slow_3p00V_125C | 103.0 | -1354.1 | 9.6 | 998.83 | 4207 |
+| fast_3p60V_m40C | 50.9 | -774.6 | 4.3 | 999.48 | 8522 |
 
-At 1 MHz stage 1 has almost a microsecond to resolve, thousands of time constants, so failures are beyond any lifetime at every corner.
+The growth tau is 12 to 21 % longer than the window taus, so the MTBF is lower than a window fit would give (log10 MTBF 7114 at the typical corner with the 1 to 10 fs window before), and the longest tau is the safe side. At 1 MHz stage 1 has almost a microsecond to resolve, thousands of time constants, so failures are beyond any lifetime at every corner.
 
 ## Canary flip-flops
 

@@ -2,129 +2,201 @@
 
 # Resolution time constant of the synchroniser stage
 
-We measure the resolution time constant of the first stage of qu_hv_sync2_1, and of qu_hv_dfrbp_1 used as a first stage for comparison. The cell starts from reset with D and CLK low. D rises a set offset ahead of CLK, both with 100 ps ramps, and the stage output is read 6 ns after the clock edge. The offset is bisected until the final bracket is under 0.1 fs, and the balance is the middle of that bracket. Both ends of the final bracket must have resolved the master latch 3 ns after the edge, so the verdict time has a margin of two.
+We measure the resolution time constant of the first stage of qu_hv_sync2_1, and of qu_hv_dfrbp_1 used as a first stage for comparison. The cell starts from reset with D and CLK low. D rises a set offset ahead of CLK, both with 100 ps ramps, and the stage output is read once the master latch has resolved.
 
-The clock-to-output delay is sampled on the captured side, at 1 to 100 fs from balance, one run a sample. The tau of a window is minus the least-squares slope of delay against ln(delta) over its samples, and the residual is the RMS of the fit. The delay is read from CLK at 50% to the stage output at 90% (q1 of qu_hv_sync2_1, Q of qu_hv_dfrbp_1). That is the node that the second stage samples, so its delay is the resolution time that counts for a failure. It is read at 90% and not at 50%, because the output sits above 50% while the latch balances.
+The balance offset is found to a final bracket under 0.1 fs, and the balance is the middle of that bracket. The bracket is defined by outcome: it starts at -1000 and 1000 ps, whose runs must resolve opposite ways, and every run replaces the end that resolved its way. The split of the master latch, v(master) - v(master_n) read every 50 ps after the edge, only proposes the next offset. It is measured from its value at the held latch's DC balance point (below), which is not zero when the two gates of the latch loop differ. A proposal is the zero of that measured split on the line through two runs, at their latest common reading where both lie within 1 V of the balance split (2 V for a pair on either side of balance while the latch is still closing). The split of the balanced latch itself settles towards the DC value only as the latch settles, so the zero moves towards balance from one reading to the next by a steady ratio; from three readings the proposal is the limit of those zeros (Aitken's), and its error the larger of its last move and the step to the limit. The next run goes 0.5 of that error past the proposal, and at least 0.25 of the target width, on the side that replaces the bracket end farther from it. A bisection step is taken instead whenever the proposal or that run falls outside the bracket, the run would not halve the bracket on the verdict expected, no two runs have splits clear of the rails at a common reading, or the last 2 proposals resolved the unexpected way.
+
+A search run stops early: its verdict is read once its master latch has resolved past 80% of VDD and its output sits at a rail, at a time planned from the nearest resolved run (its resolution time, moved by its growth tau times ln of the ratio of the two distances from the estimated balance, plus 4 growth taus), and no earlier than 1.5 times the earliest that a captured run's output settled. A run read too early is run again at twice the time, up to the full verdict. A run cut short ends exactly as a longer one would up to its end, since the sources, options and step are the same. Runs far from the estimated balance also take a cheaper solver: from 15 fs a largest step of 10 ps, from 300 fs reltol = 1e-5 as well (medium), and from 1 ps `.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16` with that step (loose). Their balance lies elsewhere by far less than their distance from it (below). Both ends of the final bracket are always runs with the samples' solver; an end found with a cheaper one is run again with it, and must resolve the same way.
+
+The clock-to-output delay is sampled on the captured side, at 1 to 100 fs from balance, one run a sample with the full transient: the output is read 6 ns after the clock edge, and must have resolved the master latch 3 ns after it. The tau of a window is minus the least-squares slope of delay against ln(delta) over its samples, and the residual is the RMS of the fit. The delay is read from CLK at 50% to the stage output at 90% (q1 of qu_hv_sync2_1, Q of qu_hv_dfrbp_1). That is the node that the second stage samples, so its delay is the resolution time that counts for a failure. It is read at 90% and not at 50%, because the output sits above 50% while the latch balances.
 
 The growth run fits no delays. CLK, D and RESET_N are held high, and the master latch is started by .ic 1 mV either way of its balance (half on each storage node). The growth tau is the mean over both sides of 1/slope of ln|deviation| against time, where the deviation is v(master) - v(master_n) less its balance value, fitted from 5 to 200 mV.
 
-The balance is the unstable operating point of the held latch. A DC sweep of a source that forces the master node, from 10% to 90% of VDD in 1 mV steps, finds the one voltage at which the source carries no current, and master_n is read there. The plateau of the delay runs (both ends of the final bracket, at the last reading where they agree within 1 mV) is listed for comparison only. At that time the latch is still settling along its stable direction, tens of millivolts away from balance, and a nodeset there led ngspice to a stored state of qu_hv_sync2_1.
+The balance is the unstable operating point of the held latch. A DC sweep of a source that forces the master node, from 10% to 90% of VDD in 1 mV steps, finds the one voltage at which the source carries no current, and master_n is read there. It runs first, since the search measures the split from it. The plateau of the delay runs (both ends of the final bracket, at the last reading where they agree within 1 mV) is listed for comparison only. At that time the latch is still settling along its stable direction, tens of millivolts away from balance, and a nodeset there led ngspice to a stored state of qu_hv_sync2_1.
 
 As a check inside the delay runs, the difference between the master latches of the two ends of the final bracket (read every 50 ps) is fitted the same way from 0.1 to 100 mV. It shows how fast the latch regenerates on the path that the delay samples take, without the delay on to the output.
 
 The table also gives the stage output at balance. An output that hangs near balance drifts up towards that level, so a read below it would end before the latch has resolved and cut the longest delays short. The read at 90% lies above it at every corner.
 
-The failure window for an available resolution time t is 2 exp((a - t) / tau), with a and tau from the 1 to 10 fs window and delta in seconds. Only the captured side of balance was measured, and the window assumes that the missed side is alike. For the MTBF, f_clk is 1 MHz and f_data is 100 kHz, and t is one clock period less the nominal delay (data 200 ps ahead of balance) and a setup of 0 ps, since the setup is not known.
+The failure window for an available resolution time t is 2 exp((a - t) / tau) with delta in seconds. Its tau is the growth tau, because a synchroniser fails after a long resolution time, where the latch sits nearer balance than any window reaches, and the window taus fall as delta grows. Its a is anchored at the points of the 1 to 10 fs window: the mean over them of delay + tau ln(delta). A study fit never sets either. Only the captured side of balance was measured, and the window assumes that the missed side is alike. For the MTBF, f_clk is 1 MHz and f_data is 100 kHz, and t is one clock period less the nominal delay (data 200 ps ahead of balance, read 2 ns after the edge with the 10 ps step) and a setup of 0 ps, since the setup is not known.
 
 ## Solver settings
 
-Every deck runs with `.option method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18` with a largest step of 1 ps. One femtosecond of offset moves the master latch by about 30 uV as it closes, far below ngspice's default tolerances. We chose the settings on qu_hv_dfrbp_1 at the typical corner, in development runs that read the delay at 50% of the output, each with a bisection of its own:
+Every sample and both ends of every final bracket run with `.option method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18` with a largest step of 1 ps. One femtosecond of offset moves the master latch by about 30 uV as it closes, far below ngspice's default tolerances. We chose the settings on qu_hv_dfrbp_1 at the typical corner, in development runs that read the delay at 50% of the output, each with a bisection of its own:
 
 - With these settings the local slope of delay against ln(delta) between neighbouring samples falls steadily through both windows, from 72.1 to 65.8 ps.
 - With abstol = 1e-13 the same slope scattered by up to 3 ps from one pair of samples to the next.
 - Halving the largest step to 0.5 ps moved each tau by 0.2% at most.
 - reltol = 3e-7 stopped ngspice with a time step too small on the current of the D source, and so did a first step of 0.1 ps.
 
-Each run holds one instance in its own deck, so that every sample sees the same step control as the bisection that found its balance.
+Each run holds one instance in its own deck, so that every sample sees the same step control as the runs of the final bracket that found its balance.
+
+The cheaper solvers of the search were measured on qu_hv_sync2_1 by the delay of runs 10 fs to 1 ps from balance. A largest step of 10 ps (and of 2 or 5 ps alike) moved the balance by 0.7 fs at the typical corner and 1.5 fs at the slow one, so its runs stay 15 fs away. With that step, reltol = 1e-5 moved it by 5, 9 and under 1 fs at the typical, slow and fast corners, so those runs stay 300 fs away, and `.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16` by 9, 16 and 22 fs, so those stay 1 ps away. To 1 ns after the edge they cost about 5.5, 3.3 and 1.7 CPU s a run, against about 11 s for the samples' solver to 2 ns.
 
 ## qu_hv_sync2_1
 
 | figure | typ_3p30V_25C | slow_3p00V_125C | fast_3p60V_m40C |
 |---|---|---|---|
-| balance offset, ps | -172.659072 | -251.254710 | -127.255592 |
-| final bracket, fs | 0.060 | 0.060 | 0.060 |
-| tau 1 to 10 fs, ps | 60.95 | 91.67 | 45.27 |
-| residual 1 to 10 fs, ps | 0.390 | 0.567 | 0.096 |
+| balance offset, ps | -172.659047 | -251.254683 | -127.255597 |
+| final bracket, fs | 0.007 | 0.065 | 0.072 |
+| tau 1 to 10 fs, ps | 60.38 | 90.74 | 45.35 |
+| residual 1 to 10 fs, ps | 0.247 | 0.343 | 0.115 |
 | points 1 to 10 fs | 7 | 7 | 7 |
-| tau 10 to 100 fs, ps | 56.53 | 84.88 | 42.99 |
-| residual 10 to 100 fs, ps | 0.701 | 1.011 | 0.431 |
+| tau 10 to 100 fs, ps | 56.47 | 84.79 | 42.99 |
+| residual 10 to 100 fs, ps | 0.687 | 0.990 | 0.433 |
 | points 10 to 100 fs | 7 | 7 | 7 |
-| agreement_pct | 7.83 | 8.01 | 5.31 |
-| growth tau, ps | 67.99 | 102.98 | 50.91 |
-| growth tau of each side, ps | 68.07 / 67.91 | 103.02 / 102.93 | 50.99 / 50.83 |
-| growth_deviation_pct | 20.28 | 21.33 | 18.43 |
-| tau of the parting bracket ends, ps | 67.95 | 102.75 | 50.78 |
-| plateau master / master_n, V | 1.5258 / 1.4062 | 1.4325 / 1.3331 | 1.6424 / 1.4970 |
-| plateau read after the edge, ps | 800 | 1250 | 600 |
+| agreement_pct | 6.92 | 7.02 | 5.49 |
+| growth tau, ps | 68.01 | 102.98 | 50.91 |
+| growth tau of each side, ps | 68.11 / 67.92 | 103.05 / 102.92 | 50.99 / 50.83 |
+| growth_deviation_pct | 20.44 | 21.46 | 18.41 |
+| tau of the parting bracket ends, ps | 67.73 | 102.87 | 50.81 |
+| plateau master / master_n, V | 1.5269 / 1.4121 | 1.4326 / 1.3329 | 1.6410 / 1.4922 |
+| plateau read after the edge, ps | 950 | 1250 | 550 |
 | balance master / master_n, V | 1.5277 / 1.4144 | 1.4344 / 1.3437 | 1.6437 / 1.4999 |
 | stage output at balance, % of VDD | 58.7 | 54.8 | 62.5 |
 | nominal delay, ps | 731.0 | 1174.8 | 516.7 |
-| a, ps | -724.7 | -975.4 | -586.4 |
+| MTBF tau (the growth tau), ps | 68.01 | 102.98 | 50.91 |
+| a at the 1 to 10 fs points, ps | -961.1 | -1354.1 | -774.6 |
+| RMS of those points about it, ps | 6.0 | 9.6 | 4.3 |
 | resolution time, ns | 999.269 | 998.825 | 999.483 |
-| log10 window, s | -7124.6 | -4736.3 | -9593.9 |
-| log10 MTBF, s | 7113.6 | 4725.3 | 9582.9 |
-| ngspice runs | 43 | 43 | 43 |
-| CPU, s | 672.7 | 686.6 | 697.8 |
+| log10 window, s | -6386.5 | -4217.6 | -8532.6 |
+| log10 MTBF, s | 6375.5 | 4206.6 | 8521.6 |
+| search runs | 17 | 15 | 20 |
+| search proposals / bisections | 6 / 9 | 8 / 5 | 6 / 12 |
+| search runs loose / medium / coarse / with the samples' solver | 10 / 1 / 2 / 4 | 8 / 0 / 2 / 5 | 11 / 1 / 4 / 4 |
+| search runs read again | 0 | 0 | 0 |
+| ngspice runs | 33 | 31 | 36 |
+| CPU, s | 293.2 | 288.0 | 331.7 |
 
 | delta, fs | delay at typ_3p30V_25C, ps | delay at slow_3p00V_125C, ps | delay at fast_3p60V_m40C, ps |
 |---|---|---|---|
-| 1 | 1381.149 | 2191.666 | 977.274 |
-| 1.5 | 1355.785 | 2153.592 | 958.831 |
-| 2 | 1337.968 | 2126.826 | 945.741 |
-| 3 | 1313.082 | 2089.416 | 927.318 |
-| 5 | 1282.164 | 2042.807 | 904.198 |
-| 7 | 1261.962 | 2012.433 | 889.050 |
-| 10 | 1240.706 | 1980.528 | 873.088 |
-| 15 | 1216.813 | 1944.733 | 855.092 |
-| 20 | 1200.067 | 1919.540 | 842.426 |
-| 30 | 1176.780 | 1884.639 | 824.762 |
-| 50 | 1148.107 | 1841.585 | 802.908 |
-| 70 | 1129.665 | 1813.891 | 788.805 |
-| 100 | 1110.625 | 1785.175 | 774.187 |
+| 1 | 1379.593 | 2189.151 | 977.503 |
+| 1.5 | 1354.758 | 2151.928 | 958.983 |
+| 2 | 1337.203 | 2125.582 | 945.855 |
+| 3 | 1312.576 | 2088.593 | 927.394 |
+| 5 | 1281.863 | 2042.318 | 904.243 |
+| 7 | 1261.751 | 2012.085 | 889.082 |
+| 10 | 1240.557 | 1980.289 | 873.110 |
+| 15 | 1216.717 | 1944.576 | 855.108 |
+| 20 | 1199.995 | 1919.422 | 842.437 |
+| 30 | 1176.733 | 1884.563 | 824.769 |
+| 50 | 1148.079 | 1841.541 | 802.912 |
+| 70 | 1129.647 | 1813.860 | 788.808 |
+| 100 | 1110.611 | 1785.154 | 774.189 |
 
-At typ_3p30V_25C the growth tau of qu_hv_sync2_1 is 20.3% from a window tau, more than the 10% within which the two methods must agree. Its stage output sits at 59% of VDD at balance.
+At typ_3p30V_25C the growth tau of qu_hv_sync2_1 is 20.4% from a window tau, more than the 10% within which the two methods must agree. Its stage output sits at 59% of VDD at balance.
+
+### Third window at typ_3p30V_25C, a study
+
+The bench's own run (`make tau`) narrows the final bracket of qu_hv_sync2_1 at typ_3p30V_25C to under 0.01 fs and samples 0.1, 0.15, 0.2, 0.3, 0.5, 0.7, 1 fs from its middle. The window is fitted twice, with delta measured from the bracket's low end and from its high end. It gates nothing, and the signoff run leaves it out to keep the cost of CI down.
+
+| window | tau, ps | residual, ps |
+|---|---|---|
+| 0.1 to 1 fs, delta from the low end | 62.46 | 0.212 |
+| 0.1 to 1 fs, delta from the high end | 60.86 | 0.189 |
+| 1 to 10 fs | 60.38 | 0.247 |
+| 10 to 100 fs | 56.47 | 0.687 |
+| growth | 68.01 | |
+
+Final bracket 0.007 fs; the study took 8 more ngspice runs and 116.8 CPU s, beyond the bench's own.
+
+| delta from the middle, fs | from the low end, fs | from the high end, fs | delay, ps |
+|---|---|---|---|
+| 0.1 | 0.1030 | 0.0960 | 1521.810 |
+| 0.15 | 0.1530 | 0.1460 | 1496.728 |
+| 0.2 | 0.2030 | 0.1960 | 1478.918 |
+| 0.3 | 0.3030 | 0.2960 | 1453.823 |
+| 0.5 | 0.5030 | 0.4960 | 1422.263 |
+| 0.7 | 0.7030 | 0.6960 | 1401.522 |
+| 1 | 1.0030 | 0.9960 | 1379.593 |
+
+### Against the bench before issue 31
+
+Figures of `python -m quiet_canary.bench.tau extracted build` at 08ecc43, whose final brackets were 0.060 fs wide.
+
+| figure | typ_3p30V_25C | slow_3p00V_125C | fast_3p60V_m40C |
+|---|---|---|---|
+| tau 1 to 10 fs, ps | 60.95 to 60.38 (-0.9%) | 91.67 to 90.74 (-1.0%) | 45.27 to 45.35 (+0.2%) |
+| tau 10 to 100 fs, ps | 56.53 to 56.47 (-0.1%) | 84.88 to 84.79 (-0.1%) | 42.99 to 42.99 (+0.0%) |
+| agreement_pct | 7.83 to 6.92 (-11.6%) | 8.01 to 7.02 (-12.4%) | 5.31 to 5.49 (+3.4%) |
+| middle of the final bracket against the old one, fs | +0.025 | +0.027 | -0.005 |
+| change of tau 1 to 10 fs from that move alone | -0.9% | -1.0% | +0.2% |
+| change of tau 10 to 100 fs from that move alone | -0.1% | -0.1% | +0.0% |
+
+The samples sit at fixed offsets from the middle of the final bracket, and balance may lie anywhere in it, so a bracket 0.06 fs wide leaves the 1 fs sample up to 3% off its delta. On a delay that falls as exactly tau ln(delta), moving every sample by a share of a femtosecond changes the fitted tau of the 1 to 10 fs window by about 0.37% per 0.01 fs and that of the 10 to 100 fs window by about 0.04%, since the move is a larger share of the smaller deltas; the rows above give that change for the move of each middle. The search ends on whichever bracket its runs give, so its middle moves against the old one by up to half of the two widths, and the window taus with it.
+
+Beyond 1%: tau 1 to 10 fs at slow_3p00V_125C. Each follows the move of the bracket's middle in the row above, by the change given for it.
 
 ## qu_hv_dfrbp_1
 
 | figure | typ_3p30V_25C | slow_3p00V_125C | fast_3p60V_m40C |
 |---|---|---|---|
-| balance offset, ps | -60.336444 | -78.913841 | -44.902000 |
-| final bracket, fs | 0.059 | 0.060 | 0.060 |
-| tau 1 to 10 fs, ps | 71.54 | 106.72 | 53.16 |
-| residual 1 to 10 fs, ps | 0.290 | 0.468 | 0.120 |
+| balance offset, ps | -60.336419 | -78.913854 | -44.902001 |
+| final bracket, fs | 0.046 | 0.077 | 0.087 |
+| tau 1 to 10 fs, ps | 70.87 | 107.24 | 53.17 |
+| residual 1 to 10 fs, ps | 0.125 | 0.570 | 0.120 |
 | points 1 to 10 fs | 7 | 7 | 7 |
-| tau 10 to 100 fs, ps | 68.22 | 102.70 | 51.39 |
-| residual 10 to 100 fs, ps | 0.427 | 0.584 | 0.333 |
+| tau 10 to 100 fs, ps | 68.15 | 102.75 | 51.39 |
+| residual 10 to 100 fs, ps | 0.412 | 0.595 | 0.334 |
 | points 10 to 100 fs | 7 | 7 | 7 |
-| agreement_pct | 4.87 | 3.91 | 3.44 |
-| growth tau, ps | 77.55 | 116.63 | 58.29 |
-| growth tau of each side, ps | 77.49 / 77.61 | 116.40 / 116.87 | 58.30 / 58.28 |
-| growth_deviation_pct | 13.68 | 13.56 | 13.44 |
-| tau of the parting bracket ends, ps | 78.93 | 118.59 | 59.06 |
-| plateau master / master_n, V | 1.5240 / 1.3863 | 1.4320 / 1.3196 | 1.6382 / 1.4679 |
-| plateau read after the edge, ps | 700 | 1100 | 500 |
+| agreement_pct | 3.99 | 4.37 | 3.48 |
+| growth tau, ps | 77.53 | 116.67 | 58.29 |
+| growth tau of each side, ps | 77.46 / 77.60 | 116.43 / 116.91 | 58.30 / 58.28 |
+| growth_deviation_pct | 13.77 | 13.54 | 13.43 |
+| tau of the parting bracket ends, ps | 78.69 | 118.71 | 59.18 |
+| plateau master / master_n, V | 1.5244 / 1.3925 | 1.4320 / 1.3197 | 1.6382 / 1.4679 |
+| plateau read after the edge, ps | 750 | 1100 | 500 |
 | balance master / master_n, V | 1.5277 / 1.4144 | 1.4344 / 1.3437 | 1.6437 / 1.4999 |
 | stage output at balance, % of VDD | 58.7 | 54.8 | 62.5 |
 | nominal delay, ps | 568.8 | 899.4 | 401.8 |
-| a, ps | -1214.6 | -1708.0 | -937.8 |
+| MTBF tau (the growth tau), ps | 77.53 | 116.67 | 58.29 |
+| a at the 1 to 10 fs points, ps | -1415.6 | -2039.6 | -1109.2 |
+| RMS of those points about it, ps | 5.2 | 7.4 | 4.0 |
 | resolution time, ns | 999.431 | 999.101 | 999.598 |
-| log10 window, s | -6074.6 | -4072.4 | -8174.3 |
-| log10 MTBF, s | 6063.6 | 4061.4 | 8163.3 |
-| ngspice runs | 43 | 43 | 43 |
-| CPU, s | 389.4 | 391.4 | 397.0 |
+| log10 window, s | -5605.8 | -3726.4 | -7455.5 |
+| log10 MTBF, s | 5594.8 | 3715.4 | 7444.5 |
+| search runs | 19 | 16 | 19 |
+| search proposals / bisections | 7 / 10 | 8 / 6 | 5 / 12 |
+| search runs loose / medium / coarse / with the samples' solver | 10 / 3 / 1 / 5 | 9 / 1 / 3 / 3 | 10 / 3 / 2 / 4 |
+| search runs read again | 0 | 0 | 0 |
+| ngspice runs | 35 | 32 | 35 |
+| CPU, s | 163.4 | 157.6 | 166.0 |
 
 | delta, fs | delay at typ_3p30V_25C, ps | delay at slow_3p00V_125C, ps | delay at fast_3p60V_m40C, ps |
 |---|---|---|---|
-| 1 | 1256.700 | 1978.577 | 898.127 |
-| 1.5 | 1227.130 | 1935.027 | 876.525 |
-| 2 | 1206.329 | 1903.068 | 861.482 |
-| 3 | 1177.322 | 1860.703 | 839.685 |
-| 5 | 1140.915 | 1806.272 | 812.502 |
-| 7 | 1117.006 | 1770.240 | 794.547 |
-| 10 | 1091.866 | 1732.702 | 775.905 |
-| 15 | 1063.659 | 1690.224 | 754.570 |
-| 20 | 1043.806 | 1660.255 | 739.544 |
-| 30 | 1015.856 | 1618.393 | 718.601 |
-| 50 | 981.063 | 1566.054 | 692.411 |
-| 70 | 958.516 | 1531.923 | 675.399 |
-| 100 | 934.902 | 1496.288 | 657.597 |
+| 1 | 1254.890 | 1979.984 | 898.177 |
+| 1.5 | 1225.932 | 1935.961 | 876.560 |
+| 2 | 1205.432 | 1903.761 | 861.509 |
+| 3 | 1176.727 | 1861.166 | 839.701 |
+| 5 | 1140.559 | 1806.547 | 812.513 |
+| 7 | 1116.754 | 1770.440 | 794.555 |
+| 10 | 1091.690 | 1732.837 | 775.909 |
+| 15 | 1063.538 | 1690.316 | 754.572 |
+| 20 | 1043.721 | 1660.324 | 739.546 |
+| 30 | 1015.797 | 1618.437 | 718.603 |
+| 50 | 981.029 | 1566.080 | 692.412 |
+| 70 | 958.492 | 1531.941 | 675.399 |
+| 100 | 934.886 | 1496.301 | 657.597 |
 
-At typ_3p30V_25C the growth tau of qu_hv_dfrbp_1 is 13.7% from a window tau, more than the 10% within which the two methods must agree. Its stage output sits at 59% of VDD at balance.
+At typ_3p30V_25C the growth tau of qu_hv_dfrbp_1 is 13.8% from a window tau, more than the 10% within which the two methods must agree. Its stage output sits at 59% of VDD at balance.
 
 ## Cost
 
-| corner | ngspice runs | CPU s |
-|---|---|---|
-| typ_3p30V_25C | 86 | 1062.0 |
-| slow_3p00V_125C | 86 | 1077.9 |
-| fast_3p60V_m40C | 86 | 1094.8 |
+This run: `python -m quiet_canary.bench.tau extracted BUILD` (the command of `make tau`). The study's runs are counted apart; the signoff run (`signoff ... tau`) makes the bench's runs of qu_hv_sync2_1 alone. A window sample is the same deck before and after, so its mean CPU shows how fast the machine ran.
+
+| corner | cell | ngspice runs | CPU s | study runs | study CPU s | mean CPU s of a window sample |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | qu_hv_sync2_1 | 33 | 293.2 | 8 | 116.8 | 16.2 |
+| typ_3p30V_25C | qu_hv_dfrbp_1 | 35 | 163.4 | 0 | 0.0 | 8.5 |
+| slow_3p00V_125C | qu_hv_sync2_1 | 31 | 288.0 | 0 | 0.0 | 15.3 |
+| slow_3p00V_125C | qu_hv_dfrbp_1 | 32 | 157.6 | 0 | 0.0 | 9.0 |
+| fast_3p60V_m40C | qu_hv_sync2_1 | 36 | 331.7 | 0 | 0.0 | 18.5 |
+| fast_3p60V_m40C | qu_hv_dfrbp_1 | 35 | 166.0 | 0 | 0.0 | 9.2 |
+
+Before, `python -m quiet_canary.bench.tau extracted build` at 08ecc43 made 43 full-length runs of qu_hv_sync2_1 a corner, each like a window sample. The last column counts the bench's CPU in window samples of the same run, so that a machine that ran slower or faster does not move it:
+
+| corner | runs before | CPU s before | CPU s a run before | runs now | CPU s now | share | share in window samples |
+|---|---|---|---|---|---|---|---|
+| typ_3p30V_25C | 43 | 672.7 | 15.6 | 33 | 293.2 | 44% | 42% |
+| slow_3p00V_125C | 43 | 686.6 | 16.0 | 31 | 288.0 | 42% | 44% |
+| fast_3p60V_m40C | 43 | 697.8 | 16.2 | 36 | 331.7 | 48% | 42% |
