@@ -29,13 +29,17 @@ SETTLE = 20e-9                   # at full supply before Q is read
 PACE = 0.1e-9                    # largest step while settling
 WRITE_READ = 150e-9              # Q read after the write
 EDGE = 0.1e-9
-DECK_SLOTS = 8                   # most slots in one deck
+DECK_SLOTS = 1                   # most slots in one deck
 HOLD_STEPS = 100                 # largest step of the hold deck, as a share of the hold
 RAMP_STEPS = 1000                # largest step of the ramp deck, as a share of the ramp
 
 # The ramp deck steps at a thousandth of the ramp, ten times finer than the bench needs. At a
 # hundredth, latches that power up from a balanced state near 0.5 V stopped ngspice with a time
 # step too small in every solver setting below.
+
+# Every slot has a deck of its own. A slot alone takes its own time steps, so no DRV moves when
+# cells join or leave the bench. Over the typical and slow corners one slot a deck cost about as
+# much CPU as a deck for each cell, and a quarter less than eight slots a deck.
 
 # A latch that resolves from near its metastable point can stop ngspice with a time step too
 # small. Such a deck is run again with the next solver setting, always in this order.
@@ -392,28 +396,40 @@ def simulate_deck(setting, slots, folder):
     return outcomes
 
 
+def cores():
+    """ngspice processes at once: one for each core that this process may run on."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def decks(slots):
+    """Decks of one step as [(name, [(position, slot)])]. Every ramp and cell has decks of its
+    own, cut into decks of DECK_SLOTS in the order of the keys."""
+    groups, ramps = {}, {}
+    for position, slot in enumerate(slots):
+        ramp = ramps.setdefault(slot.ramp, len(ramps))
+        group = groups.setdefault((ramp, slot.flop.name), [[]])
+        if len(group[-1]) == DECK_SLOTS:
+            group.append([])
+        group[-1].append((position, slot))
+    return [(f"ramp{ramp}_{cell}_deck{m}", members) for (ramp, cell), group in groups.items()
+            for m, members in enumerate(group)]
+
+
 def evaluator(setting, make_slot, label):
-    """A function that takes [(key, microvolts)] and returns whether each kept its state.
-    Slots are grouped by ramp, so that a slow ramp does not set the step of a fast one, and
-    each group is cut into decks of DECK_SLOTS in the order of the keys, never by the machine."""
+    """A function that takes [(key, microvolts)] and returns whether each kept its state. The
+    decks of a step run side by side, one ngspice process a core."""
     steps = itertools.count()
 
     def evaluate(trials):
+        if not trials:
+            return []
         step = next(steps)
-        groups = {}
-        for position, (key, microvolts) in enumerate(trials):
-            slot = make_slot(key, microvolts / 1e6)
-            decks = groups.setdefault(slot.ramp, [[]])
-            if len(decks[-1]) == DECK_SLOTS:
-                decks.append([])
-            decks[-1].append((position, slot))
-        decks = [(f"ramp{n}_deck{m}", members) for n, group in enumerate(groups.values())
-                 for m, members in enumerate(group)]
+        grouped = decks([make_slot(key, microvolts / 1e6) for key, microvolts in trials])
         kept = [None] * len(trials)
-        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        with ThreadPoolExecutor(max_workers=min(len(grouped), cores())) as pool:
             futures = [pool.submit(simulate, setting, [slot for _, slot in members],
-                                   setting.folder / label / f"step{step}" / name) for name, members in decks]
-            for (_, members), future in zip(decks, futures):
+                                   setting.folder / label / f"step{step}" / name) for name, members in grouped]
+            for (_, members), future in zip(grouped, futures):
                 for (position, _), outcome in zip(members, future.result()):
                     kept[position] = outcome.kept
         return kept

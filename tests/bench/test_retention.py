@@ -540,21 +540,51 @@ def test_single_stalled_slot_fails(tmp_path, monkeypatch):
         retention.simulate(_setting(tmp_path), [Slot(_flop("qu_hv_x_dff"), 1, 0.1)], tmp_path / "deck")
 
 
-@pytest.mark.parametrize("count, sizes", [(8, [8]), (9, [8, 1]), (19, [8, 8, 3])])
-def test_decks_of_at_most_eight_slots(tmp_path, monkeypatch, count, sizes):
-    decks = []
-
+# DECKS OF A STEP
+def _recorder(decks, outcome=True):
+    """A stand-in for simulate that records each deck by folder name, from any thread."""
     def simulate(setting, slots, folder):
-        decks.append((folder.name, [slot.vhold for slot in slots]))
-        return [Outcome(slot, True, True) for slot in slots]
+        decks[folder.name] = [(slot.flop.name, slot.held, round(slot.vhold * 1e6)) for slot in slots]
+        return [Outcome(slot, True, outcome) for slot in slots]
+    return simulate
 
-    monkeypatch.setattr(retention, "simulate", simulate)
+
+def _bench(tmp_path, cells):
+    by_name = {flop.name: flop for flop in cells}
+    keys = [(flop.name, held) for flop in cells for held in flop.held()]
+    evaluate = retention.evaluator(_setting(tmp_path), lambda key, vhold: Slot(by_name[key[0]], key[1], vhold),
+                                   "retention")
+    return keys, evaluate
+
+
+def test_one_slot_a_deck(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(retention, "simulate", _recorder(decks))
+    keys, evaluate = _bench(tmp_path, list(FLOPS.values()))
+    low, high = retention.BRACKET
+    trials = [(key, low) for key in keys] + [(key, high) for key in keys]
+    assert evaluate(trials) == [True] * len(trials)
+    assert len(decks) == len(trials)
+    assert all(len(members) == 1 for members in decks.values())
+    assert decks["ramp0_qu_hv_x_dff_deck0"] == [("qu_hv_x_dff", 1, low)]
+    assert decks["ramp0_qu_hv_x_dff_deck3"] == [("qu_hv_x_dff", 0, high)]
+    assert decks["ramp0_qu_hv_canary_h0_g05_deck1"] == [("qu_hv_canary_h0_g05", 0, high)]
+    assert sorted(member for members in decks.values() for member in members) == \
+        sorted((cell, held, microvolts) for (cell, held), microvolts in trials)
+
+
+@pytest.mark.parametrize("count, sizes", [(8, [8]), (9, [8, 1]), (19, [8, 8, 3])])
+def test_decks_of_at_most_deck_slots(tmp_path, monkeypatch, count, sizes):
+    decks = {}
+    monkeypatch.setattr(retention, "simulate", _recorder(decks))
+    monkeypatch.setattr(retention, "DECK_SLOTS", 8)
     flop = _flop("qu_hv_x_dff")
     evaluate = retention.evaluator(_setting(tmp_path), lambda key, vhold: Slot(flop, 1, vhold), "retention")
     trials = [(("qu_hv_x_dff", n), 1000 * (n + 1)) for n in range(count)]
     assert evaluate(trials) == [True] * count
-    assert [len(vholds) for _, vholds in decks] == sizes
-    assert [vhold for _, vholds in decks for vhold in vholds] == [microvolts / 1e6 for _, microvolts in trials]
+    assert sorted(decks) == [f"ramp0_qu_hv_x_dff_deck{m}" for m in range(len(sizes))]
+    assert [len(decks[name]) for name in sorted(decks)] == sizes
+    assert [vhold for name in sorted(decks) for _, _, vhold in decks[name]] == [microvolts for _, microvolts in trials]
 
 
 def test_decks_split_by_ramp(tmp_path, monkeypatch):
@@ -565,12 +595,78 @@ def test_decks_split_by_ramp(tmp_path, monkeypatch):
         return [Outcome(slot, True, True) for slot in slots]
 
     monkeypatch.setattr(retention, "simulate", simulate)
+    monkeypatch.setattr(retention, "DECK_SLOTS", 8)
     flop = _flop("qu_hv_x_dff")
     ramps = {"fast": retention.RAMP, "slow": 10 * retention.RAMP}
     evaluate = retention.evaluator(_setting(tmp_path), lambda key, vhold: Slot(flop, 1, vhold, ramps[key]),
                                    "retention")
     evaluate([("fast", 100_000), ("slow", 100_000), ("fast", 200_000)])
     assert sorted(decks, key=min) == [{retention.RAMP}, {10 * retention.RAMP}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decks_split_by_cell(tmp_path, monkeypatch, order):
+    decks = {}
+    monkeypatch.setattr(retention, "simulate", _recorder(decks))
+    monkeypatch.setattr(retention, "DECK_SLOTS", 8)
+    keys, evaluate = _bench(tmp_path, list(FLOPS.values())[::order])
+    low, high = retention.BRACKET
+    evaluate([(key, low) for key in keys] + [(key, high) for key in keys])
+    assert decks == {
+        "ramp0_qu_hv_x_dff_deck0": [("qu_hv_x_dff", 1, low), ("qu_hv_x_dff", 0, low),
+                                    ("qu_hv_x_dff", 1, high), ("qu_hv_x_dff", 0, high)],
+        "ramp0_qu_hv_x_sync_deck0": [("qu_hv_x_sync", 1, low), ("qu_hv_x_sync", 0, low),
+                                     ("qu_hv_x_sync", 1, high), ("qu_hv_x_sync", 0, high)],
+        "ramp0_qu_hv_canary_h1_g05_deck0": [("qu_hv_canary_h1_g05", 1, low), ("qu_hv_canary_h1_g05", 1, high)],
+        "ramp0_qu_hv_canary_h1_g10_deck0": [("qu_hv_canary_h1_g10", 1, low), ("qu_hv_canary_h1_g10", 1, high)],
+        "ramp0_qu_hv_canary_h0_g05_deck0": [("qu_hv_canary_h0_g05", 0, low), ("qu_hv_canary_h0_g05", 0, high)],
+    }
+
+
+# PROCESSES AT ONCE
+class _Pool(retention.ThreadPoolExecutor):
+    sizes = []
+
+    def __init__(self, max_workers):
+        self.sizes.append(max_workers)
+        super().__init__(max_workers=max_workers)
+
+
+@pytest.mark.parametrize("affinity, count", [({0}, 1), (set(), 1), ({2, 5, 7}, 3), (set(range(64)), 64)])
+def test_cores_from_affinity(monkeypatch, affinity, count):
+    monkeypatch.setattr(retention.os, "sched_getaffinity", lambda pid: affinity)
+    assert retention.cores() == count
+
+
+@pytest.mark.parametrize("affinity, workers", [({0}, 1), ({0, 1, 2}, 3), (set(range(16)), 7)])
+def test_step_runs_one_process_a_core(tmp_path, monkeypatch, affinity, workers):
+    decks = {}
+    monkeypatch.setattr(retention.os, "sched_getaffinity", lambda pid: affinity)
+    monkeypatch.setattr(retention, "simulate", _recorder(decks, outcome=False))
+    monkeypatch.setattr(retention, "ThreadPoolExecutor", _Pool)
+    monkeypatch.setattr(_Pool, "sizes", [])
+    keys, evaluate = _bench(tmp_path, list(FLOPS.values()))
+    assert len(keys) == 7
+    assert evaluate([(key, 100_000) for key in keys]) == [False] * len(keys)
+    assert _Pool.sizes == [workers]
+    assert len(decks) == len(keys)
+
+
+def test_step_stops_when_one_deck_fails(tmp_path, monkeypatch):
+    def simulate(setting, slots, folder):
+        if slots[0].flop.name == "qu_hv_x_sync":
+            raise SpiceError(f"ngspice failed in {folder}: Error: unknown subckt")
+        return [Outcome(slot, True, True) for slot in slots]
+
+    monkeypatch.setattr(retention, "simulate", simulate)
+    keys, evaluate = _bench(tmp_path, list(FLOPS.values()))
+    with pytest.raises(SpiceError, match="ramp0_qu_hv_x_sync_deck0: Error: unknown subckt"):
+        evaluate([(key, 100_000) for key in keys])
+
+
+def test_step_of_no_trials(tmp_path):
+    _, evaluate = _bench(tmp_path, list(FLOPS.values()))
+    assert evaluate([]) == []
 
 
 def test_pace_breakpoints_after_each_ramp():

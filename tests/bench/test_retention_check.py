@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from quiet_canary.bench import retention_check
+from quiet_canary.bench import retention, retention_check
 from quiet_canary.bench.retention import BenchError
 
 from conftest import CASES
@@ -133,3 +133,46 @@ def test_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert retention_check.main(["retention_check", "signoff"]) == 1
     assert "signoff did not set" in capsys.readouterr().err
+
+
+# DECKS OF THE CHECK
+def test_check_runs_one_slot_a_deck(tmp_path, monkeypatch):
+    flop = retention.Flop("qu_hv_x_dff", ("D", "CLK", "RESET_N", "Q", "VDD", "VSS"), ("slave", "slave_n"),
+                          (("slave", "slave_n"),))
+    thresholds = {1: 0.12, 0: 0.11}
+    decks = []
+
+    def simulate(setting, slots, folder):
+        decks.append([(slot.held, slot.ramp, slot.hold) for slot in slots])
+        return [retention.Outcome(slot, True, slot.vhold >= thresholds[slot.held] - 1e-9) for slot in slots]
+
+    monkeypatch.setattr(retention, "simulate", simulate)
+    monkeypatch.setattr(retention_check, "static_both", lambda setting, flop: {
+        held: (drv, {drv: 3}, 1.0) for held, drv in thresholds.items()})
+    monkeypatch.setattr(retention.os, "sched_getaffinity", lambda pid: {0})
+    setting = retention.Setting("typ_3p30V_25C", 3.3, "* header", tmp_path / "cells.spice", tmp_path)
+    figures, details = retention_check.check(setting, flop)
+    assert figures["drv_h1_mv"] == pytest.approx(120.0) and figures["drv_h0_mv"] == pytest.approx(110.0)
+    assert figures["disagreement_mv"] == pytest.approx(0.0)
+    assert figures["hold_shift_mv"] == figures["ramp_shift_mv"] == pytest.approx(0.0)
+    assert all(len(members) == 1 for members in decks)
+    assert len(decks) == 12 + retention_check.AROUND_STEPS * 6
+    variants = {(ramp, hold) for members in decks for _, ramp, hold in members}
+    assert variants == {(ramp, hold) for _, ramp, hold in retention_check.VARIANTS}
+
+
+def test_check_stops_when_a_deck_fails(tmp_path, monkeypatch):
+    flop = retention.Flop("qu_hv_x_dff", ("D", "CLK", "RESET_N", "Q", "VDD", "VSS"), ("slave", "slave_n"),
+                          (("slave", "slave_n"),))
+
+    def simulate(setting, slots, folder):
+        if slots[0].ramp > retention.RAMP:
+            raise BenchError(f"qu_hv_x_dff does not capture 1 at 3.3 V in {folder}")
+        return [retention.Outcome(slot, True, slot.vhold >= 0.12) for slot in slots]
+
+    monkeypatch.setattr(retention, "simulate", simulate)
+    monkeypatch.setattr(retention_check, "static_both", lambda setting, flop: {
+        held: (0.12, {0.12: 3}, 1.0) for held in (1, 0)})
+    setting = retention.Setting("typ_3p30V_25C", 3.3, "* header", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(BenchError, match="does not capture 1"):
+        retention_check.check(setting, flop)

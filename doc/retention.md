@@ -12,7 +12,7 @@ The driver is quiet_canary/bench/retention.py, and its two decks are the plain S
 
 ## Sequence
 
-Every flip-flop of a run sits in its own slot, with its own supply source and its own Vhold. Every input is a B-source that follows its slot's supply, so one transient serves every slot of a bisection step.
+Every flip-flop of a run sits in its own slot, with its own supply source and its own Vhold. Every input is a B-source that follows its slot's supply, so a deck can hold several slots, but the bench gives every slot a deck of its own (Bisection below).
 
 | time | supply | inputs |
 |---|---|---|
@@ -46,7 +46,7 @@ Each cell is bisected for each held value that it is graded on: both values for 
 
 The low end is 20 mV and not 0 V. At 0 V every node sits within nanovolts of ground after the hold, and the ramp back resolves the latch on the simulator's rounding. In a trial scan an h1 canary read its held 1 after a hold at 0 V and the flipped value at 25 mV to 200 mV.
 
-Slots are grouped by ramp length, so the decks of retention_check split the ten-times-slower ramp from the others, and each group is cut into decks of at most eight slots in the order of the keys. The grouping is fixed by the keys and not by the machine. Each ngspice run has one thread and its own folder.
+Every slot of a bisection step has a deck of its own, and the decks of a step run side by side, as many ngspice processes at once as the bench has cores in its CPU affinity. Each run has one thread and its own folder. The grouping is fixed in the driver (DECK_SLOTS = 1) and does not follow the machine, so a step gives the same decks on one core as on eight. A slot alone takes its own time steps, so a DRV does not move when cells join or leave the bench. With a larger DECK_SLOTS the driver keeps every ramp length and every cell in decks of their own, cut in the order of the keys.
 
 ## Solver settings
 
@@ -183,6 +183,18 @@ The trial scans that led to the table used the same bench on schematic variants 
 
 ## Cost
 
-The retention bench takes 18 ngspice runs per corner for the two core flip-flops and the three canaries when no deck needs another solver setting, eight evaluations of two transients each, where the first, which simulates both ends of every bracket, needs two decks of at most eight slots. reports/retention.md gives the runs, the simulated seconds and the CPU seconds of each cell at each corner. retention_check takes 20 transient runs and four DC runs at each of its two corners.
+The retention bench takes 162 ngspice runs per corner for the six flip-flops of [[bench]] retention when no deck needs another solver setting: 18 decks for both ends of the first brackets and 9 in each of the seven steps, two transients each. reports/retention.md gives the runs, the simulated seconds and the CPU seconds of each cell at each corner. retention_check takes 72 transient runs and four DC runs at each of its two corners.
 
-In the `signoff run` of this change, with the three canaries, the ngspice runs of the retention bench took 214 s of CPU at the typical corner, 214 s at the slow corner and 94 s at the fast corner, where one of 19 runs finished with the second solver setting. Those of retention_check took 126 s and 111 s, DC sweeps included. That is about 12.7 CPU minutes, or about 6.4 minutes on 2 cores when signoff runs the corners side by side. The whole spec check took 279 s on the 8 cores of the machine that ran it, and the fault check, which rebuilds the grade-swap copy and runs canary_h1_order at the typical and slow corners, 238 s with the other two faults.
+We measured three groupings of the same bisection on the extracted netlists of build/extracted, on one core (`taskset -c 6`), with a driver of our own that calls the bench's retention() and sums the user and system time of the ngspice processes. Eight slots a deck is the grouping before this change, which needed two or three decks a step. Each row gives the CPU seconds of one whole bisection of one corner, for two runs where two were made.
+
+| grouping | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| eight slots a deck | 361.1, 357.5 | 285.7, 316.1 |
+| a deck for each cell | 282.1, 248.7 | 230.0, 250.2 |
+| one slot a deck | 251.6, 254.0 | 242.0, 259.7 |
+
+Repeated runs of the same grouping differ by up to 13%, because the machine carried other work. Both split groupings cost less than eight slots a deck, and a deck for each cell and one slot a deck cost the same within that spread. We keep one slot a deck, because it makes every DRV independent of the other cells of the run and gives the most decks to run side by side. Every grouping gave the same DRVs at both corners, equal to those of reports/retention.md. retention_check on qu_hv_dfrbp_1 at the typical corner took 121.4 s with eight slots a deck and 120.9 s with one slot a deck, with the same figures.
+
+On two cores (`taskset -c 6,7`), `python -m quiet_canary.bench.retention extracted BUILD typ_3p30V_25C`, with BUILD a scratch folder whose extracted folder links to build/extracted, took 191 s of wall time and 224.5 s of CPU for the typical corner. Another run's ngspice was pinned to core 7 at the same time, so the bench had 1.17 cores on average. Scheduled from the decks' elapsed times of the one-core run, in the order in which the bench submits them, the same steps would take about 138 s on two free cores. With eight slots a deck, seven of the eight steps had one deck of eight slots and one of a single slot, so a second core could take little of their work.
+
+In an earlier `signoff run`, with two core flip-flops, the three canaries and eight slots a deck, the ngspice runs of the retention bench took 214 s of CPU at the typical corner, 214 s at the slow corner and 94 s at the fast corner, where one of 19 runs finished with the second solver setting. Those of retention_check took 126 s and 111 s, DC sweeps included. That is about 12.7 CPU minutes, or about 6.4 minutes on 2 cores when signoff runs the corners side by side. The whole spec check took 279 s on the 8 cores of the machine that ran it, and the fault check, which rebuilds the grade-swap copy and runs canary_h1_order at the typical and slow corners, 238 s with the other two faults.
