@@ -943,8 +943,8 @@ ROWS = (
 )
 TYPICAL = "typ_3p30V_25C"
 GROWTH_LIMIT = 10                # %, growth tau against each window tau at TYPICAL
-# The bench before issue 31: `python -m quiet_canary.bench.tau extracted build` at 08ecc43, whose
-# reports/tau.md gave these figures of qu_hv_sync2_1 with 43 full-length runs a corner.
+# Figures of qu_hv_sync2_1 before the cheaper balance search, 43 full-length runs a corner, from
+# reports/tau.md of `python -m quiet_canary.bench.tau extracted build` at 08ecc43
 BEFORE_COMMAND = "python -m quiet_canary.bench.tau extracted build"
 BEFORE_COMMIT = "08ecc43"
 BEFORE = {
@@ -1111,7 +1111,7 @@ def _study(record):
 
 
 def _against_before(chosen, corners):
-    lines = ["", f"### Against the bench before issue 31", "",
+    lines = ["", f"### Against the bench before its cheaper balance search", "",
              f"Figures of `{BEFORE_COMMAND}` at {BEFORE_COMMIT}, whose final brackets were "
              f"{BEFORE[TYPICAL]['bracket_fs']:.3f} fs wide.", "",
              "| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]

@@ -77,7 +77,7 @@ We chose these sizes from growth fits on the schematic at tt, 3.3 V and 25 C, ru
 | slow_3p00V_125C | 90.7 | 84.8 | 107.2 | 102.8 |
 | fast_3p60V_m40C | 45.4 | 43.0 | 53.2 | 51.4 |
 
-Tau in ps, from reports/tau.md, which the run of `python -m quiet_canary.bench.tau extracted build` (the command of `make tau`) wrote on the extracted netlists of issue 31's change. qu_hv_sync2_1 resolves about 15 % faster than the flip-flop at every corner. Its clock to q1 is longer, 731 against 569 ps to 90 % of the stage output at the typical corner with data 200 ps ahead of balance, most likely because the narrow slave pass gate slows the copy into slave1.
+Tau in ps, from reports/tau.md, which the run of `python -m quiet_canary.bench.tau extracted build` (the command of `make tau`) wrote on the extracted netlists of the change that made the balance search cheaper. qu_hv_sync2_1 resolves about 15 % faster than the flip-flop at every corner. Its clock to q1 is longer, 731 against 569 ps to 90 % of the stage output at the typical corner with data 200 ps ahead of balance, most likely because the narrow slave pass gate slows the copy into slave1.
 
 ### Resolution time constant
 

@@ -110,7 +110,7 @@ Final bracket 0.007 fs; the study took 8 more ngspice runs and 116.8 CPU s, beyo
 | 0.7 | 0.7030 | 0.6960 | 1401.522 |
 | 1 | 1.0030 | 0.9960 | 1379.593 |
 
-### Against the bench before issue 31
+### Against the bench before its cheaper balance search
 
 Figures of `python -m quiet_canary.bench.tau extracted build` at 08ecc43, whose final brackets were 0.060 fs wide.
 
