@@ -27,20 +27,20 @@ DRV in mV, the upper end of each final bracket.
 
 | corner | cell | slot runs | simulated s | CPU s |
 |---|---|---|---|---|
-| typ_3p30V_25C | qu_hv_canary_h1_g01 | 9 | 0.92 | 34.0 |
-| typ_3p30V_25C | qu_hv_canary_h1_g05 | 9 | 0.92 | 33.5 |
-| typ_3p30V_25C | qu_hv_canary_h1_g10 | 9 | 0.92 | 34.2 |
-| typ_3p30V_25C | qu_hv_dfrbp_1 | 18 | 1.84 | 68.0 |
-| typ_3p30V_25C | qu_hv_rstsync_1 | 18 | 1.84 | 68.0 |
-| typ_3p30V_25C | qu_hv_sync2_1 | 18 | 1.84 | 68.0 |
-| slow_3p00V_125C | qu_hv_canary_h1_g01 | 9 | 0.92 | 28.2 |
-| slow_3p00V_125C | qu_hv_canary_h1_g05 | 9 | 0.92 | 27.9 |
-| slow_3p00V_125C | qu_hv_canary_h1_g10 | 9 | 0.92 | 30.0 |
-| slow_3p00V_125C | qu_hv_dfrbp_1 | 18 | 1.84 | 56.3 |
-| slow_3p00V_125C | qu_hv_rstsync_1 | 18 | 1.84 | 56.3 |
-| slow_3p00V_125C | qu_hv_sync2_1 | 18 | 1.84 | 56.3 |
+| typ_3p30V_25C | qu_hv_canary_h1_g01 | 9 | 0.92 | 19.7 |
+| typ_3p30V_25C | qu_hv_canary_h1_g05 | 9 | 0.92 | 24.2 |
+| typ_3p30V_25C | qu_hv_canary_h1_g10 | 9 | 0.92 | 38.3 |
+| typ_3p30V_25C | qu_hv_dfrbp_1 | 18 | 1.84 | 42.4 |
+| typ_3p30V_25C | qu_hv_rstsync_1 | 18 | 1.84 | 67.5 |
+| typ_3p30V_25C | qu_hv_sync2_1 | 18 | 1.84 | 71.1 |
+| slow_3p00V_125C | qu_hv_canary_h1_g01 | 9 | 0.92 | 19.8 |
+| slow_3p00V_125C | qu_hv_canary_h1_g05 | 9 | 0.92 | 21.5 |
+| slow_3p00V_125C | qu_hv_canary_h1_g10 | 9 | 0.92 | 34.6 |
+| slow_3p00V_125C | qu_hv_dfrbp_1 | 18 | 1.84 | 41.5 |
+| slow_3p00V_125C | qu_hv_rstsync_1 | 18 | 1.84 | 65.8 |
+| slow_3p00V_125C | qu_hv_sync2_1 | 18 | 1.84 | 66.8 |
 
-ngspice runs: 72, of which 3 finished with a later solver setting. Decks run again one slot a deck: 0. CPU of runs that stopped: 28.5 s.
+ngspice runs: 325, of which 1 finished with a later solver setting. Decks run again one slot a deck: 0. CPU of runs that stopped: 1.5 s.
 
 ## Misses
 
@@ -48,7 +48,6 @@ Runs in which the node verdict and the read verdict disagree.
 
 | cell | grade | corner | held | Vhold mV | nodes | read |
 |---|---|---|---|---|---|---|
-| qu_hv_rstsync_1 |  | typ_3p30V_25C | 1 | 20.000 | lost | kept |
 | qu_hv_sync2_1 |  | typ_3p30V_25C | 1 | 20.000 | lost | kept |
 | qu_hv_dfrbp_1 |  | typ_3p30V_25C | 0 | 100.000 | lost | kept |
 | qu_hv_rstsync_1 |  | typ_3p30V_25C | 0 | 100.000 | lost | kept |
@@ -56,23 +55,23 @@ Runs in which the node verdict and the read verdict disagree.
 | qu_hv_rstsync_1 |  | typ_3p30V_25C | 1 | 110.000 | lost | kept |
 | qu_hv_sync2_1 |  | typ_3p30V_25C | 0 | 90.000 | lost | kept |
 | qu_hv_dfrbp_1 |  | typ_3p30V_25C | 0 | 105.000 | lost | kept |
-| qu_hv_rstsync_1 |  | typ_3p30V_25C | 0 | 105.000 | lost | kept |
-| qu_hv_sync2_1 |  | typ_3p30V_25C | 1 | 115.000 | lost | kept |
 | qu_hv_sync2_1 |  | typ_3p30V_25C | 0 | 95.000 | lost | kept |
+| qu_hv_sync2_1 |  | typ_3p30V_25C | 1 | 115.000 | lost | kept |
+| qu_hv_rstsync_1 |  | typ_3p30V_25C | 0 | 105.000 | lost | kept |
 | qu_hv_dfrbp_1 |  | slow_3p00V_125C | 0 | 20.000 | lost | kept |
 | qu_hv_rstsync_1 |  | slow_3p00V_125C | 0 | 20.000 | lost | kept |
 | qu_hv_sync2_1 |  | slow_3p00V_125C | 0 | 20.000 | lost | kept |
 | qu_hv_dfrbp_1 |  | slow_3p00V_125C | 0 | 100.000 | lost | kept |
-| qu_hv_rstsync_1 |  | slow_3p00V_125C | 0 | 100.000 | lost | kept |
 | qu_hv_sync2_1 |  | slow_3p00V_125C | 0 | 100.000 | lost | kept |
+| qu_hv_rstsync_1 |  | slow_3p00V_125C | 0 | 100.000 | lost | kept |
 | qu_hv_dfrbp_1 |  | slow_3p00V_125C | 0 | 140.000 | lost | kept |
 | qu_hv_rstsync_1 |  | slow_3p00V_125C | 0 | 140.000 | lost | kept |
 | qu_hv_sync2_1 |  | slow_3p00V_125C | 0 | 140.000 | lost | kept |
 | qu_hv_dfrbp_1 |  | slow_3p00V_125C | 0 | 160.000 | lost | kept |
 | qu_hv_rstsync_1 |  | slow_3p00V_125C | 0 | 160.000 | lost | kept |
-| qu_hv_dfrbp_1 |  | slow_3p00V_125C | 0 | 170.000 | lost | kept |
 | qu_hv_rstsync_1 |  | slow_3p00V_125C | 0 | 170.000 | lost | kept |
+| qu_hv_dfrbp_1 |  | slow_3p00V_125C | 0 | 170.000 | lost | kept |
 | qu_hv_sync2_1 |  | slow_3p00V_125C | 0 | 150.000 | lost | kept |
-| qu_hv_dfrbp_1 |  | slow_3p00V_125C | 0 | 175.000 | lost | kept |
 | qu_hv_rstsync_1 |  | slow_3p00V_125C | 0 | 175.000 | lost | kept |
+| qu_hv_dfrbp_1 |  | slow_3p00V_125C | 0 | 175.000 | lost | kept |
 | qu_hv_sync2_1 |  | slow_3p00V_125C | 0 | 155.000 | lost | kept |
