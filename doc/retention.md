@@ -197,4 +197,6 @@ Repeated runs of the same grouping differ by up to 13%, because the machine carr
 
 On two cores (`taskset -c 6,7`), `python -m quiet_canary.bench.retention extracted BUILD typ_3p30V_25C`, with BUILD a scratch folder whose extracted folder links to build/extracted, took 191 s of wall time and 224.5 s of CPU for the typical corner. Another run's ngspice was pinned to core 7 at the same time, so the bench had 1.17 cores on average. Scheduled from the decks' elapsed times of the one-core run, in the order in which the bench submits them, the same steps would take about 138 s on two free cores. With eight slots a deck, seven of the eight steps had one deck of eight slots and one of a single slot, so a second core could take little of their work.
 
+The grade-swap fault applies its patch to a copy, builds it with `make schematics` and simulates the row canary_h1_order alone, which runs this bench at the typical and slow corners on the six flip-flops of [[bench]] retention. That is the core flip-flops and the three h1 grades, which is all that the h1 ladder rows need, and no retention_check and no fast corner. Measured alone on one core (`taskset -c 6`), in an rsync copy of the tree with the patch applied, `make schematics` took 49.5 CPU s and the bench on the copy's extracted netlists 241.5 CPU s at the typical corner and 189.9 at the slow one, about 8 CPU minutes in all. The core flip-flops take about 70 % of it (166.8 and 133.0 s), although canary_h1_order reads only the h1 grades. The bench cannot leave them out for this row alone, because the h1 and h0 figures share the locked figure names retention.*, and signoff runs the whole bench for any row of it. Once the h0 grades join the bench, the fault will simulate them too.
+
 In an earlier `signoff run`, with two core flip-flops, the three canaries and eight slots a deck, the ngspice runs of the retention bench took 214 s of CPU at the typical corner, 214 s at the slow corner and 94 s at the fast corner, where one of 19 runs finished with the second solver setting. Those of retention_check took 126 s and 111 s, DC sweeps included. That is about 12.7 CPU minutes, or about 6.4 minutes on 2 cores when signoff runs the corners side by side. The whole spec check took 279 s on the 8 cores of the machine that ran it, and the fault check, which rebuilds the grade-swap copy and runs canary_h1_order at the typical and slow corners, 238 s with the other two faults.
