@@ -113,6 +113,37 @@ A cell of n ff groups in a chain shows a captured value on its output n edges la
 
 A first bracket whose two ends give the same verdict is widened by its own width on the side that should have changed verdict, at most twice, before the search stops with an error. A slow input edge moves the boundary past a bracket set from the delay alone. The recovery of qu_hv_sync2_1 at the 2.5 ns release slew needed this, because its release starts 1.25 ns before the offset that the bracket is set from. No search of another cell widens its bracket, so their results are unchanged.
 
+## Model loading
+
+A run pays for more than its transient. We split single decks of qu_hv_dfrbp_1 at the typical corner into stages and ran each stage alone on one core while other runs used the other seven (median of five, CPU s). The stage with the instances was timed as `ngspice -p` sourcing the deck and quitting, and every other stage as `ngspice -b`.
+
+| stage | clock to outputs, 1 instance | hold round, 3 instances | clear point, 4 instances |
+|---|---|---|---|
+| program start and the four OSDI files | 0.026 | 0.017 | 0.020 |
+| cornerMOShv.lib, section mos_tt | 0.106 | 0.089 | 0.084 |
+| the extracted netlist and its instances | 0.078 | 0.306 | 0.358 |
+| instance setup and the DC solution from the .nodeset seeds | 0.023 | 0.081 | 0.155 |
+| transient and measures | 0.816 | 0.537 | 0.901 |
+| whole deck | 1.049 | 1.030 | 1.518 |
+
+About 0.11 s is fixed, and each instance of the cell adds about 0.1 s, because every one of its 28 transistors is an instance of the kit's sg13_hv_nmos or sg13_hv_pmos subcircuit, whose parameters are expanded for it. The 0.3 s a run is therefore mostly the parsing of each deck's own instances, which a process that sources every deck pays again.
+
+We characterised the cell alone at the typical corner, today's way, on one core (479 runs, 612.6 CPU s, of which 466.6 in constraint searches), and replayed all 479 decks with the offsets of that run, each method beside one process a run and alternating with it:
+
+- (a) `source`, `run`, `remcirc` and `destroy all` in one `ngspice -p` process for each search and for each seven other decks;
+- (b) as (a), but a later round of a search whose deck differs from the one before only in numbers ran as `alterparam` of those numbers and `reset` (259 of the 405 search decks);
+- (c) each shape of deck sourced once without its analysis, and each later point run by `alter` of its PWL sources and load capacitors, then `tran` and `meas` as commands (259 search rounds and 59 of the 74 other decks).
+
+| method | CPU s saved, each repetition | share of the cell's CPU | measures against one process a run |
+|---|---|---|---|
+| (a) source and remcirc | 6.0, -5.3, -9.6 | -0.5 % | all 3256 identical |
+| (b) alterparam and reset | 38.9, 30.4, 36.8 | 6.2 % | 6 values of one deck differ in the fifth digit |
+| (c) circuit kept, sources and loads altered | 98.2, 98.5 | 17.2 % (16.7 and 17.8) | all within the 6 digits that the decks print |
+
+The drivers of these replays were scratch scripts and are not committed, and the machine carried other runs on its other cores throughout, so repetitions of the same decks spread by 5.5 %. Sourcing the kit's library gets dearer with every earlier source in one ngspice-45 process, by about 4 ms each, and `remcirc` does not undo it, so a process that sourced all 479 decks took 1523 CPU s against 556. That growth takes back what (a) saves on the program start. Method (b) puts its numbers back into the deck one unit in the last place away from the literal, which moved one crossing of a hold round by 0.96 ps.
+
+Method (c) passes the 15 % bar in the replay, by 1.7 to 2.8 points, with every measure unchanged. It is not in the characteriser yet, because its searches were not decided with it and no Liberty was built with it, and the `meas` command prints one digit more than `.meas`, which a rebuild must be checked against. The characteriser would hold one `ngspice -p` session a search, since a search's rounds already run in order in one thread, and take a pool slot only while ngspice computes. library:model_loading in signoff/pending holds it until a full characterisation with it is measured on a quiet machine.
+
 ## Views
 
 | view | written from | by |
