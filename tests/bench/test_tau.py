@@ -948,24 +948,30 @@ def test_processes_from_the_affinity(monkeypatch):
     assert tau.processes() == 1
 
 
-def test_affinity_of_one_core_still_runs(monkeypatch, tmp_path):
-    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0})
+def _counting(pause):
+    """A stand-in for spice.run on the latch that counts the runs at once; most[0] is the peak."""
     made = _Latch()
     busy, most = [0], [0]
     lock = threading.Lock()
 
-    def one_at_a_time(deck, folder, names, binary="ngspice", optional=()):
+    def run(deck, folder, names, binary="ngspice", optional=()):
         with lock:
             busy[0] += 1
             most[0] = max(most[0], busy[0])
         try:
-            time.sleep(0.001)
+            time.sleep(pause)
             return made(deck, folder, names, binary, optional)
         finally:
             with lock:
                 busy[0] -= 1
 
-    monkeypatch.setattr(spice, "run", one_at_a_time)
+    return run, most
+
+
+def test_affinity_of_one_core_still_runs(monkeypatch, tmp_path):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0})
+    run, most = _counting(0.001)
+    monkeypatch.setattr(spice, "run", run)
     setting = tau.Setting("typ_3p30V_25C", VDD, "* header", _netlist(tmp_path), tmp_path / "runs")
     result = tau.measure(setting, SYNC2)
     assert result["windows"]["1_10fs"]["points"] == 7
@@ -974,22 +980,8 @@ def test_affinity_of_one_core_still_runs(monkeypatch, tmp_path):
 
 def test_samples_run_together(monkeypatch, tmp_path):
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1, 2, 3})
-    made = _Latch()
-    busy, most = [0], [0]
-    lock = threading.Lock()
-
-    def slow(deck, folder, names, binary="ngspice", optional=()):
-        with lock:
-            busy[0] += 1
-            most[0] = max(most[0], busy[0])
-        try:
-            time.sleep(0.02)
-            return made(deck, folder, names, binary, optional)
-        finally:
-            with lock:
-                busy[0] -= 1
-
-    monkeypatch.setattr(spice, "run", slow)
+    run, most = _counting(0.02)
+    monkeypatch.setattr(spice, "run", run)
     setting = tau.Setting("typ_3p30V_25C", VDD, "* header", _netlist(tmp_path), tmp_path / "runs")
     tau.measure(setting, SYNC2)
     assert most[0] == 4
