@@ -89,6 +89,8 @@ Runs far from balance are shorter. A search run is read once its master latch ha
 
 The bench of qu_hv_sync2_1 therefore made 33, 31 and 36 ngspice runs at the typical, slow and fast corners and took 293, 288 and 332 CPU s, against 43 runs and 672.7, 686.6 and 697.8 CPU s before (44, 42 and 48 %). The window samples, alike before and after, ran at 16.2, 15.3 and 18.5 CPU s in this run against 15.6, 16.0 and 16.2 s a run before, so in window samples the bench costs 42 to 44 % of its old self. The 13 samples are about 70 % of what is left. The signoff form (`signoff sim signoff/qu_hv.toml tau --corner typ_3p30V_25C`) took 3.6 minutes for its one corner on two cores, 33 runs and 335 CPU s on a busier machine whose window samples ran at 19.1 s (41 % in window samples); `make tau`, both cells at three corners with the study, took 12.7 minutes.
 
+In the clean-clone CI run of commit 0fb5fc5, signoff ran the bench at the three corners side by side with its other checks on 8 cores. It took 33, 31 and 36 runs and 375, 372 and 409 CPU s at the typical, slow and fast corners, 19.3 CPU minutes against the 34.3 that the tau bench took in the CI run of commit 7ae5014, because every run costs more on a loaded machine. A corner took 346 to 361 s of wall time: about 175 s of search, in which each run waits on the one before, about 125 s of window samples in two waves of the eight-process pool, and 46 s of the growth run, which waits on the samples because its time step is set from the 1 to 10 fs window tau. That run gave 59.93 and 56.43 ps at the typical corner from a 0.082 fs bracket, 1.7 % below the 1 to 10 fs tau before.
+
 The window taus moved by up to 1.0 % against the bench before (60.95 to 60.38 ps at the typical corner, 91.67 to 90.74 at the slow one, 45.27 to 45.35 at the fast one, and under 0.2 % in the 10 to 100 fs window). Each move is that of the bracket's middle: the samples sit at fixed offsets from it, balance may lie anywhere in a bracket, and moving every sample by 0.01 fs changes the 1 to 10 fs tau by 0.37 % and the 10 to 100 fs tau by 0.04 %. The middles moved by +0.025, +0.027 and -0.005 fs; at the slow corner a search in development that ended on a bracket 0.002 fs wide put the middle 0.018 fs above the old one and gave 91.05 ps, so the old bracket's middle, 0.060 fs wide, lay about 0.02 fs below balance at the typical and slow corners.
 
 A second method fits no delays. The master latch is held with CLK high, started by `.ic` 1 mV either way of its balance point, which a DC sweep of a source forcing master1 finds, and the growth of the split is fitted from 5 to 200 mV. It gives 68.0 ps at the typical corner, 20.4 % above the 56.5 ps of the 10 to 100 fs window, and misses the 10 % of our tau_growth_agreement row, which stays in signoff/pending. The master latches of the final bracket's two ends, read inside the delay runs, part at 67.7 ps. So the growth fit agrees with the latch's own regeneration, and the slope of the delay is the shorter figure. We have not found why. Reading q1 at 90 % in place of 50 % moved the window taus by 0.3 ps at most. A factor of 2 in either method, or a growth fit on a node that is not the latch's, shows as a miss in the unit tests of the bench.
