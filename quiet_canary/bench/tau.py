@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import sys
 import threading
 from itertools import combinations
@@ -15,6 +14,7 @@ from ..char import spice
 from ..char.spice import SpiceError
 from ..corner import CornerError, specified
 from .retention import RAIL, BenchError, fill, joined, level, signoff_environment, subcircuits
+from .retention import cores as processes
 
 GENERATOR = "python -m quiet_canary.bench.tau"
 HERE = Path(__file__).resolve().parent
@@ -170,11 +170,6 @@ class Setting:
             counts = (self.study if part == "study" else self.cells).setdefault(cell, {"runs": 0, "cpu_s": 0.0})
             counts["runs"] += 1
             counts["cpu_s"] += cpu
-
-
-def processes():
-    """ngspice runs at once: the cores that this process may use, at least one."""
-    return max(1, len(os.sched_getaffinity(0)))
 
 
 def simulate(setting, cell, deck, folder, names, optional=(), part="bench", cpu=None):
