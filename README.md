@@ -54,7 +54,7 @@ The project needs these on the machine:
 
 ## Status
 
-qu_hv_tap, the fillers qu_hv_fill_1, _2 and _4, the combinational cells qu_hv_inv_1, qu_hv_inv_4, qu_hv_buf_2, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_tiehi and qu_hv_tielo, and the sequential cells qu_hv_dfrbp_1, qu_hv_rstsync_1, qu_hv_sync2_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. The tap and the thirteen cells with devices pass signoff's drc, abutment, lvs, pex and lef checks, and the thirteen cells with devices also pass original and logic. The fillers pass drc, abutment, lvs and lef, and original leaves them out because they hold no device. The thirteen cells with devices are characterised at the three corners, the canaries on a reduced grid, the two synchronisers with scalar constraints and the wider drives with their loads scaled, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs, the grade-swap fault by canary_h1_order and the dont-use fault by the master check of `make block-synth`. The central block (doc/block.md) places and routes every row cell in our rows through OpenROAD-flow-scripts, with a clock tree of qu_hv_buf_2, and passes signoff's routed check, DRC and LVS. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The tau bench fits the resolution time constant of qu_hv_sync2_1's first stage in two femtosecond windows at every corner, and a second method by the growth of the held latch misses its 10 % at the typical corner (doc/sequential.md). Both benches run as many ngspice processes at once as their CPU affinity allows. The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the plan's aim of about 130 CPU minutes (reports/characterisation.md).
+qu_hv_tap, the fillers qu_hv_fill_1, _2 and _4, the combinational cells qu_hv_inv_1, qu_hv_inv_4, qu_hv_buf_2, qu_hv_nand2_1, qu_hv_nor2_1, qu_hv_tiehi and qu_hv_tielo, and the sequential cells qu_hv_dfrbp_1, qu_hv_rstsync_1, qu_hv_sync2_1 and the central canaries qu_hv_canary_h1_g01, _g05 and _g10 are drawn. The tap and the thirteen cells with devices pass signoff's drc, abutment, lvs, pex and lef checks, and the thirteen cells with devices also pass original and logic. The fillers pass drc, abutment, lvs and lef, and original leaves them out because they hold no device. The thirteen cells with devices are characterised at the three corners, the canaries on a reduced grid, the two synchronisers with scalar constraints and the wider drives with their loads scaled, and their Liberty and Verilog pass signoff's liberty, arcs and rebuilt checks (doc/characterisation.md). The planted short-space fault is caught by drc, the pin-swap fault by lvs, the grade-swap fault by canary_h1_order and the dont-use fault by the master check of `make block-synth`. The central block (doc/block.md) places and routes every row cell in our rows through OpenROAD-flow-scripts, with a clock tree of qu_hv_buf_2, and passes signoff's routed check, DRC and LVS. The retention bench bisects the data-retention voltage of every drawn flip-flop on its extracted netlist, and the three canaries hold the ladder rows canary_h1_above_core and canary_h1_order at the typical and slow corners. At -40 C the ladder fails, so the canaries guard the core flip-flops only at the typical and slow corners. A DC method and two convergence runs check the bench on qu_hv_dfrbp_1 (doc/retention.md). The tau bench fits the resolution time constant of qu_hv_sync2_1's first stage in two femtosecond windows at every corner, and a second method by the growth of the held latch misses its 10 % at the typical corner (doc/sequential.md). Both benches run as many ngspice processes at once as their CPU affinity allows. The h1 canary sizing table in cells/canary.py is scanned on the schematic at all ten grades (reports/sizing.md). Every other cell, bench and planted fault of the plan is listed in signoff/pending, and so is the characterisation budget, whose projection for the whole library is over the plan's aim of about 130 CPU minutes (reports/characterisation.md).
 
 The inverter against the kit's 1.2 V sg13g2_inv_1, both at their typical corner, from `python -m quiet_canary.bench.fo4` on lib/qu_hv_typ_3p30V_25C.lib, as the `make library` run on the tree of commit cff893c wrote it, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib (FO4: four copies of the cell as load, input slew equal to the output slew):
 

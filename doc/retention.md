@@ -112,7 +112,7 @@ We have not found the cause of the shift. One candidate is the folding of the op
 
 Every miss of that run is a held value lost by its nodes but read as kept, mostly held 0 below the DRV, where the ramp back returns the latch's power-up preference (design review R2). The core rule decides these on the node verdict.
 
-At fast_3p60V_m40C, in the run of `python -m quiet_canary.bench.retention extracted build fast_3p60V_m40C` on the extracted netlists of this change, both core flip-flops with either held value and grades 01 and 05 kept their state at 20 mV, the low end of the first bracket, through the 0.1 s hold. Only grade 10 has a DRV there, 30 mV. At -40 C a storage node keeps its charge above the dipped supply for far longer than the hold, so the DRV at that corner is below the bracket. retention_step stays open there in signoff/pending, and the stretch rows canary_h1_order_fast and canary_h0_order_fast have no figure to print. A trial with the bracket taken down to 0 mV did not help: several flip-flops then kept their state at 0 mV, where the charge on the nodes, not the supply, holds it. Since qu_hv_sync2_1 joined the bench, the fast corner does not get that far. In the CI run of that change, the ramp back of qu_hv_rstsync_1 in the first bisection step stopped with a time step too small on slave1 at all three solver settings, and the bench exited with an error at that corner. retention_step stays open in signoff/pending with this reason.
+At fast_3p60V_m40C, in the run of `python -m quiet_canary.bench.retention extracted build fast_3p60V_m40C` on the extracted netlists of this change, both core flip-flops with either held value and grades 01 and 05 kept their state at 20 mV, the low end of the first bracket, through the 0.1 s hold. Only grade 10 has a DRV there, 30 mV. At -40 C the 0.1 s hold leaves the storage nodes charged, so the bench finds no DRV there that measures retention. The state is then decided on the ramp back rather than in the hold. The ladder fails at that corner. Depending on the ramp rate, a core flip-flop can lose its state above grade 01, and the grades can fail out of order. The stretch row canary_h1_order_fast therefore fails, and canary_h0_order_fast waits for the h0 bank. A trial with the bracket taken down to 0 mV did not help: several flip-flops then kept their state at 0 mV, where the charge on the nodes, not the supply, holds it. Since qu_hv_sync2_1 joined the bench, the fast corner does not get that far. In the CI run of that change, the ramp back of qu_hv_rstsync_1 in the first bisection step stopped with a time step too small on slave1 at all three solver settings, and the bench exited with an error at that corner. retention_step stays open in signoff/pending with this reason.
 
 ## DC cross-check
 
@@ -142,7 +142,7 @@ retention_check also bisects qu_hv_dfrbp_1 for both held values with the hold do
 
 ## Canary sizing
 
-An h1 canary is qu_hv_dfrbp_1 without Q_N and with its slave latch skewed against a held 1 on both halves. The pull-up of slave (mp_slave_hold, mp_slave_clock) and the pull-down of slave_n (mn_slave_nand, mn_slave_reset) are weak devices, narrow and longer than the minimum. The devices that leak against them (mn_slave_clock and mn_slave_hold on slave, mp_slave_nand and mp_slave_reset on slave_n) are wide at L = 0.45 um. Both halves are skewed so that a canary that has lost its 1 also powers up to 0 and fails to its own side, and so that the ladder spans about 135 mV within eight times the flip-flop's widths. The table is H1 in cells/canary.py, and quiet_canary/bench/ladder.py checks its rules in the unit tests.
+An h1 canary is qu_hv_dfrbp_1 without Q_N and with its slave latch skewed against a held 1 on both halves. The pull-up of slave (mp_slave_hold, mp_slave_clock) and the pull-down of slave_n (mn_slave_nand, mn_slave_reset) are weak devices, narrow and longer than the minimum. The devices that leak against them (mn_slave_clock and mn_slave_hold on slave, mp_slave_nand and mp_slave_reset on slave_n) are wide at L = 0.45 um. Both halves are skewed so that the ladder spans about 135 mV within eight times the flip-flop's widths. A canary that loses its 1 in a dip near its DRV reads 0. One whose nodes have discharged fully, after a power-up or a dip to a few tens of millivolts, can power up to 1. Its read is therefore a loss flag only for dips near the ladder's range, and the banks must be reset after power-up. The table is H1 in cells/canary.py, and quiet_canary/bench/ladder.py checks its rules in the unit tests.
 
 | grade | weak W, um | weak L, um | strong NMOS W, um | strong PMOS W, um |
 |---|---|---|---|---|
